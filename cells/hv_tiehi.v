@@ -1,0 +1,8 @@
+// hv_tiehi: L_HI = 1 on V_ext (architecture section 4). Functional model.
+`timescale 1ns/1ps
+`celldefine
+module hv_tiehi (L_HI);
+  output L_HI;
+  assign L_HI = 1'b1;
+endmodule
+`endcelldefine

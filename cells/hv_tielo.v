@@ -1,0 +1,8 @@
+// hv_tielo: L_LO = 0 on V_ext (architecture section 4). Functional model.
+`timescale 1ns/1ps
+`celldefine
+module hv_tielo (L_LO);
+  output L_LO;
+  assign L_LO = 1'b0;
+endmodule
+`endcelldefine

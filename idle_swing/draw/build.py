@@ -1,0 +1,115 @@
+"""Build a cell's layout from its schematic `cells/CELL.spice`, its recipe `cells/CELL.toml` and the
+template, and write `build/gds/CELL.gds`. Nothing is written for a cell that fails."""
+from __future__ import annotations
+
+import os
+import tempfile
+import tomllib
+from pathlib import Path
+
+from idle_swing import ROOT, rules as rule_table, spice, template
+from idle_swing.draw import devices, row, ties
+from idle_swing.draw.canvas import Canvas, DrawError
+
+KIT = "ihp-sg13g2"
+SUPPLIES = ("VDD", "VINT", "VSS")
+KINDS = ("logic", "tap", "fill")
+
+
+class ConfigError(Exception):
+    """A configuration this library cannot be built for."""
+
+
+def configured_kit(config: Path) -> str:
+    """The kit that a signoff configuration names, following its includes."""
+    seen: set[Path] = set()
+
+    def kit_of(path: Path) -> str | None:
+        path = path.resolve()
+        if path in seen:
+            raise ConfigError(f"{path}: includes itself")
+        seen.add(path)
+        if not path.is_file():
+            raise ConfigError(f"{path}: no such configuration")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ConfigError(f"{path}: {error}") from None
+        if "kit" in data:
+            return data["kit"]
+        for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+            found = kit_of(ROOT / name)
+            if found:
+                return found
+        return None
+
+    kit = kit_of(Path(config))
+    if kit != KIT:
+        raise ConfigError(f"{config}: names the kit {kit!r}; idle-swing is drawn for {KIT} only")
+    return kit
+
+
+def recipe(cell: str, folder: Path) -> dict:
+    path = folder / f"{cell}.toml"
+    if not path.is_file():
+        raise DrawError(f"{cell}: no recipe {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DrawError(f"{path}: {error}") from None
+    if data.get("kind") not in KINDS:
+        raise DrawError(f"{path}: kind must be one of {', '.join(KINDS)}")
+    if not isinstance(data.get("sites"), int) or data["sites"] < 1:
+        raise DrawError(f"{path}: sites must be a whole number of sites")
+    return data
+
+
+def draw(cell: str, folder: Path | None = None, rules=None) -> Canvas:
+    """The cell drawn in memory (raises DrawError or SchematicError)."""
+    folder = Path(folder or ROOT / "cells")
+    r = rules or rule_table.load()
+    t = template.derive(r)
+    sub = spice.read(folder / f"{cell}.spice", cell)
+    spec = recipe(cell, folder)
+    missing = [s for s in SUPPLIES if s not in sub.ports]
+    if missing:
+        raise DrawError(f"{cell}: the schematic lacks the supply ports {', '.join(missing)}")
+    width = template.snap(spec["sites"] * t.site_w)
+    c = Canvas(cell, r)
+    kind = spec["kind"]
+    row.frame(c, t, width, psd_band=kind != "tap")
+    if kind == "logic":
+        columns = spec.get("column", [])
+        if len(columns) != 1:
+            raise DrawError(f"{cell}: this drawer takes one column; the order solver draws more")
+        signals = [p for p in sub.ports if p not in SUPPLIES]
+        devices.column(c, t, sub, columns[0], width, signals)
+        used = {d.name for d in sub.devices}
+        drawn = {columns[0]["n"], columns[0]["p"]}
+        if used != drawn:
+            raise DrawError(f"{cell}: devices {', '.join(sorted(used - drawn))} are in the schematic but not in the order")
+    else:
+        if sub.devices:
+            raise DrawError(f"{cell}: a {kind} cell holds no device, the schematic has {len(sub.devices)}")
+        if kind == "tap":
+            ties.tap(c, t, width)
+    c.merge_layers()
+    return c
+
+
+def build(cell: str, out: Path, folder: Path | None = None, config: Path | None = None, rules=None) -> Path:
+    """Draw `cell` and write out/CELL.gds; on any error nothing is written."""
+    if config is not None:
+        configured_kit(config)
+    canvas = draw(cell, folder, rules)
+    out.mkdir(parents=True, exist_ok=True)
+    target = out / f"{cell}.gds"
+    handle, temporary = tempfile.mkstemp(suffix=".gds", dir=out)
+    os.close(handle)
+    try:
+        canvas.write(temporary)
+        os.replace(temporary, target)
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+    return target

@@ -1,0 +1,169 @@
+"""Reader of the hand-written schematics `cells/CELL.spice`.
+
+A schematic holds one `.subckt CELL PORTS` with thick-oxide devices written as the kit writes them:
+`XMN1 drain gate source body sg13_hv_nmos w=1u l=0.45u [ng=1] [m=1]`. Anything else is an error that
+names the file and line: a garbled line is never passed over.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[munpf]?)(m)?$", re.I)
+
+
+class SchematicError(Exception):
+    """A schematic that cannot be read; the message names the file and line."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str            # "n" or "p"
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float             # µm, one finger
+    l: float             # µm
+    ng: int = 1          # fingers
+    m: int = 1
+
+    @property
+    def total_w(self) -> float:
+        return self.w * self.ng * self.m
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    devices: list[Device] = field(default_factory=list)
+    path: Path | None = None
+
+    def device(self, name: str) -> Device:
+        for dev in self.devices:
+            if dev.name == name:
+                return dev
+        raise SchematicError(f"{self.path}: {self.name} has no device {name}")
+
+    def nets(self) -> set[str]:
+        found = set(self.ports)
+        for dev in self.devices:
+            found |= {dev.d, dev.g, dev.s, dev.b}
+        return found
+
+
+def value_um(text: str, where: str) -> float:
+    """A SPICE length in metres (with a scale suffix and an optional trailing 'm' for metre) as µm."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise SchematicError(f"{where}: '{text}' is not a length")
+    number, scale, _ = match.groups()
+    factor = 1e6 if scale.lower() == "meg" else SCALE[scale.lower()]
+    return round(float(number) * factor * 1e6, 6)
+
+
+def _logical_lines(path: Path):
+    """(first line number, text) with '+' continuations joined and comments dropped."""
+    joined: list[tuple[int, str]] = []
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("+"):
+            if not joined:
+                raise SchematicError(f"{path}:{number}: a continuation line with nothing to continue")
+            first, text = joined[-1]
+            joined[-1] = (first, text + " " + line.lstrip()[1:])
+        else:
+            joined.append((number, line.strip()))
+    return joined
+
+
+def read(path: Path | str, cell: str | None = None) -> Subckt:
+    """The subcircuit `cell` (default: the file's only one) of a schematic."""
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"{path}: no such schematic")
+    found: dict[str, Subckt] = {}
+    current: Subckt | None = None
+    for number, line in _logical_lines(path):
+        where = f"{path}:{number}"
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise SchematicError(f"{where}: .subckt inside .subckt {current.name}")
+            if len(words) < 2:
+                raise SchematicError(f"{where}: .subckt without a name")
+            current = Subckt(words[1], [w for w in words[2:]], path=path)
+            if any("=" in p for p in current.ports):
+                raise SchematicError(f"{where}: parameters on the .subckt line are not used here")
+        elif head == ".ends":
+            if current is None:
+                raise SchematicError(f"{where}: .ends without .subckt")
+            found[current.name] = current
+            current = None
+        elif head[0] in "xm":
+            if current is None:
+                raise SchematicError(f"{where}: a device outside any .subckt")
+            current.devices.append(_device(words, where))
+        elif head in (".end",):
+            continue
+        else:
+            raise SchematicError(f"{where}: cannot read '{line}'")
+    if current is not None:
+        raise SchematicError(f"{path}: .subckt {current.name} has no .ends")
+    if cell is None:
+        if len(found) != 1:
+            raise SchematicError(f"{path}: {len(found)} subcircuits; name the one wanted")
+        cell = next(iter(found))
+    if cell not in found:
+        raise SchematicError(f"{path}: no .subckt {cell}")
+    sub = found[cell]
+    _check(sub)
+    return sub
+
+
+def _device(words: list[str], where: str) -> Device:
+    name = words[0]
+    nodes = [w for w in words[1:] if "=" not in w]
+    params = [w for w in words[1:] if "=" in w]
+    if len(nodes) != 5:
+        raise SchematicError(f"{where}: {name} needs drain gate source body and a model, found {' '.join(nodes)}")
+    d, g, s, b, model = nodes
+    if model not in MODELS:
+        raise SchematicError(f"{where}: {name} uses the unknown device model '{model}' (known: {', '.join(sorted(MODELS))})")
+    values: dict[str, str] = {}
+    for param in params:
+        key, _, text = param.partition("=")
+        if not key or not text:
+            raise SchematicError(f"{where}: cannot read the parameter '{param}'")
+        values[key.lower()] = text
+    unknown = set(values) - {"w", "l", "ng", "m"}
+    if unknown:
+        raise SchematicError(f"{where}: {name} has parameters this library does not draw: {', '.join(sorted(unknown))}")
+    if "w" not in values or "l" not in values:
+        raise SchematicError(f"{where}: {name} needs w and l")
+    try:
+        ng = int(values.get("ng", "1"))
+        m = int(values.get("m", "1"))
+    except ValueError:
+        raise SchematicError(f"{where}: {name} has a fractional ng or m") from None
+    if ng < 1 or m < 1:
+        raise SchematicError(f"{where}: {name} has ng or m below 1")
+    return Device(name, MODELS[model], model, d, g, s, b, value_um(values["w"], where), value_um(values["l"], where), ng, m)
+
+
+def _check(sub: Subckt) -> None:
+    names = [d.name for d in sub.devices]
+    twice = {n for n in names if names.count(n) > 1}
+    if twice:
+        raise SchematicError(f"{sub.path}: {sub.name} names devices twice: {', '.join(sorted(twice))}")
+    if len(set(sub.ports)) != len(sub.ports):
+        raise SchematicError(f"{sub.path}: {sub.name} lists a port twice")

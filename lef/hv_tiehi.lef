@@ -1,0 +1,57 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO hv_tiehi
+  CLASS CORE TIEHIGH ;
+  ORIGIN 0 0 ;
+  FOREIGN hv_tiehi 0 0 ;
+  SIZE 1.920 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE idle_hv ;
+  PIN L_HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.465 1.535 0.800 3.170 ;
+        RECT 0.465 3.170 0.625 5.450 ;
+    END
+  END L_HI
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.295 4.510 1.455 5.640 ;
+        RECT 0.000 5.640 1.920 6.120 ;
+    END
+  END VDD
+  PIN VINT
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 0.640 1.920 1.040 ;
+    END
+  END VINT
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.240 1.920 0.240 ;
+        RECT 0.465 0.240 0.625 0.690 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.295 0.475 1.455 2.890 ;
+      RECT 1.295 2.890 1.650 3.170 ;
+  END
+END hv_tiehi
+
+END LIBRARY

@@ -1,0 +1,12 @@
+rails minus one figure: a case deck whose output lacks hv_fill_4_ileak (tests/test_rails.py)
+Vtap_vdd    tap_vdd    0 {vdd}
+Vtap_vint   tap_vint   0 {vint}
+Xtap        tap_vdd    tap_vint    0 hv_tap
+.control
+op
+let tap_ileak = 1e9 * (abs(i(vtap_vdd)) + abs(i(vtap_vint)))
+echo "hv_tap_ileak = $&tap_ileak"
+echo "hv_fill_1_ileak = 0"
+echo "hv_fill_2_ileak = 0"
+.endc
+.end

@@ -1,0 +1,10 @@
+* Stand-in cells for tests/test_rails.py: all four cells open (no element)
+* Ports as the library's: .subckt CELL VDD VINT VSS
+.subckt hv_tap VDD VINT VSS
+.ends hv_tap
+.subckt hv_fill_1 VDD VINT VSS
+.ends hv_fill_1
+.subckt hv_fill_2 VDD VINT VSS
+.ends hv_fill_2
+.subckt hv_fill_4 VDD VINT VSS
+.ends hv_fill_4

@@ -1,0 +1,11 @@
+* Stand-in cells for tests/test_rails.py: 1 Mohm from VINT to VSS inside hv_tap; the others open
+* Ports as the library's: .subckt CELL VDD VINT VSS
+.subckt hv_tap VDD VINT VSS
+R1 VINT VSS 1meg
+.ends hv_tap
+.subckt hv_fill_1 VDD VINT VSS
+.ends hv_fill_1
+.subckt hv_fill_2 VDD VINT VSS
+.ends hv_fill_2
+.subckt hv_fill_4 VDD VINT VSS
+.ends hv_fill_4

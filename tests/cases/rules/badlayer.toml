@@ -1,0 +1,7 @@
+# A layer given without its datatype.  load() must raise.
+kit = "ihp-sg13g2"
+grid = 0.005
+"Gat.a3" = 0.45
+
+[layers]
+Activ = [1]
