@@ -52,9 +52,12 @@ pending:
 	@echo "== signoff/pending: what is not met yet"
 	@cat signoff/pending
 
-# The pending list is printed whatever the verdict, then make fails if signoff did.
-test: unit cells lef
-	status=0; signoff run signoff/idle_swing.toml || status=$$?; \
+# Each stage prints its wall and CPU time (.ci/stage). The pending list is printed whatever the verdict,
+# then make fails if signoff did.
+test: | $(VENV_STAMP)
+	.ci/stage unit $(PYTHON) -m pytest -q tests
+	.ci/stage cells $(MAKE) --no-print-directory cells lef
+	status=0; .ci/stage signoff signoff run signoff/idle_swing.toml || status=$$?; \
 	echo "== signoff/pending: what is not met yet"; cat signoff/pending; exit $$status
 
 clean:
