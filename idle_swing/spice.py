@@ -71,7 +71,11 @@ def value_um(text: str, where: str) -> float:
 def _logical_lines(path: Path):
     """(first line number, text) with '+' continuations joined and comments dropped."""
     joined: list[tuple[int, str]] = []
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise SchematicError(f"{path}: cannot read the schematic: {error}") from None
+    for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
         if not line.strip():
             continue
@@ -102,11 +106,14 @@ def read(path: Path | str, cell: str | None = None) -> Subckt:
             if len(words) < 2:
                 raise SchematicError(f"{where}: .subckt without a name")
             current = Subckt(words[1], [w for w in words[2:]], path=path)
+            opened = number
             if any("=" in p for p in current.ports):
                 raise SchematicError(f"{where}: parameters on the .subckt line are not used here")
         elif head == ".ends":
             if current is None:
                 raise SchematicError(f"{where}: .ends without .subckt")
+            if current.name in found:
+                raise SchematicError(f"{path}:{opened}: a second .subckt {current.name}")
             found[current.name] = current
             current = None
         elif head[0] in "xm":
@@ -157,7 +164,10 @@ def _device(words: list[str], where: str) -> Device:
         raise SchematicError(f"{where}: {name} has a fractional ng or m") from None
     if ng < 1 or m < 1:
         raise SchematicError(f"{where}: {name} has ng or m below 1")
-    return Device(name, MODELS[model], model, d, g, s, b, value_um(values["w"], where), value_um(values["l"], where), ng, m)
+    w, l = value_um(values["w"], where), value_um(values["l"], where)
+    if w <= 0 or l <= 0:
+        raise SchematicError(f"{where}: {name} has w = {w} um and l = {l} um; both must be above zero")
+    return Device(name, MODELS[model], model, d, g, s, b, w, l, ng, m)
 
 
 def _check(sub: Subckt) -> None:
