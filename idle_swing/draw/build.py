@@ -24,7 +24,7 @@ def configured_kit(config: Path) -> str:
     """The kit that a signoff configuration names, following its includes."""
     seen: set[Path] = set()
 
-    def kit_of(path: Path) -> str | None:
+    def kits_of(path: Path) -> list[str]:
         path = path.resolve()
         if path in seen:
             raise ConfigError(f"{path}: includes itself")
@@ -33,17 +33,22 @@ def configured_kit(config: Path) -> str:
             raise ConfigError(f"{path}: no such configuration")
         try:
             data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
             raise ConfigError(f"{path}: {error}") from None
-        if "kit" in data:
-            return data["kit"]
-        for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-            found = kit_of(ROOT / name)
-            if found:
-                return found
-        return None
+        include = data.get("include", [])
+        if isinstance(include, str):
+            include = [include]
+        if not isinstance(include, list) or not all(isinstance(name, str) for name in include):
+            raise ConfigError(f"{path}: include must be a path or a list of paths")
+        found = [data["kit"]] if "kit" in data else []
+        for name in include:
+            found += kits_of(ROOT / name)
+        return found
 
-    kit = kit_of(Path(config))
+    kits = kits_of(Path(config))
+    if len(kits) != 1:
+        raise ConfigError(f"{config}: names {'no kit' if not kits else 'the kit ' + str(len(kits)) + ' times'}; a configuration names it once")
+    kit = kits[0]
     if kit != KIT:
         raise ConfigError(f"{config}: names the kit {kit!r}; idle-swing is drawn for {KIT} only")
     return kit

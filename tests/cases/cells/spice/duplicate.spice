@@ -1,0 +1,5 @@
+* Two devices named XMN0.
+.subckt duplicate A Y VDD VINT VSS
+XMN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMN0 Y A VDD VDD sg13_hv_pmos w=2u l=0.45u
+.ends duplicate

@@ -1,0 +1,316 @@
+"""Tests of the cell drawer (idle_swing.draw.build and `python -m idle_swing.cli cells`).
+
+(a) bad inputs through the command line: each exits non-zero, says why on stderr and writes nothing.
+    The inputs are the folders under tests/cases/cells/ (copies of cells/hv_inv_x1.* with one defect),
+    tests/cases/nokit.toml and tests/cases/cells/nokit_include.toml.
+(b) the same sources give the same GDS bytes, in this process and in a fresh one with another hash seed.
+(c) the seven cells draw in under 10 s wall in a fresh process.
+(d) what each drawn GDS holds: outline, rails and their labels, signal labels, grid, markers, tap implants.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from idle_swing import ROOT, cli, spice
+from idle_swing.draw import build
+
+CELLS = ROOT / "cells"
+CASES = ROOT / "tests" / "cases" / "cells"
+SEVEN = ["hv_fill_1", "hv_fill_2", "hv_fill_4", "hv_inv_x1", "hv_tap", "hv_tiehi", "hv_tielo"]
+SUPPLIES = ("VDD", "VINT", "VSS")
+BUDGET_S = 10.0            # the issue's budget for drawing the seven cells in a fresh process
+
+# Architecture section 3, in database units (1 nm).
+SITE_W, HEIGHT = 480, 5880
+RAIL_W, VINT_Y, VINT_W = 480, 840, 400
+WELL_Y = 3020
+MARKER_EXT = 500
+GRID = 5
+
+L_PRBOUNDARY = (189, 4)
+L_ACTIV, L_PSD = (1, 0), (14, 0)
+L_M1, L_M1_PIN, L_M1_TEXT = (8, 0), (8, 2), (8, 25)
+L_M2, L_M2_PIN, L_M2_TEXT = (10, 0), (10, 2), (10, 25)
+L_DIGIBND, L_TGO = (16, 0), (44, 0)
+
+
+def env(seed: str | None = None) -> dict:
+    out = dict(os.environ, PYTHONPATH=str(ROOT))
+    if seed is not None:
+        out["PYTHONHASHSEED"] = seed
+    return out
+
+
+def run_cli(args: list, cwd: Path, seed: str | None = None) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "idle_swing.cli", "cells", *map(str, args)], cwd=cwd,
+                          env=env(seed), capture_output=True, text=True, timeout=120)
+
+
+def files_under(folder: Path) -> set[str]:
+    return {str(p.relative_to(folder)) for p in folder.rglob("*")}
+
+
+def test_the_library_draws_these_seven_cells():
+    assert cli.drawn_cells(CELLS) == SEVEN
+
+
+# (a) Bad inputs ---------------------------------------------------------------------------------------
+
+BAD = {
+    # case: (arguments after `cells`, what stderr must say)
+    "missing_schematic": (["hv_inv_x1", "--folder", CASES / "missing_schematic"],
+                          [f"{CASES / 'missing_schematic' / 'hv_inv_x1.spice'}: no such schematic"]),
+    "garbled_line": (["hv_inv_x1", "--folder", CASES / "garbled_line"],
+                     [f"{CASES / 'garbled_line' / 'hv_inv_x1.spice'}:5:", "XMP0 needs drain gate source body"]),
+    "unknown_model": (["hv_inv_x1", "--folder", CASES / "unknown_model"],
+                      [f"{CASES / 'unknown_model' / 'hv_inv_x1.spice'}:4:", "unknown device model 'nokit_nmos'"]),
+    # The configuration cases name no cell: every cell of cells/ must be refused.
+    "nokit": (["--config", ROOT / "tests" / "cases" / "nokit.toml"],
+              ["names the kit 'nokit'", "drawn for ihp-sg13g2 only"]),
+    "nokit_include": (["--config", CASES / "nokit_include.toml"],
+                      ["names the kit 'nokit'", "drawn for ihp-sg13g2 only"]),
+}
+# The file of each folder case that holds the defect; its other files equal those of cells/.
+DEFECT = {"missing_schematic": None, "garbled_line": "hv_inv_x1.spice", "unknown_model": "hv_inv_x1.spice"}
+
+
+@pytest.mark.parametrize("case", sorted(DEFECT))
+def test_each_bad_case_folder_differs_from_the_cell_in_one_file_only(case):
+    folder = CASES / case
+    names = sorted(p.name for p in folder.iterdir())
+    wanted = ["hv_inv_x1.spice", "hv_inv_x1.toml", "hv_inv_x1.v"]
+    if DEFECT[case] is None:
+        wanted.remove("hv_inv_x1.spice")
+    assert names == wanted
+    for name in names:
+        same = (folder / name).read_bytes() == (CELLS / name).read_bytes()
+        assert same == (name != DEFECT[case]), name
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_input_fails_with_a_message_and_writes_nothing(case, tmp_path):
+    args, said = BAD[case]
+    out = tmp_path / "build" / "gds"
+    result = run_cli([*args, "--out", out], cwd=tmp_path)
+    assert result.returncode == 1, (result.stdout, result.stderr)
+    assert "cells: error:" in result.stderr
+    assert "Traceback" not in result.stderr
+    for fragment in said:
+        assert fragment in result.stderr, result.stderr
+    if case.startswith("nokit"):
+        assert result.stderr.count("cells: error:") == len(SEVEN)
+        assert "cells: 0 of 7 drawn" in result.stdout
+    assert not (tmp_path / "build").exists()
+    assert files_under(tmp_path) == set()
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_input_adds_no_file_to_an_existing_folder(case, tmp_path, capsys):
+    args, said = BAD[case]
+    out = tmp_path / "build" / "gds"
+    out.mkdir(parents=True)
+    (out / "keep.txt").write_text("here before\n")
+    assert cli.main(["cells", *map(str, args), "--out", str(out)]) == 1
+    err = capsys.readouterr().err
+    for fragment in said:
+        assert fragment in err, err
+    assert files_under(tmp_path / "build") == {"gds", "gds/keep.txt"}
+
+
+# (b) and (c) Determinism and time ---------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory) -> Path:
+    """The seven cells drawn in this process."""
+    out = tmp_path_factory.mktemp("drawn")
+    for cell in SEVEN:
+        build.build(cell, out)
+    return out
+
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    """The seven cells drawn by the command line in a fresh process with another hash seed: (folder, s)."""
+    work = tmp_path_factory.mktemp("fresh")
+    seed = "4242" if os.environ.get("PYTHONHASHSEED") != "4242" else "2424"
+    start = time.perf_counter()
+    result = run_cli(["--out", work / "gds"], cwd=work, seed=seed)
+    seconds = time.perf_counter() - start
+    assert result.returncode == 0, result.stderr
+    return work / "gds", seconds
+
+
+def test_drawing_twice_gives_the_same_bytes(drawn, tmp_path):
+    again = tmp_path / "again"
+    for cell in SEVEN:
+        build.build(cell, again)
+    assert sorted(p.name for p in drawn.iterdir()) == [f"{c}.gds" for c in SEVEN]
+    assert sorted(p.name for p in again.iterdir()) == [f"{c}.gds" for c in SEVEN]
+    for cell in SEVEN:
+        first = (drawn / f"{cell}.gds").read_bytes()
+        assert len(first) > 0
+        assert first == (again / f"{cell}.gds").read_bytes(), cell
+
+
+def test_a_fresh_process_gives_the_same_bytes(drawn, fresh):
+    folder, _ = fresh
+    assert sorted(p.name for p in folder.iterdir()) == [f"{c}.gds" for c in SEVEN]
+    for cell in SEVEN:
+        assert (folder / f"{cell}.gds").read_bytes() == (drawn / f"{cell}.gds").read_bytes(), cell
+
+
+def test_the_seven_cells_draw_within_the_budget(fresh):
+    _, seconds = fresh
+    print(f"\ncells: 7 cells drawn by `python -m idle_swing.cli cells` in a fresh process in {seconds:.2f} s wall "
+          f"(budget {BUDGET_S:.0f} s)")
+    assert seconds < BUDGET_S
+
+
+# (d) The drawn GDS ---------------------------------------------------------------------------------
+
+def load(path: Path) -> db.Layout:
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def region(layout: db.Layout, cell: db.Cell, ld: tuple[int, int]) -> db.Region:
+    index = layout.find_layer(*ld)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.shapes(index))
+
+
+def texts(layout: db.Layout, cell: db.Cell, ld: tuple[int, int]) -> list[tuple[str, db.Point]]:
+    index = layout.find_layer(*ld)
+    if index is None:
+        return []
+    return [(s.text.string, s.text.trans.disp) for s in cell.shapes(index).each() if s.is_text()]
+
+
+def holding(reg: db.Region, point: db.Point) -> list[db.Polygon]:
+    """The polygons of reg that hold point (on the edge counts)."""
+    return [p for p in reg.each() if p.inside(point)]
+
+
+def sites_of(cell: str) -> int:
+    return tomllib.loads((CELLS / f"{cell}.toml").read_text())["sites"]
+
+
+@pytest.fixture(scope="module")
+def gds(drawn):
+    def get(cell):
+        layout = load(drawn / f"{cell}.gds")
+        tops = layout.top_cells()
+        assert [t.name for t in tops] == [cell]
+        return layout, tops[0]
+    return get
+
+
+@pytest.mark.parametrize("cell", SEVEN)
+def test_one_top_cell_and_its_outline(gds, cell):
+    layout, top = gds(cell)
+    assert layout.dbu == pytest.approx(0.001)
+    assert layout.cells() == 1
+    width = sites_of(cell) * SITE_W
+    boundary = region(layout, top, L_PRBOUNDARY)
+    assert boundary.count() == 1
+    assert boundary.is_box()
+    assert boundary.bbox() == db.Box(0, 0, width, HEIGHT)
+
+
+@pytest.mark.parametrize("cell", SEVEN)
+def test_supply_labels_inside_their_rails(gds, cell):
+    layout, top = gds(cell)
+    width = sites_of(cell) * SITE_W
+    rails = {
+        "VSS": (L_M1, L_M1_PIN, L_M1_TEXT, db.Box(0, -RAIL_W // 2, width, RAIL_W // 2)),
+        "VDD": (L_M1, L_M1_PIN, L_M1_TEXT, db.Box(0, HEIGHT - RAIL_W // 2, width, HEIGHT + RAIL_W // 2)),
+        "VINT": (L_M2, L_M2_PIN, L_M2_TEXT, db.Box(0, VINT_Y - VINT_W // 2, width, VINT_Y + VINT_W // 2)),
+    }
+    for net, (metal, pin, text, rail) in rails.items():
+        found = [point for name, point in texts(layout, top, text) if name == net]
+        assert len(found) == 1, (net, found)
+        point = found[0]
+        # The rail is a pin shape of its own spanning the cell; the label lies on it and on the metal.
+        pins = holding(region(layout, top, pin), point)
+        assert [p.bbox() for p in pins] == [rail], net
+        assert holding(region(layout, top, metal), point), net
+        assert (db.Region(rail) - region(layout, top, metal)).is_empty(), net
+    # VINT is on Metal2 only; VDD and VSS on Metal1 only.
+    assert sorted(n for n, _ in texts(layout, top, L_M2_TEXT)) == ["VINT"]
+
+
+@pytest.mark.parametrize("cell", SEVEN)
+def test_each_signal_port_labelled_once_on_metal1(gds, cell):
+    layout, top = gds(cell)
+    ports = spice.read(CELLS / f"{cell}.spice", cell).ports
+    signals = [p for p in ports if p not in SUPPLIES]
+    labels = texts(layout, top, L_M1_TEXT)
+    assert sorted(n for n, _ in labels) == sorted(signals + ["VDD", "VSS"])
+    metal, pin = region(layout, top, L_M1), region(layout, top, L_M1_PIN)
+    for signal in signals:
+        points = [point for name, point in labels if name == signal]
+        assert len(points) == 1, signal
+        assert holding(pin, points[0]) and holding(metal, points[0]), signal
+
+
+@pytest.mark.parametrize("cell", SEVEN)
+def test_every_shape_on_the_5nm_grid(gds, cell):
+    layout, top = gds(cell)
+    counted = 0
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                points = [shape.text.trans.disp]
+            else:
+                polygon = shape.polygon
+                points = list(polygon.each_point_hull())
+                for hole in range(polygon.holes()):
+                    points += list(polygon.each_point_hole(hole))
+            for point in points:
+                assert point.x % GRID == 0 and point.y % GRID == 0, (layout.get_info(index), point)
+            counted += 1
+    assert counted > 0
+
+
+@pytest.mark.parametrize("cell", SEVEN)
+def test_thick_oxide_and_digibnd_cover_the_outline_plus_half_a_micron(gds, cell):
+    layout, top = gds(cell)
+    width = sites_of(cell) * SITE_W
+    wanted = db.Region(db.Box(-MARKER_EXT, -MARKER_EXT, width + MARKER_EXT, HEIGHT + MARKER_EXT))
+    for ld in (L_TGO, L_DIGIBND):
+        assert (wanted - region(layout, top, ld)).is_empty(), ld
+
+
+def test_hv_tap_implants(gds):
+    layout, top = gds("hv_tap")
+    activ = list(region(layout, top, L_ACTIV).each())
+    assert len(activ) == 2
+    n_tie = [p for p in activ if p.bbox().bottom >= WELL_Y]
+    p_tie = [p for p in activ if p.bbox().top <= WELL_Y]
+    assert len(n_tie) == 1 and len(p_tie) == 1
+    psd = region(layout, top, L_PSD)
+    assert (db.Region(n_tie[0]) & psd).is_empty()          # N+ tie in the VDD well: no pSD over it
+    assert (db.Region(p_tie[0]) - psd).is_empty()          # P+ tie on VSS: all of it under pSD
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no_kit.toml", "names no kit"),
+    ("kit_twice.toml", "names the kit 2 times"),
+])
+def test_a_configuration_must_name_the_kit_once(case, words):
+    with pytest.raises(build.ConfigError, match=words):
+        build.configured_kit(ROOT / "tests" / "cases" / "cells" / case)
+
+
+def test_the_project_configuration_names_the_kit():
+    assert build.configured_kit(ROOT / "signoff" / "idle_swing.toml") == "ihp-sg13g2"
