@@ -86,7 +86,7 @@ DEFECT = {"missing_schematic": None, "garbled_line": "hv_inv_x1.spice", "unknown
 def test_each_bad_case_folder_differs_from_the_cell_in_one_file_only(case):
     folder = CASES / case
     names = sorted(p.name for p in folder.iterdir())
-    wanted = ["hv_inv_x1.spice", "hv_inv_x1.toml", "hv_inv_x1.v"]
+    wanted = ["hv_inv_x1.spice", "hv_inv_x1.toml"]    # the drawer reads no Verilog
     if DEFECT[case] is None:
         wanted.remove("hv_inv_x1.spice")
     assert names == wanted
