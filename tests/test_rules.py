@@ -230,30 +230,21 @@ def test_missing_layer_file_raises_naming_it(tmp_path, rel):
         kit_layers(root)
 
 
-@pytest.mark.parametrize("rel,junk", [
-    (kitmod.JSON_FILE, '{ "drc_rules": { "grid": 0.005, '),
-    (kitmod.JSON_FILE, '{ "rules": {} }'),
-    (kitmod.MAXIMAL_FILE, "# nothing here\n"),
-    (kitmod.METALN_FILE, "# nothing here\n"),
-    (kitmod.OFFGRID_FILE, "# nothing here\n"),
+@pytest.mark.parametrize("rel,junk,reader", [
+    (kitmod.JSON_FILE, '{ "drc_rules": { "grid": 0.005, ', kit_rules),
+    (kitmod.JSON_FILE, '{ "rules": {} }', kit_rules),
+    (kitmod.MAXIMAL_FILE, "# nothing here\n", kit_rules),
+    (kitmod.METALN_FILE, "# nothing here\n", kit_rules),
+    (kitmod.OFFGRID_FILE, "# nothing here\n", kit_rules),
+    (kitmod.LYP_FILE, "<layer-properties><properties><name>Activ.drawing", kit_layers),
+    (kitmod.LYP_FILE, "<layer-properties></layer-properties>", kit_layers),
+    (kitmod.LAYERS_DEF_FILE, "# nothing here\n", kit_layers),
 ])
-def test_garbled_rule_file_raises_naming_it(tmp_path, rel, junk):
+def test_garbled_kit_file_raises_naming_it(tmp_path, rel, junk, reader):
     root, tech = fake_kit(tmp_path)
     (tech / rel).write_text(junk, encoding="utf-8")
     with pytest.raises(KitError, match=re.escape(rel.name)):
-        kit_rules(root)
-
-
-@pytest.mark.parametrize("rel,junk", [
-    (kitmod.LYP_FILE, "<layer-properties><properties><name>Activ.drawing"),
-    (kitmod.LYP_FILE, "<layer-properties></layer-properties>"),
-    (kitmod.LAYERS_DEF_FILE, "# nothing here\n"),
-])
-def test_garbled_layer_file_raises_naming_it(tmp_path, rel, junk):
-    root, tech = fake_kit(tmp_path)
-    (tech / rel).write_text(junk, encoding="utf-8")
-    with pytest.raises(KitError, match=re.escape(rel.name)):
-        kit_layers(root)
+        reader(root)
 
 
 def test_lyp_and_layers_def_that_differ_raise(tmp_path):
