@@ -11,7 +11,7 @@ from idle_swing import ROOT, lef, spice
 from idle_swing.draw import build
 from idle_swing.draw.canvas import DrawError
 
-SUPPLY_USE = {"VDD": "POWER", "VINT": "POWER", "VSS": "GROUND"}
+SUPPLY_USE = lef.SUPPLIES
 CONFIG = ROOT / "signoff" / "idle_swing.toml"
 
 

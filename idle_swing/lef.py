@@ -25,17 +25,20 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-LEF_VERSION = "5.8"
-SITE_NAME = "idle_hv"
-SITE_W = 480  # nm (dbu)
-ROW_H = 5880  # nm (dbu)
-DBU_UM = 0.001
+from idle_swing import rules as rule_table, template
 
-PR_BOUNDARY = (189, 4)
-DRAWING = 0
-TEXT = 25
-# GDS layer number -> routing layer name of the kit's technology LEF.
-METALS = ((8, "Metal1"), (10, "Metal2"))
+LEF_VERSION = "5.8"
+DBU_UM = 0.001
+# Site and layers come from the row template and the rule table, as the drawer's do.
+_RULES = rule_table.load()
+_ROW = template.derive(_RULES)
+SITE_NAME = template.SITE_NAME
+SITE_W = round(_ROW.site_w / DBU_UM)  # dbu
+ROW_H = round(_ROW.height / DBU_UM)   # dbu
+
+PR_BOUNDARY = _RULES.layer("prBoundary.boundary")
+# Routing layer name of the kit's technology LEF -> (drawing, text) GDS layers.
+METALS = tuple((name, _RULES.layer(name), _RULES.layer(f"{name}.text")) for name in ("Metal1", "Metal2"))
 
 CLASSES = (
     "CORE",
@@ -170,16 +173,16 @@ def _check_args(name: str, pins: dict, cell_class: str) -> None:
             raise LefError(name, f"pin {pin}: use {use}, a row supply {pin} is USE {SUPPLIES[pin]}")
 
 
-def _polygons(layout, cell, layer: int) -> list:
-    li = layout.find_layer(layer, DRAWING)
+def _polygons(layout, cell, layer: tuple[int, int]) -> list:
+    li = layout.find_layer(*layer)
     if li is None:
         return []
     polys = list(kdb.Region(cell.begin_shapes_rec(li)).merged().each())
     return sorted(polys, key=lambda p: (p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top, str(p)))
 
 
-def _labels(layout, cell, layer: int) -> list:
-    li = layout.find_layer(layer, TEXT)
+def _labels(layout, cell, layer: tuple[int, int]) -> list:
+    li = layout.find_layer(*layer)
     if li is None:
         return []
     out = []
@@ -238,10 +241,10 @@ def cell_lef(gds_path, cell_name: str, pins: dict, cell_class: str) -> str:
 
     pin_geo: dict = {p: {} for p in pins}  # pin -> layer name -> [polygon]
     obs: dict = {}  # layer name -> [polygon]
-    for layer, lname in METALS:
-        polys = _polygons(layout, cell, layer)
+    for lname, drawing, text_layer in METALS:
+        polys = _polygons(layout, cell, drawing)
         owner: dict = {}  # polygon index -> set of pin names
-        for text, pt in _labels(layout, cell, layer):
+        for text, pt in _labels(layout, cell, text_layer):
             where = f"{lname} label {text!r} at ({_num(pt.x)}, {_num(pt.y)})"
             if text not in pins:
                 raise LefError(cell_name, f"{where} is not a pin in the pin list")
@@ -282,13 +285,13 @@ def cell_lef(gds_path, cell_name: str, pins: dict, cell_class: str) -> str:
         if pin in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        for _, lname in METALS:
+        for lname, _, _ in METALS:
             if lname in pin_geo[pin]:
                 lines += _layer_block(lname, pin_geo[pin][lname], "      ")
         lines += ["    END", f"  END {pin}"]
     if obs:
         lines.append("  OBS")
-        for _, lname in METALS:
+        for lname, _, _ in METALS:
             if lname in obs:
                 lines += _layer_block(lname, obs[lname], "    ")
         lines.append("  END")
