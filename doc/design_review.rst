@@ -1,0 +1,185 @@
+Design review
+=============
+
+This table keeps each case that a review of the plan found, with its severity, its fix and the test or
+run that covers it. Where the part is not built yet, the last column names the part that will cover it,
+and the case stands as a row in ``signoff/pending`` until then.
+
+Severity is *function* when the part would not work or would fail the kit's checks, *specification*
+when a locked row would be misread or not measured, *check* when a test or fault could not catch what
+it names, and *budget* when CI time or the size of a step would overrun.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The input stage's PMOS has its source at V_int but sits in the NWell tied to VDD. Its
+       body effect leaves 9 nA where 13.9 µA flows with the body at the source, so the converter
+       does not switch. With VDD off and VINT on, its source junction conducts.
+     - function
+     - The template reserves a VINT island band at the VSS edge, NW.b1 away from any VDD well. The
+       converters' V_t and K are refitted at each device's real source-to-body voltage, and a
+       power-sequencing bench is added.
+     - ``tests/test_template.py::test_a_clearance_5nm_past_its_rule_is_that_rule_alone`` holds the
+       NW.b1 clearance of the island band. The drawn island, the refit and the power-sequencing
+       runs come with the K_r tool and the converters.
+   * - 2
+     - The first template numbers fail NW.c1 and pSD.i1 at the VDD edge, and a tap with its N+ tie
+       under the VDD rail fails NW.e1.
+     - function
+     - PMOS Activ ends 0.40 µm below the cell's top, NWell reaches 0.31 µm past the edge, and the
+       tap's N+ tie sits inside the PMOS band.
+     - The ``drc`` and ``abutment`` checks of ``signoff run`` in ``make test``, on every cell in
+       every flip.
+   * - 3
+     - The kit's ORFS platform sets PLACE_SITE and the tie cells after the design's config, so the
+       floorplan looks for kit cells.
+     - function
+     - The routed block runs from its own platform folder under ``build/`` with a committed
+       ``config.mk``.
+     - The routed block, with a test of the effective variables and the ``routed`` check.
+   * - 4
+     - The benches print no figure under the names the lock reads, so 18 of 22 binding rows read
+       as missing.
+     - specification
+     - Each converter has one ``conv_CELL`` deck that prints every locked figure, and the rails
+       bench prints the sum of the supply currents' magnitudes.
+     - ``benches/rails.sp`` for the tap and fill rows in ``make test``. The ``conv_`` benches
+       come with the converters.
+   * - 5
+     - RESET_B at 1.2 V reaches the bank's V_ext flip-flops, which read it as low and stay in
+       reset.
+     - function
+     - CLK and RESET_B each pass one ``ifsb_x4``, and the bank's input pins carry V_int levels.
+     - The bank, with ``logic`` on its pins and a bench that brings VINT up after VDD.
+   * - 6
+     - The fault ``vint_vext_swapped`` sits where the logic bench wires by name, and
+       ``equal_length_dropped`` has no locked skew bound, so neither fault can be caught.
+     - check
+     - The first fault is caught by the positional ``conv_ifsb_x1`` deck and a second copy by the
+       bank's LVS. The skew bound is locked from a written budget, and a hand Elmore estimate must
+       predict at least twice the bound without the constraint.
+     - The ``ifsb_x1`` converter for the first fault, and the bank's router and skew bench for the
+       second.
+   * - 7
+     - A leak from VDD into VINT makes the two supply currents cancel in a signed sum, so a
+       current row passes.
+     - specification
+     - Each current figure is the sum of the magnitudes of the VDD and VINT currents, and both are
+       also printed signed.
+     - ``tests/test_rails.py::test_rails_figures`` puts 1 MΩ between each pair of supplies and
+       reads each leak within 1 %. The converters' ``iq`` rows come with their benches.
+   * - 8
+     - The first CI split needs 90 to 150 minutes on two cores.
+     - budget
+     - CI has a budget of 100 core-minutes, and every stage prints its wall and CPU time.
+     - ``.ci/stage`` in every CI run, and ``doc/reports/ci_time.md`` from a run pinned to two
+       cores.
+   * - 9
+     - The flip-flop's 7 × 7 constraint tables need about 5,900 transients at two corners.
+     - budget
+     - Constraint tables are 3 × 3, bisection stops after a fixed count, and all points of an arc
+       run in one ngspice process.
+     - The characteriser, which prints its run counts and core-seconds, and the flip-flop.
+   * - 10
+     - The block needs tie and fill cells that came last, and two steps each held two large parts.
+     - budget
+     - The tie and fill cells came with the first cells, the routed block comes third, and the
+       converter faults come with ``ifsb_x1``.
+     - The order of work. The tie and fill cells pass ``drc``, ``lvs`` and ``lef`` in
+       ``make test`` today.
+   * - 11
+     - The bank's skew runs and proofs overrun the CI budget at two corners.
+     - budget
+     - The skew window is at most 40 ns with a stated step, and every proof has a conflict limit
+       with its measured time.
+     - The bank, with its times in ``doc/reports/ci_time.md``.
+   * - 12
+     - At K_r = 1 an inverted K_n/K_p gives the same numbers, so one hand check cannot catch it.
+     - check
+     - A second hand check at K_r = 4.
+     - The K_r tool's tests at K_r = 1 and K_r = 4.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - D passes one ``ifsb_x1`` and CLK passes an ``ifsb_x4`` with sixteen loads, so new data can
+       reach a bank flip-flop before the clock edge that launched it.
+     - function
+     - A D-to-CLK hold row in the bank's locked limits, a bench that changes D just after CLK, and
+       setup and hold at the bank's pins in its Liberty.
+     - The bank. Listed as ``review:bank:d_clk_hold``.
+   * - 2
+     - The flow buffers a V_int input port with a V_ext buffer, which reads a 1.2 V high as low,
+       yet DRC and LVS pass.
+     - function
+     - Input-port buffering is off, V_int nets are don't-touch, and a test of the final netlist
+       checks that each converter's A meets a V_int port.
+     - The routed block. Listed as ``review:block:vint_ports_unbuffered``.
+   * - 3
+     - An island PMOS whose drain is lifted towards V_ext forward-biases the VINT well.
+     - function
+     - No terminal of an island PMOS rises more than 0.3 V above VINT in any state or edge. The
+       locked rows ``*_island_lift`` bound it.
+     - ``benches/island_drain_lift.sp`` shows the case (results below). The converters' benches
+       measure the lift. Listed as ``review:converters:island_terminals``.
+   * - 4
+     - At 3.6 V an operating point solved afresh can land on the switched state of the feedback
+       pair, so the static-current rows pass on a converter that would not switch.
+     - specification
+     - The static currents are read after a real input edge, and the locked rows ``*_vout_err``
+       bound the output's distance from its correct rail.
+     - The converters' benches. Listed as ``review:converters:iq_after_edge``.
+
+Island drain-lift run
+---------------------
+
+``benches/island_drain_lift.sp`` biases one ``sg13_hv_pmos`` of W/L 1/0.45 with source, gate and
+NWell at 1.2 V and sweeps its drain, with the kit's typical models at 25 °C. The table gives the
+current magnitudes in µA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drain (V)
+     - 1.5
+     - 1.8
+     - 2.1
+     - 2.6
+     - 3.3
+   * - Into the VINT well
+     - 1.2e-8
+     - 4.6e-4
+     - 11.9
+     - 145.9
+     - 354.3
+   * - Through the channel
+     - 4.8e-3
+     - 4.19
+     - 25.9
+     - 61.4
+     - 125.6
+
+A hand diode estimate from the model card's junction saturation currents (``idsatrbot``,
+``idsatrsti``) and its series resistance (``rjundo`` plus ``rwello``, 3250 Ω) gives 146 µA at
+2.6 V, so the well current is the drain junction's. The PSP model has no vertical PNP, so the share
+that the substrate collects is not simulated. The first column is the 0.3 V bound of case 3.
