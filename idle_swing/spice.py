@@ -1,9 +1,4 @@
-"""Reader of the hand-written schematics `cells/CELL.spice`.
-
-A schematic holds one `.subckt CELL PORTS` with thick-oxide devices written as the kit writes them:
-`XMN1 drain gate source body sg13_hv_nmos w=1u l=0.45u [ng=1] [m=1]`. Anything else is an error that
-names the file and line: a garbled line is never passed over.
-"""
+"""Schematic reader."""
 from __future__ import annotations
 
 import re
@@ -46,20 +41,20 @@ class Subckt:
     path: Path | None = None
 
     def device(self, name: str) -> Device:
-        for dev in self.devices:
-            if dev.name == name:
-                return dev
+        for device in self.devices:
+            if device.name.lower() == name.lower():
+                return device
         raise SchematicError(f"{self.path}: {self.name} has no device {name}")
 
     def nets(self) -> set[str]:
         found = set(self.ports)
-        for dev in self.devices:
-            found |= {dev.d, dev.g, dev.s, dev.b}
+        for device in self.devices:
+            found |= {device.d, device.g, device.s, device.b}
         return found
 
 
 def value_um(text: str, where: str) -> float:
-    """A SPICE length in metres (with a scale suffix and an optional trailing 'm' for metre) as µm."""
+    """A SPICE length in metres as µm; a trailing 'm' after the scale is read as metre."""
     match = NUMBER.match(text.strip())
     if not match:
         raise SchematicError(f"{where}: '{text}' is not a length")
@@ -94,8 +89,11 @@ def read(path: Path | str, cell: str | None = None) -> Subckt:
     path = Path(path)
     if not path.is_file():
         raise SchematicError(f"{path}: no such schematic")
+
+    # Key names by lower case, as SPICE reads them; keep the first spelling
     found: dict[str, Subckt] = {}
     current: Subckt | None = None
+    spelling: dict[str, str] = {}
     for number, line in _logical_lines(path):
         where = f"{path}:{number}"
         words = line.split()
@@ -105,47 +103,62 @@ def read(path: Path | str, cell: str | None = None) -> Subckt:
                 raise SchematicError(f"{where}: .subckt inside .subckt {current.name}")
             if len(words) < 2:
                 raise SchematicError(f"{where}: .subckt without a name")
-            current = Subckt(words[1], [w for w in words[2:]], path=path)
+            current = Subckt(words[1], list(words[2:]), path=path)
             opened = number
-            if any("=" in p for p in current.ports):
+            if any("=" in port for port in current.ports):
                 raise SchematicError(f"{where}: parameters on the .subckt line are not used here")
+            spelling = {}
+            for port in current.ports:
+                if port.lower() in spelling:
+                    raise SchematicError(f"{where}: {current.name} lists the port {port} twice")
+                spelling[port.lower()] = port
         elif head == ".ends":
             if current is None:
                 raise SchematicError(f"{where}: .ends without .subckt")
-            if current.name in found:
+            if len(words) > 1 and words[1].lower() != current.name.lower():
+                raise SchematicError(f"{where}: .ends {words[1]} closes .subckt {current.name}")
+            if current.name.lower() in found:
                 raise SchematicError(f"{path}:{opened}: a second .subckt {current.name}")
-            found[current.name] = current
+            found[current.name.lower()] = current
             current = None
         elif head[0] in "xm":
             if current is None:
                 raise SchematicError(f"{where}: a device outside any .subckt")
-            current.devices.append(_device(words, where))
-        elif head in (".end",):
+            current.devices.append(_device(words, where, spelling))
+        elif head == ".end":
             continue
         else:
             raise SchematicError(f"{where}: cannot read '{line}'")
     if current is not None:
         raise SchematicError(f"{path}: .subckt {current.name} has no .ends")
+
+    # Pick the cell
     if cell is None:
         if len(found) != 1:
             raise SchematicError(f"{path}: {len(found)} subcircuits; name the one wanted")
         cell = next(iter(found))
-    if cell not in found:
+    if cell.lower() not in found:
         raise SchematicError(f"{path}: no .subckt {cell}")
-    sub = found[cell]
+    sub = found[cell.lower()]
     _check(sub)
     return sub
 
 
-def _device(words: list[str], where: str) -> Device:
+def _device(words: list[str], where: str, spelling: dict[str, str]) -> Device:
     name = words[0]
-    nodes = [w for w in words[1:] if "=" not in w]
-    params = [w for w in words[1:] if "=" in w]
+    nodes = [word for word in words[1:] if "=" not in word]
+    params = [word for word in words[1:] if "=" in word]
     if len(nodes) != 5:
         raise SchematicError(f"{where}: {name} needs drain gate source body and a model, found {' '.join(nodes)}")
-    d, g, s, b, model = nodes
+    *terminals, model = nodes
+    model = model.lower()
     if model not in MODELS:
-        raise SchematicError(f"{where}: {name} uses the unknown device model '{model}' (known: {', '.join(sorted(MODELS))})")
+        raise SchematicError(f"{where}: {name} uses the unknown device model '{nodes[-1]}' (known: {', '.join(sorted(MODELS))})")
+
+    # Spell each net as it was first written
+    d, g, s, b = (spelling.setdefault(net.lower(), net) for net in terminals)
+
+    # Read w, l, ng and m
     values: dict[str, str] = {}
     for param in params:
         key, _, text = param.partition("=")
@@ -171,9 +184,7 @@ def _device(words: list[str], where: str) -> Device:
 
 
 def _check(sub: Subckt) -> None:
-    names = [d.name for d in sub.devices]
-    twice = {n for n in names if names.count(n) > 1}
+    names = [device.name.lower() for device in sub.devices]
+    twice = sorted({device.name for device in sub.devices if names.count(device.name.lower()) > 1})
     if twice:
-        raise SchematicError(f"{sub.path}: {sub.name} names devices twice: {', '.join(sorted(twice))}")
-    if len(set(sub.ports)) != len(sub.ports):
-        raise SchematicError(f"{sub.path}: {sub.name} lists a port twice")
+        raise SchematicError(f"{sub.path}: {sub.name} names devices twice: {', '.join(twice)}")

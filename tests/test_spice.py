@@ -1,8 +1,4 @@
-"""Tests of idle_swing.spice, the reader of the schematics cells/CELL.spice.
-
-The seven schematics of the library are read as committed; the bad inputs are the small files under
-tests/cases/cells/spice/, each with one defect, and one non-UTF-8 file written to tmp_path.
-"""
+"""Schematic reader tests."""
 from __future__ import annotations
 
 import pytest
@@ -51,7 +47,7 @@ def test_each_schematic_reads_with_its_ports_and_sizes(cell):
     assert [d.name for d in sub.devices] == list(devices)
     for name, want in devices.items():
         assert fields(sub.device(name)) == want
-    # The default cell of a one-subcircuit file is that subcircuit.
+    # Default to the only subcircuit
     assert spice.read(CELLS / f"{cell}.spice").name == cell
 
 
@@ -173,3 +169,56 @@ def test_value_um(text, um):
 def test_value_um_rejects_what_is_no_length(text):
     with pytest.raises(SchematicError, match="here: .* is not a length"):
         spice.value_um(text, "here")
+
+
+@pytest.mark.parametrize("case, spelled", [
+    ("upper_first.spice", ("A", "Y", "VDD", "VSS", "net1")),
+    ("lower_first.spice", ("a", "y", "vdd", "vss", "NET1")),
+])
+def test_names_are_case_insensitive_and_keep_their_first_spelling(case, spelled):
+    a, y, vdd, vss, net1 = spelled
+    sub = spice.read(CASES / case)
+    assert sub.ports == [a, y, vdd, "VINT" if a == "A" else "vint", vss]
+    assert [d.name.lower() for d in sub.devices] == ["xmn0", "xmn1", "xmp0", "xmp1"]
+    assert fields(sub.device("XMN0")) == ("n", "sg13_hv_nmos", y, a, vss, vss, 1.0, 0.45, 1, 1)
+    assert fields(sub.device("xmp0")) == ("p", "sg13_hv_pmos", y, a, vdd, vdd, 2.0, 0.45, 1, 1)
+    assert sub.device("xmn1").d == sub.device("XMP1").d == net1
+    assert sub.nets() == {a, y, vdd, "VINT" if a == "A" else "vint", vss, net1}
+
+
+@pytest.mark.parametrize("case, asked", [
+    ("upper_first.spice", "upper_first"), ("upper_first.spice", "UPPER_FIRST"),
+    ("lower_first.spice", "lower_first"), ("lower_first.spice", "LOWER_FIRST"),
+])
+def test_a_cell_is_found_in_either_case(case, asked):
+    assert spice.read(CASES / case, asked).name.lower() == asked.lower()
+
+
+def test_a_library_cell_is_found_in_upper_case():
+    assert spice.read(CELLS / "hv_inv_x1.spice", "HV_INV_X1").name == "hv_inv_x1"
+
+
+def test_an_ends_that_names_another_subckt_fails_on_its_line():
+    fails("ends_other.spice", f"{CASES / 'ends_other.spice'}:4:", ".ends hv_inv_x1 closes .subckt ends_other")
+
+
+def test_a_bare_ends_closes_the_subckt():
+    sub = spice.read(CASES / "bare_ends.spice")
+    assert sub.name == "bare_ends"
+    assert [d.name for d in sub.devices] == ["XMN0"]
+
+
+@pytest.mark.parametrize("case, names", [
+    ("device_twice_upper_first.spice", "XMN0, xmn0"),
+    ("device_twice_lower_first.spice", "XMN0, xmn0"),
+])
+def test_a_device_named_twice_in_two_cases_fails(case, names):
+    fails(case, f"names devices twice: {names}")
+
+
+def test_a_port_listed_twice_in_two_cases_fails_on_its_line():
+    fails("port_twice.spice", ":2:", "lists the port a twice")
+
+
+def test_the_same_subckt_twice_in_two_cases_fails():
+    fails("second_subckt_case.spice", ":5:", "a second .subckt TWICE")
