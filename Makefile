@@ -1,7 +1,4 @@
-# idle-swing: build the library's views and sign them off.
-#   make          cells (GDS) and their LEF abstracts
-#   make test     unit tests, then `signoff run` whole, then the pending list
-# Everything built goes under build/; committed views (lef/) are refreshed with `make update-views`.
+# idle-swing build
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -19,17 +16,19 @@ DRAWER := $(wildcard idle_swing/*.py idle_swing/draw/*.py) tech/sg13g2_rules.tom
 
 all: cells lef
 
-# The virtual environment with the pinned packages of pyproject.toml.
+# Install the pinned packages
 venv: $(VENV_STAMP)
 $(VENV_STAMP): pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install --quiet --disable-pip-version-check $$(python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
 	touch $@
 
+# Draw the cells
 cells: $(GDS)
 build/gds/%.gds: cells/%.spice cells/%.toml $(DRAWER) | $(VENV_STAMP)
 	$(PYTHON) -m idle_swing.cli cells $*
 
+# Write the LEF views
 lef: $(LEFS)
 build/lef/site.lef: idle_swing/lef.py | $(VENV_STAMP)
 	@mkdir -p build/lef
@@ -37,28 +36,31 @@ build/lef/site.lef: idle_swing/lef.py | $(VENV_STAMP)
 build/lef/%.lef: build/gds/%.gds cells/%.v cells/%.spice cells/%.toml idle_swing/lef.py | $(VENV_STAMP)
 	$(PYTHON) -m idle_swing.cli lef $*
 
-# Copy the rebuilt LEF into the committed views (signoff's [[rebuilt]] holds them equal).
+# Refresh the committed LEF; signoff's rebuilt check holds them equal to build/lef
 update-views: lef
 	cp $(LEFS) lef/
 
+# Run the unit tests
 unit: | $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
-# signoff exits 0 on SIGNOFF OPEN (every failure stands in signoff/pending) and 1 on SIGNOFF FAIL.
+# Run signoff whole; it exits 0 on SIGNOFF OPEN too
 signoff: cells lef
 	signoff run signoff/idle_swing.toml
 
+# Print the pending list
 pending:
 	@echo "== signoff/pending: what is not met yet"
 	@cat signoff/pending
 
-# Each stage prints its wall and CPU time (.ci/stage). The pending list is printed whatever the verdict,
-# then make fails if signoff did.
+# Time each stage with .ci/stage
+# Print the pending list whatever the verdict, then fail if signoff failed
 test: | $(VENV_STAMP)
 	.ci/stage unit $(PYTHON) -m pytest -q tests
 	.ci/stage cells $(MAKE) --no-print-directory cells lef
 	status=0; .ci/stage signoff signoff run signoff/idle_swing.toml || status=$$?; \
 	echo "== signoff/pending: what is not met yet"; cat signoff/pending; exit $$status
 
+# Remove the build
 clean:
 	rm -rf build

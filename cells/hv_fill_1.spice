@@ -1,3 +1,3 @@
-* hv_fill_1: filler, 1 site(s) wide: rails, VINT strap, wells and implants only; no device.
+* hv_fill_1 schematic
 .subckt hv_fill_1 VDD VINT VSS
 .ends hv_fill_1

@@ -1,3 +1,3 @@
-* hv_fill_2: filler, 2 site(s) wide: rails, VINT strap, wells and implants only; no device.
+* hv_fill_2 schematic
 .subckt hv_fill_2 VDD VINT VSS
 .ends hv_fill_2

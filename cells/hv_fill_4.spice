@@ -1,3 +1,3 @@
-* hv_fill_4: filler, 4 site(s) wide: rails, VINT strap, wells and implants only; no device.
+* hv_fill_4 schematic
 .subckt hv_fill_4 VDD VINT VSS
 .ends hv_fill_4

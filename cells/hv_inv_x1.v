@@ -1,4 +1,4 @@
-// hv_inv_x1: Y = !A on V_ext (architecture section 4). Functional model.
+// hv_inv_x1 functional model
 `timescale 1ns/1ps
 `celldefine
 module hv_inv_x1 (A, Y);

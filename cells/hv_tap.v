@@ -1,4 +1,4 @@
-// hv_tap: no logic (well ties or filler); an empty module so that netlists which place it can be read.
+// hv_tap model, no logic
 `timescale 1ns/1ps
 `celldefine
 module hv_tap ();

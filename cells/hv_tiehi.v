@@ -1,4 +1,4 @@
-// hv_tiehi: L_HI = 1 on V_ext (architecture section 4). Functional model.
+// hv_tiehi functional model
 `timescale 1ns/1ps
 `celldefine
 module hv_tiehi (L_HI);

@@ -1,4 +1,4 @@
-// hv_tielo: L_LO = 0 on V_ext (architecture section 4). Functional model.
+// hv_tielo functional model
 `timescale 1ns/1ps
 `celldefine
 module hv_tielo (L_LO);

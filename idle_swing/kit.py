@@ -1,31 +1,4 @@
-"""Rule values and layer numbers read from the IHP SG13G2 kit under $PDK_ROOT.
-
-Sources, all under $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech:
-
-* drc/rule_decks/sg13g2_tech_default.json: the values the kit's main DRC deck
-  (drc/ihp-sg13g2.drc) reads as drc_rules['KEY'].  A JSON key is given the rule
-  name the decks print for it: 'NW_b1' -> 'NW.b1', 'Cnt_c_digibnd' ->
-  'Cnt.c.digibnd', 'Mim_c' -> 'MIM.c' (letter case as printed).  The generic
-  keys 'Mn_*' and 'Vn_*' are printed once per layer by beol/5_17_metaln.drc
-  (M2..M5) and beol/5_20_vian.drc (V2..V4); the layer ranges are read from
-  those two decks.  A key whose name no deck prints (a parameter such as
-  'M1_e_w', or 'NW_a1') is not a rule name and is left out.
-* drc/rule_decks/sg13g2_maximal.drc: an extra deck whose output("NAME",
-  "... = VALUE") strings carry values the main deck does not check (Gat.a3,
-  pSD.i1, NW.c1.dig ...).  An output string without "= VALUE" gives no value.
-* drc/rule_decks/geometry/3_1_offgrid.drc: 'GRID = 5.nm', a second source for
-  the JSON's 'grid'.
-* sg13g2.lyp: layer names 'Layer.purpose' and 'L/D' numbers; a '.drawing'
-  layer is also named by its layer name alone ('Activ').  Its drawing and pin
-  layers are checked against drc/rule_decks/layers_def.drc.
-
-Where two sources give a value for one name and they differ, the kit disagrees
-with itself on that rule: kit_rules() keeps no value for it, and looking the
-name up raises KitError naming both sources and both values.  (On the kit read
-here this is the case for AFil.b and GFil.j, two filler rules.)  A missing
-$PDK_ROOT, a missing or unreadable file or a file that cannot be parsed raises
-KitError naming the file.
-"""
+"""Kit rule and layer reader."""
 from __future__ import annotations
 
 import json
@@ -37,6 +10,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
+# Name the kit files under $PDK_ROOT
 TECH = Path(KIT, "libs.tech", "klayout", "tech")
 DECKS = Path("drc", "rule_decks")
 JSON_FILE = DECKS / "sg13g2_tech_default.json"
@@ -47,7 +21,7 @@ OFFGRID_FILE = DECKS / "geometry" / "3_1_offgrid.drc"
 LAYERS_DEF_FILE = DECKS / "layers_def.drc"
 LYP_FILE = Path("sg13g2.lyp")
 
-# Two values closer than this (µm) are the same value.
+# Treat values closer than this (µm) as equal
 SAME = 1e-9
 
 
@@ -56,14 +30,7 @@ class KitError(Exception):
 
 
 class KitRules(dict):
-    """Rule name -> value (µm, or µm² for area rules) as the kit gives it.
-
-    ``conflicts`` maps a name whose sources disagree to its [(source, value)];
-    such a name is held in no value: ``name in kit`` is True, ``kit[name]``
-    and ``kit.get(name)`` raise KitError.  ``novalue`` maps a name the kit
-    prints without a number to its source.  ``sources`` maps each name with a
-    value to the sources that gave it.
-    """
+    """Rule name -> value in µm (µm² for areas); a conflicting name is `in` but raises KitError on lookup."""
 
     def __init__(self, values, sources, conflicts, novalue):
         super().__init__(values)
@@ -134,18 +101,18 @@ _TEMPLATE = re.compile(r"#\{(\w+)\}")
 
 
 def _printed_patterns(decks: Path) -> list[tuple[re.Pattern, list[str]]]:
-    """Every rule name a deck prints, as (regex, literal parts) pairs.
-
-    A name built in a loop ('M#{met_no}.a') becomes a regex with a digit
-    group for each '#{..._no}' and a word group for any other '#{...}'.
-    """
+    """Every rule name a deck prints, as (regex, literal parts) pairs."""
     if not decks.is_dir():
         raise KitError(f"kit folder missing: {decks}")
+
+    # Collect the printed names
     names = set()
     for deck in sorted(decks.rglob("*.drc")):
         names.update(m.group(2) for m in _OUTPUT.finditer(_read(deck)))
     if not names:
         raise KitError(f"no rule names printed by any deck under {decks}")
+
+    # Match a loop name such as 'M#{met_no}.a': digits for '#{..._no}', a word for any other '#{...}'
     patterns = []
     for name in sorted(names):
         literals = _TEMPLATE.split(name)[0::2]
@@ -194,6 +161,7 @@ def _maximal_values(path: Path) -> tuple[dict, dict]:
     if not outputs:
         raise KitError(f"cannot parse kit file {path}: no output(\"NAME\", \"...\") calls")
     for name, said in outputs:
+        # Record a string without "= VALUE" as giving no value
         m = _VALUE_AT_END.search(said)
         if not m:
             novalue[name] = path.name
@@ -215,6 +183,7 @@ def _offgrid_grid(path: Path) -> float:
 
 def kit_rules(pdk_root=None) -> KitRules:
     """Kit rule name (as the decks print it) -> value in µm (µm² for areas)."""
+    # Read the sources
     tech = tech_dir(pdk_root)
     json_path = tech / JSON_FILE
     maximal_path = tech / MAXIMAL_FILE
@@ -234,6 +203,8 @@ def kit_rules(pdk_root=None) -> KitRules:
         else:
             novalue[name] = source
 
+    # Name each JSON key as the decks print it ('NW_b1' -> 'NW.b1', 'Mn_a' -> 'M2.a' .. 'M5.a')
+    # and drop keys no deck prints, which are parameters rather than rules
     for key, value in json_rules.items():
         source = f"{json_path.name} '{key}'"
         if key == "grid":
@@ -249,6 +220,7 @@ def kit_rules(pdk_root=None) -> KitRules:
             if name is not None:
                 give(name, source, value)
 
+    # Add the values only the maximal deck prints (Gat.a3, pSD.i1 ...)
     max_values, max_novalue = _maximal_values(maximal_path)
     for name, value in max_values.items():
         give(name, maximal_path.name, value)
@@ -256,8 +228,10 @@ def kit_rules(pdk_root=None) -> KitRules:
         if name not in said:
             novalue.setdefault(name, source)
 
+    # Add the off-grid deck's GRID as a second source of grid
     give("grid", OFFGRID_FILE.name, _offgrid_grid(tech / OFFGRID_FILE))
 
+    # Hold no value where sources disagree, as they do on AFil.b and GFil.j
     values, sources, conflicts = {}, {}, {}
     for name, given in said.items():
         first = given[0][1]
@@ -275,11 +249,8 @@ _SOURCE = re.compile(r"\s*(\d+)/(\d+)\s*")
 
 
 def kit_layers(pdk_root=None) -> dict[str, tuple[int, int]]:
-    """Kit layer name -> (GDS layer, datatype), from the kit's .lyp.
-
-    Names are the .lyp's 'Layer.purpose' ('Metal1.pin', 'Metal1.text',
-    'prBoundary.boundary'); a '.drawing' layer is also named 'Layer' alone.
-    """
+    """Kit layer name -> (GDS layer, datatype), from the kit's .lyp."""
+    # Read the .lyp
     tech = tech_dir(pdk_root)
     lyp = tech / LYP_FILE
     try:
@@ -296,6 +267,8 @@ def kit_layers(pdk_root=None) -> dict[str, tuple[int, int]]:
         if not m:
             raise KitError(f"cannot parse kit file {lyp}: layer {name} has source {source!r}")
         ld = (int(m.group(1)), int(m.group(2)))
+
+        # Name a '.drawing' layer also by its layer name alone ('Activ')
         names = [name]
         if name.endswith(".drawing"):
             names.append(name[: -len(".drawing")])
@@ -306,7 +279,7 @@ def kit_layers(pdk_root=None) -> dict[str, tuple[int, int]]:
     if not layers:
         raise KitError(f"cannot parse kit file {lyp}: no layers")
 
-    # The DRC decks' own layer table must agree with the .lyp.
+    # Check the .lyp against the DRC decks' layer table
     layers_def = tech / LAYERS_DEF_FILE
     by_lower = {n.lower(): n for n in layers}
     purposes = {"drw": "drawing", "pin": "pin"}
@@ -327,5 +300,4 @@ def kit_layers(pdk_root=None) -> dict[str, tuple[int, int]]:
 
 
 def kit_table(pdk_root=None) -> dict:
-    """{'kit': 'ihp-sg13g2', 'rules': kit_rules(), 'layers': kit_layers()}."""
     return {"kit": KIT, "rules": kit_rules(pdk_root), "layers": kit_layers(pdk_root)}

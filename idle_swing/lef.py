@@ -1,22 +1,4 @@
-"""LEF 5.8 views of idle-swing cells: the row site and one MACRO per drawn cell.
-
-The MACRO is read from the cell's GDS with klayout.db:
-
-* SIZE is the prBoundary (189/4) rectangle, which must sit at the origin, be one row (5.88 um)
-  high and a whole number of sites (0.48 um) wide. Wells and implants that reach past the
-  outline do not count.
-* A text on Metal1/Metal2 text (8/25, 10/25) in the cell itself names every merged drawn polygon
-  (8/0, 10/0, all hierarchy levels, flattened) that holds the text's point (edges included).
-  Polygons that touch, also at a single corner, are one merged polygon.
-  Those polygons are the pin's PORT, written as RECTs (horizontal strips, stacked strips of
-  equal x range joined); only pieces that are not rectilinear are written as POLYGON.
-* Every other Metal1/Metal2 polygon goes to OBS. A pin polygon is a whole merged polygon,
-  so no OBS shape touches pin metal on the same layer.
-
-Layer names are those of the kit's technology LEF (sg13g2_tech.lef: Metal1, Metal2).
-Numbers are written with 3 decimals from integer database units (dbu 0.001 um);
-the output has no dates and a fixed order, so one GDS always gives the same bytes.
-"""
+"""LEF views of the cells."""
 from __future__ import annotations
 
 import argparse
@@ -29,7 +11,7 @@ from idle_swing import rules as rule_table, template
 
 LEF_VERSION = "5.8"
 DBU_UM = 0.001
-# Site and layers come from the row template and the rule table, as the drawer's do.
+# Take the site and layers from the row template and rule table, as the drawer does
 _RULES = rule_table.load()
 _ROW = template.derive(_RULES)
 SITE_NAME = template.SITE_NAME
@@ -37,7 +19,7 @@ SITE_W = round(_ROW.site_w / DBU_UM)  # dbu
 ROW_H = round(_ROW.height / DBU_UM)   # dbu
 
 PR_BOUNDARY = _RULES.layer("prBoundary.boundary")
-# Routing layer name of the kit's technology LEF -> (drawing, text) GDS layers.
+# Map the routing layers of the kit's technology LEF to (drawing, text) GDS layers
 METALS = tuple((name, _RULES.layer(name), _RULES.layer(f"{name}.text")) for name in ("Metal1", "Metal2"))
 
 CLASSES = (
@@ -51,14 +33,14 @@ CLASSES = (
 )
 DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT", "FEEDTHRU")
 USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
-# Row supplies: drawn across the full cell width, so they abut in a row.
+# Give the row supplies their USE and SHAPE ABUTMENT (drawn the full cell width)
 SUPPLIES = {"VDD": "POWER", "VINT": "POWER", "VSS": "GROUND"}
 
 _BAD_NAME_CHARS = set(' \t\r\n;#"')
 
 
 class LefError(Exception):
-    """A cell whose LEF view cannot be written; the message names the cell and the reason."""
+    """A cell whose LEF view cannot be written."""
 
     def __init__(self, cell: str, reason: str):
         super().__init__(f"{cell}: {reason}")
@@ -67,7 +49,7 @@ class LefError(Exception):
 
 
 def _num(v: int) -> str:
-    """Integer dbu (nm) as microns with exactly 3 decimals, no float rounding."""
+    """Integer dbu (nm) as µm with 3 decimals, free of float rounding."""
     sign = "-" if v < 0 else ""
     a = abs(v)
     return f"{sign}{a // 1000}.{a % 1000:03d}"
@@ -78,7 +60,6 @@ def _header() -> str:
 
 
 def site_lef() -> str:
-    """The text of the site LEF (a complete LEF file)."""
     return (
         _header()
         + "\n"
@@ -92,16 +73,12 @@ def site_lef() -> str:
 
 
 def write_site(path) -> None:
-    """Write the SITE idle_hv LEF file to path."""
     Path(path).write_text(site_lef(), encoding="ascii", newline="\n")
 
 
 def lef_library(macros: list[str]) -> str:
-    """A complete LEF file holding the given MACRO texts, in the given order."""
+    """A complete LEF file of the given MACRO texts, in order."""
     return _header() + "".join("\n" + m for m in macros) + "\nEND LIBRARY\n"
-
-
-# ---------------------------------------------------------------- reading the GDS
 
 
 def _load(gds_path, cell_name: str):
@@ -127,6 +104,8 @@ def _boundary(layout, cell, name: str) -> kdb.Box:
     if li is not None:
         shapes = [s for s in cell.shapes(li).each() if s.is_box() or s.is_polygon() or s.is_path()]
     tag = f"prBoundary {PR_BOUNDARY[0]}/{PR_BOUNDARY[1]}"
+
+    # Require one rectangle at the origin, a whole number of sites wide and one row high
     if not shapes:
         raise LefError(name, f"no {tag} shape in the cell")
     if len(shapes) > 1:
@@ -192,11 +171,9 @@ def _labels(layout, cell, layer: tuple[int, int]) -> list:
     return sorted(out, key=lambda lp: (lp[0], lp[1].x, lp[1].y))
 
 
-# ---------------------------------------------------------------- geometry to LEF shapes
-
-
 def _pieces(polys: list) -> tuple[list, list]:
     """Rectangles (x1, y1, x2, y2) and non-rectilinear pieces (point tuples) covering polys."""
+    # Cut into horizontal strips
     rects, others = [], []
     for poly in polys:
         for sp in poly.decompose_trapezoids(kdb.Polygon.TD_simple):
@@ -205,7 +182,7 @@ def _pieces(polys: list) -> tuple[list, list]:
                 rects.append((b.left, b.bottom, b.right, b.top))
             else:
                 others.append(tuple(c for pt in sp.each_point() for c in (pt.x, pt.y)))
-    # Join strips stacked on each other with the same x range.
+    # Join stacked strips of equal x range
     rects.sort(key=lambda r: (r[0], r[2], r[1], r[3]))
     joined: list = []
     for r in rects:
@@ -226,15 +203,8 @@ def _layer_block(layer_name: str, polys: list, indent: str) -> list[str]:
     return lines
 
 
-# ---------------------------------------------------------------- the MACRO
-
-
 def cell_lef(gds_path, cell_name: str, pins: dict, cell_class: str) -> str:
-    """One LEF MACRO for cell_name in gds_path.
-
-    pins maps pin name -> (direction, use) in the order the pins are written. Every pin must be
-    labelled in the GDS and every label must be a pin. Raises LefError on any inconsistency.
-    """
+    """One LEF MACRO; pins maps name -> (direction, use) in written order."""
     _check_args(cell_name, pins, cell_class)
     layout, cell = _load(gds_path, cell_name)
     box = _boundary(layout, cell, cell_name)
@@ -242,7 +212,10 @@ def cell_lef(gds_path, cell_name: str, pins: dict, cell_class: str) -> str:
     pin_geo: dict = {p: {} for p in pins}  # pin -> layer name -> [polygon]
     obs: dict = {}  # layer name -> [polygon]
     for lname, drawing, text_layer in METALS:
+        # Merge the metal of all hierarchy levels; polygons touching at a corner become one
         polys = _polygons(layout, cell, drawing)
+
+        # Give each top-cell label the merged polygons under its point, edges included
         owner: dict = {}  # polygon index -> set of pin names
         for text, pt in _labels(layout, cell, text_layer):
             where = f"{lname} label {text!r} at ({_num(pt.x)}, {_num(pt.y)})"
@@ -263,6 +236,8 @@ def cell_lef(gds_path, cell_name: str, pins: dict, cell_class: str) -> str:
                     f"({_num(b.left)} {_num(b.bottom)} {_num(b.right)} {_num(b.top)})",
                 )
             pin_geo[next(iter(names))].setdefault(lname, []).append(polys[i])
+
+        # Send unlabelled polygons to OBS; a whole merged polygon is pin or OBS, never both
         rest = [p for i, p in enumerate(polys) if i not in owner]
         if rest:
             obs[lname] = rest
@@ -271,6 +246,7 @@ def cell_lef(gds_path, cell_name: str, pins: dict, cell_class: str) -> str:
     if unlabelled:
         raise LefError(cell_name, f"pin(s) {', '.join(unlabelled)} have no label on Metal1 or Metal2")
 
+    # Write the MACRO
     lines = [
         f"MACRO {cell_name}",
         f"  CLASS {cell_class} ;",
@@ -300,12 +276,9 @@ def cell_lef(gds_path, cell_name: str, pins: dict, cell_class: str) -> str:
 
 
 def write_cell_lef(path, gds_path, cell_name: str, pins: dict, cell_class: str) -> None:
-    """Write a complete LEF file holding the one MACRO of cell_name."""
+    """Write a LEF file holding the one MACRO of cell_name."""
     text = lef_library([cell_lef(gds_path, cell_name, pins, cell_class)])
     Path(path).write_text(text, encoding="ascii", newline="\n")
-
-
-# ---------------------------------------------------------------- command line
 
 
 def _pin_arg(s: str):
@@ -334,6 +307,7 @@ def main(argv=None) -> int:
     ap.add_argument("-o", "--output", help="LEF file to write (default: standard output)")
     args = ap.parse_args(argv)
 
+    # Collect the pins in order
     pins: dict = {}
     for name, spec in args.pin:
         if name in pins:

@@ -1,15 +1,4 @@
-"""The library's rule table, tech/sg13g2_rules.toml, and its comparison with the kit.
-
-    rules = load()
-    rules["Gat.a3"]        # 0.45 (µm; µm² for area rules)
-    rules.layer("Activ")   # (1, 0)
-    rules.grid             # 0.005
-
-The table is TOML: ``kit = "ihp-sg13g2"``, then one key per rule named as the
-kit's DRC decks print it (``"Gat.a3" = 0.45``, ``grid = 0.005``), then a
-``[layers]`` table of ``Name = [layer, datatype]``.  Anything else raises
-RulesError.  compare() lists where a table and the kit differ.
-"""
+"""Rule table."""
 from __future__ import annotations
 
 import math
@@ -22,7 +11,7 @@ from .kit import KIT
 
 DEFAULT_PATH = ROOT / "tech" / "sg13g2_rules.toml"
 
-# Two rule values differing by more than this (µm) differ.
+# Treat rule values within this (µm) as equal
 TOLERANCE = 0.0001
 
 
@@ -50,9 +39,13 @@ class Rules:
         """Check a TOML-shaped mapping and make a Rules of it."""
         if not isinstance(data, Mapping):
             raise RulesError(f"{source}: not a table")
+
+        # Check the kit
         kit = data.get("kit")
         if kit != KIT:
             raise RulesError(f"{source}: kit = {kit!r}, this library is drawn for {KIT!r}")
+
+        # Read the [layers] table
         layers_in = data.get("layers")
         if not isinstance(layers_in, Mapping) or not layers_in:
             raise RulesError(f"{source}: no [layers] table")
@@ -63,6 +56,8 @@ class Rules:
                                for x in ld)):
                 raise RulesError(f"{source}: layer {name} = {ld!r} is not [layer, datatype]")
             layers[name] = (ld[0], ld[1])
+
+        # Read every other key as a rule value
         rules = {}
         for name, value in data.items():
             if name in ("kit", "layers"):
@@ -117,22 +112,19 @@ def load(path=None) -> Rules:
 
 
 def compare(ours, kit: Mapping) -> list[str]:
-    """Differences between a rule table and the kit; empty when they agree.
-
-    ours: a Rules, or a TOML-shaped mapping (checked as load() checks a file).
-    kit: {'rules': name -> value, 'layers': name -> (layer, datatype)}, as
-    idle_swing.kit.kit_table() returns.  Each rule and layer of ours must be in
-    the kit with the same value (within TOLERANCE µm) or number.  A name on
-    which the kit disagrees with itself raises KitError.
-    """
+    """Differences between a rule table and kit.kit_table(); empty when they agree."""
     if not isinstance(ours, Rules):
         ours = Rules.from_dict(ours)
     if not isinstance(kit, Mapping) or "rules" not in kit or "layers" not in kit:
         raise TypeError("kit must be {'rules': ..., 'layers': ...} as kit.kit_table() returns")
     kit_rules, kit_layers = kit["rules"], kit["layers"]
+
+    # Compare the kit names
     diffs = []
     if "kit" in kit and kit["kit"] != ours.kit:
         diffs.append(f"kit: ours {ours.kit!r}, kit {kit['kit']!r}")
+
+    # Compare the rules
     for name, value in ours.rules.items():
         if name not in kit_rules:
             novalue = getattr(kit_rules, "novalue", {})
@@ -141,11 +133,15 @@ def compare(ours, kit: Mapping) -> list[str]:
             else:
                 diffs.append(f"{name}: the kit has no rule {name}")
             continue
+
+        # Look up the kit value; raises KitError where the kit disagrees with itself
         theirs = kit_rules[name]
         if not _is_number(theirs):
             diffs.append(f"{name}: the kit gives {theirs!r}; ours {value}")
         elif abs(value - theirs) > TOLERANCE:
             diffs.append(f"{name}: ours {value}, kit {theirs}")
+
+    # Compare the layers
     for name, ld in ours.layers.items():
         if name not in kit_layers:
             diffs.append(f"layer {name}: the kit has no layer {name}")

@@ -1,17 +1,12 @@
-"""The row template of architecture §3: every number of the row, each derived from the rule table where a
-rule sets it.
-
-Coordinates are µm in the cell's own frame: x = 0 at the left edge, y = 0 on the VSS edge, y = HEIGHT on
-the VDD edge. Rows flip (SYMMETRY Y), so a neighbouring row meets this one mirrored across either edge.
-"""
+"""Row template."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from idle_swing import rules as rule_table
 
-# Track pitches of the kit's routing grid (ORFS make_tracks at x pitch 0.48 on Metal2, y pitch 0.42 on
-# Metal1/Metal3): the site is one Metal2 pitch wide and 14 Metal1 pitches high.
+# Match the ORFS routing tracks (x 0.48 on Metal2, y 0.42 on Metal1/Metal3): a site is one Metal2
+# pitch wide and 14 Metal1 pitches high
 X_PITCH = 0.48
 Y_PITCH = 0.42
 SITE_NAME = "idle_hv"
@@ -19,13 +14,15 @@ ROW_TRACKS = 14
 
 
 def snap(value: float, grid: float = 0.005) -> float:
-    """value on the manufacturing grid (rounded to the nearest point)."""
+    """Round value to the nearest manufacturing grid point."""
     return round(round(value / grid) * grid, 4)
 
 
+# Measure in µm from the cell's lower-left corner: y = 0 on the VSS edge, y = height on the VDD edge.
+# Rows flip (SYMMETRY Y), so a neighbouring row meets this one mirrored across either edge.
 @dataclass(frozen=True)
 class Template:
-    """The numbers of the row. `derive()` builds it from the rule table; tests perturb copies."""
+    """The numbers of the row."""
     site_w: float
     height: float
     rail_w: float                 # Metal1 VSS/VDD rails, centred on the edges
@@ -52,12 +49,11 @@ class Template:
         return snap(self.tap_pitch_sites * self.site_w)
 
     def pin_xs(self, sites: int) -> list[float]:
-        """Centres of the vertical tracks inside a cell `sites` wide."""
+        """Centres of the vertical tracks in a cell `sites` wide."""
         return [snap(self.site_w / 2 + self.site_w * k) for k in range(sites)]
 
 
 def derive(rules: rule_table.Rules | None = None) -> Template:
-    """The template from the rule table (architecture §3)."""
     r = rules or rule_table.load()
     island_top = 1.22                                   # island NWell band reserved at the VSS edge
     well_y = snap(island_top + r["NW.b1"])              # 1.22 + 1.8 = 3.02
@@ -85,45 +81,47 @@ def derive(rules: rule_table.Rules | None = None) -> Template:
 
 
 def clearances(t: Template, r: rule_table.Rules) -> list[tuple[str, float, float]]:
-    """(rule, drawn, required) for each clearance that sets the row's height, in this row and in the
-    mirrored rows across the VSS and VDD edges."""
+    """(rule, drawn, required) of each clearance that sets the row height, mirrored rows included."""
     out = [
-        # VINT island band against the VDD well of the same row (different nets).
+        # Keep the VINT island band off the VDD well (different nets)
         ("NW.b1", t.well_y - t.island_top, r["NW.b1"]),
-        # NMOS gates below the pSD edge, PMOS gates above it.
+        # Keep NMOS gates below the pSD edge, PMOS gates above it
         ("pSD.j1", t.well_y - t.n_hi, r["pSD.j1"]),
         ("pSD.i1", t.p_lo - t.well_y, r["pSD.i1"]),
-        # PMOS gates inside the pSD that ends on the VDD edge (the mirrored row's pSD merges with it).
+        # Keep PMOS gates inside the pSD ending on the VDD edge, where the mirrored row's pSD merges
         ("pSD.i1", t.height - t.p_hi, r["pSD.i1"]),
-        # NWell enclosure of P+ Activ at the VDD edge and at the side edges (DigiBnd values).
+        # Enclose P+ Activ in NWell at the VDD and side edges (DigiBnd values)
         ("NW.c1.dig", t.nwell_top - t.p_hi, r["NW.c1.dig"]),
         ("NW.c1.dig", t.p_lo - t.well_y, r["NW.c1.dig"]),
         ("NW.c1.dig", t.p_side + t.nwell_side, r["NW.c1.dig"]),
-        # N+ Activ below the VDD well.
+        # Keep N+ Activ below the VDD well
         ("NW.d1.dig", t.well_y - t.n_hi, r["NW.d1.dig"]),
-        # Mirrored row across the VSS edge: its VINT island reaches y = 0 from below.
+        # Clear the mirrored VINT island, which reaches y = 0 from below
         ("NW.d1.dig", t.n_lo, r["NW.d1.dig"]),
-        # Mirrored row across the VDD edge: its PMOS Activ stands as far above the edge as ours below.
+        # Space PMOS Activ from its mirror across the VDD edge
         ("Act.b", 2 * (t.height - t.p_hi), r["Act.b"]),
-        # Mirrored row across the VSS edge: NMOS Activ facing NMOS Activ.
+        # Space NMOS Activ from its mirror across the VSS edge
         ("Act.b", 2 * t.n_lo, r["Act.b"]),
-        # P+ Activ inside pSD at a side edge where the row ends.
+        # Keep P+ Activ inside pSD where the row ends
         ("pSD.c", t.p_side, r["pSD.c"]),
-        # Rails and strap.
+        # Size the rails and strap
         ("M1.a", t.rail_w, r["M1.a"]),
         ("M2.a", t.vint_w, r["M2.a"]),
-        # VINT strap clear of the lowest pin access point (a Via1 on Metal2 there).
+        # Clear the VINT strap of the lowest pin's Via1 landing on Metal2
         ("M2.b", (min(t.pin_ys) - r["V1.a"] / 2 - r["M2.c1"]) - (t.vint_y + t.vint_w / 2), r["M2.b"]),
     ]
     return out
 
 
 def violations(t: Template, r: rule_table.Rules) -> list[str]:
-    """Clearances below their rule (by more than half a grid step), as readable lines."""
+    """Clearances below their rule by more than half a grid step, and off-grid numbers."""
+    # Check the clearances
     bad = []
     for rule, drawn, need in clearances(t, r):
         if drawn < need - r.grid / 2:
             bad.append(f"{rule}: {drawn:.3f} um drawn, {need:.3f} um required")
+
+    # Check the grid and the track count
     for name in ("height", "site_w", "n_lo", "n_hi", "p_lo", "p_hi", "well_y", "vint_y", "island_top", "nwell_top"):
         value = getattr(t, name)
         if abs(value - snap(value, r.grid)) > 1e-6:

@@ -1,26 +1,4 @@
-"""Test-only runner: one plain ngspice bench at one corner, with stand-in cells.
-
-Used by the unit tests of the benches (tests/test_rails.py). It is not the sign-off: `signoff sim`
-and `signoff run` run the benches on the extracted cells; this file only lets a test feed a deck
-with stand-in subcircuits and read back what it prints.
-
-What is assumed about signoff's handling of a deck (its manual, `signoff help spec`: "signoff
-supplies the models, temperature, seed, parameters and cells, and drops the deck's own copies of
-models and cells"; the layout below is the one `signoff sim CONFIG rails --schematic` wrote as
-run.sp in a scratch copy of this project):
-  - the deck's title line is replaced by a header holding the corner's model libraries, `.temp`,
-    `.param vdd=...`, one `.param NAME=VALUE` for each of the corner's params, and an `.include`
-    of the cells' netlists; `{vdd}` and `{vint}` in the deck are then ordinary ngspice parameters;
-  - the deck's own `.lib`/`.include` lines and its `.subckt` copies of the cells are dropped.
-Here the header holds only `.lib cornerMOShv.lib mos_<process>` (found through the kit's
-.spiceinit sourcepath, PDK=ihp-sg13g2), not signoff's other corner libraries (MOSlv, RES, CAP, HBT,
-DIO): stand-ins made of ideal elements and sg13_hv devices need no more. The seed option is not set.
-
-A run raises BenchError, and never returns a default, on: a non-zero exit, any line of output that
-starts with "error" (ngspice's "Error: ..." and "ERROR, ..."), a `name = value` line whose value is
-not a number, a value that is nan or infinite, one name printed twice with different values, a
-name asked for that was not printed, and a time-out.
-"""
+"""Bench runner for the tests."""
 
 from __future__ import annotations
 
@@ -34,8 +12,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
-# A figure line as a deck prints it with echo, print or .meas: `name = value`, and for some
-# .meas kinds trailing `key= value` pairs (`from= 0 to= 1e-09`, `at= ...`, `targ= ...`).
+# Figure line `name = value`; some .meas kinds add `key= value` pairs (`from= 0 to= 1e-09`)
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$")
 _TRAILER = re.compile(r"^(?:[A-Za-z_]+\s*=\s*\S+\s*)*$")
 _ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
@@ -46,7 +23,7 @@ class BenchError(RuntimeError):
 
 
 def parse_figures(output: str) -> dict[str, float]:
-    """Read every `name = value` line of ngspice's output; raise on one that is not a number."""
+    """Read every `name = value` line; raise on a value that is no finite number."""
     figures: dict[str, float] = {}
     for line in output.splitlines():
         m = _FIGURE.match(line)
@@ -69,7 +46,7 @@ def parse_figures(output: str) -> dict[str, float]:
 
 
 def _strip_deck(deck_text: str, cell_names: set[str]) -> str:
-    """Drop the title line, the deck's .lib/.include lines and its .subckt copies of the cells."""
+    """Drop the title line, .lib and .include lines and the deck's copies of the cells."""
     lines = deck_text.splitlines()[1:]
     kept: list[str] = []
     skipping = False
@@ -109,10 +86,7 @@ def run_deck(
     names: list[str] | None = None,
     timeout: float = 60.0,
 ) -> dict[str, float]:
-    """Run `deck` at one corner with the subcircuits of `cells`; return {name: value}.
-
-    `names`, when given, must all be printed. Raises BenchError on any failure.
-    """
+    """Run `deck` at one corner with the stand-in cells; raise BenchError on any failure."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
@@ -122,6 +96,8 @@ def run_deck(
     deck_text = Path(deck).read_text()
     cells_text = Path(cells).read_text()
 
+    # Mirror the header signoff writes over the title line; load only the MOShv library,
+    # since ideal and sg13_hv stand-ins need no other, and set no seed
     header = [
         f"* benchrun: {Path(deck).name} at {process}, vdd {vdd} V, {temp} C",
         f".lib cornerMOShv.lib mos_{process}",
@@ -132,6 +108,7 @@ def run_deck(
     header.append(".include cells.spice")
     body = _strip_deck(deck_text, _subckt_names(cells_text))
 
+    # Run in a scratch folder with the kit's .spiceinit
     with tempfile.TemporaryDirectory(prefix="benchrun_") as tmp:
         work = Path(tmp)
         shutil.copy(spiceinit, work / ".spiceinit")
@@ -149,6 +126,8 @@ def run_deck(
             )
         except subprocess.TimeoutExpired:
             raise BenchError(f"ngspice timed out after {timeout} s on {deck}") from None
+
+    # Refuse a non-zero exit, an error line and a missing figure
     output = proc.stdout + "\n" + proc.stderr
     if proc.returncode != 0:
         raise BenchError(f"ngspice exited {proc.returncode} on {deck}:\n{output}")

@@ -1,12 +1,4 @@
-"""Tests of the cell drawer (idle_swing.draw.build and `python -m idle_swing.cli cells`).
-
-(a) bad inputs through the command line: each exits non-zero, says why on stderr and writes nothing.
-    The inputs are the folders under tests/cases/cells/ (copies of cells/hv_inv_x1.* with one defect),
-    tests/cases/nokit.toml and tests/cases/cells/nokit_include.toml.
-(b) the same sources give the same GDS bytes, in this process and in a fresh one with another hash seed.
-(c) the seven cells draw in under 10 s wall in a fresh process.
-(d) what each drawn GDS holds: outline, rails and their labels, signal labels, grid, markers, tap implants.
-"""
+"""Cell drawer tests."""
 from __future__ import annotations
 
 import os
@@ -26,9 +18,9 @@ CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases" / "cells"
 SEVEN = ["hv_fill_1", "hv_fill_2", "hv_fill_4", "hv_inv_x1", "hv_tap", "hv_tiehi", "hv_tielo"]
 SUPPLIES = ("VDD", "VINT", "VSS")
-BUDGET_S = 10.0            # the issue's budget for drawing the seven cells in a fresh process
+BUDGET_S = 10.0            # seconds for the seven cells in a fresh process
 
-# Architecture section 3, in database units (1 nm).
+# Row template in database units (1 nm)
 SITE_W, HEIGHT = 480, 5880
 RAIL_W, VINT_Y, VINT_W = 480, 840, 400
 WELL_Y = 3020
@@ -62,7 +54,7 @@ def test_the_library_draws_these_seven_cells():
     assert cli.drawn_cells(CELLS) == SEVEN
 
 
-# (a) Bad inputs ---------------------------------------------------------------------------------------
+# Bad inputs ---------------------------------------------------------------------------------------
 
 BAD = {
     # case: (arguments after `cells`, what stderr must say)
@@ -72,13 +64,13 @@ BAD = {
                      [f"{CASES / 'garbled_line' / 'hv_inv_x1.spice'}:5:", "XMP0 needs drain gate source body"]),
     "unknown_model": (["hv_inv_x1", "--folder", CASES / "unknown_model"],
                       [f"{CASES / 'unknown_model' / 'hv_inv_x1.spice'}:4:", "unknown device model 'nokit_nmos'"]),
-    # The configuration cases name no cell: every cell of cells/ must be refused.
+    # Configuration cases name no cell, so all seven are refused
     "nokit": (["--config", ROOT / "tests" / "cases" / "nokit.toml"],
               ["names the kit 'nokit'", "drawn for ihp-sg13g2 only"]),
     "nokit_include": (["--config", CASES / "nokit_include.toml"],
                       ["names the kit 'nokit'", "drawn for ihp-sg13g2 only"]),
 }
-# The file of each folder case that holds the defect; its other files equal those of cells/.
+# Defect file of each folder case; its other files equal those of cells/
 DEFECT = {"missing_schematic": None, "garbled_line": "hv_inv_x1.spice", "unknown_model": "hv_inv_x1.spice"}
 
 
@@ -125,11 +117,11 @@ def test_bad_input_adds_no_file_to_an_existing_folder(case, tmp_path, capsys):
     assert files_under(tmp_path / "build") == {"gds", "gds/keep.txt"}
 
 
-# (b) and (c) Determinism and time ---------------------------------------------------------------------
+# Determinism and time ---------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory) -> Path:
-    """The seven cells drawn in this process."""
+    """Seven cells drawn in this process."""
     out = tmp_path_factory.mktemp("drawn")
     for cell in SEVEN:
         build.build(cell, out)
@@ -138,7 +130,7 @@ def drawn(tmp_path_factory) -> Path:
 
 @pytest.fixture(scope="module")
 def fresh(tmp_path_factory):
-    """The seven cells drawn by the command line in a fresh process with another hash seed: (folder, s)."""
+    """(folder, seconds) of a command-line draw in a fresh process with another hash seed."""
     work = tmp_path_factory.mktemp("fresh")
     seed = "4242" if os.environ.get("PYTHONHASHSEED") != "4242" else "2424"
     start = time.perf_counter()
@@ -174,7 +166,7 @@ def test_the_seven_cells_draw_within_the_budget(fresh):
     assert seconds < BUDGET_S
 
 
-# (d) The drawn GDS ---------------------------------------------------------------------------------
+# The drawn GDS ---------------------------------------------------------------------------------
 
 def load(path: Path) -> db.Layout:
     layout = db.Layout()
@@ -197,7 +189,7 @@ def texts(layout: db.Layout, cell: db.Cell, ld: tuple[int, int]) -> list[tuple[s
 
 
 def holding(reg: db.Region, point: db.Point) -> list[db.Polygon]:
-    """The polygons of reg that hold point (on the edge counts)."""
+    """Polygons of reg holding point, edge included."""
     return [p for p in reg.each() if p.inside(point)]
 
 
@@ -240,12 +232,12 @@ def test_supply_labels_inside_their_rails(gds, cell):
         found = [point for name, point in texts(layout, top, text) if name == net]
         assert len(found) == 1, (net, found)
         point = found[0]
-        # The rail is a pin shape of its own spanning the cell; the label lies on it and on the metal.
+        # Check the rail pin spans the cell and the label lies on pin and metal
         pins = holding(region(layout, top, pin), point)
         assert [p.bbox() for p in pins] == [rail], net
         assert holding(region(layout, top, metal), point), net
         assert (db.Region(rail) - region(layout, top, metal)).is_empty(), net
-    # VINT is on Metal2 only; VDD and VSS on Metal1 only.
+    # Check VINT is the only Metal2 label
     assert sorted(n for n, _ in texts(layout, top, L_M2_TEXT)) == ["VINT"]
 
 

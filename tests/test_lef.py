@@ -1,7 +1,4 @@
-"""Tests of idle_swing.lef: site and MACRO text, the error cases, and a read by the kit's OpenROAD.
-
-The GDS inputs are built in tmp_path with klayout.db from tests/cases/lef/row_cell.toml.
-"""
+"""LEF writer tests."""
 from __future__ import annotations
 
 import copy
@@ -30,7 +27,7 @@ def _um(v: float) -> int:
 
 
 def build(path: Path, case: dict | None = None, reverse: bool = False) -> Path:
-    """Write the cell of case (default: the row cell) to path as GDS, dbu 0.001 um."""
+    """Write case (default: the row cell) to path as GDS, dbu 0.001 um."""
     case = CASE if case is None else case
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -84,7 +81,7 @@ def text(gds) -> str:
     return cell_lef(gds, NAME, PINS, "CORE")
 
 
-# ---------------------------------------------------------------- site
+# Site
 
 
 def test_site(tmp_path):
@@ -97,7 +94,7 @@ def test_site(tmp_path):
     assert t.endswith("END LIBRARY\n") and "\r" not in t
 
 
-# ---------------------------------------------------------------- the macro
+# Macro
 
 
 def test_header(text):
@@ -188,7 +185,7 @@ def test_obs_holds_unlabelled_metal_only(text):
 
 
 def test_ring_with_hole_is_rects(tmp_path):
-    # an unlabelled Metal1 ring drawn as four overlapping bars: the hole stays open
+    # Draw an unlabelled Metal1 ring as four overlapping bars; the hole stays open
     ring = [
         ["8/0", 0.20, 4.90, 0.80, 5.05],
         ["8/0", 0.20, 5.25, 0.80, 5.40],
@@ -207,12 +204,12 @@ def test_ring_with_hole_is_rects(tmp_path):
 
 
 def test_kissing_corner_joins_the_pin(tmp_path):
-    # a piece touching A's lower-left corner (0.20, 2.00) in one point is A's metal
+    # Touch A's lower-left corner (0.20, 2.00) in one point: A's metal
     kiss = ["8/0", 0.00, 1.70, 0.20, 2.00]
     t = cell_lef(build(tmp_path / "k.gds", variant(boxes=boxes_with([kiss]))), NAME, PINS, "CORE")
     assert "RECT 0.000 1.700 0.200 2.000 ;" in block(t, "PIN A", "END A")
     assert "1.700" not in block(t, "OBS", "END")
-    # 1 nm away it is a separate piece and goes to OBS
+    # Move it 1 nm away: a separate piece in OBS
     apart = ["8/0", 0.00, 1.70, 0.199, 2.00]
     t = cell_lef(build(tmp_path / "a.gds", variant(boxes=boxes_with([apart]))), NAME, PINS, "CORE")
     assert "RECT 0.000 1.700 0.199 2.000 ;" in block(t, "OBS", "END")
@@ -235,7 +232,7 @@ def test_classes(gds, cls):
     assert cell_lef(gds, NAME, PINS, cls).splitlines()[1] == f"  CLASS {cls} ;"
 
 
-# ---------------------------------------------------------------- determinism
+# Determinism
 
 
 def test_deterministic(tmp_path):
@@ -251,7 +248,7 @@ def test_deterministic(tmp_path):
     assert p1.read_text() == lef_library([a])
 
 
-# ---------------------------------------------------------------- errors
+# Errors
 
 
 def fails(tmp_path, case, match, pins=PINS, cls="CORE"):
@@ -312,13 +309,13 @@ def test_label_not_in_pins_fails(tmp_path):
 
 
 def test_label_without_metal_fails(tmp_path):
-    # 1 nm left of A's left edge (x = 0.20)
+    # Label A 1 nm left of its metal edge (x = 0.20)
     labels = [lb if lb[1] != "A" else ["8/25", "A", 0.199, 2.50] for lb in CASE["labels"]]
     fails(tmp_path, variant(labels=labels), r"Metal1 label 'A' at \(0.199, 2.500\) has no Metal1 under it")
 
 
 def test_label_on_wrong_metal_fails(tmp_path):
-    # VINT labelled on Metal1 text: no Metal1 at y = 0.84 x = 0.72
+    # Label VINT on Metal1 text, where no Metal1 lies
     labels = [lb if lb[1] != "VINT" else ["8/25", "VINT", 0.72, 0.84] for lb in CASE["labels"]]
     fails(tmp_path, variant(labels=labels), "'VINT' .* has no Metal1 under it")
 
@@ -329,7 +326,7 @@ def test_short_two_labels_one_polygon_fails(tmp_path):
 
 
 def test_short_through_kissing_corner_fails(tmp_path):
-    # a piece labelled Y touching A at one corner shorts A and Y; 1 nm away it does not
+    # Touch A at one corner with a piece labelled Y: a short; 1 nm away it is none
     labels = CASE["labels"] + [["8/25", "Y", 0.10, 1.80]]
     fails(tmp_path, variant(boxes=boxes_with([["8/0", 0.00, 1.70, 0.20, 2.00]]), labels=labels), "short: labels A, Y")
     ok = build(tmp_path / "ok.gds", variant(boxes=boxes_with([["8/0", 0.00, 1.70, 0.199, 2.00]]), labels=labels))
@@ -338,7 +335,7 @@ def test_short_through_kissing_corner_fails(tmp_path):
 
 
 def test_short_through_rail_fails(tmp_path):
-    # Y's bar extended down onto the VSS rail
+    # Extend Y's bar down onto the VSS rail
     boxes = boxes_with([["8/0", 1.00, 0.00, 1.26, 1.60]])
     fails(tmp_path, variant(boxes=boxes), "short: labels VSS, Y")
 
@@ -391,7 +388,7 @@ def test_bad_arguments_fail(gds, pins, cls, match):
         cell_lef(gds, NAME, pins, cls)
 
 
-# ---------------------------------------------------------------- command line
+# Command line
 
 
 def _cli_args(gds, out):
@@ -430,7 +427,7 @@ def test_cli_bad_pin_spec_exits_nonzero(tmp_path, gds):
     assert e.value.code != 0
 
 
-# ---------------------------------------------------------------- the kit's OpenROAD reads it
+# Read by the kit's OpenROAD
 
 
 def run_openroad(tmp_path: Path, cell_lef_path: Path, cell: str) -> list[str]:
@@ -453,7 +450,7 @@ def run_openroad(tmp_path: Path, cell_lef_path: Path, cell: str) -> list[str]:
 
 
 def openroad_problems(lines: list[str]) -> list[str]:
-    # OpenROAD's LEF messages do not always name the file, so any warning or error counts.
+    # Count any warning or error: OpenROAD's LEF messages do not always name the file
     return [s for s in lines if "[ERROR" in s or "[WARNING" in s or s.startswith("Error")]
 
 
@@ -474,7 +471,7 @@ def test_openroad_reads_our_lef(tmp_path, gds):
 
 
 def test_openroad_check_sees_a_bad_lef(tmp_path, gds):
-    # the same check on a LEF with a layer and a site the kit does not have must report them
+    # Give the LEF a layer and a site the kit lacks; the check must report both
     lef = tmp_path / "bad.lef"
     good = lef_library([cell_lef(gds, NAME, PINS, "CORE")])
     lef.write_text(good.replace("LAYER Metal2", "LAYER nokit_metal").replace("SITE idle_hv", "SITE nokit_site"))

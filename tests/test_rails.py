@@ -1,11 +1,4 @@
-"""Tests of benches/rails.sp with stand-in cells (tests/cases/rails/) at the typical corner.
-
-The figure is |I(VDD)| + |I(VINT)| in nA for each of hv_tap, hv_fill_1, hv_fill_2, hv_fill_4.
-With 1 Mohm inside one cell at vdd 3.3 V, vint 1.2 V:
-  VDD to VINT: 2.1 uA out of VDD plus 2.1 uA into VINT = 4200 nA (the leak counts twice),
-  VINT to VSS: 1200 nA, VDD to VSS: 3300 nA,
-and every open cell reads below the 0.001 nA row at the same time.
-"""
+"""Rails bench tests."""
 
 from __future__ import annotations
 
@@ -25,7 +18,7 @@ CELLS = ["hv_tap", "hv_fill_1", "hv_fill_2", "hv_fill_4"]
 NAMES = [f"{cell}_ileak" for cell in CELLS]
 LIMIT_NA = 0.001  # the locked rows hv_*_ileak, max in nA
 
-# The locked corner typ_1p20V_3p30V_25C (signoff/idle_swing.limits.toml).
+# Locked corner typ_1p20V_3p30V_25C
 TYP = dict(process="tt", vdd=3.3, temp=25, params={"vint": 1.2})
 
 
@@ -34,7 +27,7 @@ def rails(stand_ins: str, deck: Path = DECK, **kw) -> dict[str, float]:
 
 
 def assert_only(figures: dict[str, float], expected: dict[str, float]) -> None:
-    """Cells in `expected` read their value within 1 %; every other cell reads below the row."""
+    """Cells in `expected` read their value within 1 %, all others below the row."""
     for cell in CELLS:
         value = figures[f"{cell}_ileak"]
         if cell in expected:
@@ -43,6 +36,8 @@ def assert_only(figures: dict[str, float], expected: dict[str, float]) -> None:
             assert 0 <= value < LIMIT_NA, (cell, value)
 
 
+# 1 Mohm at vdd 3.3 V, vint 1.2 V: VDD to VINT 4200 nA (the leak counts in both terms),
+# VINT to VSS 1200 nA, VDD to VSS 3300 nA
 @pytest.mark.parametrize(
     "stand_ins, expected",
     [
@@ -50,13 +45,13 @@ def assert_only(figures: dict[str, float], expected: dict[str, float]) -> None:
         ("tap_vdd_vint.spice", {"hv_tap": 4200.0}),
         ("tap_vint_vss.spice", {"hv_tap": 1200.0}),
         ("tap_vdd_vss.spice", {"hv_tap": 3300.0}),
-        # the same leaks in other cells, so a swapped pairing of sources and cells shows
+        # Repeat the leaks in other cells to catch swapped sources
         ("fill2_vdd_vint.spice", {"hv_fill_2": 4200.0}),
         ("fill1_vint_vss.spice", {"hv_fill_1": 1200.0}),
         ("fill4_vdd_vss.spice", {"hv_fill_4": 3300.0}),
-        # two unequal leaks at once, each in its own cell
+        # Two unequal leaks in two cells at once
         ("two_leaks.spice", {"hv_fill_1": 4200.0, "hv_fill_4": 1200.0}),
-        # either side of the 0.001 nA row: 3.3 V over 3e12 ohm and over 3.6667e12 ohm
+        # Either side of the 0.001 nA row: 3.3 V over 3e12 and 3.6667e12 ohm
         ("fill4_just_past.spice", {"hv_fill_4": 0.0011}),
         ("fill4_just_under.spice", {"hv_fill_4": 0.0009}),
     ],
@@ -66,7 +61,7 @@ def test_rails_figures(stand_ins, expected):
 
 
 def test_vdd_vint_leak_signed_currents():
-    """The VDD-to-VINT leak: VDD delivers 2.1 uA, VINT takes 2.1 uA back; the sum of magnitudes is 4200."""
+    """VDD delivers 2.1 uA and VINT takes it back."""
     figures = rails("tap_vdd_vint.spice")
     assert figures["hv_tap_ivdd"] == pytest.approx(2100.0, rel=0.01)
     assert figures["hv_tap_ivint"] == pytest.approx(-2100.0, rel=0.01)
@@ -89,7 +84,7 @@ def test_garbled_line_fails():
 
 
 def test_ngspice_error_fails():
-    # hv_fill_4 is not defined in the stand-ins: ngspice stops on an unknown subcircuit
+    # Leave hv_fill_4 out: ngspice stops on an unknown subcircuit
     with pytest.raises(BenchError):
         rails("three_cells.spice")
 

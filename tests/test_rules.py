@@ -1,12 +1,4 @@
-"""tech/sg13g2_rules.toml against the IHP SG13G2 kit under $PDK_ROOT.
-
-The first test is the one that matters: every rule value and layer number the
-drawer uses equals the kit's.  The others show that the comparison and the
-readers fail on each kind of fault: a value 5 nm off either way (one read from
-the kit's JSON value table, one from the extra deck's output strings), a rule
-name the kit lacks, a layer number off by one, a kit that disagrees with
-itself, a missing or garbled kit file, a garbled or wrong-kit table.
-"""
+"""Rule table against the kit."""
 import re
 import shutil
 from pathlib import Path
@@ -22,7 +14,7 @@ from idle_swing.rules import RulesError, compare, load
 CASES = ROOT / "tests" / "cases" / "rules"
 TABLE = ROOT / "tech" / "sg13g2_rules.toml"
 
-# The rules and layers the drawer needs (task brief); the table must hold each.
+# Rules and layers the drawer uses
 NEEDED_RULES = """grid Act.a Act.b Act.c Act.d Gat.a3 Gat.a4 Gat.b Gat.b1 Gat.c Gat.d Gat.e
 Cnt.a Cnt.b Cnt.c Cnt.c.digibnd Cnt.d Cnt.e Cnt.f Cnt.g1 Cnt.g2 M1.a M1.b M1.c M1.c1 M1.d M1.e
 M2.a M2.b M2.c M2.c1 M2.d M2.e V1.a V1.b V1.c V1.c1 pSD.a pSD.b pSD.c pSD.c1 pSD.d pSD.d1
@@ -31,7 +23,7 @@ NW.f1.digibnd TGO.a TGO.b TGO.c TGO.d TGO.e TGO.f LU.a LU.b""".split()
 NEEDED_LAYERS = """Activ GatPoly Cont nSD Metal1 Metal1.pin Metal1.text Metal2 Metal2.pin
 Metal2.text pSD DigiBnd Via1 NWell ThickGateOx prBoundary.boundary""".split()
 
-# A rule whose kit value comes from the JSON only, and one from the extra deck only.
+# Rules the kit gives in the JSON only and in the extra deck only
 FROM_JSON = "NW.b1"
 FROM_DECK = "NW.c1.dig"
 
@@ -47,7 +39,7 @@ def ours():
 
 
 def edit_table(tmp_path, pattern, replacement, name="edited.toml"):
-    """A copy of the table with one line changed (exactly one match)."""
+    """Copy of the table with exactly one line changed."""
     text, n = re.subn(pattern, replacement, TABLE.read_text(encoding="utf-8"),
                       count=0, flags=re.MULTILINE)
     assert n == 1, f"{pattern!r} matched {n} lines of {TABLE}"
@@ -61,7 +53,7 @@ def set_rule(tmp_path, name, value):
 
 
 def fake_kit(tmp_path):
-    """A copy of the kit files kit.py reads, under tmp_path as PDK_ROOT."""
+    """Copy of the kit files kit.py reads, under tmp_path as PDK_ROOT."""
     real = kitmod.tech_dir()
     tech = tmp_path / "pdk" / kitmod.TECH
     shutil.copytree(real / kitmod.DECKS, tech / kitmod.DECKS)
@@ -75,7 +67,7 @@ def edit_kit_file(path, pattern, replacement):
     path.write_text(text, encoding="utf-8")
 
 
-# 1. The table equals the kit.
+# Table against the kit
 
 def test_table_equals_kit(ours, kit):
     diffs = compare(ours, kit)
@@ -93,7 +85,7 @@ def test_test_rules_come_from_the_sources_they_stand_for(kit):
     assert kit["rules"].sources[FROM_DECK] == [kitmod.MAXIMAL_FILE.name]
 
 
-# 2. The table API.
+# Table API
 
 def test_rules_api(ours):
     assert ours["Gat.a3"] == pytest.approx(0.45)
@@ -111,7 +103,7 @@ def test_unknown_rule_or_layer_raises_keyerror_naming_it(ours):
         ours.layer("Metal9")
 
 
-# 3. A value off by 5 nm, either way, fails; within the tolerance it does not.
+# Value 5 nm off either way, and the tolerance
 
 @pytest.mark.parametrize("name", [FROM_JSON, FROM_DECK])
 @pytest.mark.parametrize("delta", [+0.005, -0.005])
@@ -138,7 +130,7 @@ def test_kit_side_change_fails_for_json_and_deck_values(tmp_path, ours):
     assert sorted(d.split(":")[0] for d in diffs) == sorted([FROM_JSON, FROM_DECK]), diffs
 
 
-# 4. A rule name the kit lacks, or a rule the kit prints without a value, fails.
+# Rule the kit lacks or gives no value
 
 def test_rule_name_the_kit_lacks_fails(tmp_path, kit):
     path = edit_table(tmp_path, r'^("Gat\.e" = \S+.*)$', r'\1' + '\n"Gat.z9" = 0.3')
@@ -152,7 +144,7 @@ def test_rule_the_kit_gives_no_value_fails(ours, kit):
     assert len(diffs) == 1 and diffs[0].startswith("Cnt.g: the kit gives no value")
 
 
-# 5. A layer number off by one fails (layer and datatype, up and down).
+# Layer number off by one
 
 @pytest.mark.parametrize("line,new", [
     (r"^Activ = \[1, 0\]", "Activ = [2, 0]"),
@@ -170,7 +162,7 @@ def test_layer_the_kit_lacks_fails(tmp_path, kit):
     assert compare(load(path), kit) == ["layer Activ.nope: the kit has no layer Activ.nope"]
 
 
-# 6. The kit disagreeing with itself raises, whichever source moved.
+# Kit that disagrees with itself
 
 @pytest.mark.parametrize("which", ["json", "deck"])
 def test_kit_sources_that_differ_raise(tmp_path, ours, which):
@@ -197,7 +189,7 @@ def test_json_grid_and_offgrid_deck_differ_raise(tmp_path):
         kit_rules(root)["grid"]
 
 
-# 7. A missing or garbled kit fails with KitError naming what is wrong.
+# Missing or garbled kit
 
 def test_empty_pdk_root_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
@@ -255,7 +247,7 @@ def test_lyp_and_layers_def_that_differ_raise(tmp_path):
         kit_layers(root)
 
 
-# 8. A garbled, wrong-kit or malformed table fails.
+# Garbled, wrong-kit or malformed table
 
 @pytest.mark.parametrize("case", ["garbled.toml", "nokit.toml", "nokitline.toml",
                                   "nonnumber.toml", "badlayer.toml"])

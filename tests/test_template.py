@@ -1,7 +1,4 @@
-"""Tests of idle_swing.template: the numbers of architecture section 3, the clearances that set the row's
-height (each moved 5 nm past its rule and 5 nm the safe way), the grid and track checks, and the tap pitch
-against LU.a/LU.b with the tie Activ of the drawn hv_tap.
-"""
+"""Row template tests."""
 from __future__ import annotations
 
 import dataclasses
@@ -20,18 +17,18 @@ STEP = 0.005                      # one grid step past or short of a rule
 
 
 def with_rules(**values) -> rule_table.Rules:
-    """A copy of the rule table with some values replaced (to keep one clearance from masking another)."""
+    """Copy of the rule table with some values replaced."""
     return rule_table.Rules(RULES.kit, {**RULES.rules, **values}, RULES.layers, source="test copy")
 
 
 def rules_broken(t: template.Template, r: rule_table.Rules = RULES) -> list[str]:
-    """The rule names (or 'grid', 'tracks') of the violations of t, sorted."""
+    """Sorted rule names (or 'grid', 'tracks') that t violates."""
     return sorted({line.split(":")[0] for line in template.violations(t, r)})
 
 
-# Section 3 -------------------------------------------------------------------------------------------
+# Derived numbers -------------------------------------------------------------------------------------
 
-def test_derive_gives_the_numbers_of_section_3():
+def test_derive_gives_the_template_numbers():
     expected = {
         "site_w": 0.48, "height": 5.88, "rail_w": 0.48, "well_y": 3.02,
         "n_lo": 0.31, "n_hi": 2.62, "p_lo": 3.42, "p_hi": 5.48,
@@ -53,9 +50,7 @@ def test_the_derived_template_has_no_violation():
 
 
 # Clearances that set the height -------------------------------------------------------------------------
-#
-# Each case: (rule, the change that puts the clearance at `rule + delta`), delta = -STEP (past) or +STEP
-# (safe). The change is computed from the rule table so that each case sits one grid step from its rule.
+# Each case: (rule, change that puts the clearance at rule + delta); delta is -STEP (past) or +STEP (safe)
 
 def _island_top(t, r, d):      # NW.b1: island band (0 .. island_top) to the VDD well at well_y
     return {"island_top": snap(t.well_y - r["NW.b1"] - d)}
@@ -122,9 +117,9 @@ def test_a_clearance_at_its_rule_is_clean(case):
     assert template.violations(dataclasses.replace(T, **change(T, RULES, 0.0)), RULES) == []
 
 
-# Act.b across the mirrored edges. Two edges move together, so the drawn space moves 10 nm a grid step.
-# With the real table a stricter rule on the same edge also fires (NW.d1.dig at the VSS edge, pSD.i1 at
-# the VDD edge); a table copy with that one rule at 0 shows Act.b alone.
+# Act.b across the mirrored edges
+# Mirrored edges move together, so the drawn space moves 10 nm a grid step. A stricter rule on the same
+# edge also fires (NW.d1.dig at VSS, pSD.i1 at VDD); set it to 0 in a table copy to see Act.b alone.
 
 def test_act_b_across_the_vss_edge():
     half = RULES["Act.b"] / 2                                   # 0.105: n_lo at the limit
@@ -163,11 +158,7 @@ def test_a_height_of_no_whole_number_of_tracks_is_reported():
 # Tap pitch against LU.a and LU.b -----------------------------------------------------------------------
 
 def tie_reach(ties: dict[str, tuple[float, float]], pitch: float) -> dict[str, float]:
-    """For taps placed `pitch` µm apart (centre to centre), the greatest distance (µm) from a point of the
-    row between two taps to the nearer tie, for each tie given by its Activ x extent (x0, x1) in the
-    tap's frame. Between the right end of one tie and the left end of the next the gap is
-    pitch - (x1 - x0); the point farthest from both is its middle. Points are taken in the tie's own y
-    band (the PMOS or NMOS band), so the distance is along the row."""
+    """Farthest distance (µm) from a row point to the nearer tie, per tie (x0, x1), taps `pitch` µm apart."""
     if not ties:
         raise ValueError("no tie: the tap holds no tie Activ")
     reach = {}
@@ -176,13 +167,13 @@ def tie_reach(ties: dict[str, tuple[float, float]], pitch: float) -> dict[str, f
             raise ValueError(f"tie {name}: empty extent ({x0}, {x1})")
         if pitch < x1 - x0:
             raise ValueError(f"tie {name}: {x1 - x0} um wide, more than the pitch {pitch} um")
+        # Take the middle of the gap between neighbouring ties, along the tie's own band
         reach[name] = (pitch - (x1 - x0)) / 2
     return reach
 
 
 def pitch_holds(ties: dict[str, tuple[float, float]], pitch: float, limits: dict[str, float]) -> bool:
-    """Every point between two taps within its tie's latch-up limit (LU.a for the N+ well tie, LU.b for
-    the P+ substrate tie)."""
+    """Every point between two taps within LU.a of an N+ tie and LU.b of a P+ tie."""
     reach = tie_reach(ties, pitch)
     if set(reach) != set(limits):
         raise ValueError(f"ties {sorted(reach)} and limits {sorted(limits)} differ")
@@ -194,7 +185,7 @@ LIMITS = {"N+": RULES["LU.a"], "P+": RULES["LU.b"]}
 
 @pytest.fixture(scope="module")
 def tap_ties(tmp_path_factory) -> dict[str, tuple[float, float]]:
-    """x extents (µm) of the tie Activ of hv_tap, read from the GDS the drawer writes."""
+    """x extents (µm) of the tie Activ in the drawn hv_tap."""
     out = tmp_path_factory.mktemp("tap")
     path = build.build("hv_tap", out)
     layout = db.Layout()

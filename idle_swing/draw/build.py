@@ -1,5 +1,4 @@
-"""Build a cell's layout from its schematic `cells/CELL.spice`, its recipe `cells/CELL.toml` and the
-template, and write `build/gds/CELL.gds`. Nothing is written for a cell that fails."""
+"""Cell builder."""
 from __future__ import annotations
 
 import os
@@ -21,7 +20,7 @@ class ConfigError(Exception):
 
 
 def configured_kit(config: Path) -> str:
-    """The kit that a signoff configuration names, following its includes."""
+    """The kit a signoff configuration names, includes followed."""
     seen: set[Path] = set()
 
     def kits_of(path: Path) -> list[str]:
@@ -45,6 +44,7 @@ def configured_kit(config: Path) -> str:
             found += kits_of(ROOT / name)
         return found
 
+    # Require the one kit this library is drawn for
     kits = kits_of(Path(config))
     if len(kits) != 1:
         raise ConfigError(f"{config}: names {'no kit' if not kits else 'the kit ' + str(len(kits)) + ' times'}; a configuration names it once")
@@ -71,6 +71,7 @@ def recipe(cell: str, folder: Path) -> dict:
 
 def draw(cell: str, folder: Path | None = None, rules=None) -> Canvas:
     """The cell drawn in memory (raises DrawError or SchematicError)."""
+    # Read the rules, template, schematic and recipe
     folder = Path(folder or ROOT / "cells")
     r = rules or rule_table.load()
     t = template.derive(r)
@@ -79,10 +80,14 @@ def draw(cell: str, folder: Path | None = None, rules=None) -> Canvas:
     missing = [s for s in SUPPLIES if s not in sub.ports]
     if missing:
         raise DrawError(f"{cell}: the schematic lacks the supply ports {', '.join(missing)}")
+
+    # Draw the row frame, leaving out the pSD band on a tap for its N+ tie
     width = template.snap(spec["sites"] * t.site_w)
     c = Canvas(cell, r)
     kind = spec["kind"]
     row.frame(c, t, width, psd_band=kind != "tap")
+
+    # Draw the devices or the ties
     if kind == "logic":
         columns = spec.get("column", [])
         if len(columns) != 1:
@@ -98,6 +103,7 @@ def draw(cell: str, folder: Path | None = None, rules=None) -> Canvas:
             raise DrawError(f"{cell}: a {kind} cell holds no device, the schematic has {len(sub.devices)}")
         if kind == "tap":
             ties.tap(c, t, width)
+
     c.merge_layers()
     return c
 
@@ -107,6 +113,8 @@ def build(cell: str, out: Path, folder: Path | None = None, config: Path | None 
     if config is not None:
         configured_kit(config)
     canvas = draw(cell, folder, rules)
+
+    # Write to a temporary file and rename, so a failed write leaves no partial GDS
     out.mkdir(parents=True, exist_ok=True)
     target = out / f"{cell}.gds"
     handle, temporary = tempfile.mkstemp(suffix=".gds", dir=out)

@@ -1,4 +1,4 @@
-"""A klayout.db cell with drawing helpers in µm on the kit's 5 nm grid."""
+"""Drawing canvas."""
 from __future__ import annotations
 
 import klayout.db as db
@@ -7,10 +7,12 @@ DBU = 0.001
 
 
 class DrawError(Exception):
-    """A cell that cannot be drawn as asked; the message names the cell and the reason."""
+    """A cell that cannot be drawn as asked."""
 
 
 class Canvas:
+    """A klayout.db cell drawn in µm on the kit's grid."""
+
     def __init__(self, name: str, rules):
         self.rules = rules
         self.layout = db.Layout()
@@ -20,7 +22,7 @@ class Canvas:
         self.grid = round(rules.grid / DBU)
 
     def dbu(self, value: float) -> int:
-        """value (µm) in database units; off the manufacturing grid is an error."""
+        """value (µm) in database units; raises DrawError off the manufacturing grid."""
         units = round(value / DBU)
         if abs(units * DBU - value) > DBU / 10 or units % self.grid:
             raise DrawError(f"{self.name}: {value} um is off the {self.rules.grid} um grid")
@@ -44,12 +46,13 @@ class Canvas:
         return db.Region(self.cell.shapes(self.layer(layer)))
 
     def merge_layers(self) -> None:
-        """Each drawn layer as merged polygons, so the written GDS holds no overlapping boxes."""
+        """Merge each drawn layer, so the written GDS holds no overlapping boxes."""
         for index in self.layout.layer_indexes():
             shapes = self.cell.shapes(index)
             polygons = db.Region(shapes)
             if polygons.is_empty():
                 continue
+            # Keep the texts: clearing the layer drops them too
             texts = [s.text for s in shapes.each() if s.is_text()]
             shapes.clear()
             shapes.insert(polygons.merged())
@@ -59,5 +62,6 @@ class Canvas:
     def write(self, path) -> None:
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
+        # Write no timestamps, so one drawing always gives the same bytes
         options.gds2_write_timestamps = False
         self.layout.write(str(path), options)

@@ -1,9 +1,4 @@
-"""Device columns: an NMOS finger on the NMOS band and a PMOS finger on the PMOS band sharing one poly
-line, with their contacts, the gate contact in the N/P gap and the Metal1 that joins each net.
-
-This drawer serves one-gate cells whose order is written in the cell's recipe; the order solver of
-architecture §7 replaces the written order with the converters.
-"""
+"""Device columns."""
 from __future__ import annotations
 
 import math
@@ -37,7 +32,8 @@ def contact_row(c: Canvas, lo: float, hi: float, enclosure: float) -> list[tuple
 
 
 def column(c: Canvas, t, sub, spec: dict, width: float, ports: list[str]) -> None:
-    """Draw one column of the recipe at the cell's centre."""
+    """Draw the recipe's column, an N/P pair on one poly line, at the cell's centre."""
+    # Check the pair against the template
     r = c.rules
     n = sub.device(spec["n"])
     p = sub.device(spec["p"])
@@ -55,6 +51,7 @@ def column(c: Canvas, t, sub, spec: dict, width: float, ports: list[str]) -> Non
     if n.b != "VSS" or p.b != "VDD":
         raise DrawError(f"{c.name}: row devices have their body on VSS (NMOS) and VDD (PMOS)")
 
+    # Place the gate and the contact columns either side of it
     size, space_f, enc = r["Cnt.a"], r["Cnt.f"], r["Cnt.c"]
     xg = snap(width / 2)
     gl, gr = snap(xg - t.gate_l / 2), snap(xg + t.gate_l / 2)
@@ -64,6 +61,7 @@ def column(c: Canvas, t, sub, spec: dict, width: float, ports: list[str]) -> Non
     if ax0 < t.p_side - 1e-9 or width - ax1 < t.p_side - 1e-9:
         raise DrawError(f"{c.name}: Activ comes closer than {t.p_side} um to a side edge; widen the cell")
 
+    # Draw Activ and contacts on each band
     bands = {"n": (n, t.n_lo, snap(t.n_lo + n.w)), "p": (p, snap(t.p_hi - p.w), t.p_hi)}
     pieces: dict[str, list[Piece]] = defaultdict(list)
     sides: dict[str, set[str]] = defaultdict(set)
@@ -73,7 +71,7 @@ def column(c: Canvas, t, sub, spec: dict, width: float, ports: list[str]) -> Non
         if left not in ("s", "d"):
             raise DrawError(f"{c.name}: {band}_left must be 's' or 'd'")
         nets = {"left": dev.s if left == "s" else dev.d, "right": dev.d if left == "s" else dev.s}
-        # A column on a signal net keeps its Metal1 M1.b clear of the rail of its band.
+        # Keep signal-net Metal1 M1.b clear of the band's rail
         clear_lo = snap(t.rail_w / 2 + r["M1.b"] + r["M1.c1"])
         clear_hi = snap(t.height - t.rail_w / 2 - r["M1.b"] - r["M1.c1"])
         for side, (x0, x1) in cols.items():
@@ -96,15 +94,15 @@ def column(c: Canvas, t, sub, spec: dict, width: float, ports: list[str]) -> Non
             pieces[net].append(Piece(x0, x1, m0, m1))
             sides[net].add(side)
 
-    # Poly line over both bands, end caps past the Activ.
+    # Draw the poly line over both bands, end caps past the Activ
     c.box("GatPoly", gl, snap(t.n_lo - r["Gat.c"]), gr, snap(t.p_hi + r["Gat.c"]))
 
-    # Gate contact in the N/P gap, on the recipe's side, with its poly pad joined to the line.
+    # Place the gate contact in the N/P gap, on the recipe's side, its poly pad joined to the line
     side = spec.get("gate_contact", "left")
     if side not in cols:
         raise DrawError(f"{c.name}: gate_contact must be 'left' or 'right'")
     yc = t.well_y
-    # The contact touches the outermost pin track's strip on its side, so a gate-only input needs no jog.
+    # Touch the outermost pin track's strip, so a gate-only input needs no jog
     tracks = t.pin_xs(round(width / t.site_w))
     half = r["M1.a"] / 2
     xc = snap(tracks[0] + half + size / 2) if side == "left" else snap(tracks[-1] - half - size / 2)
@@ -121,8 +119,7 @@ def column(c: Canvas, t, sub, spec: dict, width: float, ports: list[str]) -> Non
     if pieces.get(gate) and sides[gate] != {side}:
         raise DrawError(f"{c.name}: the gate net {gate} meets the column on the side opposite its contact")
 
-    # Metal1 of each net: its column pieces joined by one bar, the pin strip over the access points for
-    # ports, and a tab onto the gate contact for the gate's net.
+    # Join each net's Metal1 with one bar, add the pin strip for ports and the tab onto the gate contact
     strip_y0 = snap(min(t.pin_ys) - r["V1.a"] / 2 - r["V1.c1"])
     strip_y1 = snap(max(max(t.pin_ys) + r["V1.a"] / 2 + r["V1.c1"], tab_y1))
     for net in sorted(set(pieces) | {gate}):
@@ -153,7 +150,7 @@ def column(c: Canvas, t, sub, spec: dict, width: float, ports: list[str]) -> Non
             c.box("Metal1.pin", x0, strip_y0, x1, strip_y1)
             c.text("Metal1.text", net, track, snap((strip_y0 + strip_y1) / 2))
         if net == gate:
-            # The tab runs from the bar over the contact and ends M1.c1 past it.
+            # Run the tab from the bar to M1.c1 past the contact
             if (bar_x0 + bar_x1) / 2 <= xc:
                 x0, x1 = min(bar_x0, cx0), max(bar_x1, snap(cx1 + r["M1.c1"]))
             else:

@@ -1,5 +1,4 @@
-"""Well and substrate ties of `hv_tap` (architecture §3): a P+ tie in the NMOS band strapped to VSS and an
-N+ tie in the PMOS band, outside pSD, strapped to VDD."""
+"""Well and substrate ties."""
 from __future__ import annotations
 
 from idle_swing.draw.canvas import Canvas, DrawError
@@ -8,10 +7,10 @@ from idle_swing.template import snap
 
 
 def tap(c: Canvas, t, width: float) -> None:
+    """Draw hv_tap: a P+ tie on VSS in the NMOS band, an N+ tie on VDD in the PMOS band."""
     r = c.rules
     xc = snap(width / 2)
-    # Tie Activ: pSD round the P+ tie stays pSD.j1 inside the side edges, so a neighbour's NFET gate
-    # (which lies further in than its own Activ edge) keeps its distance whatever it is.
+    # Keep the tie's pSD pSD.j1 inside the side edges, so any neighbour's NMOS gate keeps pSD.j1 from it
     psd_x0 = r["pSD.j1"]
     act_x0 = snap(psd_x0 + r["pSD.c1"])
     act_x1 = snap(width - act_x0)
@@ -20,7 +19,7 @@ def tap(c: Canvas, t, width: float) -> None:
     size = r["Cnt.a"]
     cx0, cx1 = snap(xc - size / 2), snap(xc + size / 2)
 
-    # P+ substrate tie on VSS: Activ over the NMOS band, pSD round it.
+    # Draw the P+ substrate tie on VSS, pSD round it
     c.box("Activ", act_x0, t.n_lo, act_x1, t.n_hi)
     c.box("pSD", psd_x0, snap(t.n_lo - r["pSD.c1"]), snap(width - psd_x0), snap(t.n_hi + r["pSD.c1"]))
     rows = contact_row(c, t.n_lo, t.n_hi, r["Cnt.c"])
@@ -28,7 +27,7 @@ def tap(c: Canvas, t, width: float) -> None:
         c.box("Cont", cx0, y0, cx1, y1)
     c.box("Metal1", cx0, 0, cx1, snap(rows[-1][1] + r["M1.c1"]))
 
-    # N+ well tie on VDD: Activ over the PMOS band, inside the VDD well by NW.e1 (DigiBnd value), no pSD.
+    # Draw the N+ well tie on VDD inside the VDD well by NW.e1.dig, without pSD
     if t.p_lo - t.well_y < r["NW.e1.dig"] - 1e-9:
         raise DrawError(f"{c.name}: the N+ tie would sit closer than NW.e1.dig to the well edge")
     c.box("Activ", act_x0, t.p_lo, act_x1, t.p_hi)

@@ -1,4 +1,3 @@
-# A signoff configuration that names a kit not on this machine. The drawer must refuse it and write
-# nothing (tests/test_cells.py).
+# Kit not on this machine
 kind = "cells"
 kit = "nokit"

@@ -1,3 +1,3 @@
-# A configuration that names the kit itself and again through its include (test input).
+# Kit named here and in the include
 kit = "ihp-sg13g2"
 include = "signoff/idle_swing.limits.toml"

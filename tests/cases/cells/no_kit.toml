@@ -1,2 +1,2 @@
-# A configuration that names no kit anywhere (test input).
+# No kit named
 name = "nokit_anywhere"

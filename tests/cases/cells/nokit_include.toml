@@ -1,5 +1,5 @@
-# A signoff configuration that names no kit itself; its include (a path from the project root, as
-# signoff/idle_swing.toml writes its own) names the kit "nokit". The drawer must refuse it.
+# Unknown kit through the include
+# Give the include from the project root, as signoff/idle_swing.toml does
 include = "tests/cases/nokit.toml"
 
 [library]

@@ -1,7 +1,6 @@
-# Reads the kit's technology LEF, then a site LEF and a cell LEF written by idle_swing.lef,
-# and prints what OpenROAD made of the cell: one MASTER line, one MTERM line per pin
-# (name, direction, use, shape, number of port shapes) and one OBS line (number of OBS shapes).
-# Inputs from the environment: PDK_ROOT, IDLE_SITE_LEF, IDLE_CELL_LEF, IDLE_CELL.
+# Read a cell LEF into OpenROAD
+# Take PDK_ROOT, IDLE_SITE_LEF, IDLE_CELL_LEF and IDLE_CELL from the environment
+# Print MASTER, one MTERM per pin (name, direction, use, shape, port shapes) and the OBS count
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef $::env(IDLE_SITE_LEF)
 read_lef $::env(IDLE_CELL_LEF)

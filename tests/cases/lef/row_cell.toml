@@ -1,7 +1,7 @@
-# A small row cell for the LEF writer tests (tests/test_lef.py builds its GDS in a tmp dir).
-# Three sites wide (1.44 um), one row high (5.88 um). Coordinates in um, layers as
-# "layer/datatype" of the IHP SG13G2 GDS layer map: 189/4 prBoundary, 8/x Metal1,
-# 10/x Metal2, 19/0 Via1, 31/0 NWell; x/0 drawing, x/2 pin, x/25 text.
+# Row cell for the LEF tests
+# Three sites (1.44 um) by one row (5.88 um); coordinates in um
+# Layers as GDS layer/datatype: 189/4 prBoundary, 8 Metal1, 10 Metal2, 19/0 Via1, 31/0 NWell;
+# datatype 0 drawing, 2 pin, 25 text
 
 name = "lef_row_x3"
 

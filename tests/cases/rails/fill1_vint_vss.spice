@@ -1,5 +1,4 @@
-* Stand-in cells for tests/test_rails.py: 1 Mohm from VINT to VSS inside hv_fill_1; the others open
-* Ports as the library's: .subckt CELL VDD VINT VSS
+* Stand-ins: 1 Mohm VINT to VSS in hv_fill_1
 .subckt hv_tap VDD VINT VSS
 .ends hv_tap
 .subckt hv_fill_1 VDD VINT VSS

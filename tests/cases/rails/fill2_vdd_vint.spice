@@ -1,5 +1,4 @@
-* Stand-in cells for tests/test_rails.py: 1 Mohm from VDD to VINT inside hv_fill_2; the others open
-* Ports as the library's: .subckt CELL VDD VINT VSS
+* Stand-ins: 1 Mohm VDD to VINT in hv_fill_2
 .subckt hv_tap VDD VINT VSS
 .ends hv_tap
 .subckt hv_fill_1 VDD VINT VSS

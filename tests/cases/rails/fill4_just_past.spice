@@ -1,5 +1,4 @@
-* Stand-in cells for tests/test_rails.py: 3 Tohm from VDD to VSS inside hv_fill_4 (3.3 V / 3e12 ohm = 0.0011 nA, just past the 0.001 nA row); the others open
-* Ports as the library's: .subckt CELL VDD VINT VSS
+* Stand-ins: 3e12 ohm VDD to VSS in hv_fill_4, just past the row
 .subckt hv_tap VDD VINT VSS
 .ends hv_tap
 .subckt hv_fill_1 VDD VINT VSS

@@ -1,4 +1,4 @@
-rails with a garbled figure line: a case deck whose hv_fill_2_ileak value is no number (tests/test_rails.py)
+rails with a garbled hv_fill_2_ileak
 Vtap_vdd    tap_vdd    0 {vdd}
 Vtap_vint   tap_vint   0 {vint}
 Xtap        tap_vdd    tap_vint    0 hv_tap

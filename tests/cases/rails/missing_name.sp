@@ -1,4 +1,4 @@
-rails minus one figure: a case deck whose output lacks hv_fill_4_ileak (tests/test_rails.py)
+rails without hv_fill_4_ileak
 Vtap_vdd    tap_vdd    0 {vdd}
 Vtap_vint   tap_vint   0 {vint}
 Xtap        tap_vdd    tap_vint    0 hv_tap

@@ -1,5 +1,4 @@
-* Stand-in cells for tests/test_rails.py: all four cells open (no element)
-* Ports as the library's: .subckt CELL VDD VINT VSS
+* Stand-ins: all four cells open
 .subckt hv_tap VDD VINT VSS
 .ends hv_tap
 .subckt hv_fill_1 VDD VINT VSS

@@ -1,5 +1,4 @@
-* Stand-in cells for tests/test_rails.py: 1 Mohm from VINT to VSS inside hv_tap; the others open
-* Ports as the library's: .subckt CELL VDD VINT VSS
+* Stand-ins: 1 Mohm VINT to VSS in hv_tap
 .subckt hv_tap VDD VINT VSS
 R1 VINT VSS 1meg
 .ends hv_tap

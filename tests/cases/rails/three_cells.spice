@@ -1,5 +1,4 @@
-* Stand-in cells for tests/test_rails.py: hv_fill_4 left out, so the rails deck names an unknown subcircuit (an ngspice error)
-* Ports as the library's: .subckt CELL VDD VINT VSS
+* Stand-ins without hv_fill_4
 .subckt hv_tap VDD VINT VSS
 .ends hv_tap
 .subckt hv_fill_1 VDD VINT VSS

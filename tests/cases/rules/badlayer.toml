@@ -1,4 +1,4 @@
-# A layer given without its datatype.  load() must raise.
+# Layer without its datatype
 kit = "ihp-sg13g2"
 grid = 0.005
 "Gat.a3" = 0.45

@@ -1,4 +1,4 @@
-# A rule table cut off mid-line: not valid TOML.  load() must raise.
+# Table cut off mid-line
 kit = "ihp-sg13g2"
 grid = 0.005
 "Gat.a3" = 0.45

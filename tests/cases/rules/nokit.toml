@@ -1,4 +1,4 @@
-# A well-formed rule table for a kit other than ihp-sg13g2.  load() must raise.
+# Table for another kit
 kit = "nokit"
 grid = 0.005
 "Gat.a3" = 0.45

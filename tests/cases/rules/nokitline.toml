@@ -1,4 +1,4 @@
-# A rule table that does not name its kit.  load() must raise.
+# Table naming no kit
 grid = 0.005
 "Gat.a3" = 0.45
 

@@ -1,4 +1,4 @@
-# A rule value given as text, not a number.  load() must raise.
+# Rule value given as text
 kit = "ihp-sg13g2"
 grid = 0.005
 "Gat.a3" = "0.45um"

@@ -1,5 +1,5 @@
-# Layout recipe of hv_inv_x1: width, LEF class and the transistor order, written in the cell's source
-# for this one-gate cell (the order solver of architecture section 7 takes over from the converters on).
+# hv_inv_x1 layout recipe
+# Give the column order by hand; a solver comes with the converters
 sites = 4
 kind = "logic"
 lef_class = "CORE"
