@@ -179,7 +179,8 @@ current magnitudes in µA.
      - 61.4
      - 125.6
 
-A hand diode estimate from the model card's junction saturation currents (``idsatrbot``,
-``idsatrsti``) and its series resistance (``rjundo`` plus ``rwello``, 3250 Ω) gives 146 µA at
-2.6 V, so the well current is the drain junction's. The PSP model has no vertical PNP, so the share
+A hand estimate agrees that the well current is the drain junction's. The model card's
+saturation currents (``idsatrbot``, ``idsatrsti``) give 3.3e-20 A for a drain of 0.34 µm² and an
+STI edge of 1.68 µm at 25 °C. An ideal diode with the card's series resistance (``rjundo`` plus
+``rwello``, 3250 Ω) then passes 146 µA at 2.6 V, with 0.93 V across the junction. The PSP model has no vertical PNP, so the share
 that the substrate collects is not simulated. The first column is the 0.3 V bound of case 3.

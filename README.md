@@ -1,34 +1,47 @@
 # idle-swing
 
-A thick-oxide cell library for IHP SG13G2 (`sg13_hv_nmos`, `sg13_hv_pmos`, L = 0.45 µm) on a 0.48 × 5.88 µm
-row, and, built from it, a 16-channel level-up converter bank from V_int = 1.2 V to V_ext = 3.3 V. Every
-cell is generated from a hand-written schematic, a layout recipe and the row template in Python
-(klayout.db); nothing is drawn by hand and no kit cell is copied.
+## Design
+
+idle-swing is a cell library for IHP SG13G2 built from the kit's thick-oxide devices, `sg13_hv_nmos`
+and `sg13_hv_pmos`, at a gate length of 0.45 µm. Its cells sit in rows on a site of 0.48 × 5.88 µm. From
+these cells the project builds a bank of 16 level-up converters that lift signals from V_int = 1.2 V to
+V_ext = 3.3 V.
+
+Python code (klayout.db) generates every cell from a hand-written schematic, a layout recipe and the row
+template. No layout is drawn by hand and no kit cell is copied.
 
 ## Two commands on a fresh machine
 
-    make          # draws the cells into build/gds and writes their LEF into build/lef
-    make test     # unit tests, the cells, `signoff run signoff/idle_swing.toml` whole, then signoff/pending
+    make
+    make test
 
-`make` creates a virtual environment `.venv` with the pinned packages of `pyproject.toml` the first
-time. CI runs `bash .ci/run`, which checks the machine's tools, installs the environment and calls
-`make test`; each stage prints its wall and CPU time.
+`make` builds the parts of the library and the bank that exist. So far these are the cells, which it
+draws into `build/gds`, and their LEF views, which it writes into `build/lef`. The first time, it also
+creates the virtual environment `.venv` with the pinned packages of `pyproject.toml`.
+
+`make test` runs the unit tests and then `signoff run signoff/idle_swing.toml` whole. In between it
+builds what `make` builds, and at the end it prints `signoff/pending` whatever the verdict. Each stage
+prints its wall and CPU time.
+
+CI runs `bash .ci/run`. The script checks that the machine has the tools below, installs the virtual
+environment and calls `make test`.
 
 ## Tools the project needs
 
-Installed on the machine, not by this project:
+You install these on the machine. The project does not install them.
 
-- **`signoff`**, the project's sign-off command. It judges what the project builds (DRC, abutment,
-  LVS, extraction, LEF, originality, logic, Liberty, arcs, specification rows, rebuilt views) and
-  builds nothing. Its last line is the verdict, and **only a last line `SIGNOFF PASS` is signed off**.
-  `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with its reason; that is the
-  state of the library until the pending list is empty.
-- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (rule values, models, DRC decks).
-- ngspice, KLayout, Magic, Netgen, OpenROAD and Yosys, which `signoff` and the tests call.
+- **`signoff`** is the project's sign-off command. It judges what the project builds and builds nothing
+  itself. Its checks cover DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs,
+  specification rows and rebuilt views. Its last line is the verdict, and **only a last line
+  `SIGNOFF PASS` is signed off**. A last line `SIGNOFF OPEN` means that every failing item stands in
+  `signoff/pending` with its reason. The library stays open until that list is empty.
+- The IHP SG13G2 kit gives the rule values, the models and the DRC decks. Set `PDK_ROOT` to the folder
+  that holds `ihp-sg13g2`. When `PDK_ROOT` is unset, `.ci/run` uses `/opt/pdk`.
+- ngspice, KLayout, Magic, Netgen, OpenROAD and Yosys are called by `signoff` and by the tests.
 
-## What is built so far
+## What is built
 
-| cell | sites | what |
+| cell | sites | function |
 |---|---|---|
 | `hv_inv_x1` | 4 | Y = !A on V_ext |
 | `hv_tiehi`, `hv_tielo` | 4 | L_HI = 1, L_LO = 0 |
@@ -36,26 +49,28 @@ Installed on the machine, not by this project:
 | `hv_fill_1`, `hv_fill_2`, `hv_fill_4` | 1, 2, 4 | filler |
 
 The converters, the flip-flop, the x4 cells, the rivals, the characteriser, the routed block and the
-bank are not built yet; each stands in `signoff/pending` with the part that will build it. The
-datasheet is `docs/datasheet.md`; the project's table of the design-review findings is
-`docs/review.md`.
+bank are not built yet. Each of them stands in `signoff/pending` with the part that will build it.
 
-## Layout of the repository
+The figures of the built cells are in `doc/datasheet.md`. The design-review findings, with their
+severity, fix and covering test, are in `doc/design_review.rst`.
+
+## Repository layout
 
     cells/        CELL.spice (schematic), CELL.toml (layout recipe), CELL.v (Verilog model)
-    tech/         sg13g2_rules.toml: every rule value the drawer uses, by the kit's rule name
+    tech/         sg13g2_rules.toml, every rule value the drawer uses under the kit's rule name
     idle_swing/   template.py (row numbers), draw/ (klayout.db drawer), lef.py, spice.py, rules.py, kit.py, cli.py
-    lef/          committed LEF views, held equal to the rebuilt ones by signoff's rebuilt check
-    benches/      ngspice decks (rails.sp for the cells with no logic)
+    lef/          committed LEF views, which signoff's rebuilt check holds equal to the rebuilt ones
+    benches/      ngspice decks, such as rails.sp for the cells with no logic
     signoff/      idle_swing.toml, the locked idle_swing.limits.toml, pending
-    tests/        pytest; inputs written for the tests in tests/cases/
-    docs/         datasheet, review table, reports
+    tests/        pytest tests, with the inputs written for them in tests/cases/
+    doc/          datasheet, design-review table, reports
+    .ci/          run (the CI script) and stage (the stage timer)
 
 ## For contributors
 
-- A cell is three files in `cells/`: its schematic, its recipe and its Verilog model. `make` draws it;
-  `make update-views` copies its rebuilt LEF into `lef/`, which is committed.
-- Rule values come only from `tech/sg13g2_rules.toml`, which a test holds to the kit.
-- Never commit GDS, extraction output, waveforms or routed results; `.gitignore` keeps them out.
-- A figure not met yet stays as a row in `signoff/pending` with a plain reason; a row under which
-  nothing fails any more is removed.
+- A cell is three files in `cells/`. They hold its schematic, its layout recipe and its Verilog model.
+  `make` draws the cell, and `make update-views` copies its rebuilt LEF into `lef/`, which you commit.
+- Rule values come only from `tech/sg13g2_rules.toml`. A unit test holds that file to the kit.
+- Do not commit GDS, extraction output, waveforms or routed results. `.gitignore` keeps them out.
+- A figure that is not met yet stays as a row in `signoff/pending` with a plain reason. Remove a row
+  once nothing under it fails.
