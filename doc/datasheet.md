@@ -26,7 +26,7 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.3 |
 | U | `make unit` (pytest), with the template's clearance tests and the rule table's test against the kit |
 
-R1 ran on a clean clone pinned to two cores, as `taskset -c 0,1 bash .ci/run`. It covered the corners
+R1 ran on a clean clone of commit `469ced2` pinned to two cores, as `taskset -c 0,1 bash .ci/run`. It covered the corners
 `typ_1p20V_3p30V_25C` and `slow_1p08V_3p00V_125C`. Its verdict was `SIGNOFF OPEN`, because every item that
 failed is a part not built yet and stands in `signoff/pending`.
 
