@@ -87,17 +87,15 @@ def test_the_review_table_is_complete():
     assert [len(tables[t]) for t in FINDINGS] == [12, 4]
 
 
-def test_an_empty_cell_fails():
-    text = planted("     - The order of work. The tie and fill cells pass ``drc``, ``lvs`` and ``lef`` in\n"
-                   "       ``make test`` today.\n", "     -\n")
-    with pytest.raises(ReviewError, match="First review: row \\['10'\\] has an empty cell"):
-        check_review(text)
-
-
-def test_an_empty_cell_in_the_second_table_fails():
-    text = planted("     - The routed block. Listed as ``review:block:vint_ports_unbuffered``.\n", "     -\n")
-    with pytest.raises(ReviewError, match="Second review: row \\['2'\\] has an empty cell"):
-        check_review(text)
+@pytest.mark.parametrize("old, message", [
+    ("     - The order of work. The tie and fill cells pass ``drc``, ``lvs`` and ``lef`` in\n"
+     "       ``make test`` today.\n", "First review: row \\['10'\\] has an empty cell"),
+    ("     - The routed block. Listed as ``review:block:vint_ports_unbuffered``.\n",
+     "Second review: row \\['2'\\] has an empty cell"),
+])
+def test_an_empty_cell_fails(old, message):
+    with pytest.raises(ReviewError, match=message):
+        check_review(planted(old, "     -\n"))
 
 
 @pytest.mark.parametrize("old, new, message", [
