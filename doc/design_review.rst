@@ -4,6 +4,7 @@ Design review
 This table keeps each case that a review of the plan found, with its severity, its fix and the test or
 run that covers it. Where the part is not built yet, the last column names the part that will cover it,
 and the case stands as a row in ``signoff/pending`` until then.
+The figures in the failing cases are the review's own, except the island run at the end.
 
 Severity is *function* when the part would not work or would fail the kit's checks, *specification*
 when a locked row would be misread or not measured, *check* when a test or fault could not catch what
