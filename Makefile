@@ -12,9 +12,18 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 DRAWER := $(wildcard idle_swing/*.py idle_swing/draw/*.py) tech/sg13g2_rules.toml
 
-.PHONY: all cells lef venv unit signoff test update-views pending clean
+# Characterised cells and corners
+CHAR_CELLS := hv_inv_x1 hv_tiehi hv_tielo
+CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
+TYPICAL := typ_1p20V_3p30V_25C
+CHARACTERISER := $(wildcard idle_swing/char/*.py) lib/idle_swing.toml signoff/idle_swing.limits.toml
+EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/idle_swing_%.lib)
+MODELS := $(patsubst cells/%,build/verilog/%,$(wildcard cells/*.v))
 
-all: cells lef
+.PHONY: all cells lef lib verilog venv unit signoff test update-views pending clean
+
+all: cells lef lib verilog
 
 # Install the pinned packages
 venv: $(VENV_STAMP)
@@ -36,16 +45,39 @@ build/lef/site.lef: idle_swing/lef.py | $(VENV_STAMP)
 build/lef/%.lef: build/gds/%.gds cells/%.v cells/%.spice cells/%.toml idle_swing/lef.py | $(VENV_STAMP)
 	$(PYTHON) -m idle_swing.cli lef $*
 
-# Refresh the committed LEF; signoff's rebuilt check holds them equal to build/lef
-update-views: lef
-	cp $(LEFS) lef/
+# Extract the characterised cells in one call
+$(EXTRACTED) &: $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_CELLS:%=cells/%.spice)
+	signoff extract signoff/idle_swing.toml $(CHAR_CELLS)
 
-# Run the unit tests
-unit: | $(VENV_STAMP)
+# Characterise each cell at each corner, one process a cell and corner
+define characterise
+build/char/$(1)/%.json: build/extracted/%.spice $$(CHARACTERISER) | $$(VENV_STAMP)
+	$$(PYTHON) -m idle_swing.char cell $$* $(1)
+build/lib/idle_swing_$(1).lib: $$(CHAR_CELLS:%=build/char/$(1)/%.json) $$(CHAR_CELLS:%=lef/%.lef) $$(CHARACTERISER)
+	$$(PYTHON) -m idle_swing.char liberty $(1) $$(CHAR_CELLS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call characterise,$(corner))))
+
+# Write the Liberty files
+lib: $(LIBS)
+
+# Write specify delays from the typical Liberty
+verilog: $(MODELS)
+$(MODELS) &: build/lib/idle_swing_$(TYPICAL).lib $(wildcard cells/*.v) $(CHARACTERISER)
+	$(PYTHON) -m idle_swing.char verilog $< $(CHAR_CELLS)
+
+# Refresh the committed views; signoff's rebuilt checks hold them equal to the build
+update-views: lef lib verilog
+	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	cp $(MODELS) cells/
+
+# Run the unit tests; the hand estimate reads the extracted netlist
+unit: lib | $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # Run signoff whole; it exits 0 on SIGNOFF OPEN too
-signoff: cells lef
+signoff: all
 	signoff run signoff/idle_swing.toml
 
 # Print the pending list
@@ -56,8 +88,9 @@ pending:
 # Time each stage with .ci/stage
 # Print the pending list whatever the verdict, then fail if signoff failed
 test: | $(VENV_STAMP)
-	.ci/stage unit $(PYTHON) -m pytest -q tests
 	.ci/stage cells $(MAKE) --no-print-directory cells lef
+	.ci/stage characterise $(MAKE) --no-print-directory -j$$(nproc) lib verilog
+	.ci/stage unit $(PYTHON) -m pytest -q tests
 	status=0; .ci/stage signoff signoff run signoff/idle_swing.toml || status=$$?; \
 	echo "== signoff/pending: what is not met yet"; cat signoff/pending; exit $$status
 
