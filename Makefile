@@ -16,7 +16,10 @@ DRAWER := $(wildcard idle_swing/*.py idle_swing/draw/*.py) tech/sg13g2_rules.tom
 CHAR_CELLS := hv_inv_x1 hv_tiehi hv_tielo
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
 TYPICAL := typ_1p20V_3p30V_25C
-CHARACTERISER := $(wildcard idle_swing/char/*.py) lib/idle_swing.toml signoff/idle_swing.limits.toml
+CHARACTERISER := $(addprefix idle_swing/char/,__main__.py arcs.py cell.py corners.py logic.py ngspice.py waveform.py) \
+	lib/idle_swing.toml signoff/idle_swing.limits.toml
+LIBERTY_WRITER := idle_swing/char/liberty.py idle_swing/char/logic.py idle_swing/char/corners.py
+VERILOG_WRITER := idle_swing/char/verilog.py idle_swing/char/libread.py
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/idle_swing_%.lib)
 MODELS := $(patsubst cells/%,build/verilog/%,$(wildcard cells/*.v))
@@ -53,7 +56,7 @@ $(EXTRACTED) &: $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_CELLS:%=cells/%.spice)
 define characterise
 build/char/$(1)/%.json: build/extracted/%.spice $$(CHARACTERISER) | $$(VENV_STAMP)
 	$$(PYTHON) -m idle_swing.char cell $$* $(1)
-build/lib/idle_swing_$(1).lib: $$(CHAR_CELLS:%=build/char/$(1)/%.json) $$(CHAR_CELLS:%=lef/%.lef) $$(CHARACTERISER)
+build/lib/idle_swing_$(1).lib: $$(CHAR_CELLS:%=build/char/$(1)/%.json) $$(CHAR_CELLS:%=lef/%.lef) $$(LIBERTY_WRITER)
 	$$(PYTHON) -m idle_swing.char liberty $(1) $$(CHAR_CELLS)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call characterise,$(corner))))
@@ -63,7 +66,7 @@ lib: $(LIBS)
 
 # Write specify delays from the typical Liberty
 verilog: $(MODELS)
-$(MODELS) &: build/lib/idle_swing_$(TYPICAL).lib $(wildcard cells/*.v) $(CHARACTERISER)
+$(MODELS) &: build/lib/idle_swing_$(TYPICAL).lib $(wildcard cells/*.v) $(VERILOG_WRITER)
 	$(PYTHON) -m idle_swing.char verilog $< $(CHAR_CELLS)
 
 # Refresh the committed views; signoff's rebuilt checks hold them equal to the build

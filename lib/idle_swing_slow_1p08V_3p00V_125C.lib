@@ -1,6 +1,7 @@
 /* idle_swing_slow_1p08V_3p00V_125C: written by idle_swing.char.liberty from ngspice runs on the netlists of signoff extract.
    Input ramps are straight; thresholds 50 % (delay) and 20 to 80 % (slew) of each pin's rail.
-   Largest transient step 2 ps. Energies exclude leakage and the load's CV^2. */
+   Largest transient step 2 ps. Energies exclude leakage and the load's CV^2.
+   Leakage is given to 1 fW. */
 library (idle_swing_slow_1p08V_3p00V_125C) {
   delay_model : table_lookup;
   technology (cmos);
@@ -52,10 +53,10 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
   }
   cell (hv_inv_x1) {
     area : 11.2896;
-    cell_leakage_power : 0.0665692;
+    cell_leakage_power : 0.066569;
     leakage_power () {
       when : "!A";
-      value : 0.0262132;
+      value : 0.026213;
     }
     leakage_power () {
       when : "A";
@@ -165,9 +166,9 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
   }
   cell (hv_tiehi) {
     area : 11.2896;
-    cell_leakage_power : -1.6263e-09;
+    cell_leakage_power : 0.0;
     leakage_power () {
-      value : -1.6263e-09;
+      value : 0.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -190,9 +191,9 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
   }
   cell (hv_tielo) {
     area : 11.2896;
-    cell_leakage_power : -9.76222e-08;
+    cell_leakage_power : 0.0;
     leakage_power () {
-      value : -9.76222e-08;
+      value : 0.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;

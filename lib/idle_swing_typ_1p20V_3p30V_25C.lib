@@ -1,6 +1,7 @@
 /* idle_swing_typ_1p20V_3p30V_25C: written by idle_swing.char.liberty from ngspice runs on the netlists of signoff extract.
    Input ramps are straight; thresholds 50 % (delay) and 20 to 80 % (slew) of each pin's rail.
-   Largest transient step 2 ps. Energies exclude leakage and the load's CV^2. */
+   Largest transient step 2 ps. Energies exclude leakage and the load's CV^2.
+   Leakage is given to 1 fW. */
 library (idle_swing_typ_1p20V_3p30V_25C) {
   delay_model : table_lookup;
   technology (cmos);
@@ -52,14 +53,14 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
   }
   cell (hv_inv_x1) {
     area : 11.2896;
-    cell_leakage_power : 0.000553473;
+    cell_leakage_power : 0.000553;
     leakage_power () {
       when : "!A";
-      value : 0.000393142;
+      value : 0.000393;
     }
     leakage_power () {
       when : "A";
-      value : 0.000713803;
+      value : 0.000714;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -165,9 +166,9 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
   }
   cell (hv_tiehi) {
     area : 11.2896;
-    cell_leakage_power : -1.07336e-09;
+    cell_leakage_power : 0.0;
     leakage_power () {
-      value : -1.07336e-09;
+      value : 0.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -190,9 +191,9 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
   }
   cell (hv_tielo) {
     area : 11.2896;
-    cell_leakage_power : -7.40295e-08;
+    cell_leakage_power : 0.0;
     leakage_power () {
-      value : -7.40295e-08;
+      value : 0.0;
     }
     pg_pin (VDD) {
       voltage_name : VDD;

@@ -15,6 +15,9 @@ DELAY_THRESHOLD = 50
 SLEW_LOWER = 20
 SLEW_UPPER = 80
 
+# Give leakage in nW to 1 fW; a cell with no leakage path reads a few hundredths of a fW either side of 0
+LEAKAGE_DIGITS = 6
+
 
 class LibertyError(RuntimeError):
     """A Liberty file that cannot be written from the results at hand."""
@@ -69,7 +72,8 @@ def write(corner_name: str, results: list[dict], lef_folder: Path, path: Path) -
     out: list[str] = [
         f"/* {name}: written by idle_swing.char.liberty from ngspice runs on the netlists of signoff extract.",
         f"   Input ramps are straight; thresholds {DELAY_THRESHOLD} % (delay) and {SLEW_LOWER} to {SLEW_UPPER} % (slew) of each pin's rail.",
-        f"   Largest transient step {', '.join(f'{s * 1000:g}' for s in steps)} ps. Energies exclude leakage and the load's CV^2. */",
+        f"   Largest transient step {', '.join(f'{s * 1000:g}' for s in steps)} ps. Energies exclude leakage and the load's CV^2.",
+        f"   Leakage is given to 1 fW. */",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
         "  technology (cmos);",
@@ -138,7 +142,7 @@ def _cell(result: dict, lef_folder: Path, grid: dict) -> list[str]:
     out = [
         f"  cell ({cell}) {{",
         f"    area : {area(lef_folder / f'{cell}.lef', cell):g};",
-        f"    cell_leakage_power : {average:.6g};",
+        f"    cell_leakage_power : {_number(average, LEAKAGE_DIGITS)};",
     ]
 
     # Write leakage per input state
@@ -146,7 +150,7 @@ def _cell(result: dict, lef_folder: Path, grid: dict) -> list[str]:
         out.append("    leakage_power () {")
         if entry["state"]:
             out.append(f"      when : \"{logic.when(entry['state'])}\";")
-        out += [f"      value : {entry['power_nw']:.6g};", "    }"]
+        out += [f"      value : {_number(entry['power_nw'], LEAKAGE_DIGITS)};", "    }"]
 
     # Write the supplies
     for supply, kind in SUPPLY_TYPES.items():
