@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import itertools
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -84,7 +85,9 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     """Ports on the netlist's .subckt line of `cell`."""
     if not netlist.is_file():
         raise CharacterisationError(f"{netlist}: no extracted netlist; run signoff extract first")
-    for line in netlist.read_text().splitlines():
+    # Join continuation lines first
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    for line in text.splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             return words[2:]
@@ -214,9 +217,12 @@ def read_leakage(output: str, contents: CellContents, corner: Corner) -> list[di
             if current_state is None:
                 raise CharacterisationError(f"{contents.name}: a current before any state: {line.strip()!r}")
             try:
-                currents[current_state][match.group(1).upper()] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise CharacterisationError(f"{contents.name}: cannot read {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise CharacterisationError(f"{contents.name}: current is not finite: {line.strip()!r}")
+            currents[current_state][match.group(1).upper()] = value
 
     # Require every supply in every state
     result = []
@@ -242,9 +248,9 @@ def edge_figures(data: dict[str, np.ndarray], pin: str, output: str, start: floa
 
     # Require the output at one rail before the edge and at the other after it
     tolerance = settle * swing_out
-    if not waveform.settled(vout, time, start, before, tolerance):
+    if not waveform.settled(time, vout, start, before, tolerance):
         raise CharacterisationError(f"{output} is not at {before:g} V before the edge at {start:.4g} s")
-    if not waveform.settled(vout, time, stop, after, tolerance):
+    if not waveform.settled(time, vout, stop, after, tolerance):
         raise CharacterisationError(f"{output} has not settled to {after:g} V by {stop:.4g} s")
 
     # Measure delay and transition at the pins' own rails

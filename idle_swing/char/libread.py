@@ -24,7 +24,7 @@ class Group:
     kind: str
     name: str
     attributes: dict[str, str] = field(default_factory=dict)
-    complex: dict[str, list[str]] = field(default_factory=dict)
+    complex: dict[str, list[str]] = field(default_factory=dict)     # a repeated one, as voltage_map, adds its arguments
     children: list["Group"] = field(default_factory=list)
 
     def groups(self, kind: str) -> list["Group"]:
@@ -126,7 +126,7 @@ def read(path: Path) -> Group:
                 if after == "{":
                     group.children.append(parse_group(word, ",".join(arguments), group))
                 elif after == ";":
-                    group.complex[word] = arguments
+                    group.complex.setdefault(word, []).extend(arguments)
                 else:
                     raise LibertyReadError(f"{path}: {word}(...) is followed by {after!r}")
             else:

@@ -19,6 +19,8 @@ _FATAL = [
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"is not available or has zero length", re.IGNORECASE),
+    re.compile(r"no such command", re.IGNORECASE),
     re.compile(r"\bmeasure\b.*\bfailed\b", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
 ]

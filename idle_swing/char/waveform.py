@@ -57,9 +57,14 @@ def crossing(time: np.ndarray, value: np.ndarray, level: float, rising: bool, af
     for index in range(max(start, 1), len(time)):
         before, now = value[index - 1], value[index]
         passed = before < level <= now if rising else before > level >= now
-        if passed:
-            share = (level - before) / (now - before)
-            return float(time[index - 1] + share * (time[index] - time[index - 1]))
+        if not passed:
+            continue
+
+        # Skip a crossing inside the first segment but before `after`
+        share = (level - before) / (now - before)
+        found = float(time[index - 1] + share * (time[index] - time[index - 1]))
+        if found >= after:
+            return found
     raise WaveformError(f"no {sense} crossing of {level:.6g} after {after:.6g} s")
 
 
@@ -73,6 +78,6 @@ def integral(time: np.ndarray, value: np.ndarray, start: float, stop: float) -> 
     return float(np.trapezoid(values, points))
 
 
-def settled(value: np.ndarray, time: np.ndarray, at: float, target: float, tolerance: float) -> bool:
+def settled(time: np.ndarray, value: np.ndarray, at: float, target: float, tolerance: float) -> bool:
     """True when the value at time `at` lies within `tolerance` of `target`."""
     return abs(float(np.interp(at, time, value)) - target) <= tolerance

@@ -1,0 +1,129 @@
+"""ngspice runner tests."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import pytest
+
+from idle_swing.char import ngspice
+from idle_swing.char.ngspice import SimulationError
+
+FOLDER = Path("run")
+
+# Take a clean leakage run's output as ngspice-45 prints it
+CLEAN = """
+Note: No compatibility mode selected!
+
+
+Circuit: * hv_inv_x1 leakage at typ_1p20v_3p30v_25c
+
+state 0
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+ Reference value :  0.00000e+00
+No. of Data Rows : 1
+i(vvdd) = -1.19134e-13
+i(vvint) = 0.000000e+00
+i(vvss) = 1.191369e-13
+idle_swing: deck done
+Note: Simulation executed from .control section
+"""
+
+DIVIDER = """* Resistor divider
+v1 in 0 2
+r1 in mid 1k
+r2 mid 0 1k
+.control
+set num_threads=1
+op
+print v(mid)
+echo "idle_swing: deck done"
+.endc
+.end
+"""
+
+
+@pytest.fixture(autouse=True)
+def kit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+# Output check
+
+def test_check_output_clean():
+    print("ngspice: clean output with the end marker passes")
+    ngspice.check_output(CLEAN, FOLDER)
+
+
+@pytest.mark.parametrize("case, line", [
+    ("error line", "Error: no such vector v(nothere)"),
+    ("error at line start", "ERROR: fatal error in ngspice, exit(1)"),
+    ("timestep", "doAnalyses: TRAN:  Timestep too small; time = 1.23e-10, timestep = 1.25e-22: trouble with node \"y\""),
+    ("aborted", "tran simulation(s) aborted"),
+    ("measure", "Error: measure  tx  when(WHEN) : out of interval"),
+    ("model", "could not find a valid modelname"),
+])
+def test_check_output_fatal_line(case, line):
+    output = CLEAN.replace("No. of Data Rows : 1", f"No. of Data Rows : 1\n{line}")
+    print(f"ngspice: {case} must raise")
+    with pytest.raises(SimulationError, match="ngspice line 1[0-9]"):
+        ngspice.check_output(output, FOLDER)
+
+
+def test_check_output_truncated():
+    output = CLEAN.split("i(vvint)")[0]
+    print("ngspice: output cut before the end marker must raise")
+    with pytest.raises(SimulationError, match="truncated run"):
+        ngspice.check_output(output, FOLDER)
+    with pytest.raises(SimulationError, match="truncated run"):
+        ngspice.check_output("", FOLDER)
+
+
+@pytest.mark.parametrize("line", [
+    "Warning from checkvalid: vector i(vvint) is not available or has zero length.",
+    "prnt: no such command available in ngspice",
+])
+def test_check_output_missing_vector_and_unknown_command(line):
+    output = CLEAN.replace("idle_swing: deck done", f"{line}\nidle_swing: deck done")
+    print(f"ngspice: {line!r} must raise")
+    with pytest.raises(SimulationError):
+        ngspice.check_output(output, FOLDER)
+
+
+# Real runs
+
+def test_run_divider(tmp_path):
+    run = ngspice.run(DIVIDER, tmp_path / "divider")
+    print(f"ngspice: divider ran in {run.cpu_seconds:.3f} s")
+    assert run.cpu_seconds >= 0
+    assert "v(mid) = 1.000000e+00" in run.output
+    assert (tmp_path / "divider" / "run.sp").read_text() == DIVIDER
+    assert (tmp_path / "divider" / "run.log").read_text() == run.output
+    assert (tmp_path / "divider" / ".spiceinit").is_file()
+
+
+@pytest.mark.parametrize("case, old, new, message, cause", [
+    ("syntax error", "r2 mid 0 1k", "r2 mid 0 1k 2k {", "exited with|ngspice line", 'Closing "}" not found'),
+    ("unknown model", "r2 mid 0 1k", "m2 mid mid 0 0 no_such_model w=1u l=1u", "exited with|ngspice line",
+     "could not find a valid modelname"),
+    ("no end marker", 'echo "idle_swing: deck done"\n', "", "truncated run", "v(mid) = 1.000000e+00"),
+])
+def test_run_bad_deck(tmp_path, case, old, new, message, cause):
+    deck = DIVIDER.replace(old, new)
+    assert deck != DIVIDER
+    print(f"ngspice: deck with {case} must raise")
+    with pytest.raises(SimulationError, match=message):
+        ngspice.run(deck, tmp_path / "bad")
+    assert cause in (tmp_path / "bad" / "run.log").read_text()
+
+
+def test_run_without_tool_or_kit(tmp_path, monkeypatch):
+    print("ngspice: no kit, then no ngspice on PATH, must raise")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SimulationError, match="not installed"):
+        ngspice.run(DIVIDER, tmp_path / "nokit")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="not on PATH"):
+        ngspice.run(DIVIDER, tmp_path / "notool")
