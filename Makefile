@@ -12,10 +12,10 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
 DRAWER := $(wildcard idle_swing/*.py idle_swing/draw/*.py) tech/sg13g2_rules.toml
 
-# Characterised cells and corners
-CHAR_CELLS := hv_inv_x1 hv_tiehi hv_tielo
-CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
-TYPICAL := typ_1p20V_3p30V_25C
+# Characterised cells, as listed in the Liberty contents, and corners
+CHAR_CELLS := $(shell sed -n 's/^\[cell\.\(.*\)\]$$/\1/p' lib/idle_swing.toml)
+CORNERS := $(shell python3 -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/idle_swing.limits.toml", "rb"))["corner"]))')
+TYPICAL := $(shell python3 -c 'import tomllib; print(next(c["name"] for c in tomllib.load(open("signoff/idle_swing.limits.toml", "rb"))["corner"] if c["process"] == "tt"))')
 CHARACTERISER := $(addprefix idle_swing/char/,__main__.py arcs.py cell.py corners.py logic.py ngspice.py waveform.py) \
 	lib/idle_swing.toml signoff/idle_swing.limits.toml
 LIBERTY_WRITER := idle_swing/char/liberty.py idle_swing/char/logic.py idle_swing/char/corners.py

@@ -16,12 +16,14 @@ template. No layout is drawn by hand and no kit cell is copied.
     make test
 
 `make` builds the parts of the library and the bank that exist. So far these are the cells, which it
-draws into `build/gds`, and their LEF views, which it writes into `build/lef`. The first time, it also
-creates the virtual environment `.venv` with the pinned packages of `pyproject.toml`.
+draws into `build/gds`, their LEF views in `build/lef`, their Liberty files in `build/lib` and their
+Verilog models with delays in `build/verilog`. The first time, it also creates the virtual environment
+`.venv` with the pinned packages of `pyproject.toml`.
 
-`make test` runs the unit tests and then `signoff run signoff/idle_swing.toml` whole. In between it
-builds what `make` builds, and at the end it prints `signoff/pending` whatever the verdict. Each stage
-prints its wall and CPU time.
+`make test` builds what `make` builds, runs the unit tests and then runs
+`signoff run signoff/idle_swing.toml` whole. At the end it prints `signoff/pending` whatever the
+verdict. Each stage prints its wall and CPU time. The unit tests need the build, because one of them
+reads the netlist that `signoff extract` writes.
 
 CI runs `bash .ci/run`. The script checks that the machine has the tools below, installs the virtual
 environment and calls `make test`.
@@ -48,8 +50,9 @@ You install these on the machine. The project does not install them.
 | `hv_tap` | 3 | P+ substrate tie on VSS, N+ well tie on VDD |
 | `hv_fill_1`, `hv_fill_2`, `hv_fill_4` | 1, 2, 4 | filler |
 
-The converters, the flip-flop, the x4 cells, the rivals, the characteriser, the routed block and the
-bank are not built yet. Each of them stands in `signoff/pending` with the part that will build it.
+The cells with logic have Liberty views at both locked corners, made by the characteriser
+`python -m idle_swing.char` from their extracted netlists. The converters, the flip-flop, the x4 cells,
+the rivals, the routed block and the bank are not built yet. Each of them stands in `signoff/pending` with the part that will build it.
 
 The figures of the built cells are in `doc/datasheet.md`. The design-review findings, with their
 severity, fix and covering test, are in `doc/design_review.rst`.
@@ -59,7 +62,9 @@ severity, fix and covering test, are in `doc/design_review.rst`.
     cells/        CELL.spice (schematic), CELL.toml (layout recipe), CELL.v (Verilog model)
     tech/         sg13g2_rules.toml, every rule value the drawer uses under the kit's rule name
     idle_swing/   template.py (row numbers), draw/ (klayout.db drawer), lef.py, spice.py, rules.py, kit.py, cli.py
+    idle_swing/char/  the characteriser, the Liberty writer and the specify writer
     lef/          committed LEF views, which signoff's rebuilt check holds equal to the rebuilt ones
+    lib/          idle_swing.toml (functions, index values, run settings) and the committed Liberty files
     benches/      ngspice decks, such as rails.sp for the cells with no logic
     signoff/      idle_swing.toml, the locked idle_swing.limits.toml, pending
     tests/        pytest tests, with the inputs written for them in tests/cases/
@@ -70,6 +75,10 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 
 - A cell is three files in `cells/`. They hold its schematic, its layout recipe and its Verilog model.
   `make` draws the cell, and `make update-views` copies its rebuilt LEF into `lef/`, which you commit.
+- A cell with logic also gets a `[cell.NAME]` entry with its function in `lib/idle_swing.toml`. `make`
+  then extracts and characterises it, and `make update-views` copies the Liberty files into `lib/` and
+  the models with their specify block into `cells/`. Commit both. You write the functional body of
+  `cells/CELL.v` and the specify writer keeps it as it is.
 - Rule values come only from `tech/sg13g2_rules.toml`. A unit test holds that file to the kit.
 - Do not commit GDS, extraction output, waveforms or routed results. `.gitignore` keeps them out.
 - A figure that is not met yet stays as a row in `signoff/pending` with a plain reason. Remove a row
