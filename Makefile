@@ -89,6 +89,7 @@ pending:
 	@cat signoff/pending
 
 # Time each stage with .ci/stage
+# Build before the unit tests, which read the extracted netlist
 # Print the pending list whatever the verdict, then fail if signoff failed
 test: | $(VENV_STAMP)
 	.ci/stage cells $(MAKE) --no-print-directory cells lef

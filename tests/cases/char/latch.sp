@@ -1,9 +1,7 @@
-* latch: D latch with active-low reset
-* Transparent while G is high; RESET_B low forces Q low whatever G does. Weak buffers on D and
-* RESET_B delay them against G, so that each constraint lies well away from 0 ns.
+* D latch with active-low reset
 .subckt latch D G RESET_B Q VDD VSS
 
-* Buffer D, weak then strong
+* Buffer D, weak then strong, to keep each constraint well away from 0 ns
 XMN0 d_b D VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 XMP0 d_b D VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 XMN1 d_buf d_b VSS VSS sg13_hv_nmos w=3u l=0.45u

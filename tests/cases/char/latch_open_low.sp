@@ -1,6 +1,4 @@
-* latch_open_low: D latch with active-low reset, open while G is low
-* Transparent while G is low, so that it closes on G rising as a flip-flop captures on CLK rising.
-* Otherwise the same as latch.sp.
+* D latch open while G is low
 .subckt latch_open_low D G RESET_B Q VDD VSS
 
 * Buffer D, weak then strong
