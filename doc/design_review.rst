@@ -84,13 +84,19 @@ First review
      - budget
      - CI has a budget of 100 core-minutes, and every stage prints its wall and CPU time.
      - ``.ci/stage`` in every CI run, and ``doc/reports/ci_time.md`` from a run pinned to two
-       cores.
+       cores. ``tests/test_char_cell.py::test_one_process_an_arc_and_counts_printed`` holds the
+       characteriser to printing its run count and core-seconds for each cell and corner.
    * - 9
      - The flip-flop's 7 × 7 constraint tables need about 5,900 transients at two corners.
      - budget
      - Constraint tables are 3 × 3, bisection stops after a fixed count, and all points of an arc
        run in one ngspice process.
-     - The characteriser, which prints its run counts and core-seconds, and the flip-flop.
+     - ``tests/test_constraint.py``, on a latch:
+       ``test_a_three_by_three_table_keeps_index_1_in_rows`` runs a 3 × 3 table,
+       ``test_a_count_past_the_limits_fails`` and ``test_the_largest_count_prints_exact_steps``
+       hold the bisection count, and ``test_the_deck_runs_every_point_in_one_loop`` holds a table
+       to one process. ``tests/test_char_cell.py::test_one_process_an_arc_and_counts_printed``
+       holds a delay arc to one process. The flip-flop's own tables come with the flip-flop.
    * - 10
      - The block needs tie and fill cells that came last, and two steps each held two large parts.
      - budget

@@ -14,7 +14,8 @@ place them in rows on the site `idle_hv`. Each cell has three supplies.
 Every cell carries the VINT strap, but no cell connects a device to it yet. Signal pins are Metal1 with
 USE SIGNAL.
 
-This edition covers the row template and the first seven cells. Every figure names the run that made it,
+This edition covers the row template, the first seven cells and the timing views of the three cells
+with logic. Every figure names the run that made it,
 and the section "Not run yet" lists what no run has covered. The design-review findings, with their
 severity, fix and covering test, are in `doc/design_review.rst`.
 
@@ -22,11 +23,11 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 
 | run | what was run |
 |---|---|
-| R1 | `signoff run signoff/idle_swing.toml` (signoff 1.6c), the whole run that `make test` makes |
+| R1 | `bash .ci/run`, which builds the cells, their LEF, Liberty and Verilog views, runs the unit tests and then `signoff run signoff/idle_swing.toml` (signoff 1.6c) whole |
 | R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.3 |
 | U | `make unit` (pytest), with the template's clearance tests and the rule table's test against the kit |
 
-R1 ran on a clean clone of commit `469ced2` pinned to two cores, as `taskset -c 0,1 bash .ci/run`. It covered the corners
+R1 ran on a clean clone of commit `6c3305b` pinned to two cores, as `taskset -c 0,1 bash .ci/run` with HOME unset. It covered the corners
 `typ_1p20V_3p30V_25C` and `slow_1p08V_3p00V_125C`. Its verdict was `SIGNOFF OPEN`, because every item that
 failed is a part not built yet and stands in `signoff/pending`.
 
@@ -111,8 +112,8 @@ Areas are signoff's `CELL.area_um2` figures of R1, from LVS of the drawn layout.
 | pex | 7 of 7 extracted, C only, wiring 0.24 … 2.01 fF |
 | lef | size, site, pins and cover pass for 7 of 7 |
 | original | 3 of 3 cells with devices differ from all 168 kit cells (cells with no device are not compared) |
-| logic | `hv_inv_x1`, `hv_tiehi` and `hv_tielo` agree with their Verilog at both corners, and the rails bench stands in for the tap and the fillers |
-| rebuilt | the committed LEF of every cell and of the site equals the rebuilt LEF |
+| logic | `hv_inv_x1`, `hv_tiehi` and `hv_tielo` agree with their Verilog and Liberty at both corners, and the rails bench stands in for the tap and the fillers |
+| rebuilt | the committed LEF, Liberty and Verilog views equal the rebuilt ones |
 | spec | `hv_tap_ileak`, `hv_fill_1_ileak`, `hv_fill_2_ileak` and `hv_fill_4_ileak` read 0 nA at both corners, against a limit of 0.001 nA |
 
 ### 2.3 Rails bench
@@ -131,9 +132,89 @@ below the spec limit.
 | VINT | VSS | 1200 |
 | VDD | VSS | 3300 |
 
-## 3. Not run yet
+## 3. Timing and power
 
-No run has made Liberty, arc, timing or power figures yet. These come with the characteriser. The taps
-have not been checked in place, which comes with the routed block. The converters, the flip-flop, the x4
-cells and the rivals are not drawn, so their specification rows have not run. The bank is not built
-either. Each of these stands in `signoff/pending`.
+### 3.1 How the views are made
+
+You get one Liberty file for each locked corner, `lib/idle_swing_CORNER.lib`, and Verilog models with a
+`specify` block in `cells/CELL.v`. The characteriser `python -m idle_swing.char` makes them from the
+netlist that `signoff extract` writes for each cell, with the kit's models at the corner. That is the
+netlist that signoff's own checks simulate.
+
+| corner | process | V_ext | V_int | temperature | resistors and capacitors |
+|---|---|---|---|---|---|
+| `typ_1p20V_3p30V_25C` | tt | 3.3 V | 1.2 V | 25 °C | typical |
+| `slow_1p08V_3p00V_125C` | ss | 3.0 V | 1.08 V | 125 °C | worst case |
+
+Each table has seven input transitions and seven loads. You find them in `lib/idle_swing.toml`, and
+the Liberty file states them in its templates.
+
+| index | values |
+|---|---|
+| input transition (ns) | 0.02, 0.05, 0.12, 0.3, 0.6, 1.2, 2.4 |
+| load (pF) | 0.001, 0.005, 0.015, 0.035, 0.07, 0.13, 0.25 |
+
+The characteriser drives an input with a straight ramp whose 20 % to 80 % time is the table's input
+transition. Each point is one transient in which the input rises and then falls, so one run gives both
+edges. All 49 points of an arc run in one ngspice process on one thread, with a largest time step of
+2 ps.
+
+| figure | how it is measured |
+|---|---|
+| delay | from the input at 50 % of its rail to the output at 50 % of its rail |
+| transition | the output between 20 % and 80 % of its rail |
+| internal energy | the energy from all supplies over the edge, less leakage, and less the load's C·V² where the output rises |
+| input capacitance | the charge from the input's source over one edge, divided by the swing, at 0.3 ns and 0.035 pF |
+| leakage | the power from all supplies at the operating point of each input state, given to 1 fW |
+
+Each pin's thresholds refer to its own rail, which is VDD for every cell built so far.
+
+### 3.2 Figures
+
+These figures are read from the committed Liberty files. Run R1 rebuilt them and found them equal.
+
+| `hv_inv_x1` | typ | slow |
+|---|---|---|
+| rising delay at 0.3 ns and 0.035 pF (ns) | 0.266 | 0.350 |
+| falling delay at 0.3 ns and 0.035 pF (ns) | 0.205 | 0.274 |
+| rising delay at 0.02 ns and 0.25 pF (ns) | 1.042 | 1.619 |
+| falling delay at 0.02 ns and 0.25 pF (ns) | 0.820 | 1.165 |
+| rising transition at 0.02 ns and 0.25 pF (ns) | 1.458 | 2.290 |
+| input capacitance of A (fF) | 6.09 | 5.84 |
+| leakage with A low (pW) | 0.39 | 26.2 |
+| leakage with A high (pW) | 0.71 | 106.9 |
+
+`hv_tiehi` and `hv_tielo` have no path between their supplies, and their leakage reads 0 at 1 fW.
+
+The Verilog models take their delays from the typical file, at the middle point of the table (0.3 ns
+and 0.035 pF). For `hv_inv_x1` this gives `(A => Y) = (0.266, 0.205)`.
+
+### 3.3 Checks of the views
+
+| check | what it found |
+|---|---|
+| R1 `liberty` | OpenSTA and Yosys read both files without a complaint. Corners, pins, areas and senses agree with the other views, and no arc is missing. |
+| R1 `arcs` | signoff simulates the extracted netlist again. Its delays and transitions lie within 1 % of the tables, and its energy, input capacitance and leakage within 0.3 %. |
+| R1 `logic` | the three cells agree with their Liberty functions and their Verilog models at both corners. |
+| R1 `rebuilt` | the committed Liberty files and Verilog models equal the rebuilt ones. |
+| U hand estimate | at 0.02 ns and 0.25 pF the hand estimate gives 0.799 ns falling and 1.017 ns rising, against 0.820 ns and 1.042 ns in the typical table |
+
+The hand estimate takes the current of the output device from a DC sweep of the extracted netlist. It
+then integrates C / I from V_ext to V_ext / 2, with C the load plus the 0.67 fF of extracted wiring on
+Y. `tests/test_hand_estimate.py` fails when either edge misses its table by 10 % or more. The two
+edges differ by about 25 %, so a swapped edge fails it too.
+
+### 3.4 Setup, hold, recovery and removal
+
+`idle_swing/char/constraint.py` finds these constraints by bisection. Each table is 3 × 3, the
+bisection stops after a fixed count of steps, and all points of a table run in one ngspice process.
+A run passes when the output lies within 10 % of its rail of the stored level at a fixed time after
+the clock edge. The table takes the passing end of the last interval. Run U tests it on a small latch
+in `tests/cases/char/`. No cell of the library uses it yet, because the flip-flop is not built.
+
+## 4. Not run yet
+
+The taps have not been checked in place, which comes with the routed block. The converters, the
+flip-flop, the x4 cells and the rivals are not drawn, so they have no Liberty views and their
+specification rows have not run. The bank is not built either. Each of these stands in
+`signoff/pending`.

@@ -3,9 +3,10 @@
 ## Run
 
 The figures come from one run of `taskset -c 0,1 bash .ci/run` with HOME unset, on a clean clone
-(`git clone . /tmp/ci2`) of commit `469ced2`. That commit holds the first seven cells, the design
-review table and the house-style change. Each line of the table is what `.ci/stage` printed for one
-stage. CPU time is the user plus system time of the stage and all its children.
+(`git clone . /tmp/ci2`) of commit `6c3305b`. That commit holds the first seven cells and the
+characteriser with the Liberty views of the three cells with logic. Each line of the table is what
+`.ci/stage` printed for one stage. CPU time is the user plus system time of the stage and all its
+children.
 
 The budget column splits the project's CI budget of 100 core-minutes by stage.
 
@@ -13,20 +14,65 @@ The budget column splits the project's CI budget of 100 core-minutes by stage.
 
 | stage | what it runs | wall (s) | CPU (s) | CPU (core-min) | budget (core-min) |
 |---|---|---|---|---|---|
-| tools | checks that signoff, ngspice, OpenROAD, Magic, Netgen, KLayout, Yosys and the kit are present | 0.0 | 0.0 | 0.00 | (install) |
-| install | `make venv`, a fresh venv with the pinned packages from PyPI | 32.9 | 32.2 | 0.54 | 3 |
-| unit | `pytest -q tests` (298 tests) | 8.9 | 8.6 | 0.14 | 4 |
-| cells | `make cells lef`, 7 GDS and 8 LEF with one Python process for each file | 5.7 | 5.7 | 0.10 | 4 |
-| signoff | `signoff run signoff/idle_swing.toml`, whole | 30.4 | 52.0 | 0.87 | 30 |
-| **total** | | **77.9** | **98.5** | **1.64** | 100 |
+| tools | checks that signoff, ngspice, OpenROAD, OpenSTA, Magic, Netgen, KLayout, Yosys and the kit are present | 0.0 | 0.0 | 0.00 | (install) |
+| install | `make venv`, a fresh venv with the pinned packages from PyPI | 36.4 | 35.8 | 0.60 | 3 |
+| cells | `make cells lef`, 7 GDS and 8 LEF with one Python process for each file | 6.3 | 6.3 | 0.11 | 4 |
+| characterise | `make -j2 lib verilog`, extraction, 6 cell and corner runs, 2 Liberty files and the Verilog models | 23.0 | 43.6 | 0.73 | 30 |
+| unit | `pytest -q tests` (469 tests) | 32.1 | 32.2 | 0.54 | 4 |
+| signoff | `signoff run signoff/idle_swing.toml`, whole | 27.3 | 48.7 | 0.81 | 30 |
+| **total** | | **125.1** | **166.6** | **2.78** | 100 |
+
+## Characterisation
+
+The characteriser printed these run counts and core-seconds. The rest of the stage's CPU time went to
+`signoff extract` and to starting Python.
+
+| cell | corner | ngspice runs | core-seconds |
+|---|---|---|---|
+| `hv_inv_x1` | typ | 51 | 17.0 |
+| `hv_inv_x1` | slow | 51 | 16.4 |
+| `hv_tiehi` | typ, slow | 1 each | 0.2 each |
+| `hv_tielo` | typ, slow | 1 each | 0.2 each |
+
+One delay point of `hv_inv_x1` costs about 0.34 s, or about 70 µs for each of some 5,000 time steps
+at the largest step of 2 ps.
+
+## The flip-flop and the rest of the library
+
+No run has characterised the flip-flop or the converters yet, so the figures below are estimates. They
+rest on one timing run, ten 10 ns transients in one ngspice process at the typical corner, of
+`tests/cases/char/latch.sp` (22 devices) and of the extracted `hv_inv_x1` (2 devices), each with D or
+A and the clock toggling, timed with `/usr/bin/time`.
+
+| transient of 10 ns | largest step | CPU a run (s) |
+|---|---|---|
+| test latch | 2 ps | 3.3 |
+| test latch | 5 ps | 1.1 |
+| `hv_inv_x1` | 2 ps | 0.3 |
+
+The cost grows about in proportion to the device count. The estimates scale these runs by devices and
+run counts.
+
+| part | runs at two corners | basis | estimate (core-min) |
+|---|---|---|---|
+| `hv_dfrbp_x1` delay arcs | 196 | CLK to Q and Q_N in one deck, RESET_B to Q and Q_N in another, 49 points each; about 26 devices, 3.9 s a run at 2 ps | 12.7 |
+| `hv_dfrbp_x1` constraints | 1080 | 6 tables of 3 × 3 points and 10 runs a point; 0.17 s a run on the test latch at its 20 ps step, taken as 0.2 s | 3.6 |
+| five converters | 490 | one arc of 49 points each; about 10 devices, 1.5 s a run at 2 ps | 12.3 |
+| `hv_inv_x1`, `hv_buf_x4`, ties | | as measured, with `hv_buf_x4` taken as the inverter | 1.2 |
+| extraction and Python | | as measured | 0.5 |
+| **library** | | | **30.3** |
+
+At a largest step of 2 ps the whole library would take about the characterisation budget of 30
+core-minutes, and the flip-flop about half of it. The flip-flop's delay decks are therefore planned at
+5 ps, which cuts its delay arcs to about 4.3 core-minutes and the library to about 22. That holds only
+if signoff's arcs check still finds those tables within 5 % or 2 ps. On the inverter, a 10 ps step
+moved the delays by at most 0.9 ps and the transitions by up to 2.5 ps, at the fastest input and the
+smallest load.
 
 ## Stages not run yet
 
-These stages are not in this run yet.
-
 | stage | budget (core-min) |
 |---|---|
-| characterisation | 30 |
 | the routed block | 10 |
 | the bank and its solves | 15 |
 
