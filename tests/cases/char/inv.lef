@@ -1,3 +1,4 @@
+# Inverter LEF case
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

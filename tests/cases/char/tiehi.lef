@@ -1,3 +1,4 @@
+# Tie cell LEF case
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
