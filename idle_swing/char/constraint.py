@@ -309,7 +309,7 @@ def deck(cell: Cell, arc: Arc, corner: Corner, index_1: tuple[float, ...], index
         'echo "low_passes_{$&const.row}_{$&const.column} = $&const.low_passes"',
         'echo "high_passes_{$&const.row}_{$&const.column} = $&const.high_passes"',
         "",
-        f"* Halve the interval {steps} times; skip a bracket that does not straddle",
+        f"* Halve the interval {steps} times; a bracket that does not straddle prints no steps and fails the parse",
         "if (const.low_passes eq 0) & (const.high_passes eq 1)",
         "let const.fail_step = 0",
         f"let const.pass_step = {top}",
