@@ -12,10 +12,10 @@ import numpy as np
 
 from idle_swing import ROOT
 from idle_swing.char import logic, ngspice, waveform
-from idle_swing.char.corners import Corner
+from idle_swing.char.corners import SUPPLIES, Corner
+from idle_swing.char.waveform import RAMP_SHARE
 
 CONTENTS = ROOT / "lib" / "idle_swing.toml"
-SUPPLIES = ("VDD", "VINT", "VSS")
 
 # Input edge starts after this settling time, ns
 START_NS = 0.1
@@ -110,7 +110,7 @@ def _supply_lines(corner: Corner) -> list[str]:
 
 def half_period(settings: Settings, slew: float, load: float) -> float:
     """Time given to one edge, ns: the ramp, then settling in proportion to the load."""
-    return slew / 0.6 + settings.settle_ns_per_pf * load + settings.settle_margin_ns
+    return slew / RAMP_SHARE + settings.settle_ns_per_pf * load + settings.settle_margin_ns
 
 
 # Arc deck
@@ -131,8 +131,8 @@ def arc_deck(contents: CellContents, corner: Corner, netlist: Path, ports: list[
     lines += _supply_lines(corner)
 
     # Drive the pin with straight ramps whose 20 % to 80 % time is the slew
-    lines.append(f"v{pin} {pin} 0 pwl(0 0 {{start}} 0 {{start+slew/0.6}} {{swing}} "
-                 f"{{start+half}} {{swing}} {{start+half+slew/0.6}} 0)")
+    lines.append(f"v{pin} {pin} 0 pwl(0 0 {{start}} 0 {{start+slew/{RAMP_SHARE}}} {{swing}} "
+                 f"{{start+half}} {{swing}} {{start+half+slew/{RAMP_SHARE}}} 0)")
 
     # Hold the side inputs
     for name, value in sorted(state.items()):

@@ -8,20 +8,16 @@ from pathlib import Path
 
 from idle_swing import spice
 from idle_swing.char import ngspice, waveform
-from idle_swing.char.corners import Corner
+from idle_swing.char.corners import SUPPLIES, Corner
+from idle_swing.char.waveform import RAMP_SHARE
 
 KINDS = ("setup", "hold", "recovery", "removal")
 
 # Kinds whose constrained edge comes before the clock edge, which must catch it
 CATCHING = ("setup", "recovery")
 
-SUPPLIES = ("VDD", "VINT", "VSS")
-
 # Transitions of both indexes in ns, unless the caller gives others
 INDEX = (0.1, 0.5, 1.5)
-
-# Share of a straight ramp between its 20 % and 80 % points
-RAMP_SHARE = 0.6
 
 # Cap the bisection count; ngspice prints whole numbers exactly only up to six digits (2**16 = 65536)
 MAX_STEPS = 16

@@ -9,6 +9,7 @@ from idle_swing import ROOT
 from idle_swing.char.ngspice import KIT, pdk_root
 
 LIMITS = ROOT / "signoff" / "idle_swing.limits.toml"
+SUPPLIES = ("VDD", "VINT", "VSS")
 
 # Map the corner's process to each model library's section; the diode library has no skewed sections
 _MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
@@ -37,10 +38,9 @@ class Corner:
 
     def rail(self, supply: str) -> float:
         """Voltage of a supply port at this corner."""
-        rails = {"VDD": self.vdd, "VINT": self.vint, "VSS": 0.0}
-        if supply not in rails:
+        if supply not in SUPPLIES:
             raise CornerError(f"no rail named {supply}")
-        return rails[supply]
+        return {"VDD": self.vdd, "VINT": self.vint, "VSS": 0.0}[supply]
 
     def header(self) -> str:
         """Model libraries, temperature and parameters for a deck."""

@@ -9,7 +9,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from idle_swing.kit import KIT
+
 DONE = "idle_swing: deck done"
 
 # Lines that void a run; ngspice exits 0 after most of them in batch mode

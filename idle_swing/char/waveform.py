@@ -6,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+# Share of a straight ramp between its 20 % and 80 % points
+RAMP_SHARE = 0.6
+
 
 class WaveformError(RuntimeError):
     """A waveform file that cannot be read, or a level that is never crossed."""
