@@ -65,9 +65,10 @@ run counts.
 At a largest step of 2 ps the whole library would take about the characterisation budget of 30
 core-minutes, and the flip-flop about half of it. The flip-flop's delay decks are therefore planned at
 5 ps, which cuts its delay arcs to about 4.3 core-minutes and the library to about 22. That holds only
-if signoff's arcs check still finds those tables within 5 % or 2 ps. On the inverter, a 10 ps step
-moved the delays by at most 0.9 ps and the transitions by up to 2.5 ps, at the fastest input and the
-smallest load.
+if signoff's arcs check still finds those tables within 5 % or 2 ps. One comparison run bears on it.
+It ran the typical `hv_inv_x1` arc deck twice, once at 2 ps and once at 10 ps, with nothing else
+changed. The 10 ps tables moved the delays by at most 0.9 ps and the transitions by up to 2.5 ps, at
+the fastest input and the smallest load.
 
 ## Stages not run yet
 
