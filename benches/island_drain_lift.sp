@@ -34,4 +34,10 @@ XM2 d g s b sg13_hv_pmos w=1u l=0.45u
 .meas dc is_d2p6 find par('abs(i(Vs))*1e6') at=2.6
 .meas dc is_d3p3 find par('abs(i(Vs))*1e6') at=3.3
 
+.control
+* Run on one thread; the kit's OSDI models would take more
+* Leave out run: batch mode runs the .dc after this block, and a run here would repeat it
+set num_threads=1
+.endc
+
 .end

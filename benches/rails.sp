@@ -19,6 +19,9 @@ Vfill4_vint fill4_vint 0 {vint}
 Xfill4      fill4_vdd  fill4_vint  0 hv_fill_4
 
 .control
+* Run on one thread; the kit's OSDI models would take more
+set num_threads=1
+
 * Solve one operating point: a cell of wiring and capacitance reads exactly 0
 op
 * Negate i(V): ngspice reads a supply that delivers current as negative

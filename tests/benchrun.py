@@ -10,6 +10,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from idle_swing.char.ngspice import SimulationError, check_threads
+
 KIT = "ihp-sg13g2"
 
 # Figure line `name = value`; some .meas kinds add `key= value` pairs (`from= 0 to= 1e-09`)
@@ -95,6 +97,12 @@ def run_deck(
         raise BenchError(f"no kit .spiceinit at {spiceinit}")
     deck_text = Path(deck).read_text()
     cells_text = Path(cells).read_text()
+
+    # Refuse a deck that would run the kit's models on more than one thread
+    try:
+        check_threads(deck_text, deck)
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
 
     # Mirror the header signoff writes over the title line; load only the MOShv library,
     # since ideal and sg13_hv stand-ins need no other, and set no seed

@@ -10,6 +10,7 @@ from idle_swing.char import ngspice
 from idle_swing.char.ngspice import SimulationError
 
 FOLDER = Path("run")
+CASES = Path(__file__).parent / "cases" / "ngspice"
 
 # Take a clean leakage run's output as ngspice-45 prints it
 CLEAN = """
@@ -92,6 +93,54 @@ def test_check_output_missing_vector_and_unknown_command(line):
         ngspice.check_output(output, FOLDER)
 
 
+# Thread check
+
+# Decks the check refuses, each with the start of its message after the source
+REFUSED = [
+    ("no_threads.sp", "deck line 6 runs 'op' before 'set num_threads=1'"),
+    ("comment_only.sp", "deck line 7 runs 'op' before 'set num_threads=1'"),
+    ("after_analysis.sp", "deck line 6 runs 'op' before 'set num_threads=1'"),
+    ("two_threads.sp", "deck line 6 sets another thread count: 'set num_threads=2'"),
+    ("reset_threads.sp", "deck line 7 sets another thread count: 'set num_threads=2'"),
+    ("unset_threads.sp", "deck line 7 sets another thread count: 'unset num_threads'"),
+    ("before_control.sp", "deck line 7 runs 'op' before 'set num_threads=1'"),
+    ("late_run.sp", "deck line 7 runs 'run' before 'set num_threads=1'"),
+    ("two_blocks.sp", "deck line 6 runs 'op' before 'set num_threads=1'"),
+    ("no_control.sp", "the deck has no .control block"),
+    ("no_analysis.sp", "the deck's .control block lacks 'set num_threads=1'"),
+    ("unterminated.sp", "the .control block at deck line 5 has no .endc"),
+]
+
+
+@pytest.mark.parametrize("name, message", REFUSED)
+def test_check_threads_refuses(name, message):
+    path = CASES / name
+    print(f"ngspice: {name} must be refused with {message!r}")
+    with pytest.raises(SimulationError) as caught:
+        ngspice.check_threads(path.read_text(), path)
+    assert str(caught.value).startswith(f"{path}: {message}")
+    assert ngspice.THREADS in str(caught.value) or "no .endc" in str(caught.value)
+
+
+@pytest.mark.parametrize("deck", ["", "* title only\n", "\n\n"])
+def test_check_threads_refuses_an_empty_deck(deck):
+    print(f"ngspice: deck {deck!r} must be refused")
+    with pytest.raises(SimulationError, match="no .control block"):
+        ngspice.check_threads(deck, FOLDER)
+
+
+@pytest.mark.parametrize("name", ["threads_first.sp", "dot_analysis.sp"])
+def test_check_threads_passes(name):
+    path = CASES / name
+    print(f"ngspice: {name} sets one thread before its analysis and passes")
+    ngspice.check_threads(path.read_text(), path)
+
+
+def test_check_threads_passes_the_divider():
+    print("ngspice: the divider passes")
+    ngspice.check_threads(DIVIDER, FOLDER)
+
+
 # Real runs
 
 def test_run_divider(tmp_path):
@@ -117,6 +166,19 @@ def test_run_bad_deck(tmp_path, case, old, new, message, cause):
     with pytest.raises(SimulationError, match=message):
         ngspice.run(deck, tmp_path / "bad")
     assert cause in (tmp_path / "bad" / "run.log").read_text()
+
+
+@pytest.mark.parametrize("name, message", REFUSED)
+def test_run_refuses_a_deck_without_one_thread(tmp_path, monkeypatch, name, message):
+    print(f"ngspice: the runner must refuse {name} before ngspice starts")
+    folder = tmp_path / name.removesuffix(".sp")
+
+    # Empty PATH: a refusal that reached ngspice would read 'not on PATH' instead
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError) as caught:
+        ngspice.run((CASES / name).read_text(), folder)
+    assert str(caught.value).startswith(f"{folder}: {message}")
+    assert not folder.exists()
 
 
 def test_run_without_tool_or_kit(tmp_path, monkeypatch):

@@ -265,7 +265,7 @@ def test_the_fit_predicts_a_fresh_operating_point(tmp_path):
         "PMOS at one bias", corner.header().rstrip(),
         "vd d 0 -3.3", "vg g 0 " + f"{-vgs:g}",
         sweep._instance("one", "p", "d", "g", "0", "0", device.width_um),
-        ".control", "op", 'echo "id =" $&i(vd)', 'echo "idle_swing: deck done"', ".endc", ".end", ""])
+        ".control", "set num_threads=1", "op", 'echo "id =" $&i(vd)', 'echo "idle_swing: deck done"', ".endc", ".end", ""])
     output = ngspice.run(deck, tmp_path / "op", "op").output
     measured = float(output.split("id =")[1].split()[0])
     predicted = fitted.law.current(vgs)

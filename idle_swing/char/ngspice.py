@@ -26,6 +26,14 @@ _FATAL = [
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
 ]
 
+# Hold the kit's OSDI models to one thread; without this line they take two, whatever
+# OMP_NUM_THREADS says
+THREADS = "set num_threads=1"
+_THREADS = re.compile(r"^set\s+num_threads\s*=\s*1$", re.IGNORECASE)
+
+# Control commands that start an analysis, and with it the OSDI models
+_ANALYSES = {"ac", "dc", "disto", "noise", "op", "pss", "pz", "run", "sens", "sp", "tf", "tran"}
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that did not finish cleanly; the message names the run folder."""
@@ -55,12 +63,57 @@ def check_output(output: str, folder: Path) -> None:
         raise SimulationError(f"{folder}: ngspice output ends before '{DONE}' (truncated run)")
 
 
+def check_threads(deck: str, source: Path | str) -> None:
+    """Raise unless the deck's control block sets one thread before its first analysis.
+
+    In batch mode ngspice runs the control block before the deck's dot analyses, so the line
+    also covers `.dc` and `.tran`. Comment lines do not count; any other num_threads line fails.
+    """
+    fix = f"put '{THREADS}' at the top of the .control block"
+    control = False
+    opened = 0
+    found = False
+    for number, line in enumerate(deck.splitlines(), 1):
+        text = line.strip()
+        word = text.split()[0].lower() if text else ""
+
+        # Track the control block
+        if word == ".control":
+            control, opened = True, number
+            continue
+        if word == ".endc":
+            control = False
+            continue
+        if not control or not text or text.startswith("*"):
+            continue
+
+        # Take the line itself; refuse any other setting
+        if _THREADS.match(text):
+            found = True
+            continue
+        if "num_threads" in text.lower():
+            raise SimulationError(f"{source}: deck line {number} sets another thread count: {text!r}; {fix}")
+        if word in _ANALYSES and not found:
+            raise SimulationError(f"{source}: deck line {number} runs '{text}' before '{THREADS}'; {fix}")
+
+    # Refuse an open, a missing or a short control block
+    if control:
+        raise SimulationError(f"{source}: the .control block at deck line {opened} has no .endc")
+    if not opened:
+        raise SimulationError(f"{source}: the deck has no .control block; add one with '{THREADS}' at its top")
+    if not found:
+        raise SimulationError(f"{source}: the deck's .control block lacks '{THREADS}'; {fix}")
+
+
 def run(deck: str, folder: Path, name: str = "run", timeout: float = 1800.0) -> Run:
     """Run one deck in batch mode in its own folder.
 
-    The deck's control block must end with `echo "idle_swing: deck done"`; without that line the
-    run counts as truncated.
+    The deck's control block must hold `set num_threads=1` before its first analysis, or the run
+    is refused before ngspice starts. It must end with `echo "idle_swing: deck done"`; without
+    that line the run counts as truncated.
     """
+    check_threads(deck, folder)
+
     executable = shutil.which("ngspice")
     if executable is None:
         raise SimulationError("ngspice is not on PATH")

@@ -1,0 +1,12 @@
+unset_threads: resistor divider that sets one thread, then drops it
+v1 in 0 2
+r1 in mid 1k
+r2 mid 0 1k
+.control
+set num_threads=1
+unset num_threads
+op
+print v(mid)
+echo "idle_swing: deck done"
+.endc
+.end
