@@ -2,8 +2,11 @@
 from __future__ import annotations
 
 import argparse
-import re
+import json
+import shutil
+import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -20,30 +23,73 @@ def drawn_cells(folder: Path) -> list[str]:
     return sorted(path.stem for path in folder.glob("*.toml"))
 
 
-def directions(verilog: Path, ports: list[str]) -> dict[str, str]:
-    """LEF directions of the signal ports, from the Verilog model."""
+YOSYS_TIMEOUT_S = 60.0
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+
+
+def supply(port: str) -> str | None:
+    """The row supply a schematic port names, case ignored as the SPICE reader does."""
+    return port.upper() if port.upper() in SUPPLY_USE else None
+
+
+def directions(verilog: Path, ports: list[str], cell: str | None = None) -> dict[str, str]:
+    """LEF directions of the signal ports, from the Verilog model of `cell` (default: the file's stem)."""
+    cell = cell or verilog.stem
     if not verilog.is_file():
         raise DrawError(f"{verilog}: no Verilog model")
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        raise DrawError(f"{verilog}: yosys is not on PATH; it reads the port directions of the Verilog models")
 
-    # Read port declarations, bus ranges dropped
-    text = re.sub(r"//.*", "", verilog.read_text())
+    # Read the model with Yosys; it drops comments and knows both header styles
+    with tempfile.TemporaryDirectory(prefix="idle_swing_ports_") as work:
+        try:
+            result = subprocess.run([yosys, "-q", "-f", "verilog", "-p", "write_json ports.json",
+                                     str(verilog.resolve())], cwd=work, capture_output=True, text=True,
+                                    timeout=YOSYS_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise DrawError(f"{verilog}: yosys took longer than {YOSYS_TIMEOUT_S:g} s to read the model") from None
+        if result.returncode != 0:
+            said = [line.strip() for line in (result.stderr + result.stdout).splitlines() if line.strip()]
+            errors = [line for line in said if "ERROR" in line]
+            reason = (errors or said or [f"exit status {result.returncode}"])[-1]
+            raise DrawError(f"{verilog}: yosys cannot read the model: {reason}")
+        try:
+            modules = json.loads((Path(work) / "ports.json").read_text())["modules"]
+        except (OSError, ValueError, KeyError) as error:
+            raise DrawError(f"{verilog}: yosys wrote no readable port list: {error}") from None
+
+    # Require the cell's module alone
+    if list(modules) != [cell]:
+        held = ", ".join(modules) or "none"
+        raise DrawError(f"{verilog}: the model of {cell} must hold the module {cell} alone; it holds {held}")
+
+    # Map each port's direction to its LEF name
     found: dict[str, str] = {}
-    for kind, names in re.findall(r"\b(input|output|inout)\b([^;]*);", text):
-        for name in re.findall(r"[A-Za-z_]\w*", re.sub(r"\[[^\]]*\]", "", names)):
-            if name not in ("wire", "reg"):
-                found[name] = kind.upper()
+    for name, port in modules[cell].get("ports", {}).items():
+        if port.get("direction") not in DIRECTIONS:
+            raise DrawError(f"{verilog}: the port {name} of {cell} has the direction {port.get('direction')!r}")
+        found[name] = DIRECTIONS[port["direction"]]
 
     # Require a direction for every signal port
-    missing = [p for p in ports if p not in found and p not in SUPPLY_USE]
+    missing = [p for p in ports if p not in found and supply(p) is None]
     if missing:
         raise DrawError(f"{verilog}: no direction for {', '.join(missing)}")
     return found
 
 
 def lef_pins(cell: str, folder: Path) -> dict[str, tuple[str, str]]:
+    """(direction, use) of each schematic port, supplies under the row's spelling."""
     sub = spice.read(folder / f"{cell}.spice", cell)
-    dirs = directions(folder / f"{cell}.v", sub.ports)
-    return {port: ("INOUT", SUPPLY_USE[port]) if port in SUPPLY_USE else (dirs[port], "SIGNAL") for port in sub.ports}
+    dirs = directions(folder / f"{cell}.v", sub.ports, cell)
+    pins: dict[str, tuple[str, str]] = {}
+    for port in sub.ports:
+        rail = supply(port)
+        if rail is not None:
+            pins[rail] = ("INOUT", SUPPLY_USE[rail])
+        else:
+            pins[port] = (dirs[port], "SIGNAL")
+    return pins
 
 
 def cmd_cells(args) -> int:

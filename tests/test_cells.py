@@ -64,6 +64,8 @@ BAD = {
                      [f"{CASES / 'garbled_line' / 'hv_inv_x1.spice'}:5:", "XMP0 needs drain gate source body"]),
     "unknown_model": (["hv_inv_x1", "--folder", CASES / "unknown_model"],
                       [f"{CASES / 'unknown_model' / 'hv_inv_x1.spice'}:4:", "unknown device model 'nokit_nmos'"]),
+    "missing_supply": (["hv_inv_x1", "--folder", CASES / "missing_supply"],
+                       ["hv_inv_x1: the schematic lacks the supply ports VINT\n"]),
     # Configuration cases name no cell, so all seven are refused
     "nokit": (["--config", ROOT / "tests" / "cases" / "nokit.toml"],
               ["names the kit 'nokit'", "drawn for ihp-sg13g2 only"]),
@@ -71,7 +73,8 @@ BAD = {
                       ["names the kit 'nokit'", "drawn for ihp-sg13g2 only"]),
 }
 # Defect file of each folder case; its other files equal those of cells/
-DEFECT = {"missing_schematic": None, "garbled_line": "hv_inv_x1.spice", "unknown_model": "hv_inv_x1.spice"}
+DEFECT = {"missing_schematic": None, "garbled_line": "hv_inv_x1.spice", "unknown_model": "hv_inv_x1.spice",
+          "missing_supply": "hv_inv_x1.spice"}
 
 
 @pytest.mark.parametrize("case", sorted(DEFECT))
@@ -138,6 +141,18 @@ def fresh(tmp_path_factory):
     seconds = time.perf_counter() - start
     assert result.returncode == 0, result.stderr
     return work / "gds", seconds
+
+
+def test_a_lower_case_supply_port_draws_as_the_cell(drawn, tmp_path):
+    # Spell VDD as vdd and Vdd in the schematic; the reader ignores case, so must the drawer
+    folder = CASES / "lower_vdd"
+    assert sorted(p.name for p in folder.iterdir()) == ["hv_inv_x1.spice", "hv_inv_x1.toml", "hv_inv_x1.v"]
+    for name in ("hv_inv_x1.toml", "hv_inv_x1.v"):
+        assert (folder / name).read_bytes() == (CELLS / name).read_bytes(), name
+    assert spice.read(folder / "hv_inv_x1.spice").ports == ["A", "Y", "vdd", "VINT", "VSS"]
+    path = build.build("hv_inv_x1", tmp_path, folder)
+    print(f"cells: {path} drawn from a schematic with vdd")
+    assert path.read_bytes() == (drawn / "hv_inv_x1.gds").read_bytes()
 
 
 def test_drawing_twice_gives_the_same_bytes(drawn, tmp_path):

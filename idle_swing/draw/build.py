@@ -1,6 +1,7 @@
 """Cell builder."""
 from __future__ import annotations
 
+import dataclasses
 import os
 import tempfile
 import tomllib
@@ -77,6 +78,12 @@ def draw(cell: str, folder: Path | None = None, rules=None) -> Canvas:
     t = template.derive(r)
     sub = spice.read(folder / f"{cell}.spice", cell)
     spec = recipe(cell, folder)
+
+    # Spell the supplies as the row labels them; the SPICE reader ignores case
+    rails = {s.lower(): s for s in SUPPLIES}
+    respelled = [dataclasses.replace(d, d=rails.get(d.d.lower(), d.d), g=rails.get(d.g.lower(), d.g),
+                                     s=rails.get(d.s.lower(), d.s), b=rails.get(d.b.lower(), d.b)) for d in sub.devices]
+    sub = spice.Subckt(sub.name, [rails.get(p.lower(), p) for p in sub.ports], respelled, sub.path)
     missing = [s for s in SUPPLIES if s not in sub.ports]
     if missing:
         raise DrawError(f"{cell}: the schematic lacks the supply ports {', '.join(missing)}")

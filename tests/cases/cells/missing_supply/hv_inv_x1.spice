@@ -1,0 +1,5 @@
+* hv_inv_x1 schematic without VINT, the supply port spelled vdd
+.subckt hv_inv_x1 A Y vdd VSS
+XMN0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XMP0 Y A vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+.ends hv_inv_x1
