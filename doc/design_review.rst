@@ -171,6 +171,88 @@ Second review
        the end of 100 ns holds, each after a real edge of A, and ``vout_err_mv`` at the same times.
        The locked rows hold both on the schematic in ``make test``.
 
+Third review
+------------
+
+The third review stacked random rows of the seven cells and ran the kit's KLayout deck on them, and read
+the plan for faults at the row's edges. Cases 1 to 3 come from those deck runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Rows stack at any site offset. With ``hv_fill_4 hv_tap hv_fill_4`` in the lower row and
+       ``hv_fill_4 hv_fill_1 hv_fill_1 hv_fill_1 hv_tap hv_fill_1`` in a mirrored row that shares the
+       VDD edge, the two rows' pSD meet at one corner. The kit's deck reports pSD.a and pSD.b at
+       (3.36, 5.88). ``signoff``'s abutment rows do not place this arrangement.
+     - function
+     - The edge rule. A well or implant shape that reaches the VSS or VDD edge spans the cell's whole
+       width, and any other stays half its space rule inside the edge. ``hv_tap`` now has a
+       full-width pSD strip, pSD.a tall, along the VDD edge above its N+ tie.
+     - ``tests/test_template.py::test_every_drawn_cell_meets_the_edge_rule`` holds every drawn cell
+       to the rule. ``test_the_tap_as_drawn_before_its_vdd_strip_fails`` runs the same check on the
+       old tap, kept in ``tests/cases/template/hv_tap_before.toml``. The cases one grid step inside
+       half the space rule and at half test the check itself. ``signoff``'s ``drc``, ``abutment`` and
+       ``routed`` checks run on the new tap in ``make test``.
+   * - 2
+     - An island NWell that reaches the VSS edge meets a mirrored row's island at a site offset with
+       a neck narrower than NW.a or a gap narrower than NW.b.
+     - function
+     - The island's NWell moves to y = 0.31 … 1.22, half of NW.b inside the VSS edge, with its P+
+       Activ at 0.62 … 0.91 and its pSD at 0.22 … 1.31. An island column keeps its NMOS at
+       1.71 … 2.62.
+     - ``tests/test_template.py::test_an_island_number_one_step_past_its_rule_is_reported`` and
+       ``test_a_rule_changed_by_10nm_moves_the_island_numbers_it_sets`` hold the numbers to the
+       rule table. The edge rule test holds each drawn cell. No cell draws the island yet, so the
+       drawn island and its abutment come with the converters' layout. Listed as
+       ``review:layout:island_edge``.
+   * - 3
+     - Two islands that face each other across a VSS edge are 0.62 µm apart. The kit's deck takes an
+       NWell's net from drawn connections only, so unless both rows' VINT straps meet in metal it
+       reports NW.b1, which asks for 1.8 µm.
+     - function
+     - ``hv_tap`` has a Metal2 bridge, 0.20 µm wide at its centre, from its VINT strap to the VSS
+       edge. Wherever taps stack, the two rows' VINT joins there. The block's tap script puts a tap at
+       the same x in every row, and ``flow/block/bridges.tcl`` stops the flow when a VSS via comes
+       within Metal2 spacing of a bridge.
+     - ``tests/test_cells.py::test_hv_tap_bridges_its_vint_strap_to_the_vss_edge`` holds the drawn
+       bridge. ``tests/test_block_flow.py`` runs the bridge check on the routed block and on a tap
+       moved one grid step inside the spacing and to the spacing. ``signoff``'s ``drc``,
+       ``abutment``, ``lvs``, ``lef`` and ``routed`` checks run on the new tap in ``make test``.
+       Islands facing across a VSS edge come with the converters' layout. Listed as
+       ``review:layout:facing_islands``.
+   * - 4
+     - Both converter schematics give M2 six fingers of 0.42 µm, wider than the island's 0.29 µm, so
+       no legal column exists and the order solve ends INFEASIBLE.
+     - function
+     - M2 becomes nine fingers of 0.28 µm, or what the rows need, and the order solver checks each
+       finger against its band before it solves.
+     - The converters' layout and the order solver. Until then the schematic rule in
+       ``idle_swing/converters.py`` still takes fingers of 0.42 µm. Listed as
+       ``review:converters:island_fingers``.
+   * - 5
+     - Every VINT strap is a full-width Metal2 band and Metal2 runs vertically, so the bank router's
+       Metal2 tracks cannot cross a row. A CLK net to flip-flops three rows apart has no path.
+     - function
+     - The bank routes on Metal3 and Metal4, with Metal2 only for pin access inside a row.
+     - The bank's router. Listed as ``review:bank:metal2_rows``.
+   * - 6
+     - The plan put taps 36 µm apart, and OpenROAD's default tap placement is a checkerboard with
+       72 µm between the taps of a row. What is built does not fail, because our own tap script sets
+       the pitch.
+     - function
+     - The plan now describes ``flow/platform/tapcell.tcl``. It puts a tap at every row's start, every
+       76 sites and at the row's end, at the same x in every row.
+     - ``tests/test_template.py::test_the_tap_pitch_keeps_every_point_within_lu_of_a_tie`` holds the
+       pitch to LU.a and LU.b. ``signoff``'s ``routed`` check runs the kit's DRC deck on the block
+       in ``make test``.
+
 Island drain-lift run
 ---------------------
 

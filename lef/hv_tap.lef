@@ -25,6 +25,7 @@ MACRO hv_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
+        RECT 0.620 0.000 0.820 0.640 ;
         RECT 0.000 0.640 1.440 1.040 ;
     END
   END VINT

@@ -170,3 +170,48 @@ def test_the_report_refuses_a_bad_database(odb):
     print(result.stdout, result.stderr)
     assert result.returncode != 0
     assert not figures(result.stdout)
+
+
+# VSS vias against the taps' VINT bridges ----------------------------------------------------------------
+
+BRIDGES = ROOT / "flow" / "block" / "bridges.tcl"
+M2_SPACE_NM = 210                 # M2.b, which the check reads from the technology LEF
+
+
+def bridge_check(**settings) -> subprocess.CompletedProcess:
+    """The bridge check on the routed block, a tap moved or turned as settings ask."""
+    if not ODB.exists():
+        pytest.fail(f"{ODB.relative_to(ROOT)} is missing: run make first")
+    env = dict(os.environ, BRIDGE_ODB=str(ODB), BRIDGE_CHECK=str(BRIDGES),
+               **{f"BRIDGE_{name.upper()}": str(value) for name, value in settings.items()})
+    result = subprocess.run(["openroad", "-no_init", "-exit", str(CASES / "bridge_clash.tcl")],
+                            env=env, capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def clashes(result: subprocess.CompletedProcess) -> int:
+    found = re.findall(r"^clashes = (\d+)$", result.stdout, re.MULTILINE)
+    assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
+    return int(found[0])
+
+
+def test_no_vss_via_comes_near_a_bridge_in_the_routed_block():
+    result = bridge_check()
+    assert clashes(result) == 0
+    taps = re.search(r"VINT bridges: (\d+) taps against (\d+) VSS vias", result.stdout)
+    assert taps and int(taps.group(1)) > 0 and int(taps.group(2)) > 0
+
+
+def test_a_bridge_one_step_inside_the_spacing_of_a_vss_via_fails():
+    assert clashes(bridge_check(gap=M2_SPACE_NM - 5)) == 1
+
+
+def test_a_bridge_at_the_spacing_of_a_vss_via_passes():
+    assert clashes(bridge_check(gap=M2_SPACE_NM)) == 0
+
+
+def test_a_tap_turned_out_of_its_row_fails():
+    result = bridge_check(orient="R90")
+    assert result.returncode != 0
+    assert "orientation R90; taps stand R0 or MX" in result.stdout + result.stderr

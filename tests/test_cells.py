@@ -310,6 +310,27 @@ def test_hv_tap_implants(gds):
     assert (db.Region(p_tie[0]) - psd).is_empty()          # P+ tie on VSS: all of it under pSD
 
 
+def test_hv_tap_pSD_strip_along_the_vdd_edge(gds):
+    layout, top = gds("hv_tap")
+    width = sites_of("hv_tap") * SITE_W
+    psd = region(layout, top, L_PSD)
+    strip = [p.bbox() for p in psd.each() if p.bbox().top == HEIGHT]
+    assert strip == [db.Box(0, HEIGHT - 310, width, HEIGHT)]               # pSD.a tall, full width
+    n_tie = [p.bbox() for p in region(layout, top, L_ACTIV).each() if p.bbox().bottom >= WELL_Y]
+    assert strip[0].bottom - n_tie[0].top >= 30                             # pSD.d1 to the N+ tie
+
+
+def test_hv_tap_bridges_its_vint_strap_to_the_vss_edge(gds):
+    layout, top = gds("hv_tap")
+    width = sites_of("hv_tap") * SITE_W
+    metal2 = list(region(layout, top, L_M2).each())
+    assert len(metal2) == 1                                                 # strap and bridge are one shape
+    bridge = db.Region(db.Box(width // 2 - 100, 0, width // 2 + 100, VINT_Y - VINT_W // 2))
+    assert (bridge - db.Region(metal2[0])).is_empty()
+    below = db.Region(db.Box(0, 0, width, VINT_Y - VINT_W // 2)) & db.Region(metal2[0])
+    assert below.bbox() == bridge.bbox()                                    # 0.20 wide at the centre, nothing else
+
+
 @pytest.mark.parametrize("case, words", [
     ("no_kit.toml", "names no kit"),
     ("kit_twice.toml", "names the kit 2 times"),

@@ -60,3 +60,9 @@ foreach x $stripes {
   odb::dbBox_create $pin $metal4 [expr {$x - $width / 2}] [$core yMin] [expr {$x + $width / 2}] [$core yMax]
 }
 puts "VINT: [llength $stripes] stripes on Metal4, each stacked down to the Metal2 rails of [llength [$block getRows]] rows"
+
+# Stop where a VSS via stack lands on a tap's VINT bridge
+source [file join [file dirname [info script]] bridges.tcl]
+if { [bridge_clashes $block] > 0 } {
+  utl::error PDN 9005 "VSS vias on the taps' VINT bridges; move the VSS stripes off the tap columns"
+}

@@ -53,7 +53,7 @@ You install these on the machine. The project does not install them.
 |---|---|---|
 | `hv_inv_x1` | 4 | Y = !A on V_ext |
 | `hv_tiehi`, `hv_tielo` | 4 | L_HI = 1, L_LO = 0 |
-| `hv_tap` | 3 | P+ substrate tie on VSS, N+ well tie on VDD |
+| `hv_tap` | 3 | P+ substrate tie on VSS, N+ well tie on VDD, Metal2 bridge from VINT to the VSS edge |
 | `hv_fill_1`, `hv_fill_2`, `hv_fill_4` | 1, 2, 4 | filler |
 
 The cells with logic have Liberty views at both locked corners, made by the characteriser
