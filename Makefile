@@ -18,7 +18,7 @@ CORNERS := $(shell python3 -c 'import tomllib; print(*(c["name"] for c in tomlli
 TYPICAL := $(shell python3 -c 'import tomllib; print(next(c["name"] for c in tomllib.load(open("signoff/idle_swing.limits.toml", "rb"))["corner"] if c["process"] == "tt"))')
 CHARACTERISER := $(addprefix idle_swing/char/,__main__.py arcs.py cell.py corners.py logic.py ngspice.py waveform.py) \
 	lib/idle_swing.toml signoff/idle_swing.limits.toml
-LIBERTY_WRITER := idle_swing/char/liberty.py idle_swing/char/logic.py idle_swing/char/corners.py
+LIBERTY_WRITER := idle_swing/char/liberty.py idle_swing/char/arcs.py idle_swing/char/logic.py idle_swing/char/corners.py
 VERILOG_WRITER := idle_swing/char/verilog.py idle_swing/char/libread.py
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/idle_swing_%.lib)
@@ -111,11 +111,14 @@ BLOCK_WORK := build/block/work
 BLOCK_RESULTS := $(BLOCK_WORK)/results/idle_hv/hv_block/base
 BLOCK_FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
 	WORK_HOME=$(CURDIR)/$(BLOCK_WORK) PLATFORM_DIR=$(CURDIR)/$(PLATFORM_FOLDER)
+# Run the flow's own make with -j1: its Makefile needs 2_1_floorplan.sdc and 5_1_grt.sdc, which the
+# floorplan and global route steps write beside their .odb, yet gives them no rule, so a parallel make
+# reaches them before those steps have run and stops with "No rule to make target"
 block: build/block/6_final.gds
 build/block/6_final.odb build/block/6_final.gds &: $(PLATFORM_FOLDER)/config.mk $(wildcard flow/block/*) \
 		$(GDS) $(wildcard lef/*.lef) $(wildcard lib/*.lib)
 	rm -rf build/block
-	$(BLOCK_FLOW) finish
+	$(BLOCK_FLOW) -j1 finish
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
 	openroad -python -exit flow/block/report.py build/block/6_final.odb | grep ' = ' | tee build/block/report.txt
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -73,7 +74,11 @@ def site_lef() -> str:
 
 
 def write_site(path) -> None:
-    Path(path).write_text(site_lef(), encoding="ascii", newline="\n")
+    # Write beside the target and rename: under make -j every cell's lef job writes this file
+    path = Path(path)
+    part = path.with_name(f"{path.name}.{os.getpid()}.part")
+    part.write_text(site_lef(), encoding="ascii", newline="\n")
+    os.replace(part, path)
 
 
 def lef_library(macros: list[str]) -> str:

@@ -22,13 +22,16 @@ two stages into `build/kr`, and it places and routes the block `hv_block` with O
 `build/block`. The first time, it also creates the virtual environment `.venv` with the
 pinned packages of `pyproject.toml`.
 
+Both commands take `-j`, which runs the cells and their views in parallel. The block's flow runs one
+step at a time whatever you give.
+
 `make test` builds what `make` builds, runs the unit tests and then runs
 `signoff run signoff/idle_swing.toml` whole. At the end it prints `signoff/pending` whatever the
 verdict. Each stage prints its wall and CPU time. The unit tests need the build, because some of them
 read the netlist that `signoff extract` writes and the routed block.
 
 CI runs `bash .ci/run`. The script checks that the machine has the tools below, installs the virtual
-environment and calls `make test`.
+environment and calls `make -j2 test`.
 
 ## Tools the project needs
 
