@@ -23,13 +23,17 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 
 | run | what was run |
 |---|---|
+| R4 | `bash .ci/run` as in R3, with `make -j2 test`, the tap with its VDD-edge pSD strip and VINT bridge, and the rows at V_int = 0.9 V |
 | R3 | `bash .ci/run` as in R2, with the K_r table and the converters' benches on their schematics |
 | R2 | `bash .ci/run` as in R1, with the routed block built before the unit tests |
 | R1 | `bash .ci/run`, which builds the cells, their LEF, Liberty and Verilog views, runs the unit tests and then `signoff run signoff/idle_swing.toml` (signoff 1.6c) whole |
-| R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.3 |
+| R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.4 |
 | U | `make unit` (pytest), with the template's clearance tests and the rule table's test against the kit |
 
-R3 ran on a clean clone of commit `bc70067` pinned to two cores, as R1 did. Its verdict was
+R4 ran on a clean clone of commit `b436449` pinned to two cores, as R1 did. Its verdict was
+`SIGNOFF OPEN`.
+
+R3 ran on a clean clone of commit `bc70067` pinned to two cores, as R1 did. Its verdict was also
 `SIGNOFF OPEN`.
 
 R2 ran on a clean clone of commit `600c6f9` pinned to two cores, as R1 did. Its verdict was also
@@ -57,29 +61,53 @@ holds that table to the kit's own DRC tables.
 | VINT strap | Metal2, 0.40 wide, centred on y = 0.84, full width in every cell | M2.a 0.20, M2.b 0.21 to a Via1 pad at the lowest access point (0.495 drawn) | R1 `drc`, `abutment`, `lef`, and U |
 | VDD well edge, pSD edge | y = 3.02 | top of the VINT island band plus NW.b1 1.80 | U, which recomputes NW.b1 |
 | NWell | from the well edge to y = 6.19, 0.31 past both sides | NW.c1.dig, the value of NW.c1 inside DigiBnd | R1 `drc`, `abutment` |
-| pSD band | from the pSD edge to the VDD edge, full width, not in `hv_tap` | pSD.i1, pSD.c | R1 `drc`, `abutment` |
-| NMOS band | Activ y 0.31 … 2.62 | NW.d1.dig to a mirrored VINT island across the VSS edge, pSD.j1 0.40 below the pSD edge | R1 `drc`, `abutment`, except against a mirrored island (see 1.2) |
+| pSD band | from the pSD edge to the VDD edge, full width, and in `hv_tap` a full-width strip from y = 5.57 to the VDD edge above the N+ tie | pSD.i1, pSD.c, and in the tap pSD.a 0.31 with pSD.d1 0.03 to the tie | R1 and R4 `drc`, `abutment` |
+| NMOS band | Activ y 0.31 … 2.62 | pSD.j1 0.40 below the pSD edge and from a mirrored island's pSD across the VSS edge | R1 `drc`, `abutment`, except against a mirrored island (see 1.3) |
 | PMOS band | Activ y 3.42 … 5.48 | pSD.i1 0.40 at both ends | R1 `drc`, `abutment` |
 | P+ Activ to a side edge | at least 0.18 | pSD.c | R1 `drc`, cells alone and at row ends |
 | gate length | 0.45 for both types | Gat.a3 (NMOS), Gat.a4 0.40 (PMOS) | R1 `lvs`, sizes within 1 % |
-| contacted gate pitch | 0.96 | Cnt.a 0.16, Cnt.f 0.11, Gat.a3 | no run yet (see 1.2) |
+| contacted gate pitch | 0.96 | Cnt.a 0.16, Cnt.f 0.11, Gat.a3 | no run yet (see 1.3) |
 | signal pins | Metal1 on x = 0.24 + 0.48 k, each over y = 1.535 … 3.17, reaching the access points y = 1.68, 2.10, 2.52, 2.94 | Via1 0.19 with V1.c1 0.05 | R1 `lef`, pins on their own nets |
 | tap spacing | `hv_tap` centres at most 36.48 (76 sites) apart | LU.a, LU.b 20 to a tie | U, from the distance of any point of a row to the nearest tie Activ |
-| VINT island band | NWell y 0 … 1.22, in converter cells only | NW.b1, NW.c1.dig, pSD.i1, pSD.j1 | not drawn yet, comes with the converters |
+| VINT island | NWell y 0.31 … 1.22, in converter cells only | half of NW.b 0.62 inside the VSS edge, NW.b1 to the VDD well | U; not drawn yet, comes with the converters |
+| island P+ Activ | y 0.62 … 0.91, so a finger is at most 0.29 wide | NW.c1.dig inside the island | U |
+| island pSD | y 0.22 … 1.31 | pSD.i1 round the island's gates | U |
+| NMOS in an island column | Activ y 1.71 … 2.62 | pSD.j1 from the island's pSD, NW.d1.dig from its NWell | U |
+| VINT bridge | in `hv_tap` only, Metal2 0.20 wide at the tap's centre, from the VINT strap to the VSS edge | M2.a; see 1.2 | R4 `drc`, `abutment`, `lvs`, `lef`, `routed` |
 
-### 1.2 What the runs confirmed, and what they could not
+### 1.2 Edge rule
 
-- In R1 `drc`, the kit's KLayout decks find nothing in any of the seven cells, each placed between taps.
+Rows stack at any site offset, so whatever reaches a cell's VSS or VDD edge meets whatever the mirrored
+row has there. Every cell therefore follows one edge rule.
+
+- A well or implant shape that reaches the VSS or VDD edge spans the cell's whole width.
+- Only these layers reach an edge. At the VDD edge they are NWell, pSD, DigiBnd and ThickGateOx, and at
+  the VSS edge DigiBnd and ThickGateOx.
+- Any other well or implant shape stays at least half its space rule inside the edge. For NWell that is
+  0.31 µm (NW.b) and for pSD 0.155 µm (pSD.b).
+
+`hv_tap` meets the rule with its pSD strip along the VDD edge. Run U holds every drawn cell to the rule.
+It also runs the check on the tap as first drawn, whose missing pSD at the VDD edge let the pSD of two
+stacked rows meet at one corner. Design-review case 1 of the third review gives that arrangement.
+
+Islands in two rows that share a VSS edge face each other 0.62 µm apart. The kit's deck takes an NWell's
+net from drawn connections only, so the two islands count as one net only when both rows' VINT straps
+meet in metal. The bridge of `hv_tap` joins them wherever taps stack, and the block's tap script puts a
+tap at the same x in every row.
+
+### 1.3 What the runs confirmed, and what they could not
+
+- In R1 and R4 `drc`, the kit's KLayout decks find nothing in any of the seven cells, each placed between taps.
   The decks ran with the main and the extra rules and with the DigiBnd values applied.
-- In R1 `abutment`, no side-by-side junction shows a violation. The rows place each cell beside itself
+- In R1 and R4 `abutment`, no side-by-side junction shows a violation. The rows place each cell beside itself
   and beside the others in every flip, and the rows share rails across both edges.
-- The VINT island band is reserved, and U recomputes its clearance NW.b1 to the VDD well. No cell draws
-  the band yet, so no run has confirmed the NW.d1.dig clearance from NMOS Activ to a mirrored island
-  across the VSS edge. It stays open until the converters draw the island.
+- The VINT island is reserved, and U recomputes each of its clearances from the rule table. No cell
+  draws the island yet, so no run has confirmed it against a mirrored row across the VSS edge. It stays
+  open until the converters draw the island.
 - A one-gate cell does not exercise the contacted gate pitch, and none of the seven cells has more than
   one gate. The order solver's cells are to confirm it.
 
-### 1.3 Changes the runs forced
+### 1.4 Changes the runs forced
 
 **Signal-net contacts against the rails** (R0). In the first drawing, the lowest contact of the NMOS
 drain sat 0.07 above its Activ edge. Its Metal1, with an endcap of 0.05, came 0.10 µm from the VSS
@@ -105,19 +133,19 @@ Areas are signoff's `CELL.area_um2` figures of R1, from LVS of the drawn layout.
 | `hv_inv_x1` | Y = !A | 4 | 1.92 | 11.29 | MN0 1.0/0.45, MP0 2.0/0.45 | CORE |
 | `hv_tiehi` | L_HI = 1 | 4 | 1.92 | 11.29 | MN0 0.5/0.45 (diode), MP0 1.0/0.45 | CORE TIEHIGH |
 | `hv_tielo` | L_LO = 0 | 4 | 1.92 | 11.29 | MN0 1.0/0.45, MP0 0.5/0.45 (diode) | CORE TIELOW |
-| `hv_tap` | P+ tie on VSS, N+ tie on VDD | 3 | 1.44 | 8.47 | none (ties are wires) | CORE WELLTAP |
+| `hv_tap` | P+ tie on VSS, N+ tie on VDD, VINT bridge | 3 | 1.44 | 8.47 | none (ties are wires) | CORE WELLTAP |
 | `hv_fill_1` | filler | 1 | 0.48 | 2.82 | none | CORE SPACER |
 | `hv_fill_2` | filler | 2 | 0.96 | 5.64 | none | CORE SPACER |
 | `hv_fill_4` | filler | 4 | 1.92 | 11.29 | none | CORE SPACER |
 
-### 2.2 Checks of R1 on the seven cells
+### 2.2 Checks of R4 on the seven cells
 
 | check | result |
 |---|---|
 | drc | clean, 7 of 7 |
 | abutment | clean, 105 junctions in 14 rows |
 | lvs | 7 of 7 match in ports, devices and sizes, with the port order as configured |
-| pex | 7 of 7 extracted, C only, wiring 0.24 … 2.01 fF |
+| pex | 7 of 7 extracted, C only, wiring 0.24 … 2.01 fF, 0.60 fF in `hv_tap` |
 | lef | size, site, pins and cover pass for 7 of 7 |
 | original | 3 of 3 cells with devices differ from all 168 kit cells (cells with no device are not compared) |
 | logic | `hv_inv_x1`, `hv_tiehi` and `hv_tielo` agree with their Verilog and Liberty at both corners, and the rails bench stands in for the tap and the fillers |
@@ -256,6 +284,13 @@ Your block needs three supplies. Copy `flow/block/pdn.tcl` and `flow/block/vint.
 see the cells' Metal2 straps. The Metal2 rail runs the full row, so the router never crosses the gaps
 that the fillers fill after routing. The Metal4 stripes are the block's VINT pin.
 
+Keep your VSS stripes off the tap columns. pdngen drops a via stack from each VSS stripe to every VSS
+rail, and on a tap's column that stack would land on the tap's VINT bridge. In `hv_block`,
+`flow/block/pdn.tcl` puts the first VSS stripe 4.50 … 5.50 µm from the core's edge and repeats it every
+48 sites. The taps stand at the row's start and every 76 sites, so no stack comes near a bridge. `vint.tcl` sources
+`flow/block/bridges.tcl`, which stops the flow when a VSS via comes within Metal2 spacing of a bridge.
+Copy it with the other two files.
+
 ### 4.2 While the library has no buffer
 
 The library has no buffer until `hv_buf_x4` is drawn, and OpenROAD's resizer stops without one. The
@@ -286,8 +321,8 @@ no step repairs antennas.
 `tests/test_block_flow.py` checks the utilisation against a sum of the LEF sizes, the wire length
 against the detailed router's own total, and the cell counts against the netlist.
 
-In R2, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all 24
-devices. `signoff`'s `lvs` check leaves a tap's ties to the wells to this check, which compares each
+In R4, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all 24
+devices with one VINT net. `signoff`'s `lvs` check leaves a tap's ties to the wells to this check, which compares each
 transistor's body. It found every drawn row cell used as now drawn. Its items for the seven cells not drawn yet stand in `signoff/pending`. The check does not cover
 the block's timing, antennas or metal density. The flow's static IR analysis in R2 found every shape of
 VDD, VSS and VINT connected.
@@ -315,8 +350,9 @@ largest step of 10 ps over its 310 ns window. The delay runs from A at V_int/2 t
 as the mean of both edges. The static currents are the sum of the magnitudes of the VDD and VINT
 currents at the end of each hold. `signoff` runs each bench at both corners and again at V_ext = 3.6 V.
 
-The table gives each locked row's worst value over those runs, from R3, and the corner where it
-fell.
+The table gives each locked row's worst value over those runs, from R3 unless the last column names
+R4, and the corner where it fell. The rows at V_int = 0.9 V run the same bench with V_int at 0.9 V,
+where the kit's level shifter does not switch at the slow corner.
 
 | row | limit | `ifsi_x1` | `ifsb_x1` | corner |
 |---|---|---|---|---|
@@ -330,6 +366,8 @@ fell.
 | output error at the end of a hold (mV) | 10 | below 0.001 | below 0.001 | slow |
 | current with VDD at 0 V (nA) | 1000 | 0.22 | 0.40 | slow |
 | current with VINT at 0 V (nA) | 1000 | 0.15 | 1.83 | slow for `ifsi_x1`, typ for `ifsb_x1` |
+| delay at 100 fF, V_int = 0.9 V (ns) | 4.2 | 2.574 | 2.673 | slow, from R4 |
+| output error at the end of a hold, V_int = 0.9 V (mV) | 10 | below 0.001 | below 0.001 | slow, from R4 |
 
 Every binding row holds on the schematic at both corners. The stretch goals of 0.8 ns and 30 fJ are
 missed. The rows of the layout stay open in `signoff/pending` until the cells are drawn.

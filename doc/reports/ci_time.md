@@ -3,10 +3,10 @@
 ## Run
 
 The figures come from one run of `taskset -c 0,1 bash .ci/run` with HOME unset, on a clean clone
-(`git clone . /tmp/ci7`) of commit `bc70067`. That commit holds the first seven cells with their
+(`git clone . /tmp/ci15`) of commit `b436449`. That commit holds the first seven cells with their
 Liberty views, the K_r tool, the two converters on their schematics with their benches, and the routed
-block. Each line of the table is what `.ci/stage` printed for one stage. CPU time is the user plus
-system time of the stage and all its children.
+block, and `.ci/run` calls `make -j2 test`. Each line of the table is what `.ci/stage` printed for one
+stage. CPU time is the user plus system time of the stage and all its children.
 
 The budget column splits the project's CI budget of 100 core-minutes by stage.
 
@@ -15,32 +15,34 @@ The budget column splits the project's CI budget of 100 core-minutes by stage.
 | stage | what it runs | wall (s) | CPU (s) | CPU (core-min) | budget (core-min) |
 |---|---|---|---|---|---|
 | tools | checks that signoff, ngspice, OpenROAD, OpenSTA, Magic, Netgen, KLayout, Yosys, the kit and the flow scripts are present | 0.0 | 0.0 | 0.00 | (install) |
-| install | `make venv`, a fresh venv with the pinned packages from PyPI | 41.9 | 41.0 | 0.68 | 3 |
-| cells | `make cells lef`, 7 GDS and 8 LEF with one Python process for each file | 5.5 | 5.4 | 0.09 | 4 |
-| characterise | `make -j2 lib verilog`, extraction, 6 cell and corner runs, 2 Liberty files and the Verilog models | 26.5 | 48.6 | 0.81 | 27 |
-| kr | `make kr figures`, the K_r table with 4 ngspice runs, its plot and the converters' schematic figures | 9.7 | 12.6 | 0.21 | 1 |
-| compare | `make compare`, 6 bench runs of the converters and the kit's level shifter | 96.1 | 184.4 | 3.07 | 4 |
-| block | `make block`, the flow from synthesis to the merged GDS of `hv_block` and its report | 44.2 | 45.0 | 0.75 | 10 |
-| unit | `pytest -q tests` (666 tests) | 65.8 | 90.6 | 1.51 | 4 |
-| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches and one planted fault | 206.7 | 403.9 | 6.73 | 30 |
-| **total** | | **496.4** | **831.5** | **13.86** | 100 |
+| install | `make venv`, a fresh venv with the pinned packages from PyPI | 50.6 | 49.6 | 0.83 | 3 |
+| cells | `make cells lef`, 7 GDS and 8 LEF with one Python process for each file | 3.3 | 6.0 | 0.10 | 4 |
+| characterise | `make -j2 lib verilog`, extraction, 6 cell and corner runs, 2 Liberty files and the Verilog models | 33.0 | 62.8 | 1.05 | 27 |
+| kr | `make kr figures`, the K_r table with 4 ngspice runs, its plot and the converters' schematic figures | 9.6 | 13.6 | 0.23 | 1 |
+| compare | `make compare`, 6 bench runs of the converters and the kit's level shifter | 105.3 | 205.8 | 3.43 | 4 |
+| block | `make block`, the flow from synthesis to the merged GDS of `hv_block` and its report | 52.9 | 53.4 | 0.89 | 10 |
+| unit | `pytest -q tests` (764 tests) | 90.5 | 122.2 | 2.04 | 4 |
+| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches and one planted fault | 297.4 | 582.9 | 9.72 | 30 |
+| **total** | | **642.6** | **1096.3** | **18.27** | 100 |
 
-The flow ran on the two cores that `nproc` gave it. Its own log gives each of its steps 4 s or less,
-the merge of the GDS being the longest.
+The flow runs one step at a time, because its own make runs with `-j1`. Its log gives each of its
+steps at most 4.1 s.
 
 ## Converter benches
 
-Each converter bench runs at each corner twice, at the corner's V_ext and at 3.6 V. A separate run
-timed the two benches at each corner on two cores, as
-`taskset -c 2,3 signoff sim signoff/idle_swing.toml BENCH --schematic --corner CORNER` at commit `bc70067`.
+Each converter bench runs at each corner three times, at the corner's V_ext, at 3.6 V and at
+V_int = 0.9 V. A separate run timed the two benches at each corner on two cores, as
+`taskset -c 2,3 signoff sim signoff/idle_swing.toml BENCH --schematic --corner CORNER` at commit `bc70067`,
+before the runs at V_int = 0.9 V existed, so its figures cover the first two runs only.
 
 | corner | `conv_ifsi_x1` CPU (s) | `conv_ifsb_x1` CPU (s) | both (core-min) |
 |---|---|---|---|
 | typ_1p20V_3p30V_25C | 79.1 | 76.5 | 2.59 |
 | slow_1p08V_3p00V_125C | 90.2 | 61.8 | 2.53 |
 
-Both corners stay under the budget of 3 core-minutes a corner for the two benches. Each run takes the
-largest step of 10 ps over its 310 ns window and runs on one thread.
+Both corners stayed under the budget of 3 core-minutes a corner for the first two runs of the two
+benches. No run has timed the third run apart. The whole signoff stage stays within its budget in the
+table above. Each run takes the largest step of 10 ps over its 310 ns window and runs on one thread.
 
 ## Characterisation
 
