@@ -287,7 +287,9 @@ that the fillers fill after routing. The Metal4 stripes are the block's VINT pin
 Keep your VSS stripes off the tap columns. pdngen drops a via stack from each VSS stripe to every VSS
 rail, and on a tap's column that stack would land on the tap's VINT bridge. In `hv_block`,
 `flow/block/pdn.tcl` puts the first VSS stripe 4.50 … 5.50 µm from the core's edge and repeats it every
-48 sites. The taps stand at the row's start and every 76 sites, so no stack comes near a bridge. `vint.tcl` sources
+48 sites. The taps stand at the row's start and every 76 sites, so no stack comes near a bridge. With the
+same offset and pitch, a core wider than 73 µm would put its fourth VSS stripe on the third tap column,
+so for a wider block you change the stripes' pitch or offset. `vint.tcl` sources
 `flow/block/bridges.tcl`, which stops the flow when a VSS via comes within Metal2 spacing of a bridge.
 Copy it with the other two files.
 
