@@ -7,7 +7,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from idle_swing import ROOT, rules as rule_table
+from idle_swing import ROOT, cli, rules as rule_table
 from idle_swing import template
 from idle_swing.draw import build
 from idle_swing.template import snap
@@ -192,7 +192,7 @@ def test_a_rule_changed_by_10nm_moves_the_island_numbers_it_sets(rule, moved):
 
 # Edge rule ----------------------------------------------------------------------------------------------
 
-CELLS = [path.stem for path in sorted((ROOT / "cells").glob("*.toml"))]
+CELLS = cli.drawn_cells(ROOT / "cells")
 TEMPLATE_CASES = ROOT / "tests" / "cases" / "template"
 
 
