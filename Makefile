@@ -10,7 +10,13 @@ CELL_SOURCES := $(wildcard cells/*.toml)
 CELLS := $(basename $(notdir $(CELL_SOURCES)))
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/site.lef
-DRAWER := $(wildcard idle_swing/*.py idle_swing/draw/*.py) tech/sg13g2_rules.toml
+DRAWER := $(wildcard idle_swing/*.py idle_swing/draw/*.py idle_swing/order/*.py) tech/sg13g2_rules.toml
+
+# Logic cells, whose devices the order solver places and wires
+LOGIC_CELLS := $(basename $(notdir $(shell grep -l '^kind = "logic"' $(CELL_SOURCES))))
+ORDERS := $(LOGIC_CELLS:%=build/order/%.json)
+ORDER_SOLVER := $(wildcard idle_swing/order/*.py) idle_swing/spice.py idle_swing/template.py idle_swing/rules.py \
+	idle_swing/draw/build.py tech/sg13g2_rules.toml
 
 # Characterised cells, as listed in the Liberty contents, and corners
 CHAR_CELLS := $(shell sed -n 's/^\[cell\.\(.*\)\]$$/\1/p' lib/idle_swing.toml)
@@ -24,9 +30,9 @@ EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/idle_swing_%.lib)
 MODELS := $(patsubst cells/%,build/verilog/%,$(wildcard cells/*.v))
 
-.PHONY: all cells lef lib verilog kr figures compare platform block print-block venv unit signoff test update-views pending clean
+.PHONY: all order cells lef lib verilog kr figures compare platform block print-block venv unit signoff test update-views pending clean
 
-all: cells lef lib verilog kr figures compare block
+all: order cells lef lib verilog kr figures compare block
 
 # Install the pinned packages
 venv: $(VENV_STAMP)
@@ -35,10 +41,18 @@ $(VENV_STAMP): pyproject.toml
 	.venv/bin/pip install --quiet --disable-pip-version-check $$(python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
 	touch $@
 
-# Draw the cells
+# Order and wire the logic cells' devices, one solve a cell, and report the solver's figures
+order: $(ORDERS) build/order/order.md
+build/order/%.json: cells/%.spice cells/%.toml $(ORDER_SOLVER) | $(VENV_STAMP)
+	$(PYTHON) -m idle_swing.cli order $*
+build/order/order.md: $(ORDERS) idle_swing/order/report.py idle_swing/cli.py | $(VENV_STAMP)
+	$(PYTHON) -m idle_swing.cli order-report build/order --out $@
+
+# Draw the cells, the logic cells from their orders
 cells: $(GDS)
+$(LOGIC_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/order/%.json
 build/gds/%.gds: cells/%.spice cells/%.toml $(DRAWER) | $(VENV_STAMP)
-	$(PYTHON) -m idle_swing.cli cells $*
+	$(PYTHON) -m idle_swing.cli cells $* --order build/order
 
 # Write the LEF views
 lef: $(LEFS)
@@ -127,7 +141,8 @@ print-block: $(PLATFORM_FOLDER)/config.mk
 	@$(BLOCK_FLOW) $(addprefix print-,$(VARIABLES))
 
 # Refresh the committed views; signoff's rebuilt checks hold them equal to the build
-update-views: lef lib verilog kr figures compare
+update-views: order lef lib verilog kr figures compare
+	cp build/order/order.md doc/reports/
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
 	cp $(MODELS) cells/
@@ -152,6 +167,7 @@ pending:
 # Build before the unit tests, which read the extracted netlist
 # Print the pending list whatever the verdict, then fail if signoff failed
 test: | $(VENV_STAMP)
+	.ci/stage order $(MAKE) --no-print-directory -j$$(nproc) order
 	.ci/stage cells $(MAKE) --no-print-directory cells lef
 	.ci/stage characterise $(MAKE) --no-print-directory -j$$(nproc) lib verilog
 	.ci/stage kr $(MAKE) --no-print-directory kr figures

@@ -13,6 +13,8 @@ from pathlib import Path
 from idle_swing import ROOT, lef, spice
 from idle_swing.draw import build
 from idle_swing.draw.canvas import DrawError
+from idle_swing.order import report as order_report
+from idle_swing.order.problem import OrderError
 
 SUPPLY_USE = lef.SUPPLIES
 CONFIG = ROOT / "signoff" / "idle_swing.toml"
@@ -100,13 +102,51 @@ def cmd_cells(args) -> int:
     # Draw each cell, keep going past failures
     for name in names:
         try:
-            path = build.build(name, args.out, args.folder, args.config)
+            path = build.build(name, args.out, args.folder, args.config, orders=args.order)
             print(f"cells: {path}")
-        except (DrawError, spice.SchematicError, build.ConfigError) as error:
+        except (DrawError, OrderError, spice.SchematicError, build.ConfigError) as error:
             print(f"cells: error: {error}", file=sys.stderr)
             failed += 1
     print(f"cells: {len(names) - failed} of {len(names)} drawn in {time.process_time() - start:.2f} s of CPU")
     return 1 if failed else 0
+
+
+def cmd_order(args) -> int:
+    names = args.cells or [n for n in drawn_cells(args.folder) if build.recipe(n, args.folder)["kind"] == "logic"]
+    failed = 0
+
+    # Order and wire each cell, writing its result by rename so a failure leaves nothing
+    for name in names:
+        try:
+            result = build.solve_order(name, args.folder)
+        except (DrawError, OrderError, spice.SchematicError) as error:
+            print(f"order: error: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        args.out.mkdir(parents=True, exist_ok=True)
+        target = args.out / f"{name}.json"
+        part = target.with_suffix(".json.part")
+        part.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+        part.replace(target)
+        order, wiring = result["order"], result["wiring"]
+        print(f"order: {name}: {result['status']}, {result['sites']} sites, "
+              f"{order['figures']['breaks']} breaks, {order['figures']['tracks']} tracks; "
+              f"order {order['status']} after {order['conflicts']} conflicts, "
+              f"wiring {wiring['status']} after {wiring['conflicts']} conflicts")
+    return 1 if failed else 0
+
+
+def cmd_order_report(args) -> int:
+    try:
+        text = order_report.write(args.orders)
+    except order_report.ReportError as error:
+        print(f"order-report: error: {error}", file=sys.stderr)
+        return 1
+    part = args.out.with_name(args.out.name + ".part")
+    part.write_text(text)
+    part.replace(args.out)
+    print(f"order-report: wrote {args.out}")
+    return 0
 
 
 def cmd_lef(args) -> int:
@@ -208,7 +248,19 @@ def main(argv=None) -> int:
     cells.add_argument("--folder", type=Path, default=ROOT / "cells")
     cells.add_argument("--out", type=Path, default=ROOT / "build" / "gds")
     cells.add_argument("--config", type=Path, default=CONFIG, help="signoff configuration naming the kit")
+    cells.add_argument("--order", type=Path, help="folder of the order solver's results; without it, solve afresh")
     cells.set_defaults(run=cmd_cells)
+
+    # Add the order commands
+    orders = sub.add_parser("order", help="order and wire the devices of logic cells")
+    orders.add_argument("cells", nargs="*")
+    orders.add_argument("--folder", type=Path, default=ROOT / "cells")
+    orders.add_argument("--out", type=Path, default=ROOT / "build" / "order")
+    orders.set_defaults(run=cmd_order)
+    summary = sub.add_parser("order-report", help="the order report from the solver's results")
+    summary.add_argument("orders", type=Path, nargs="?", default=ROOT / "build" / "order")
+    summary.add_argument("--out", type=Path, default=ROOT / "build" / "order" / "order.md")
+    summary.set_defaults(run=cmd_order_report)
 
     # Add the lef command
     lefs = sub.add_parser("lef", help="write LEF abstracts of drawn cells")

@@ -14,8 +14,9 @@ MACRO hv_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.160 1.535 0.320 2.890 ;
-        RECT 0.160 2.890 0.530 3.170 ;
+        RECT 0.640 2.375 1.040 2.860 ;
+        RECT 0.640 2.860 1.090 3.020 ;
+        RECT 0.640 3.020 1.040 3.085 ;
     END
   END A
   PIN Y
@@ -23,9 +24,9 @@ MACRO hv_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 0.555 1.455 1.535 ;
-        RECT 1.120 1.535 1.455 3.170 ;
-        RECT 1.295 3.170 1.455 5.460 ;
+        RECT 1.360 0.555 1.520 1.535 ;
+        RECT 1.360 1.535 1.760 2.245 ;
+        RECT 1.360 2.245 1.520 5.460 ;
     END
   END Y
   PIN VDD
@@ -34,7 +35,7 @@ MACRO hv_inv_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.465 3.500 0.625 5.640 ;
+        RECT 0.400 3.500 0.560 5.640 ;
         RECT 0.000 5.640 1.920 6.120 ;
     END
   END VDD
@@ -54,7 +55,7 @@ MACRO hv_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.240 1.920 0.240 ;
-        RECT 0.465 0.240 0.625 1.280 ;
+        RECT 0.400 0.240 0.560 1.280 ;
     END
   END VSS
 END hv_inv_x1

@@ -14,8 +14,8 @@ MACRO hv_tiehi
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.465 1.535 0.800 3.170 ;
-        RECT 0.465 3.170 0.625 5.450 ;
+        RECT 0.160 2.375 0.560 3.085 ;
+        RECT 0.400 3.085 0.560 5.450 ;
     END
   END L_HI
   PIN VDD
@@ -24,7 +24,7 @@ MACRO hv_tiehi
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 4.510 1.455 5.640 ;
+        RECT 1.360 4.510 1.520 5.640 ;
         RECT 0.000 5.640 1.920 6.120 ;
     END
   END VDD
@@ -44,13 +44,15 @@ MACRO hv_tiehi
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.240 1.920 0.240 ;
-        RECT 0.465 0.240 0.625 0.690 ;
+        RECT 0.400 0.240 0.560 0.690 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.295 0.475 1.455 2.890 ;
-      RECT 1.295 2.890 1.650 3.170 ;
+      RECT 1.360 0.475 1.520 2.020 ;
+      RECT 0.880 2.020 1.520 2.180 ;
+      RECT 0.880 2.180 1.040 2.860 ;
+      RECT 0.830 2.860 1.090 3.020 ;
   END
 END hv_tiehi
 

@@ -14,8 +14,8 @@ MACRO hv_tielo
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.465 0.555 0.625 1.535 ;
-        RECT 0.465 1.535 0.800 3.170 ;
+        RECT 0.400 0.555 0.560 1.535 ;
+        RECT 0.160 1.535 0.560 2.245 ;
     END
   END L_LO
   PIN VDD
@@ -24,7 +24,7 @@ MACRO hv_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.465 5.100 0.625 5.640 ;
+        RECT 0.400 5.100 0.560 5.640 ;
         RECT 0.000 5.640 1.920 6.120 ;
     END
   END VDD
@@ -44,13 +44,15 @@ MACRO hv_tielo
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.240 1.920 0.240 ;
-        RECT 1.295 0.240 1.455 1.280 ;
+        RECT 1.360 0.240 1.520 1.280 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.295 2.890 1.650 3.170 ;
-      RECT 1.295 3.170 1.455 5.360 ;
+      RECT 0.830 2.860 1.090 3.020 ;
+      RECT 0.880 3.020 1.040 4.120 ;
+      RECT 0.880 4.120 1.520 4.280 ;
+      RECT 1.360 4.280 1.520 5.360 ;
   END
 END hv_tielo
 

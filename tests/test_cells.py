@@ -1,6 +1,7 @@
 """Cell drawer tests."""
 from __future__ import annotations
 
+import json
 import os
 import subprocess
 import sys
@@ -16,9 +17,10 @@ from idle_swing.draw import build
 
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases" / "cells"
-SEVEN = ["hv_fill_1", "hv_fill_2", "hv_fill_4", "hv_inv_x1", "hv_tap", "hv_tiehi", "hv_tielo"]
+EIGHT = ["hv_buf_x4", "hv_fill_1", "hv_fill_2", "hv_fill_4", "hv_inv_x1", "hv_tap", "hv_tiehi", "hv_tielo"]
+LOGIC = ["hv_buf_x4", "hv_inv_x1", "hv_tiehi", "hv_tielo"]
 SUPPLIES = ("VDD", "VINT", "VSS")
-BUDGET_S = 10.0            # seconds for the seven cells in a fresh process
+BUDGET_S = 10.0            # seconds for the eight cells drawn from their orders in a fresh process
 
 # Row template in database units (1 nm)
 SITE_W, HEIGHT = 480, 5880
@@ -41,8 +43,8 @@ def env(seed: str | None = None) -> dict:
     return out
 
 
-def run_cli(args: list, cwd: Path, seed: str | None = None) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", "idle_swing.cli", "cells", *map(str, args)], cwd=cwd,
+def run_cli(args: list, cwd: Path, seed: str | None = None, command: str = "cells") -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "idle_swing.cli", command, *map(str, args)], cwd=cwd,
                           env=env(seed), capture_output=True, text=True, timeout=120)
 
 
@@ -50,8 +52,8 @@ def files_under(folder: Path) -> set[str]:
     return {str(p.relative_to(folder)) for p in folder.rglob("*")}
 
 
-def test_the_library_draws_these_seven_cells():
-    assert cli.drawn_cells(CELLS) == SEVEN
+def test_the_library_draws_these_eight_cells():
+    assert cli.drawn_cells(CELLS) == EIGHT
 
 
 # Bad inputs ---------------------------------------------------------------------------------------
@@ -66,7 +68,7 @@ BAD = {
                       [f"{CASES / 'unknown_model' / 'hv_inv_x1.spice'}:4:", "unknown device model 'nokit_nmos'"]),
     "missing_supply": (["hv_inv_x1", "--folder", CASES / "missing_supply"],
                        ["hv_inv_x1: the schematic lacks the supply ports VINT\n"]),
-    # Configuration cases name no cell, so all seven are refused
+    # Configuration cases name no cell, so all eight are refused
     "nokit": (["--config", ROOT / "tests" / "cases" / "nokit.toml"],
               ["names the kit 'nokit'", "drawn for ihp-sg13g2 only"]),
     "nokit_include": (["--config", CASES / "nokit_include.toml"],
@@ -101,8 +103,8 @@ def test_bad_input_fails_with_a_message_and_writes_nothing(case, tmp_path):
     for fragment in said:
         assert fragment in result.stderr, result.stderr
     if case.startswith("nokit"):
-        assert result.stderr.count("cells: error:") == len(SEVEN)
-        assert "cells: 0 of 7 drawn" in result.stdout
+        assert result.stderr.count("cells: error:") == len(EIGHT)
+        assert "cells: 0 of 8 drawn" in result.stdout
     assert not (tmp_path / "build").exists()
     assert files_under(tmp_path) == set()
 
@@ -124,20 +126,34 @@ def test_bad_input_adds_no_file_to_an_existing_folder(case, tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory) -> Path:
-    """Seven cells drawn in this process."""
+    """Eight cells drawn in this process, the logic cells from a fresh solve."""
     out = tmp_path_factory.mktemp("drawn")
-    for cell in SEVEN:
+    for cell in EIGHT:
+        print(f"cells: drawing {cell}")
         build.build(cell, out)
     return out
 
 
 @pytest.fixture(scope="module")
-def fresh(tmp_path_factory):
-    """(folder, seconds) of a command-line draw in a fresh process with another hash seed."""
+def orders(tmp_path_factory) -> Path:
+    """The order solver's results for the logic cells, written by the command line in a fresh process."""
+    work = tmp_path_factory.mktemp("orders")
+    seed = "4343" if os.environ.get("PYTHONHASHSEED") != "4343" else "3434"
+    start = time.perf_counter()
+    result = run_cli(["--out", work / "order"], cwd=work, seed=seed, command="order")
+    print(f"\n{result.stdout.strip()}\norder: solved in a fresh process in {time.perf_counter() - start:.1f} s wall")
+    assert result.returncode == 0, result.stderr
+    assert sorted(p.name for p in (work / "order").iterdir()) == [f"{c}.json" for c in LOGIC]
+    return work / "order"
+
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory, orders):
+    """(folder, seconds) of a command-line draw from the orders in a fresh process with another hash seed."""
     work = tmp_path_factory.mktemp("fresh")
     seed = "4242" if os.environ.get("PYTHONHASHSEED") != "4242" else "2424"
     start = time.perf_counter()
-    result = run_cli(["--out", work / "gds"], cwd=work, seed=seed)
+    result = run_cli(["--order", orders, "--out", work / "gds"], cwd=work, seed=seed)
     seconds = time.perf_counter() - start
     assert result.returncode == 0, result.stderr
     return work / "gds", seconds
@@ -157,11 +173,12 @@ def test_a_lower_case_supply_port_draws_as_the_cell(drawn, tmp_path):
 
 def test_drawing_twice_gives_the_same_bytes(drawn, tmp_path):
     again = tmp_path / "again"
-    for cell in SEVEN:
+    for cell in EIGHT:
+        print(f"cells: drawing {cell} again")
         build.build(cell, again)
-    assert sorted(p.name for p in drawn.iterdir()) == [f"{c}.gds" for c in SEVEN]
-    assert sorted(p.name for p in again.iterdir()) == [f"{c}.gds" for c in SEVEN]
-    for cell in SEVEN:
+    assert sorted(p.name for p in drawn.iterdir()) == [f"{c}.gds" for c in EIGHT]
+    assert sorted(p.name for p in again.iterdir()) == [f"{c}.gds" for c in EIGHT]
+    for cell in EIGHT:
         first = (drawn / f"{cell}.gds").read_bytes()
         assert len(first) > 0
         assert first == (again / f"{cell}.gds").read_bytes(), cell
@@ -169,14 +186,14 @@ def test_drawing_twice_gives_the_same_bytes(drawn, tmp_path):
 
 def test_a_fresh_process_gives_the_same_bytes(drawn, fresh):
     folder, _ = fresh
-    assert sorted(p.name for p in folder.iterdir()) == [f"{c}.gds" for c in SEVEN]
-    for cell in SEVEN:
+    assert sorted(p.name for p in folder.iterdir()) == [f"{c}.gds" for c in EIGHT]
+    for cell in EIGHT:
         assert (folder / f"{cell}.gds").read_bytes() == (drawn / f"{cell}.gds").read_bytes(), cell
 
 
-def test_the_seven_cells_draw_within_the_budget(fresh):
+def test_the_eight_cells_draw_within_the_budget(fresh):
     _, seconds = fresh
-    print(f"\ncells: 7 cells drawn by `python -m idle_swing.cli cells` in a fresh process in {seconds:.2f} s wall "
+    print(f"\ncells: 8 cells drawn by `python -m idle_swing.cli cells --order` in a fresh process in {seconds:.2f} s wall "
           f"(budget {BUDGET_S:.0f} s)")
     assert seconds < BUDGET_S
 
@@ -208,8 +225,16 @@ def holding(reg: db.Region, point: db.Point) -> list[db.Polygon]:
     return [p for p in reg.each() if p.inside(point)]
 
 
-def sites_of(cell: str) -> int:
-    return tomllib.loads((CELLS / f"{cell}.toml").read_text())["sites"]
+@pytest.fixture(scope="module")
+def sites_of(request):
+    """Sites of a cell: a logic cell's from its order, another's from its recipe."""
+    def get(cell: str) -> int:
+        if cell in LOGIC:
+            # Ask for the orders only here, so the tap and filler tests solve nothing
+            orders = request.getfixturevalue("orders")
+            return json.loads((orders / f"{cell}.json").read_text())["sites"]
+        return tomllib.loads((CELLS / f"{cell}.toml").read_text())["sites"]
+    return get
 
 
 @pytest.fixture(scope="module")
@@ -222,8 +247,8 @@ def gds(drawn):
     return get
 
 
-@pytest.mark.parametrize("cell", SEVEN)
-def test_one_top_cell_and_its_outline(gds, cell):
+@pytest.mark.parametrize("cell", EIGHT)
+def test_one_top_cell_and_its_outline(gds, sites_of, cell):
     layout, top = gds(cell)
     assert layout.dbu == pytest.approx(0.001)
     assert layout.cells() == 1
@@ -234,8 +259,8 @@ def test_one_top_cell_and_its_outline(gds, cell):
     assert boundary.bbox() == db.Box(0, 0, width, HEIGHT)
 
 
-@pytest.mark.parametrize("cell", SEVEN)
-def test_supply_labels_inside_their_rails(gds, cell):
+@pytest.mark.parametrize("cell", EIGHT)
+def test_supply_labels_inside_their_rails(gds, sites_of, cell):
     layout, top = gds(cell)
     width = sites_of(cell) * SITE_W
     rails = {
@@ -256,7 +281,7 @@ def test_supply_labels_inside_their_rails(gds, cell):
     assert sorted(n for n, _ in texts(layout, top, L_M2_TEXT)) == ["VINT"]
 
 
-@pytest.mark.parametrize("cell", SEVEN)
+@pytest.mark.parametrize("cell", EIGHT)
 def test_each_signal_port_labelled_once_on_metal1(gds, cell):
     layout, top = gds(cell)
     ports = spice.read(CELLS / f"{cell}.spice", cell).ports
@@ -270,7 +295,7 @@ def test_each_signal_port_labelled_once_on_metal1(gds, cell):
         assert holding(pin, points[0]) and holding(metal, points[0]), signal
 
 
-@pytest.mark.parametrize("cell", SEVEN)
+@pytest.mark.parametrize("cell", EIGHT)
 def test_every_shape_on_the_5nm_grid(gds, cell):
     layout, top = gds(cell)
     counted = 0
@@ -289,8 +314,8 @@ def test_every_shape_on_the_5nm_grid(gds, cell):
     assert counted > 0
 
 
-@pytest.mark.parametrize("cell", SEVEN)
-def test_thick_oxide_and_digibnd_cover_the_outline_plus_half_a_micron(gds, cell):
+@pytest.mark.parametrize("cell", EIGHT)
+def test_thick_oxide_and_digibnd_cover_the_outline_plus_half_a_micron(gds, sites_of, cell):
     layout, top = gds(cell)
     width = sites_of(cell) * SITE_W
     wanted = db.Region(db.Box(-MARKER_EXT, -MARKER_EXT, width + MARKER_EXT, HEIGHT + MARKER_EXT))
@@ -310,7 +335,7 @@ def test_hv_tap_implants(gds):
     assert (db.Region(p_tie[0]) - psd).is_empty()          # P+ tie on VSS: all of it under pSD
 
 
-def test_hv_tap_pSD_strip_along_the_vdd_edge(gds):
+def test_hv_tap_pSD_strip_along_the_vdd_edge(gds, sites_of):
     layout, top = gds("hv_tap")
     width = sites_of("hv_tap") * SITE_W
     psd = region(layout, top, L_PSD)
@@ -320,7 +345,7 @@ def test_hv_tap_pSD_strip_along_the_vdd_edge(gds):
     assert strip[0].bottom - n_tie[0].top >= 30                             # pSD.d1 to the N+ tie
 
 
-def test_hv_tap_bridges_its_vint_strap_to_the_vss_edge(gds):
+def test_hv_tap_bridges_its_vint_strap_to_the_vss_edge(gds, sites_of):
     layout, top = gds("hv_tap")
     width = sites_of("hv_tap") * SITE_W
     metal2 = list(region(layout, top, L_M2).each())

@@ -15,6 +15,12 @@ EXPECTED = {
         "XMN0": ("n", "sg13_hv_nmos", "Y", "A", "VSS", "VSS", 1.0, 0.45, 1, 1),
         "XMP0": ("p", "sg13_hv_pmos", "Y", "A", "VDD", "VDD", 2.0, 0.45, 1, 1),
     }),
+    "hv_buf_x4": (["A", "X", "VDD", "VINT", "VSS"], {
+        "XMN0": ("n", "sg13_hv_nmos", "net1", "A", "VSS", "VSS", 1.0, 0.45, 1, 1),
+        "XMP0": ("p", "sg13_hv_pmos", "net1", "A", "VDD", "VDD", 2.0, 0.45, 1, 1),
+        "XMN1": ("n", "sg13_hv_nmos", "X", "net1", "VSS", "VSS", 4.0, 0.45, 4, 1),
+        "XMP1": ("p", "sg13_hv_pmos", "X", "net1", "VDD", "VDD", 8.0, 0.45, 4, 1),
+    }),
     "hv_tiehi": (["L_HI", "VDD", "VINT", "VSS"], {
         "XMN0": ("n", "sg13_hv_nmos", "net1", "net1", "VSS", "VSS", 0.5, 0.45, 1, 1),
         "XMP0": ("p", "sg13_hv_pmos", "L_HI", "net1", "VDD", "VDD", 1.0, 0.45, 1, 1),
@@ -68,7 +74,7 @@ def fields(dev: spice.Device) -> tuple:
     return (dev.kind, dev.model, dev.d, dev.g, dev.s, dev.b, dev.w, dev.l, dev.ng, dev.m)
 
 
-def test_the_library_has_these_nine_schematics():
+def test_the_library_has_these_ten_schematics():
     assert sorted(p.stem for p in CELLS.glob("*.spice")) == sorted(EXPECTED)
 
 

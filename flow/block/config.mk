@@ -23,6 +23,10 @@ export POST_PDN_TCL = $(PROJECT_ROOT)/flow/block/vint.tcl
 # Keep every port unbuffered: a V_ext buffer reads a V_int high as low
 export DONT_BUFFER_PORTS = 1
 
+# Keep the netlist's hv_buf_x4: timing-driven placement first removes every buffer, and with the
+# ports unbuffered the resizer puts none back on the strobe's output
+export GPL_TIMING_DRIVEN = 0
+
 # Keep the netlist's tie cells and their names: each drives one port
 export SKIP_REPAIR_TIE_FANOUT = 1
 

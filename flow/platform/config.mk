@@ -31,20 +31,13 @@ export FILL_CELLS ?= hv_fill_4 hv_fill_2 hv_fill_1
 export TIEHI_CELL_AND_PORT ?= hv_tiehi L_HI
 export TIELO_CELL_AND_PORT ?= hv_tielo L_LO
 
-# Stand in hv_inv_x1 for the buffers until hv_buf_x4 exists
-# Keep Yosys from inserting it on pass-through wires, where an inverter would change the logic
-export MIN_BUF_CELL_AND_PORTS ?= hv_inv_x1 A Y
-export SYNTH_INSBUF ?= 0
-export ABC_DRIVER_CELL ?= hv_inv_x1
+# Buffer with hv_buf_x4, the library's one buffer
+export MIN_BUF_CELL_AND_PORTS ?= hv_buf_x4 A X
+export ABC_DRIVER_CELL ?= hv_buf_x4
 export ABC_LOAD_IN_FF ?= 5.8
 
-# Leave out the resizer's buffering steps, which stop with RSZ-0022 while the library has no buffer
-export REMOVE_ABC_BUFFERS ?= 1
-export SKIP_INCREMENTAL_REPAIR ?= 1
-export SKIP_CTS_REPAIR_TIMING ?= 1
-export GPL_TIMING_DRIVEN ?= 0
-export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/no_buffer.tcl
-export PRE_CTS_TCL ?= $(PLATFORM_DIR)/no_buffer.tcl
+# Build no clock tree: the library has no clock buffer and no register yet
+export PRE_CTS_TCL ?= $(PLATFORM_DIR)/no_clock_tree.tcl
 
 # Leave the latch and clock-gate maps unset: the library has neither cell
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import dataclasses
+import json
 import os
 import tempfile
 import tomllib
@@ -10,6 +11,8 @@ from pathlib import Path
 from idle_swing import ROOT, rules as rule_table, spice, template
 from idle_swing.draw import devices, row, ties
 from idle_swing.draw.canvas import Canvas, DrawError
+from idle_swing.order import cell as cell_order
+from idle_swing.order.problem import OrderError
 
 KIT = "ihp-sg13g2"
 SUPPLIES = ("VDD", "VINT", "VSS")
@@ -65,61 +68,112 @@ def recipe(cell: str, folder: Path) -> dict:
         raise DrawError(f"{path}: {error}") from None
     if data.get("kind") not in KINDS:
         raise DrawError(f"{path}: kind must be one of {', '.join(KINDS)}")
-    if not isinstance(data.get("sites"), int) or data["sites"] < 1:
+    # Leave the devices' order and the width of a logic cell to the order solver
+    if data["kind"] == "logic":
+        if "column" in data:
+            raise DrawError(f"{path}: holds a hand-written column; the order solver places every device")
+        if "sites" in data:
+            raise DrawError(f"{path}: gives sites; a logic cell is as wide as the order solver makes it")
+    elif not isinstance(data.get("sites"), int) or data["sites"] < 1:
         raise DrawError(f"{path}: sites must be a whole number of sites")
     return data
 
 
-def draw(cell: str, folder: Path | None = None, rules=None) -> Canvas:
-    """The cell drawn in memory (raises DrawError or SchematicError)."""
-    # Read the rules, template, schematic and recipe
+def read_order(cell: str, folder: Path) -> dict:
+    """The order solver's result for `cell` from folder/CELL.json."""
+    path = Path(folder) / f"{cell}.json"
+    if not path.is_file():
+        raise DrawError(f"{cell}: no order {path}; make order writes it")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DrawError(f"{path}: {error}") from None
+    if not isinstance(data, dict) or data.get("cell") != cell or data.get("status") not in ("OPTIMAL", "FEASIBLE"):
+        raise DrawError(f"{path}: not a drawn order of {cell}")
+    # Refuse a result cut short, before the drawer reads it
+    try:
+        parts = [data["sites"], data["order"]["figures"]["columns"], data["order"]["fingers"], data["wiring"]["nets"]]
+    except (KeyError, TypeError) as error:
+        raise DrawError(f"{path}: the order of {cell} lacks {error}") from None
+    if not isinstance(parts[0], int) or not isinstance(parts[2], list) or not isinstance(parts[3], dict):
+        raise DrawError(f"{path}: the order of {cell} is garbled")
+    return data
+
+
+def solve_order(cell: str, folder: Path | None = None, rules=None) -> dict:
+    """Order and wire the devices of a logic cell (raises OrderError, DrawError or SchematicError)."""
     folder = Path(folder or ROOT / "cells")
     r = rules or rule_table.load()
-    t = template.derive(r)
-    sub = spice.read(folder / f"{cell}.spice", cell)
     spec = recipe(cell, folder)
+    if spec["kind"] != "logic":
+        raise DrawError(f"{cell}: a {spec['kind']} cell has no devices to order")
+    sub = supplies_respelled(spice.read(folder / f"{cell}.spice", cell))
+    return cell_order.solve(sub, template.derive(r), r)
 
-    # Spell the supplies as the row labels them; the SPICE reader ignores case
+
+def supplies_respelled(sub):
+    """The schematic with its supplies spelled as the row labels them; the SPICE reader ignores case."""
     rails = {s.lower(): s for s in SUPPLIES}
     respelled = [dataclasses.replace(d, d=rails.get(d.d.lower(), d.d), g=rails.get(d.g.lower(), d.g),
                                      s=rails.get(d.s.lower(), d.s), b=rails.get(d.b.lower(), d.b)) for d in sub.devices]
     sub = spice.Subckt(sub.name, [rails.get(p.lower(), p) for p in sub.ports], respelled, sub.path)
     missing = [s for s in SUPPLIES if s not in sub.ports]
     if missing:
-        raise DrawError(f"{cell}: the schematic lacks the supply ports {', '.join(missing)}")
+        raise DrawError(f"{sub.name}: the schematic lacks the supply ports {', '.join(missing)}")
+    return sub
 
-    # Draw the row frame, leaving out the pSD band on a tap for its N+ tie
-    width = template.snap(spec["sites"] * t.site_w)
-    c = Canvas(cell, r)
+
+def draw(cell: str, folder: Path | None = None, rules=None, order: dict | None = None) -> Canvas:
+    """The cell drawn in memory (raises DrawError, OrderError or SchematicError).
+
+    A logic cell is drawn from `order`, the order solver's result, or from a fresh solve without one.
+    """
+    # Read the rules, template, schematic and recipe
+    folder = Path(folder or ROOT / "cells")
+    r = rules or rule_table.load()
+    t = template.derive(r)
+    sub = spice.read(folder / f"{cell}.spice", cell)
+    spec = recipe(cell, folder)
+    sub = supplies_respelled(sub)
+
+    # Order and wire a logic cell's devices, which sets its width
     kind = spec["kind"]
-    row.frame(c, t, width, psd_band=kind != "tap")
-
-    # Draw the devices or the ties
     if kind == "logic":
-        columns = spec.get("column", [])
-        if len(columns) != 1:
-            raise DrawError(f"{cell}: this drawer takes one column; the order solver draws more")
-        signals = [p for p in sub.ports if p not in SUPPLIES]
-        devices.column(c, t, sub, columns[0], width, signals)
-        used = {d.name for d in sub.devices}
-        drawn = {columns[0]["n"], columns[0]["p"]}
-        if used != drawn:
-            raise DrawError(f"{cell}: devices {', '.join(sorted(used - drawn))} are in the schematic but not in the order")
+        if not sub.devices:
+            raise DrawError(f"{cell}: a logic cell needs devices")
+        order = order or cell_order.solve(sub, t, r)
+        width = template.snap(order["sites"] * t.site_w)
     else:
         if sub.devices:
             raise DrawError(f"{cell}: a {kind} cell holds no device, the schematic has {len(sub.devices)}")
-        if kind == "tap":
-            ties.tap(c, t, width)
+        width = template.snap(spec["sites"] * t.site_w)
+
+    # Draw the row frame, leaving out the pSD band on a tap for its N+ tie
+    c = Canvas(cell, r)
+    row.frame(c, t, width, psd_band=kind != "tap")
+
+    # Draw the devices and their wiring, or the ties
+    if kind == "logic":
+        drawn = devices.draw(c, t, sub, order)
+        if abs(drawn - width) > 1e-6:
+            raise DrawError(f"{cell}: the order gives {order['sites']} sites, the drawing {drawn} um")
+    elif kind == "tap":
+        ties.tap(c, t, width)
 
     c.merge_layers()
+    devices.check_areas(c)
     return c
 
 
-def build(cell: str, out: Path, folder: Path | None = None, config: Path | None = None, rules=None) -> Path:
-    """Draw `cell` and write out/CELL.gds; on any error nothing is written."""
+def build(cell: str, out: Path, folder: Path | None = None, config: Path | None = None, rules=None,
+          orders: Path | None = None) -> Path:
+    """Draw `cell` and write out/CELL.gds, a logic cell from orders/CELL.json if given; on any error nothing is written."""
     if config is not None:
         configured_kit(config)
-    canvas = draw(cell, folder, rules)
+    order = None
+    if orders is not None and recipe(cell, Path(folder or ROOT / "cells"))["kind"] == "logic":
+        order = read_order(cell, orders)
+    canvas = draw(cell, folder, rules, order)
 
     # Write to a temporary file and rename, so a failed write leaves no partial GDS
     out.mkdir(parents=True, exist_ok=True)

@@ -1,158 +1,147 @@
-"""Device columns."""
+"""Device rows and in-cell wiring."""
 from __future__ import annotations
 
-import math
 from collections import defaultdict
-from dataclasses import dataclass
 
 from idle_swing.draw.canvas import Canvas, DrawError
+from idle_swing.order.grid import Grid, contact_stack
+from idle_swing.order.problem import RAILS, from_subckt
 from idle_swing.template import snap
-
-
-@dataclass
-class Piece:
-    """Metal1 of one net: x span and y span (µm)."""
-    x0: float
-    x1: float
-    y0: float
-    y1: float
 
 
 def contact_row(c: Canvas, lo: float, hi: float, enclosure: float) -> list[tuple[float, float]]:
     """(y0, y1) of the contacts that fit in [lo, hi] of Activ at the given enclosure, centred."""
-    r = c.rules
-    size, space = r["Cnt.a"], r["Cnt.b"]
-    span = hi - lo - 2 * enclosure
-    count = math.floor((span + space) / (size + space) + 1e-9)
-    if count < 1:
+    rows = contact_stack(c.rules, lo + enclosure, hi - enclosure)
+    if not rows:
         raise DrawError(f"{c.name}: {hi - lo:.3f} um of Activ holds no contact")
-    used = count * size + (count - 1) * space
-    start = snap(lo + enclosure + math.floor((span - used) / 2 / r.grid + 1e-9) * r.grid, r.grid)
-    return [(snap(start + k * (size + space)), snap(start + k * (size + space) + size)) for k in range(count)]
+    return rows
 
 
-def column(c: Canvas, t, sub, spec: dict, width: float, ports: list[str]) -> None:
-    """Draw the recipe's column, an N/P pair on one poly line, at the cell's centre."""
-    # Check the pair against the template
-    r = c.rules
-    n = sub.device(spec["n"])
-    p = sub.device(spec["p"])
-    if n.kind != "n" or p.kind != "p":
-        raise DrawError(f"{c.name}: the column needs an NMOS on 'n' and a PMOS on 'p'")
-    if n.g != p.g:
-        raise DrawError(f"{c.name}: {n.name} and {p.name} share a poly line but their gates differ ({n.g}, {p.g})")
-    for dev in (n, p):
-        if dev.ng != 1 or dev.m != 1:
-            raise DrawError(f"{c.name}: {dev.name} has fingers; this drawer takes one finger a device")
-        if abs(dev.l - t.gate_l) > 1e-6:
-            raise DrawError(f"{c.name}: {dev.name} has L = {dev.l} um; the template's gate length is {t.gate_l} um")
-    if n.w > t.n_hi - t.n_lo + 1e-9 or p.w > t.p_hi - t.p_lo + 1e-9:
-        raise DrawError(f"{c.name}: a width exceeds its band (NMOS <= {t.n_hi - t.n_lo:.2f}, PMOS <= {t.p_hi - t.p_lo:.2f} um)")
-    if n.b != "VSS" or p.b != "VDD":
-        raise DrawError(f"{c.name}: row devices have their body on VSS (NMOS) and VDD (PMOS)")
+def activ_and_poly(c: Canvas, g: Grid, problem, order: dict) -> None:
+    """Activ of every finger, its gate poly across the gap, and poly bars between gates of one net."""
+    t, r = g.t, c.rules
+    fingers = {f.name: f for f in problem.fingers}
+    reach = snap(r["Cnt.a"] / 2 + r["Cnt.c"])
+    bar_lo, bar_hi = g.poly_bar
+    columns: dict[int, dict[str, float]] = defaultdict(dict)
 
-    # Place the gate and the contact columns either side of it
-    size, space_f, enc = r["Cnt.a"], r["Cnt.f"], r["Cnt.c"]
-    xg = snap(width / 2)
-    gl, gr = snap(xg - t.gate_l / 2), snap(xg + t.gate_l / 2)
-    cols = {"left": (snap(gl - space_f - size), snap(gl - space_f)),
-            "right": (snap(gr + space_f), snap(gr + space_f + size))}
-    ax0, ax1 = snap(cols["left"][0] - enc), snap(cols["right"][1] + enc)
-    if ax0 < t.p_side - 1e-9 or width - ax1 < t.p_side - 1e-9:
-        raise DrawError(f"{c.name}: Activ comes closer than {t.p_side} um to a side edge; widen the cell")
+    # Draw each finger's Activ from its left contact column to its right
+    for item in order["fingers"]:
+        f = fingers[item["name"]]
+        col = item["column"]
+        y0, y1 = (t.n_lo, snap(t.n_lo + f.width)) if f.band == "n" else (snap(t.p_hi - f.width), t.p_hi)
+        c.box("Activ", snap(g.x(2 * col) - reach), y0, snap(g.x(2 * col + 2) + reach), y1)
+        columns[col][f.band] = (y0, y1)
 
-    # Draw Activ and contacts on each band
-    bands = {"n": (n, t.n_lo, snap(t.n_lo + n.w)), "p": (p, snap(t.p_hi - p.w), t.p_hi)}
-    pieces: dict[str, list[Piece]] = defaultdict(list)
-    sides: dict[str, set[str]] = defaultdict(set)
-    for band, (dev, y0, y1) in bands.items():
-        c.box("Activ", ax0, y0, ax1, y1)
-        left = spec[f"{band}_left"]
-        if left not in ("s", "d"):
-            raise DrawError(f"{c.name}: {band}_left must be 's' or 'd'")
-        nets = {"left": dev.s if left == "s" else dev.d, "right": dev.d if left == "s" else dev.s}
-        # Keep signal-net Metal1 M1.b clear of the band's rail
-        clear_lo = snap(t.rail_w / 2 + r["M1.b"] + r["M1.c1"])
-        clear_hi = snap(t.height - t.rail_w / 2 - r["M1.b"] - r["M1.c1"])
-        for side, (x0, x1) in cols.items():
-            net = nets[side]
-            lo, hi = y0 + enc, y1 - enc
-            if net not in ("VDD", "VSS"):
-                lo, hi = max(lo, clear_lo), min(hi, clear_hi)
-            rows = contact_row(c, lo, hi, 0.0)
-            for cy0, cy1 in rows:
-                c.box("Cont", x0, cy0, x1, cy1)
-            m0, m1 = snap(rows[0][0] - r["M1.c1"]), snap(rows[-1][1] + r["M1.c1"])
-            if net == "VSS":
-                if band != "n":
-                    raise DrawError(f"{c.name}: VSS on the PMOS band")
-                m0 = 0.0
-            elif net == "VDD":
-                if band != "p":
-                    raise DrawError(f"{c.name}: VDD on the NMOS band")
-                m1 = t.height
-            pieces[net].append(Piece(x0, x1, m0, m1))
-            sides[net].add(side)
+    # Run each gate's poly over its Activ and into the gap, where its contact or bar sits
+    half = t.gate_l / 2
+    for col, bands in sorted(columns.items()):
+        lo = snap(bands["n"][0] - r["Gat.c"]) if "n" in bands else bar_lo
+        hi = snap(bands["p"][1] + r["Gat.c"]) if "p" in bands else bar_hi
+        if "n" in bands:
+            hi = max(hi, snap(bands["n"][1] + r["Gat.c"]))
+        if "p" in bands:
+            lo = min(lo, snap(bands["p"][0] - r["Gat.c"]))
+        x = g.x(2 * col + 1)
+        c.box("GatPoly", snap(x - half), lo, snap(x + half), hi)
 
-    # Draw the poly line over both bands, end caps past the Activ
-    c.box("GatPoly", gl, snap(t.n_lo - r["Gat.c"]), gr, snap(t.p_hi + r["Gat.c"]))
 
-    # Place the gate contact in the N/P gap, on the recipe's side, its poly pad joined to the line
-    side = spec.get("gate_contact", "left")
-    if side not in cols:
-        raise DrawError(f"{c.name}: gate_contact must be 'left' or 'right'")
-    yc = t.well_y
-    # Touch the outermost pin track's strip, so a gate-only input needs no jog
-    tracks = t.pin_xs(round(width / t.site_w))
-    half = r["M1.a"] / 2
-    xc = snap(tracks[0] + half + size / 2) if side == "left" else snap(tracks[-1] - half - size / 2)
-    cx0, cx1 = snap(xc - size / 2), snap(xc + size / 2)
-    cy0, cy1 = snap(yc - size / 2), snap(yc + size / 2)
-    c.box("Cont", cx0, cy0, cx1, cy1)
-    pad = r["Cnt.d"]
-    if side == "left":
-        c.box("GatPoly", snap(cx0 - pad), snap(cy0 - pad), xg, snap(cy1 + pad))
-    else:
-        c.box("GatPoly", xg, snap(cy0 - pad), snap(cx1 + pad), snap(cy1 + pad))
-    tab_y0, tab_y1 = snap(cy0 - r["M1.c1"]), snap(cy1 + pad)
-    gate = n.g
-    if pieces.get(gate) and sides[gate] != {side}:
-        raise DrawError(f"{c.name}: the gate net {gate} meets the column on the side opposite its contact")
+def wires(c: Canvas, g: Grid, problem, order: dict, wiring: dict) -> None:
+    """Straps, gate contacts, Metal1, Via1, Metal2 jumpers and pins from the wiring solver."""
+    t, r = g.t, c.rules
+    half = snap(r["M1.a"] / 2)
+    straps = g.straps(problem, order)
+    size = r["Cnt.a"]
 
-    # Join each net's Metal1 with one bar, add the pin strip for ports and the tab onto the gate contact
-    strip_y0 = snap(min(t.pin_ys) - r["V1.a"] / 2 - r["V1.c1"])
-    strip_y1 = snap(max(max(t.pin_ys) + r["V1.a"] / 2 + r["V1.c1"], tab_y1))
-    for net in sorted(set(pieces) | {gate}):
-        if net in ("VDD", "VSS"):
-            for piece in pieces[net]:
-                c.box("Metal1", piece.x0, piece.y0, piece.x1, piece.y1)
-            continue
-        if len(sides[net]) > 1:
-            raise DrawError(f"{c.name}: net {net} meets both sides of the column; this drawer joins one side")
-        own = pieces[net]
-        is_port = net in ports
-        ys = [y for piece in own for y in (piece.y0, piece.y1)]
-        if net == gate:
-            ys += [tab_y0, tab_y1]
-        if is_port:
-            ys += [strip_y0, strip_y1]
-        if own:
-            bar_x0, bar_x1 = own[0].x0, own[0].x1
-            centre = (bar_x0 + bar_x1) / 2
-            track = min(tracks, key=lambda x: (abs(x - centre), x))
-        else:
-            track = tracks[0] if side == "left" else tracks[-1]
-            bar_x0, bar_x1 = snap(track - half), snap(track + half)
-        c.box("Metal1", bar_x0, min(ys), bar_x1, max(ys))
-        if is_port:
-            x0, x1 = min(bar_x0, snap(track - half)), max(bar_x1, snap(track + half))
-            c.box("Metal1", x0, strip_y0, x1, strip_y1)
-            c.box("Metal1.pin", x0, strip_y0, x1, strip_y1)
-            c.text("Metal1.text", net, track, snap((strip_y0 + strip_y1) / 2))
-        if net == gate:
-            # Run the tab from the bar to M1.c1 past the contact
-            if (bar_x0 + bar_x1) / 2 <= xc:
-                x0, x1 = min(bar_x0, cx0), max(bar_x1, snap(cx1 + r["M1.c1"]))
-            else:
-                x0, x1 = min(bar_x0, snap(cx0 - r["M1.c1"])), max(bar_x1, cx1)
-            c.box("Metal1", x0, tab_y0, x1, tab_y1)
+    # Gather the nodes each net draws
+    nodes: dict[str, set] = defaultdict(set)
+    for net, found in wiring["nets"].items():
+        for s0, k0, s1, k1 in found.get("m1", []):
+            nodes[net] |= {(s0, k0), (s1, k1)}
+        for s, k in found.get("vias", []):
+            nodes[net].add((s, k))
+        for col in found.get("contacts", []):
+            nodes[net].add((2 * col + 1, g.gate_row))
+        pin = found.get("pin")
+        if pin:
+            nodes[net] |= {(pin["slot"], k) for k in range(pin["rows"][0], pin["rows"][1] + 1)}
+
+    # Draw the straps, stretched to the nodes their net uses in their column
+    for st in straps:
+        x = g.x(st.slot)
+        for y0, y1 in st.contacts:
+            c.box("Cont", snap(x - size / 2), y0, snap(x + size / 2), y1)
+        lo, hi = st.metal
+        for s, k in nodes.get(st.net, ()):
+            if s == st.slot and g.near(st.metal, g.y(k) - half, g.y(k) + half, r["M1.b"]):
+                lo, hi = min(lo, snap(g.y(k) - half)), max(hi, snap(g.y(k) + half))
+        c.box("Metal1", snap(x - half), lo, snap(x + half), hi)
+
+    for net, found in sorted(wiring["nets"].items()):
+        # Draw Metal1 between grid nodes
+        for s0, k0, s1, k1 in found.get("m1", []):
+            c.box("Metal1", snap(g.x(min(s0, s1)) - half), snap(g.y(min(k0, k1)) - half),
+                  snap(g.x(max(s0, s1)) + half), snap(g.y(max(k0, k1)) + half))
+
+        # Contact gates in the gap, the Metal1 pad stretched sideways
+        pad_w, pad_h = g.gate_pad
+        for col in found.get("contacts", []):
+            x, y = g.x(2 * col + 1), g.y(g.gate_row)
+            c.box("Cont", snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
+            c.box("Metal1", snap(x - pad_w / 2), snap(y - pad_h / 2), snap(x + pad_w / 2), snap(y + pad_h / 2))
+
+        # Join gates of one net with poly bars in the gap
+        bar_lo, bar_hi = g.poly_bar
+        for a, b in found.get("bars", []):
+            c.box("GatPoly", g.x(2 * a + 1), bar_lo, g.x(2 * b + 1), bar_hi)
+
+        # Jump on Metal2 where Metal1 cannot pass
+        m1_w, m1_h = g.via_m1
+        m2_w, m2_h = g.via_m2
+        via = r["V1.a"]
+        for s, k in found.get("vias", []):
+            x, y = g.x(s), g.y(k)
+            c.box("Via1", snap(x - via / 2), snap(y - via / 2), snap(x + via / 2), snap(y + via / 2))
+            c.box("Metal1", snap(x - m1_w / 2), snap(y - m1_h / 2), snap(x + m1_w / 2), snap(y + m1_h / 2))
+            c.box("Metal2", snap(x - m2_w / 2), snap(y - m2_h / 2), snap(x + m2_w / 2), snap(y + m2_h / 2))
+        m2_half = snap(r["M2.a"] / 2)
+        for s0, k0, s1, k1 in found.get("m2", []):
+            c.box("Metal2", snap(g.x(min(s0, s1)) - m2_half), snap(g.y(k0) - m2_half),
+                  snap(g.x(max(s0, s1)) + m2_half), snap(g.y(k0) + m2_half))
+
+        # Draw the pin strip on its track and the pad that joins it to its slot
+        pin = found.get("pin")
+        if pin:
+            y0, y1 = g.pin_span(*pin["rows"])
+            xt, xs = g.track_x(pin["track"]), g.x(pin["slot"])
+            c.box("Metal1", snap(min(xt, xs) - half), y0, snap(max(xt, xs) + half), y1)
+            c.box("Metal1.pin", snap(xt - half), y0, snap(xt + half), y1)
+            c.text("Metal1.text", net, xt, snap((y0 + y1) / 2))
+
+
+def check_areas(c: Canvas) -> None:
+    """Refuse Metal1 or Metal2 pieces under their minimum area (M1.d, M2.d)."""
+    for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):
+        for polygon in c.region(layer).merged().each():
+            area = polygon.area() * 1e-6
+            if area < c.rules[rule] - 1e-9:
+                box = polygon.bbox()
+                raise DrawError(f"{c.name}: a {layer} piece of {area:.4f} um2 at ({box.left / 1000}, {box.bottom / 1000}) "
+                                f"is under {rule} = {c.rules[rule]} um2")
+
+
+def draw(c: Canvas, t, sub, result: dict) -> float:
+    """Draw the ordered and wired devices; returns the cell's width."""
+    problem = from_subckt(sub, t)
+    order = result["order"]
+    g = Grid(t, c.rules, order["figures"]["columns"])
+    placed = {item["name"] for item in order["fingers"]}
+    missing = sorted({f.name for f in problem.fingers} ^ placed)
+    if missing:
+        raise DrawError(f"{c.name}: the order does not match the schematic's fingers ({', '.join(missing)})")
+    for st in g.straps(problem, order):
+        if st.net == RAILS["p" if st.band == "n" else "n"]:
+            raise DrawError(f"{c.name}: {st.net} on the {st.band} band")
+    activ_and_poly(c, g, problem, order)
+    wires(c, g, problem, order, result["wiring"])
+    return g.width

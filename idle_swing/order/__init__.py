@@ -1,0 +1,1 @@
+"""Transistor order and in-cell wiring."""

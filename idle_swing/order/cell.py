@@ -1,0 +1,36 @@
+"""Order and wiring of one cell."""
+from __future__ import annotations
+
+from idle_swing.order import place, wiring
+from idle_swing.order.grid import Grid
+from idle_swing.order.problem import OrderError, from_subckt
+
+# Bar a FEASIBLE result from nothing: it is drawn, and signoff/pending lists it
+FAILED = ("INFEASIBLE", "UNKNOWN", "MODEL_INVALID")
+
+
+def max_columns(t) -> int:
+    """Gate columns of the widest cell that fits between two taps at the tap pitch (LU.a, LU.b)."""
+    tap_sites = 3
+    return (t.tap_pitch_sites - tap_sites - 2) // 2
+
+
+def solve(sub, t, rules, settings: place.Settings = place.Settings()) -> dict:
+    """Order, then wire: Metal1 and poly first, Metal2 jumpers only if those cannot connect every net."""
+    problem = from_subckt(sub, t)
+    order = place.solve(problem, settings, max_columns(t))
+    if order["status"] in FAILED:
+        raise OrderError(f"{sub.name}: the order solver ended {order['status']} "
+                         f"after {order['conflicts']} conflicts")
+    grid = Grid(t, rules, order["figures"]["columns"])
+    wires = wiring.solve(problem, order, grid, settings, jumpers=False)
+    tried = [{"jumpers": False, "status": wires["status"]}]
+    if wires["status"] == "INFEASIBLE":
+        wires = wiring.solve(problem, order, grid, settings, jumpers=True)
+        tried.append({"jumpers": True, "status": wires["status"]})
+    if wires["status"] in FAILED:
+        raise OrderError(f"{sub.name}: the wiring solver ended {wires['status']} "
+                         f"({', '.join(('with' if x['jumpers'] else 'without') + ' Metal2 jumpers: ' + x['status'] for x in tried)})")
+    wires["tried"] = tried
+    status = "OPTIMAL" if order["status"] == wires["status"] == "OPTIMAL" else "FEASIBLE"
+    return {"cell": sub.name, "status": status, "sites": grid.sites, "order": order, "wiring": wires}

@@ -1,0 +1,11 @@
+# hv_inv_x1 layout recipe
+# The order solver places and wires the devices and sets the width
+kind = "logic"
+lef_class = "CORE"
+
+[[column]]
+n = "XMN0"
+p = "XMP0"
+n_left = "s"
+p_left = "s"
+gate_contact = "left"

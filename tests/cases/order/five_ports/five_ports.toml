@@ -1,0 +1,3 @@
+# five_ports layout recipe
+kind = "logic"
+lef_class = "CORE"

@@ -1,0 +1,3 @@
+# latch layout recipe
+kind = "logic"
+lef_class = "CORE"

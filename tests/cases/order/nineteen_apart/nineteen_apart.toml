@@ -1,0 +1,3 @@
+# nineteen_apart layout recipe
+kind = "logic"
+lef_class = "CORE"

@@ -8,15 +8,16 @@ these cells the project builds a bank of 16 level-up converters that lift signal
 V_ext = 3.3 V.
 
 Python code (klayout.db) generates every cell from a hand-written schematic, a layout recipe and the row
-template. No layout is drawn by hand and no kit cell is copied.
+template. An order solver (OR-Tools CP-SAT) places each cell's transistors and wires them. No layout is
+drawn by hand and no kit cell is copied.
 
 ## Two commands on a fresh machine
 
     make
     make test
 
-`make` builds the parts of the library and the bank that exist. So far these are the cells, which it
-draws into `build/gds`, their LEF views in `build/lef`, their Liberty files in `build/lib` and their
+`make` builds the parts of the library and the bank that exist. So far these are the cells. It orders
+and wires their transistors into `build/order`, draws them into `build/gds`, and writes their LEF views in `build/lef`, their Liberty files in `build/lib` and their
 Verilog models with delays in `build/verilog`. It writes the K_r sizing table of the converters' first
 two stages into `build/kr`, and it places and routes the block `hv_block` with OpenROAD into
 `build/block`. The first time, it also creates the virtual environment `.venv` with the
@@ -55,6 +56,7 @@ You install these on the machine. The project does not install them.
 | cell | sites | function |
 |---|---|---|
 | `hv_inv_x1` | 4 | Y = !A on V_ext |
+| `hv_buf_x4` | 12 | X = A on V_ext, four times the output stage of `hv_inv_x1` |
 | `hv_tiehi`, `hv_tielo` | 4 | L_HI = 1, L_LO = 0 |
 | `hv_tap` | 3 | P+ substrate tie on VSS, N+ well tie on VDD, Metal2 bridge from VINT to the VSS edge |
 | `hv_fill_1`, `hv_fill_2`, `hv_fill_4` | 1, 2, 4 | filler |
@@ -63,7 +65,7 @@ The cells with logic have Liberty views at both locked corners, made by the char
 `python -m idle_swing.char` from their extracted netlists. Every cell in the table is placed and
 routed in the block `hv_block`, and `signoff` runs DRC and LVS on the routed block. `doc/kr.md` sizes
 the converters' first two stages with the paper's equations and sets each prediction beside ngspice. The converters, the
-flip-flop, the x4 cells, the rivals and the bank are not built yet. Each of them stands in `signoff/pending` with the part that will build it.
+flip-flop, `ifsb_x4`, the rivals and the bank are not built yet. Each of them stands in `signoff/pending` with the part that will build it.
 
 The figures of the built cells are in `doc/datasheet.md`. The design-review findings, with their
 severity, fix and covering test, are in `doc/design_review.rst`.
@@ -73,11 +75,12 @@ severity, fix and covering test, are in `doc/design_review.rst`.
     cells/        CELL.spice (schematic), CELL.toml (layout recipe), CELL.v (Verilog model)
     tech/         sg13g2_rules.toml, every rule value the drawer uses under the kit's rule name
     idle_swing/   template.py (row numbers), draw/ (klayout.db drawer), lef.py, spice.py, rules.py, kit.py, cli.py
+    idle_swing/order/  the transistor order and in-cell wiring solvers (CP-SAT) and the order report
     idle_swing/char/  the characteriser, the Liberty writer and the specify writer
     idle_swing/sizing/  the K_r sizing tool, with its settings in kr.toml
     lef/          committed LEF views, which signoff's rebuilt check holds equal to the rebuilt ones
     lib/          idle_swing.toml (functions, index values, run settings) and the committed Liberty files
-    flow/platform/  the ORFS platform config.mk with its tap, track and no-buffer scripts
+    flow/platform/  the ORFS platform config.mk with its tap, track and clock-tree scripts
     flow/block/   hv_block.v, constraint.sdc, config.mk, pdn.tcl and vint.tcl for the routed block
     benches/      ngspice decks, such as rails.sp for the cells with no logic
     signoff/      idle_swing.toml, the locked idle_swing.limits.toml, pending
@@ -88,7 +91,11 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 ## For contributors
 
 - A cell is three files in `cells/`. They hold its schematic, its layout recipe and its Verilog model.
-  `make` draws the cell, and `make update-views` copies its rebuilt LEF into `lef/`, which you commit.
+  A logic cell's recipe gives only its kind and LEF class. `make` runs the order solver, which writes
+  `build/order/CELL.json`, and draws the cell from it. `make update-views` copies the rebuilt LEF into
+  `lef/` and the order report into `doc/reports/order.md`. Commit both. A cell whose order or wiring ends
+  FEASIBLE is drawn, and it needs a `plan:order:CELL` row in `signoff/pending`. INFEASIBLE or UNKNOWN stops
+  the build.
 - A cell with logic also gets a `[cell.NAME]` entry with its function in `lib/idle_swing.toml`. `make`
   then extracts and characterises it, and `make update-views` copies the Liberty files into `lib/` and
   the models with their specify block into `cells/`. Commit both. You write the functional body of
