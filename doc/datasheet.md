@@ -14,8 +14,9 @@ place them in rows on the site `idle_hv`. Each cell has three supplies.
 Every cell carries the VINT strap. No drawn cell connects a device to it yet, and the converters'
 schematics do. Signal pins are Metal1 with USE SIGNAL.
 
-This edition covers the row template, the first seven cells, the timing views of the three cells
-with logic, the routed block that uses them and the two central converters on their schematics. Every figure names the run that made it,
+This edition covers the row template, the first eight cells, the order solver that places and wires
+their transistors, the timing views of the four cells with logic, the routed block that uses them and
+the two central converters on their schematics. Every figure names the run that made it,
 and the section "Not run yet" lists what no run has covered. The design-review findings, with their
 severity, fix and covering test, are in `doc/design_review.rst`.
 
@@ -23,6 +24,7 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 
 | run | what was run |
 |---|---|
+| R5 | `bash .ci/run` as in R4, with the order stage, `hv_buf_x4` and the block's buffer |
 | R4 | `bash .ci/run` as in R3, with `make -j2 test`, the tap with its VDD-edge pSD strip and VINT bridge, and the rows at V_int = 0.9 V |
 | R3 | `bash .ci/run` as in R2, with the K_r table and the converters' benches on their schematics |
 | R2 | `bash .ci/run` as in R1, with the routed block built before the unit tests |
@@ -30,7 +32,10 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.4 |
 | U | `make unit` (pytest), with the template's clearance tests and the rule table's test against the kit |
 
-R4 ran on a clean clone of commit `b436449` pinned to two cores, as R1 did. Its verdict was
+R5 ran on a clean clone pinned to two cores, as R1 did, at the commit that `doc/reports/ci_time.md`
+names. Its verdict was `SIGNOFF OPEN`.
+
+R4 ran on a clean clone of commit `b436449` pinned to two cores, as R1 did. Its verdict was also
 `SIGNOFF OPEN`.
 
 R3 ran on a clean clone of commit `bc70067` pinned to two cores, as R1 did. Its verdict was also
@@ -66,8 +71,8 @@ holds that table to the kit's own DRC tables.
 | PMOS band | Activ y 3.42 … 5.48 | pSD.i1 0.40 at both ends | R1 `drc`, `abutment` |
 | P+ Activ to a side edge | at least 0.18 | pSD.c | R1 `drc`, cells alone and at row ends |
 | gate length | 0.45 for both types | Gat.a3 (NMOS), Gat.a4 0.40 (PMOS) | R1 `lvs`, sizes within 1 % |
-| contacted gate pitch | 0.96 | Cnt.a 0.16, Cnt.f 0.11, Gat.a3 | no run yet (see 1.3) |
-| signal pins | Metal1 on x = 0.24 + 0.48 k, each over y = 1.535 … 3.17, reaching the access points y = 1.68, 2.10, 2.52, 2.94 | Via1 0.19 with V1.c1 0.05 | R1 `lef`, pins on their own nets |
+| contacted gate pitch | 0.96, a contact column every 0.96 midway between gates, on the site edges from x = 0.48 | Cnt.a 0.16, Cnt.f 0.11, Gat.a3; pSD.c for the first column's Activ | R5 `drc`, `abutment`, `lvs` on `hv_buf_x4`, five gates on shared diffusion |
+| signal pins | Metal1 0.16 wide on x = 0.24 + 0.48 k, each over two neighbouring access points of y = 1.68, 2.10, 2.52, 2.94 and 0.145 past them | Via1 0.19 with V1.c1 0.05 | R5 `lef`, pins on their own nets |
 | tap spacing | `hv_tap` centres at most 36.48 (76 sites) apart | LU.a, LU.b 20 to a tie | U, from the distance of any point of a row to the nearest tie Activ |
 | VINT island | NWell y 0.31 … 1.22, in converter cells only | half of NW.b 0.62 inside the VSS edge, NW.b1 to the VDD well | U; not drawn yet, comes with the converters |
 | island P+ Activ | y 0.62 … 0.91, so a finger is at most 0.29 wide | NW.c1.dig inside the island | U |
@@ -97,15 +102,14 @@ tap at the same x in every row.
 
 ### 1.3 What the runs confirmed, and what they could not
 
-- In R1 and R4 `drc`, the kit's KLayout decks find nothing in any of the seven cells, each placed between taps.
+- In R1, R4 and R5 `drc`, the kit's KLayout decks find nothing in any drawn cell, each placed between taps.
   The decks ran with the main and the extra rules and with the DigiBnd values applied.
-- In R1 and R4 `abutment`, no side-by-side junction shows a violation. The rows place each cell beside itself
+- In R1, R4 and R5 `abutment`, no side-by-side junction shows a violation. The rows place each cell beside itself
   and beside the others in every flip, and the rows share rails across both edges.
 - The VINT island is reserved, and U recomputes each of its clearances from the rule table. No cell
   draws the island yet, so no run has confirmed it against a mirrored row across the VSS edge. It stays
   open until the converters draw the island.
-- A one-gate cell does not exercise the contacted gate pitch, and none of the seven cells has more than
-  one gate. The order solver's cells are to confirm it.
+- `hv_buf_x4` has five gates on shared diffusion, and R5 confirmed the contacted gate pitch on it.
 
 ### 1.4 Changes the runs forced
 
@@ -126,11 +130,12 @@ Cnt.c outside DigiBnd everywhere.
 
 ### 2.1 Table
 
-Areas are signoff's `CELL.area_um2` figures of R1, from LVS of the drawn layout. Widths come from the LEF.
+Areas are signoff's `CELL.area_um2` figures of R5, from LVS of the drawn layout. Widths come from the LEF.
 
 | cell | function | sites | width (µm) | area (µm²) | devices (W/L, µm) | LEF class |
 |---|---|---|---|---|---|---|
 | `hv_inv_x1` | Y = !A | 4 | 1.92 | 11.29 | MN0 1.0/0.45, MP0 2.0/0.45 | CORE |
+| `hv_buf_x4` | X = A | 12 | 5.76 | 33.87 | MN0 1.0/0.45, MP0 2.0/0.45, MN1 4 × 1.0/0.45, MP1 4 × 2.0/0.45 | CORE |
 | `hv_tiehi` | L_HI = 1 | 4 | 1.92 | 11.29 | MN0 0.5/0.45 (diode), MP0 1.0/0.45 | CORE TIEHIGH |
 | `hv_tielo` | L_LO = 0 | 4 | 1.92 | 11.29 | MN0 1.0/0.45, MP0 0.5/0.45 (diode) | CORE TIELOW |
 | `hv_tap` | P+ tie on VSS, N+ tie on VDD, VINT bridge | 3 | 1.44 | 8.47 | none (ties are wires) | CORE WELLTAP |
@@ -138,21 +143,54 @@ Areas are signoff's `CELL.area_um2` figures of R1, from LVS of the drawn layout.
 | `hv_fill_2` | filler | 2 | 0.96 | 5.64 | none | CORE SPACER |
 | `hv_fill_4` | filler | 4 | 1.92 | 11.29 | none | CORE SPACER |
 
-### 2.2 Checks of R4 on the seven cells
+### 2.2 Transistor order and wiring
+
+The order solver `idle_swing/order/` places and wires the transistors of every cell with logic. You
+give a cell its schematic and a recipe that names only its kind and LEF class. The solver splits each
+device into its fingers and gives each finger a gate column and a source/drain flip. An NMOS and a PMOS
+finger share a column, and with it one poly line, only when their gates are one net. Neighbours in a band
+share diffusion where their facing terminals are one net, and an empty column breaks the diffusion
+where they are not. The solver minimises the cell's width first, then the diffusion breaks, then the
+horizontal Metal1 tracks, counted as the most signal nets that cross the boundary between two
+neighbouring slots.
+
+A second solve wires the cell on a grid of slots 0.48 µm apart and rows 0.42 µm apart. Each net gets
+Metal1 on the grid, gate contacts in the N/P gap at y = 2.94, poly bars in the gap between neighbouring
+gates of one net, and a pin strip on a routing track over two neighbouring access points. The solve
+tries Metal1 and poly alone first. Only if that has no solution may it add Metal2 jumpers, which it
+keeps at y = 3.78 … 5.04, clear of the VINT strap and of every pin's access points.
+
+Both solves run CP-SAT with one worker, seed 1, and at most 200,000 conflicts and 60 units of
+deterministic time, so the same inputs give the same bytes. An OPTIMAL result is drawn. A FEASIBLE one
+is drawn and needs a `plan:order:CELL` row in `signoff/pending`. INFEASIBLE or UNKNOWN stops the build
+and names the cell. `build/order/CELL.json` holds the result, and `doc/reports/order.md` gives each cell's
+status, objective and bound.
+
+| cell | sites of the solver | sites of the earlier hand order | breaks | tracks | status | Metal2 jumpers |
+|---|---|---|---|---|---|---|
+| `hv_inv_x1` | 4 | 4 | 0 | 0 | OPTIMAL | none |
+| `hv_tiehi` | 4 | 4 | 0 | 1 | OPTIMAL | none |
+| `hv_tielo` | 4 | 4 | 0 | 1 | OPTIMAL | none |
+| `hv_buf_x4` | 12 | no hand order | 0 | 2 | OPTIMAL | none |
+
+The figures come from R5. The three one-gate cells keep their width. Their wiring differs from the hand
+order's, so their GDS and LEF views changed, and with them the Liberty figures of 3.2.
+
+### 2.3 Checks of R5 on the eight cells
 
 | check | result |
 |---|---|
-| drc | clean, 7 of 7 |
-| abutment | clean, 105 junctions in 14 rows |
-| lvs | 7 of 7 match in ports, devices and sizes, with the port order as configured |
-| pex | 7 of 7 extracted, C only, wiring 0.24 … 2.01 fF, 0.60 fF in `hv_tap` |
-| lef | size, site, pins and cover pass for 7 of 7 |
-| original | 3 of 3 cells with devices differ from all 168 kit cells (cells with no device are not compared) |
-| logic | `hv_inv_x1`, `hv_tiehi` and `hv_tielo` agree with their Verilog and Liberty at both corners, and the rails bench stands in for the tap and the fillers |
-| rebuilt | the committed LEF, Liberty and Verilog views equal the rebuilt ones |
+| drc | clean, 8 of 8 |
+| abutment | clean, 136 junctions in 16 rows |
+| lvs | 8 of 8 match in ports, devices and sizes, with the port order as configured |
+| pex | 8 of 8 extracted, C only, wiring 0.24 … 1.86 fF in the one-gate cells and the fillers, 0.60 fF in `hv_tap`, 6.38 fF in `hv_buf_x4` |
+| lef | size, site, pins and cover pass for 8 of 8 |
+| original | 4 of 4 cells with devices differ from all 168 kit cells (cells with no device are not compared) |
+| logic | `hv_inv_x1`, `hv_buf_x4`, `hv_tiehi` and `hv_tielo` agree with their Verilog and Liberty at both corners, and the rails bench stands in for the tap and the fillers |
+| rebuilt | the committed LEF, Liberty and Verilog views and the order report equal the rebuilt ones |
 | spec | `hv_tap_ileak`, `hv_fill_1_ileak`, `hv_fill_2_ileak` and `hv_fill_4_ileak` read 0 nA at both corners, against a limit of 0.001 nA |
 
-### 2.3 Rails bench
+### 2.4 Rails bench
 
 `benches/rails.sp` checks the cells with no logic. It puts each cell on its own supplies and, from one
 operating point, prints the magnitude of its VDD current plus the magnitude of its VINT current in nA.
@@ -207,40 +245,77 @@ Each pin's thresholds refer to its own rail, which is VDD for every cell built s
 
 ### 3.2 Figures
 
-These figures are read from the committed Liberty files. Run R1 rebuilt them and found them equal.
+These figures are read from the committed Liberty files. Run R5 rebuilt them and found them equal.
+The inverter's figures moved by up to 0.001 ns and its input capacitance by 0.17 fF when the order
+solver rewired it.
 
 | `hv_inv_x1` | typ | slow |
 |---|---|---|
-| rising delay at 0.3 ns and 0.035 pF (ns) | 0.266 | 0.350 |
-| falling delay at 0.3 ns and 0.035 pF (ns) | 0.205 | 0.274 |
-| rising delay at 0.02 ns and 0.25 pF (ns) | 1.042 | 1.619 |
-| falling delay at 0.02 ns and 0.25 pF (ns) | 0.820 | 1.165 |
-| rising transition at 0.02 ns and 0.25 pF (ns) | 1.458 | 2.290 |
-| input capacitance of A (fF) | 6.09 | 5.84 |
+| rising delay at 0.3 ns and 0.035 pF (ns) | 0.266 | 0.351 |
+| falling delay at 0.3 ns and 0.035 pF (ns) | 0.205 | 0.275 |
+| rising delay at 0.02 ns and 0.25 pF (ns) | 1.042 | 1.620 |
+| falling delay at 0.02 ns and 0.25 pF (ns) | 0.820 | 1.166 |
+| rising transition at 0.02 ns and 0.25 pF (ns) | 1.459 | 2.292 |
+| input capacitance of A (fF) | 5.92 | 5.67 |
 | leakage with A low (pW) | 0.39 | 26.2 |
-| leakage with A high (pW) | 0.71 | 106.9 |
+| leakage with A high (pW) | 0.71 | 107.0 |
+
+| `hv_buf_x4` | typ | slow |
+|---|---|---|
+| rising delay at 0.3 ns and 0.035 pF (ns) | 0.245 | 0.334 |
+| falling delay at 0.3 ns and 0.035 pF (ns) | 0.288 | 0.382 |
+| rising delay at 0.02 ns and 0.25 pF (ns) | 0.400 | 0.601 |
+| falling delay at 0.02 ns and 0.25 pF (ns) | 0.380 | 0.564 |
+| rising transition at 0.02 ns and 0.25 pF (ns) | 0.376 | 0.590 |
+| input capacitance of A (fF) | 6.25 | 6.00 |
+| leakage with A low (pW) | 3.25 | 450.8 |
+| leakage with A high (pW) | 2.26 | 211.2 |
+
+At 0.25 pF the buffer's rising delay is 2.6 times shorter than the inverter's at the typical corner.
+
+### 3.3 `hv_buf_x4` beside ChipDesign-BV's `sg13g2_hv_buf_4`
+
+ChipDesign-BV's thick-oxide library `sg13g2_stdcell_hv` has a buffer of the same width. Its figures
+come from its typical Liberty file `lib/sg13g2_stdcell_hv_typ_3p30V_25C.lib` and its LEF at commit
+`34de2ce` of that repository, read by bilinear interpolation at the points below. Ours come from R5.
+Both files are at 3.3 V and 25 °C, with delays at 50 % and transitions at 20 % to 80 % of the rail.
+
+| at an input transition of 0.3 ns | `hv_buf_x4` | `sg13g2_hv_buf_4` |
+|---|---|---|
+| width × height (µm) | 5.76 × 5.88 | 5.76 × 7.14 |
+| input capacitance of A (fF) | 6.25 | 9.17 |
+| rising delay at 0.035 pF (ns) | 0.245 | 0.291 |
+| rising delay at 0.13 pF (ns) | 0.345 | 0.385 |
+| falling delay at 0.035 pF (ns) | 0.288 | 0.237 |
+| falling delay at 0.13 pF (ns) | 0.377 | 0.349 |
+
+Our cell rises faster and falls slower. Its output stage has PMOS of 8 µm and NMOS of 4 µm, and the
+other cell has 10.76 µm and 2.96 µm, read from its netlist. The comparison favours the other cell a
+little, because our tables come from the extracted layout and theirs from a netlist without wiring.
+Their load axis has no point between 0.0022 pF and 0.206 pF, so their two delays are good to a few
+picoseconds.
 
 `hv_tiehi` and `hv_tielo` have no path between their supplies, and their leakage reads 0 at 1 fW.
 
 The Verilog models take their delays from the typical file, at the middle point of the table (0.3 ns
 and 0.035 pF). For `hv_inv_x1` this gives `(A => Y) = (0.266, 0.205)`.
 
-### 3.3 Checks of the views
+### 3.4 Checks of the views
 
 | check | what it found |
 |---|---|
-| R1 `liberty` | OpenSTA and Yosys read both files without a complaint. Corners, pins, areas and senses agree with the other views, and no arc is missing. |
-| R1 `arcs` | signoff simulates the extracted netlist again. Its delays and transitions lie within 1 % of the tables, and its energy, input capacitance and leakage within 0.3 %. |
-| R1 `logic` | the three cells agree with their Liberty functions and their Verilog models at both corners. |
-| R1 `rebuilt` | the committed Liberty files and Verilog models equal the rebuilt ones. |
+| R5 `liberty` | OpenSTA and Yosys read both files without a complaint. Corners, pins, areas and senses agree with the other views, and no arc is missing. |
+| R5 `arcs` | signoff simulates the extracted netlist again. Its delays and transitions lie within 1 % of the tables, and its energy, input capacitance and leakage within 0.3 %. |
+| R5 `logic` | the four cells agree with their Liberty functions and their Verilog models at both corners. |
+| R5 `rebuilt` | the committed Liberty files and Verilog models equal the rebuilt ones. |
 | U hand estimate | at 0.02 ns and 0.25 pF the hand estimate gives 0.799 ns falling and 1.017 ns rising, against 0.820 ns and 1.042 ns in the typical table |
 
 The hand estimate takes the current of the output device from a DC sweep of the extracted netlist. It
-then integrates C / I from V_ext to V_ext / 2, with C the load plus the 0.67 fF of extracted wiring on
+then integrates C / I from V_ext to V_ext / 2, with C the load plus the 0.68 fF of extracted wiring on
 Y. `tests/test_hand_estimate.py` fails when either edge misses its table by 10 % or more. The two
 edges differ by about 25 %, so a swapped edge fails it too.
 
-### 3.4 Setup, hold, recovery and removal
+### 3.5 Setup, hold, recovery and removal
 
 `idle_swing/char/constraint.py` finds these constraints by bisection. Each table is 3 × 3, the
 bisection stops after a fixed count of steps, and all points of a table run in one ngspice process.
@@ -263,6 +338,8 @@ Every setting of the platform uses `?=`, so your design can override it.
 | `TAPCELL_TCL` | `hv_tap` at each row's start and every 76 sites |
 | `FILL_CELLS` | `hv_fill_4`, `hv_fill_2`, `hv_fill_1` |
 | `TIEHI_CELL_AND_PORT`, `TIELO_CELL_AND_PORT` | `hv_tiehi L_HI`, `hv_tielo L_LO` |
+| `MIN_BUF_CELL_AND_PORTS`, `ABC_DRIVER_CELL` | `hv_buf_x4 A X`, `hv_buf_x4` |
+| `PRE_CTS_TCL` | `no_clock_tree.tcl`, no clock tree while the library has no flip-flop |
 | `MAKE_TRACKS` | Metal1 to Metal5 at x pitch 0.48 µm from 0.24 µm and y pitch 0.42 µm |
 | routing layers | Metal2 to Metal5 |
 | `LIB_FILES` | the slow corner's Liberty file |
@@ -293,39 +370,47 @@ so for a wider block you change the stripes' pitch or offset. `vint.tcl` sources
 `flow/block/bridges.tcl`, which stops the flow when a VSS via comes within Metal2 spacing of a bridge.
 Copy it with the other two files.
 
-### 4.2 While the library has no buffer
+### 4.2 Buffers
 
-The library has no buffer until `hv_buf_x4` is drawn, and OpenROAD's resizer stops without one. The
-platform therefore leaves out timing-driven placement, the repair after global routing and the repair
-after clock-tree synthesis. `flow/platform/no_buffer.tcl` takes the place of the resizer's
-`repair_design` and of `clock_tree_synthesis`. It stops the flow on any slew, capacitance or fanout
-violation, and on any register that would need a clock tree. Yosys inserts no buffer on pass-through
-wires, because the stand-in `hv_inv_x1` would invert them. The library has no antenna diode either, and
-no step repairs antennas.
+The platform names `hv_buf_x4` as the flow's buffer (`MIN_BUF_CELL_AND_PORTS`) and as the cell that
+drives the inputs when Yosys maps the logic (`ABC_DRIVER_CELL`). With a buffer in the library, the
+resizer's steps run as on any ORFS platform. These are timing-driven placement, `repair_design` after
+placement, and `repair_timing` after the floorplan, after clock-tree synthesis and after global routing.
+Earlier editions left them out, because the resizer stops without a buffer.
+
+`flow/platform/no_clock_tree.tcl` still stands in for `clock_tree_synthesis`, because the library has no
+flip-flop yet. It builds nothing in a block without registers and stops the flow in a block with
+registers. The library has no antenna diode either, and no step repairs antennas.
+
+`hv_block` keeps every port unbuffered (`DONT_BUFFER_PORTS`), because a V_ext buffer reads a 1.2 V high
+as low. It also turns timing-driven placement off. That step first removes every buffer from the
+netlist (`remove_buffers` in the flow's `global_place.tcl`), and with the ports unbuffered nothing puts
+the strobe's `hv_buf_x4` back.
 
 ### 4.3 The block `hv_block`
 
-`flow/block/hv_block.v` inverts a 4-bit bus, delays a strobe by four inverters and drives a fixed
-4-bit code from tie cells. Its ports are not buffered. `make block` runs the flow, and
-`flow/block/report.py` reads the figures from the routed database. The figures come from R2.
+`flow/block/hv_block.v` inverts a 4-bit bus, delays a strobe by four inverters and drives it out
+through `hv_buf_x4`, and it drives a fixed 4-bit code from tie cells. Its ports are not buffered.
+`make block` runs the flow, and `flow/block/report.py` reads the figures from the routed database. The
+figures come from R5.
 
 | figure | value |
 |---|---|
 | die | 55.68 × 35.28 µm |
 | core | 1083.8 µm², four rows of 96 sites |
-| `hv_inv_x1`, `hv_tiehi`, `hv_tielo` | 8, 2, 2 |
+| `hv_inv_x1`, `hv_buf_x4`, `hv_tiehi`, `hv_tielo` | 8, 1, 2, 2 |
 | `hv_tap` | 8 |
-| `hv_fill_4`, `hv_fill_2`, `hv_fill_1` | 73, 6, 8 |
-| area of the cells with logic | 135.5 µm² |
-| utilisation, taps included | 18.8 % |
-| signal wire length | 171.2 µm |
+| `hv_fill_4`, `hv_fill_2`, `hv_fill_1` | 70, 6, 8 |
+| area of the cells with logic | 169.3 µm² |
+| utilisation, taps included | 21.9 % |
+| signal wire length | 170.9 µm |
 
 `tests/test_block_flow.py` checks the utilisation against a sum of the LEF sizes, the wire length
 against the detailed router's own total, and the cell counts against the netlist.
 
-In R4, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all 24
+In R5, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all 28
 devices with one VINT net. `signoff`'s `lvs` check leaves a tap's ties to the wells to this check, which compares each
-transistor's body. It found every drawn row cell used as now drawn. Its items for the seven cells not drawn yet stand in `signoff/pending`. The check does not cover
+transistor's body. It found every drawn row cell used as now drawn. Its items for the six cells not drawn yet stand in `signoff/pending`. The check does not cover
 the block's timing, antennas or metal density. The flow's static IR analysis in R2 found every shape of
 VDD, VSS and VINT connected.
 
@@ -429,6 +514,6 @@ static current is one to two orders of magnitude below the kit cell's.
 
 ## 6. Not run yet
 
-The flip-flop, the x4 cells and the rivals are not drawn, so they have no Liberty views and their
+The flip-flop, `ifsb_x4` and the rivals are not drawn, so they have no Liberty views and their
 specification rows have not run. The two converters are not drawn either, so their rows hold only on
 their schematics. The bank is not built. Each of these stands in `signoff/pending`.
