@@ -125,26 +125,26 @@ def test_bad_input_adds_no_file_to_an_existing_folder(case, tmp_path, capsys):
 # Determinism and time ---------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory) -> Path:
-    """Eight cells drawn in this process, the logic cells from a fresh solve."""
+def drawn(tmp_path_factory, orders) -> Path:
+    """Eight cells drawn in this process, the logic cells from the build's orders."""
     out = tmp_path_factory.mktemp("drawn")
     for cell in EIGHT:
         print(f"cells: drawing {cell}")
-        build.build(cell, out)
+        build.build(cell, out, orders=orders)
     return out
 
 
 @pytest.fixture(scope="module")
-def orders(tmp_path_factory) -> Path:
-    """The order solver's results for the logic cells, written by the command line in a fresh process."""
-    work = tmp_path_factory.mktemp("orders")
-    seed = "4343" if os.environ.get("PYTHONHASHSEED") != "4343" else "3434"
-    start = time.perf_counter()
-    result = run_cli(["--out", work / "order"], cwd=work, seed=seed, command="order")
-    print(f"\n{result.stdout.strip()}\norder: solved in a fresh process in {time.perf_counter() - start:.1f} s wall")
-    assert result.returncode == 0, result.stderr
-    assert sorted(p.name for p in (work / "order").iterdir()) == [f"{c}.json" for c in LOGIC]
-    return work / "order"
+def orders() -> Path:
+    """The order solver's results for the logic cells, as make order wrote them.
+
+    tests/test_order.py solves them afresh, in fresh processes, and holds the solve to the same bytes.
+    """
+    folder = ROOT / "build" / "order"
+    if not folder.is_dir():
+        pytest.fail(f"{folder.relative_to(ROOT)} is missing: run make first")
+    assert sorted(p.name for p in folder.glob("*.json")) == [f"{c}.json" for c in LOGIC]
+    return folder
 
 
 @pytest.fixture(scope="module")
@@ -171,11 +171,11 @@ def test_a_lower_case_supply_port_draws_as_the_cell(drawn, tmp_path):
     assert path.read_bytes() == (drawn / "hv_inv_x1.gds").read_bytes()
 
 
-def test_drawing_twice_gives_the_same_bytes(drawn, tmp_path):
+def test_drawing_twice_gives_the_same_bytes(drawn, orders, tmp_path):
     again = tmp_path / "again"
     for cell in EIGHT:
         print(f"cells: drawing {cell} again")
-        build.build(cell, again)
+        build.build(cell, again, orders=orders)
     assert sorted(p.name for p in drawn.iterdir()) == [f"{c}.gds" for c in EIGHT]
     assert sorted(p.name for p in again.iterdir()) == [f"{c}.gds" for c in EIGHT]
     for cell in EIGHT:
