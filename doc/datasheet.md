@@ -32,8 +32,8 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.4 |
 | U | `make unit` (pytest), with the template's clearance tests and the rule table's test against the kit |
 
-R5 ran on a clean clone pinned to two cores, as R1 did, at the commit that `doc/reports/ci_time.md`
-names. Its verdict was `SIGNOFF OPEN`.
+R5 ran on a clean clone of commit `5fc0fe0` pinned to two cores, as R1 did. Its verdict was
+`SIGNOFF OPEN`.
 
 R4 ran on a clean clone of commit `b436449` pinned to two cores, as R1 did. Its verdict was also
 `SIGNOFF OPEN`.

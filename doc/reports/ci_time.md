@@ -2,10 +2,11 @@
 
 ## Run
 
-The figures come from one run of `taskset -c 0,1 bash .ci/run` with HOME unset, on a clean clone
-(`git clone . /tmp/ci15`) of commit `b436449`. That commit holds the first seven cells with their
-Liberty views, the K_r tool, the two converters on their schematics with their benches, and the routed
-block, and `.ci/run` calls `make -j2 test`. Each line of the table is what `.ci/stage` printed for one
+The figures come from run R5 of the datasheet, one run of `taskset -c 2,3 bash .ci/run` with HOME
+unset, on a clean clone (`git clone . /tmp/ci16b`) of commit `5fc0fe0`. That commit holds the first
+eight cells, the order solver that places and wires them, their Liberty views, the K_r tool, the two
+converters on their schematics with their benches, and the routed block, and `.ci/run` calls
+`make -j2 test`. Each line of the table is what `.ci/stage` printed for one
 stage. CPU time is the user plus system time of the stage and all its children.
 
 The budget column splits the project's CI budget of 100 core-minutes by stage.
@@ -15,18 +16,25 @@ The budget column splits the project's CI budget of 100 core-minutes by stage.
 | stage | what it runs | wall (s) | CPU (s) | CPU (core-min) | budget (core-min) |
 |---|---|---|---|---|---|
 | tools | checks that signoff, ngspice, OpenROAD, OpenSTA, Magic, Netgen, KLayout, Yosys, the kit and the flow scripts are present | 0.0 | 0.0 | 0.00 | (install) |
-| install | `make venv`, a fresh venv with the pinned packages from PyPI | 50.6 | 49.6 | 0.83 | 3 |
-| cells | `make cells lef`, 7 GDS and 8 LEF with one Python process for each file | 3.3 | 6.0 | 0.10 | 4 |
-| characterise | `make -j2 lib verilog`, extraction, 6 cell and corner runs, 2 Liberty files and the Verilog models | 33.0 | 62.8 | 1.05 | 27 |
-| kr | `make kr figures`, the K_r table with 4 ngspice runs, its plot and the converters' schematic figures | 9.6 | 13.6 | 0.23 | 1 |
-| compare | `make compare`, 6 bench runs of the converters and the kit's level shifter | 105.3 | 205.8 | 3.43 | 4 |
-| block | `make block`, the flow from synthesis to the merged GDS of `hv_block` and its report | 52.9 | 53.4 | 0.89 | 10 |
-| unit | `pytest -q tests` (764 tests) | 90.5 | 122.2 | 2.04 | 4 |
-| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches and one planted fault | 297.4 | 582.9 | 9.72 | 30 |
-| **total** | | **642.6** | **1096.3** | **18.27** | 100 |
+| install | `make venv`, a fresh venv with the pinned packages from PyPI | 53.8 | 52.1 | 0.87 | 3 |
+| order | `make -j order`, the order and wiring solves of the 4 logic cells and the order report | 30.3 | 34.9 | 0.58 | (cells) |
+| cells | `make cells lef`, 8 GDS and 9 LEF with one Python process for each file | 14.0 | 26.1 | 0.43 | 4 |
+| characterise | `make -j2 lib verilog`, extraction, 8 cell and corner runs, 2 Liberty files and the Verilog models | 131.9 | 201.8 | 3.36 | 27 |
+| kr | `make kr figures`, the K_r table with 4 ngspice runs, its plot and the converters' schematic figures | 9.8 | 12.5 | 0.21 | 1 |
+| compare | `make compare`, 6 bench runs of the converters and the kit's level shifter | 115.4 | 224.0 | 3.73 | 4 |
+| block | `make block`, the flow from synthesis to the merged GDS of `hv_block` and its report | 51.4 | 51.0 | 0.85 | 10 |
+| unit | `pytest -q tests` (823 tests) | 207.6 | 266.2 | 4.44 | 4 |
+| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches and one planted fault | 374.4 | 725.6 | 12.09 | 30 |
+| **total** | | **988.6** | **1594.2** | **26.57** | 100 |
 
-The flow runs one step at a time, because its own make runs with `-j1`. Its log gives each of its
-steps at most 4.1 s.
+The order stage shares the cells stage's budget. Nearly all of it goes to `hv_buf_x4`. In a separate
+run on the same machine, `python -m idle_swing.cli order hv_buf_x4` took 29.2 s of CPU and
+`python -m idle_swing.cli order hv_inv_x1` 2.2 s, most of the latter for starting Python.
+
+The unit stage takes 4.44 core-minutes, over its budget of 4. Its new tests solve `hv_buf_x4` afresh
+several times, in fresh processes, to hold the solver to the same bytes.
+
+The flow runs one step at a time, because its own make runs with `-j1`.
 
 ## Converter benches
 
@@ -101,6 +109,6 @@ the fastest input and the smallest load.
 
 ## Drawing time
 
-Drawing the seven cells in one process takes about 0.5 s of wall time. `tests/test_cells.py` prints that
-time and fails above a budget of 10 s. The `cells` stage takes longer because make starts Python once for
+Drawing the eight cells from their orders in one process took 1.52 s of wall time in run U.
+`tests/test_cells.py` prints that time and fails above a budget of 10 s. The `cells` stage takes longer because make starts Python once for
 each GDS and each LEF.
