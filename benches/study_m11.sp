@@ -4,9 +4,9 @@ study_m11: delay of ifsi_x1 with M11 as built, without it, and at the paper's ch
 * The paper's ratio: M11's gate area over the gate area on g, 64 / 8.96 um2, times 0.81 um2 here, is 5.8 um2
 
 .subckt ifsi_x1_without_m11 A Y VDD VINT VSS
-* Invert A on V_int; M2 sits in the VINT island, six fingers of 0.42 um
+* Invert A on V_int; M2 sits in the VINT island, nine fingers of 0.28 um
 XM1 n1 A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XM2 n1 A VINT VINT sg13_hv_pmos w=2.52u l=0.45u ng=6 m=1
+XM2 n1 A VINT VINT sg13_hv_pmos w=2.52u l=0.45u ng=9 m=1
 
 * Pull b low when n1 is at V_int, against the cross-coupled M4
 XM3 b n1 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1
@@ -28,9 +28,9 @@ XM13 Y z VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 .ends ifsi_x1_without_m11
 
 .subckt ifsi_x1_m11_paper_ratio A Y VDD VINT VSS
-* Invert A on V_int; M2 sits in the VINT island, six fingers of 0.42 um
+* Invert A on V_int; M2 sits in the VINT island, nine fingers of 0.28 um
 XM1 n1 A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XM2 n1 A VINT VINT sg13_hv_pmos w=2.52u l=0.45u ng=6 m=1
+XM2 n1 A VINT VINT sg13_hv_pmos w=2.52u l=0.45u ng=9 m=1
 
 * Pull b low when n1 is at V_int, against the cross-coupled M4
 XM3 b n1 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1

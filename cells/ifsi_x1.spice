@@ -2,9 +2,9 @@
 * Y = !A, from A at V_int to Y at V_ext; devices keep the paper's names (doc/topology.md)
 .subckt ifsi_x1 A Y VDD VINT VSS
 
-* Invert A on V_int; M2 sits in the VINT island, six fingers of 0.42 um
+* Invert A on V_int; M2 sits in the VINT island, nine fingers of 0.28 um
 XM1 n1 A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XM2 n1 A VINT VINT sg13_hv_pmos w=2.52u l=0.45u ng=6 m=1
+XM2 n1 A VINT VINT sg13_hv_pmos w=2.52u l=0.45u ng=9 m=1
 
 * Pull b low when n1 is at V_int, against the cross-coupled M4
 XM3 b n1 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1

@@ -209,9 +209,10 @@ the plan for faults at the row's edges. Cases 1 to 3 come from those deck runs.
        1.71 … 2.62.
      - ``tests/test_template.py::test_an_island_number_one_step_past_its_rule_is_reported`` and
        ``test_a_rule_changed_by_10nm_moves_the_island_numbers_it_sets`` hold the numbers to the
-       rule table. The edge rule test holds each drawn cell. No cell draws the island yet, so the
-       drawn island and its abutment come with the converters' layout. Listed as
-       ``review:layout:island_edge``.
+       rule table. The edge rule test holds each drawn cell, ``ifsi_x1`` and ``ifsb_x1`` included,
+       and ``tests/test_island.py::test_the_drawn_island_keeps_the_template_numbers`` holds their
+       drawn islands to the template. ``signoff``'s ``abutment`` rows place both converters in
+       every flip, with no violation.
    * - 3
      - Two islands that face each other across a VSS edge are 0.62 µm apart. The kit's deck takes an
        NWell's net from drawn connections only, so unless both rows' VINT straps meet in metal it
@@ -225,17 +226,18 @@ the plan for faults at the row's edges. Cases 1 to 3 come from those deck runs.
        bridge. ``tests/test_block_flow.py`` runs the bridge check on the routed block and on a tap
        moved one grid step inside the spacing and to the spacing. ``signoff``'s ``drc``,
        ``abutment``, ``lvs``, ``lef`` and ``routed`` checks run on the new tap in ``make test``.
-       Islands facing across a VSS edge come with the converters' layout. Listed as
-       ``review:layout:facing_islands``.
+       ``signoff``'s ``abutment`` rows put 22 pairs of converter islands face to face across a VSS
+       edge, 0.62 µm apart, with taps at the same x in every row, and the kit's deck finds nothing.
    * - 4
      - Both converter schematics give M2 six fingers of 0.42 µm, wider than the island's 0.29 µm, so
        no legal column exists and the order solve ends INFEASIBLE.
      - function
-     - M2 becomes nine fingers of 0.28 µm, or what the rows need, and the order solver checks each
-       finger against its band before it solves.
-     - The converters' layout and the order solver. Until then the schematic rule in
-       ``idle_swing/converters.py`` still takes fingers of 0.42 µm. Listed as
-       ``review:converters:island_fingers``.
+     - M2 becomes nine fingers of 0.28 µm, and the order solver checks each finger against its band
+       before it solves. Every locked row still holds on the schematic with them.
+     - The schematic rule in ``idle_swing/converters.py`` takes the island's finger limit from the
+       template. ``tests/test_converters.py`` runs it on fingers of 0.29 µm and 0.30 µm, and
+       ``tests/test_island.py::test_an_island_finger_of_030_um_is_refused_naming_the_rule`` runs the
+       order and cells commands on a copy of ``ifsi_x1`` with fingers of 0.30 µm.
    * - 5
      - Every VINT strap is a full-width Metal2 band and Metal2 runs vertically, so the bank router's
        Metal2 tracks cannot cross a row. A CLK net to flip-flops three rows apart has no path.

@@ -4,14 +4,11 @@ from __future__ import annotations
 from idle_swing import spice
 from idle_swing.template import Template
 
-ISLAND_FINGER_UM = 0.42
-
-
 def problems(sub: spice.Subckt, template: Template) -> list[str]:
     """Every way the schematic breaks the template's device rules, or an empty list.
 
-    A PMOS with its body on VINT sits in the VINT island: its source must be VINT and its fingers at most
-    0.42 um. Every other PMOS has its body on VDD, every NMOS on VSS. Every gate is at least the
+    A PMOS with its body on VINT sits in the VINT island: its source must be VINT and its fingers fit the
+    island's P+ band. Every other PMOS has its body on VDD, every NMOS on VSS. Every gate is at least the
     template's length, and every finger fits its band.
     """
     found = []
@@ -34,7 +31,7 @@ def problems(sub: spice.Subckt, template: Template) -> list[str]:
         if dev.kind == "n":
             band = template.n_hi - template.n_lo
         elif dev.b == "VINT":
-            band = ISLAND_FINGER_UM
+            band = template.island_p_hi - template.island_p_lo
         else:
             band = template.p_hi - template.p_lo
         if dev.finger_w > band + 1e-9:

@@ -24,13 +24,13 @@ MACRO hv_buf_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.360 0.555 1.520 2.440 ;
-        RECT 3.280 0.555 3.440 1.955 ;
-        RECT 3.040 1.955 3.440 2.440 ;
-        RECT 1.360 2.440 3.440 2.600 ;
-        RECT 1.360 2.600 1.520 5.460 ;
-        RECT 3.040 2.600 3.440 2.665 ;
-        RECT 3.280 2.665 3.440 5.460 ;
+        RECT 1.360 0.555 1.520 1.600 ;
+        RECT 3.280 0.555 3.440 1.600 ;
+        RECT 1.360 1.600 3.440 1.760 ;
+        RECT 1.360 1.760 1.520 2.375 ;
+        RECT 3.280 1.760 3.440 5.460 ;
+        RECT 1.120 2.375 1.520 3.085 ;
+        RECT 1.360 3.085 1.520 5.460 ;
     END
   END X
   PIN VDD

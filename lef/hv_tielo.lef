@@ -50,9 +50,9 @@ MACRO hv_tielo
   OBS
     LAYER Metal1 ;
       RECT 0.830 2.860 1.090 3.020 ;
-      RECT 0.880 3.020 1.040 4.120 ;
-      RECT 0.880 4.120 1.520 4.280 ;
-      RECT 1.360 4.280 1.520 5.360 ;
+      RECT 0.880 3.020 1.040 4.540 ;
+      RECT 0.880 4.540 1.520 4.700 ;
+      RECT 1.360 4.700 1.520 5.360 ;
   END
 END hv_tielo
 

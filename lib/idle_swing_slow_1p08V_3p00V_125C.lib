@@ -94,46 +94,46 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.17426, 0.18637, 0.21098, 0.25111, 0.31203, 0.40973, 0.60091", \
-            "0.18235, 0.19445, 0.21905, 0.25916, 0.32008, 0.41777, 0.60896", \
-            "0.20288, 0.21498, 0.23957, 0.27962, 0.34044, 0.43810, 0.62930", \
-            "0.25843, 0.27051, 0.29487, 0.33446, 0.39472, 0.49190, 0.68285", \
-            "0.32236, 0.33571, 0.36213, 0.40398, 0.46547, 0.56261, 0.75273", \
-            "0.39879, 0.41376, 0.44309, 0.48873, 0.55365, 0.65202, 0.84170", \
-            "0.48113, 0.49824, 0.53169, 0.58287, 0.65427, 0.75751, 0.94888" \
+            "0.17431, 0.18639, 0.21098, 0.25109, 0.31200, 0.40969, 0.60087", \
+            "0.18240, 0.19448, 0.21905, 0.25915, 0.32005, 0.41773, 0.60892", \
+            "0.20293, 0.21501, 0.23957, 0.27960, 0.34042, 0.43806, 0.62927", \
+            "0.25848, 0.27053, 0.29487, 0.33444, 0.39469, 0.49186, 0.68280", \
+            "0.32240, 0.33571, 0.36211, 0.40394, 0.46541, 0.56256, 0.75267", \
+            "0.39880, 0.41375, 0.44305, 0.48867, 0.55357, 0.65192, 0.84161", \
+            "0.48111, 0.49820, 0.53161, 0.58277, 0.65415, 0.75738, 0.94875" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.04064, 0.05075, 0.07353, 0.11532, 0.18886, 0.32004, 0.58960", \
-            "0.04062, 0.05076, 0.07353, 0.11532, 0.18886, 0.32004, 0.58960", \
-            "0.04062, 0.05076, 0.07354, 0.11535, 0.18889, 0.32006, 0.58960", \
-            "0.04254, 0.05247, 0.07491, 0.11646, 0.18960, 0.32036, 0.58966", \
-            "0.05162, 0.06195, 0.08479, 0.12572, 0.19619, 0.32359, 0.59046", \
-            "0.06498, 0.07603, 0.09974, 0.14143, 0.20987, 0.33243, 0.59442", \
-            "0.08527, 0.09742, 0.12295, 0.16634, 0.23512, 0.35298, 0.60631" \
+            "0.04072, 0.05082, 0.07359, 0.11537, 0.18891, 0.32010, 0.58967", \
+            "0.04070, 0.05083, 0.07358, 0.11537, 0.18892, 0.32011, 0.58967", \
+            "0.04070, 0.05083, 0.07359, 0.11540, 0.18895, 0.32012, 0.58967", \
+            "0.04262, 0.05254, 0.07497, 0.11651, 0.18966, 0.32042, 0.58973", \
+            "0.05169, 0.06201, 0.08485, 0.12577, 0.19624, 0.32365, 0.59053", \
+            "0.06505, 0.07609, 0.09979, 0.14147, 0.20991, 0.33248, 0.59449", \
+            "0.08533, 0.09747, 0.12299, 0.16638, 0.23515, 0.35302, 0.60637" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.21591, 0.22830, 0.25281, 0.29104, 0.34470, 0.42247, 0.56393", \
-            "0.22424, 0.23660, 0.26108, 0.29929, 0.35295, 0.43073, 0.57219", \
-            "0.24606, 0.25840, 0.28284, 0.32098, 0.37459, 0.45235, 0.59383", \
-            "0.30796, 0.32024, 0.34449, 0.38234, 0.43570, 0.51333, 0.65477", \
-            "0.39929, 0.41239, 0.43795, 0.47712, 0.53155, 0.60949, 0.75068", \
-            "0.53373, 0.54820, 0.57630, 0.61882, 0.67692, 0.75822, 0.90122", \
-            "0.73935, 0.75569, 0.78750, 0.83528, 0.89950, 0.98731, 1.13440" \
+            "0.21595, 0.22831, 0.25279, 0.29100, 0.34465, 0.42240, 0.56385", \
+            "0.22428, 0.23661, 0.26106, 0.29925, 0.35289, 0.43065, 0.57211", \
+            "0.24610, 0.25842, 0.28282, 0.32094, 0.37453, 0.45228, 0.59374", \
+            "0.30800, 0.32025, 0.34447, 0.38230, 0.43564, 0.51326, 0.65469", \
+            "0.39931, 0.41239, 0.43792, 0.47707, 0.53148, 0.60940, 0.75058", \
+            "0.53374, 0.54817, 0.57625, 0.61874, 0.67682, 0.75810, 0.90109", \
+            "0.73933, 0.75564, 0.78742, 0.83517, 0.89937, 0.98716, 1.13423" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.04563, 0.05525, 0.07441, 0.10595, 0.15533, 0.23876, 0.41269", \
-            "0.04561, 0.05526, 0.07441, 0.10596, 0.15533, 0.23876, 0.41269", \
-            "0.04563, 0.05525, 0.07442, 0.10598, 0.15537, 0.23879, 0.41270", \
-            "0.04577, 0.05547, 0.07479, 0.10650, 0.15587, 0.23914, 0.41285", \
-            "0.05466, 0.06463, 0.08401, 0.11505, 0.16265, 0.24342, 0.41453", \
-            "0.06800, 0.07895, 0.09983, 0.13193, 0.17946, 0.25749, 0.42330", \
-            "0.08882, 0.10120, 0.12463, 0.15932, 0.20815, 0.28348, 0.44039" \
+            "0.04570, 0.05530, 0.07444, 0.10597, 0.15534, 0.23878, 0.41272", \
+            "0.04567, 0.05531, 0.07444, 0.10598, 0.15535, 0.23878, 0.41272", \
+            "0.04570, 0.05530, 0.07446, 0.10600, 0.15538, 0.23880, 0.41272", \
+            "0.04584, 0.05552, 0.07482, 0.10652, 0.15589, 0.23915, 0.41287", \
+            "0.05473, 0.06469, 0.08404, 0.11507, 0.16266, 0.24343, 0.41456", \
+            "0.06807, 0.07900, 0.09985, 0.13194, 0.17946, 0.25749, 0.42331", \
+            "0.08888, 0.10124, 0.12465, 0.15932, 0.20815, 0.28347, 0.44039" \
           );
         }
       }
@@ -141,24 +141,24 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.15448, 0.15060, 0.14676, 0.14528, 0.14612, 0.14805, 0.15017", \
-            "0.15362, 0.14974, 0.14589, 0.14437, 0.14519, 0.14712, 0.14927", \
-            "0.15354, 0.14965, 0.14575, 0.14406, 0.14462, 0.14644, 0.14867", \
-            "0.16538, 0.16097, 0.15588, 0.15226, 0.15071, 0.15100, 0.15253", \
-            "0.19858, 0.19214, 0.18357, 0.17646, 0.17134, 0.16842, 0.16744", \
-            "0.26371, 0.25503, 0.24153, 0.22947, 0.21963, 0.21191, 0.20625", \
-            "0.38872, 0.37787, 0.35848, 0.33840, 0.32205, 0.30757, 0.29428" \
+            "0.15474, 0.15089, 0.14708, 0.14561, 0.14645, 0.14837, 0.15050", \
+            "0.15389, 0.15003, 0.14621, 0.14470, 0.14552, 0.14744, 0.14959", \
+            "0.15380, 0.14994, 0.14607, 0.14439, 0.14495, 0.14677, 0.14899", \
+            "0.16564, 0.16126, 0.15620, 0.15259, 0.15104, 0.15133, 0.15285", \
+            "0.19882, 0.19241, 0.18388, 0.17679, 0.17167, 0.16875, 0.16777", \
+            "0.26392, 0.25526, 0.24182, 0.22978, 0.21996, 0.21224, 0.20658", \
+            "0.38887, 0.37806, 0.35872, 0.33869, 0.32237, 0.30790, 0.29461" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.22990, 0.22521, 0.21799, 0.21211, 0.20932, 0.20819, 0.20763", \
-            "0.22884, 0.22413, 0.21688, 0.21097, 0.20818, 0.20705, 0.20651", \
-            "0.22842, 0.22368, 0.21635, 0.21028, 0.20736, 0.20622, 0.20574", \
-            "0.23552, 0.23061, 0.22277, 0.21572, 0.21172, 0.20992, 0.20926", \
-            "0.26696, 0.26097, 0.25082, 0.24034, 0.23278, 0.22790, 0.22482", \
-            "0.32938, 0.32210, 0.30890, 0.29356, 0.28079, 0.27106, 0.26346", \
-            "0.44991, 0.44128, 0.42470, 0.40323, 0.38301, 0.36592, 0.35055" \
+            "0.22964, 0.22497, 0.21778, 0.21192, 0.20914, 0.20801, 0.20746", \
+            "0.22858, 0.22389, 0.21667, 0.21078, 0.20800, 0.20688, 0.20634", \
+            "0.22816, 0.22344, 0.21613, 0.21009, 0.20718, 0.20604, 0.20556", \
+            "0.23527, 0.23038, 0.22256, 0.21553, 0.21155, 0.20975, 0.20909", \
+            "0.26669, 0.26073, 0.25060, 0.24015, 0.23260, 0.22773, 0.22465", \
+            "0.32909, 0.32182, 0.30866, 0.29335, 0.28060, 0.27089, 0.26329", \
+            "0.44958, 0.44097, 0.42443, 0.40300, 0.38281, 0.36574, 0.35038" \
           );
         }
       }

@@ -94,46 +94,46 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.12659, 0.13444, 0.15022, 0.17596, 0.21497, 0.27756, 0.40023", \
-            "0.13352, 0.14136, 0.15713, 0.18286, 0.22185, 0.28442, 0.40709", \
-            "0.15179, 0.15964, 0.17539, 0.20103, 0.23989, 0.30236, 0.42499", \
-            "0.19400, 0.20231, 0.21864, 0.24471, 0.28346, 0.34532, 0.46730", \
-            "0.23252, 0.24176, 0.25967, 0.28755, 0.32775, 0.38984, 0.51131", \
-            "0.26969, 0.28021, 0.30051, 0.33134, 0.37471, 0.43860, 0.55975", \
-            "0.28699, 0.29913, 0.32264, 0.35794, 0.40630, 0.47520, 0.59926" \
+            "0.12662, 0.13446, 0.15022, 0.17595, 0.21495, 0.27754, 0.40020", \
+            "0.13355, 0.14138, 0.15713, 0.18285, 0.22182, 0.28440, 0.40706", \
+            "0.15182, 0.15965, 0.17538, 0.20102, 0.23987, 0.30233, 0.42496", \
+            "0.19403, 0.20232, 0.21863, 0.24468, 0.28343, 0.34529, 0.46726", \
+            "0.23254, 0.24176, 0.25965, 0.28751, 0.32770, 0.38979, 0.51126", \
+            "0.26969, 0.28019, 0.30047, 0.33128, 0.37464, 0.43852, 0.55967", \
+            "0.28697, 0.29908, 0.32257, 0.35785, 0.40619, 0.47508, 0.59915" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.02779, 0.03409, 0.04853, 0.07505, 0.12140, 0.20448, 0.37589", \
-            "0.02781, 0.03410, 0.04854, 0.07506, 0.12141, 0.20448, 0.37588", \
-            "0.02781, 0.03411, 0.04855, 0.07511, 0.12147, 0.20451, 0.37589", \
-            "0.03217, 0.03848, 0.05271, 0.07872, 0.12381, 0.20549, 0.37607", \
-            "0.03963, 0.04628, 0.06078, 0.08688, 0.13062, 0.20972, 0.37775", \
-            "0.05117, 0.05844, 0.07383, 0.10045, 0.14366, 0.21936, 0.38259", \
-            "0.06875, 0.07677, 0.09387, 0.12183, 0.16609, 0.24001, 0.39830" \
+            "0.02784, 0.03413, 0.04857, 0.07509, 0.12144, 0.20452, 0.37593", \
+            "0.02786, 0.03414, 0.04857, 0.07509, 0.12144, 0.20452, 0.37593", \
+            "0.02785, 0.03415, 0.04859, 0.07514, 0.12151, 0.20455, 0.37594", \
+            "0.03222, 0.03852, 0.05274, 0.07875, 0.12384, 0.20553, 0.37612", \
+            "0.03967, 0.04632, 0.06082, 0.08691, 0.13065, 0.20975, 0.37780", \
+            "0.05120, 0.05848, 0.07386, 0.10048, 0.14368, 0.21939, 0.38263", \
+            "0.06878, 0.07679, 0.09389, 0.12185, 0.16610, 0.24003, 0.39833" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.14158, 0.14979, 0.16608, 0.19173, 0.22825, 0.28160, 0.37975", \
-            "0.15045, 0.15863, 0.17488, 0.20049, 0.23699, 0.29033, 0.38849", \
-            "0.17416, 0.18235, 0.19857, 0.22411, 0.26053, 0.31384, 0.41200", \
-            "0.23802, 0.24638, 0.26273, 0.28806, 0.32420, 0.37723, 0.47509", \
-            "0.32054, 0.32969, 0.34753, 0.37487, 0.41303, 0.46762, 0.56586", \
-            "0.45131, 0.46152, 0.48141, 0.51155, 0.55278, 0.61051, 0.71014", \
-            "0.66047, 0.67208, 0.69488, 0.72935, 0.77588, 0.83990, 0.94587" \
+            "0.14161, 0.14981, 0.16607, 0.19171, 0.22821, 0.28155, 0.37970", \
+            "0.15048, 0.15865, 0.17487, 0.20047, 0.23695, 0.29029, 0.38844", \
+            "0.17419, 0.18236, 0.19856, 0.22409, 0.26049, 0.31380, 0.41195", \
+            "0.23804, 0.24639, 0.26272, 0.28804, 0.32416, 0.37719, 0.47504", \
+            "0.32056, 0.32969, 0.34751, 0.37483, 0.41299, 0.46756, 0.56580", \
+            "0.45131, 0.46150, 0.48137, 0.51149, 0.55271, 0.61043, 0.71006", \
+            "0.66045, 0.67204, 0.69481, 0.72927, 0.77578, 0.83980, 0.94575" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.03039, 0.03684, 0.04958, 0.07075, 0.10410, 0.16091, 0.28034", \
-            "0.03042, 0.03683, 0.04959, 0.07076, 0.10413, 0.16091, 0.28035", \
-            "0.03038, 0.03685, 0.04959, 0.07082, 0.10419, 0.16096, 0.28036", \
-            "0.03377, 0.04017, 0.05267, 0.07332, 0.10602, 0.16213, 0.28082", \
-            "0.04175, 0.04882, 0.06232, 0.08350, 0.11571, 0.16959, 0.28442", \
-            "0.05401, 0.06193, 0.07683, 0.09916, 0.13163, 0.18330, 0.29303", \
-            "0.07327, 0.08237, 0.09962, 0.12474, 0.15931, 0.21132, 0.31587" \
+            "0.03044, 0.03687, 0.04960, 0.07076, 0.10411, 0.16092, 0.28036", \
+            "0.03046, 0.03687, 0.04961, 0.07077, 0.10414, 0.16092, 0.28037", \
+            "0.03043, 0.03688, 0.04961, 0.07083, 0.10420, 0.16097, 0.28038", \
+            "0.03383, 0.04021, 0.05269, 0.07334, 0.10603, 0.16214, 0.28084", \
+            "0.04180, 0.04885, 0.06234, 0.08351, 0.11572, 0.16960, 0.28444", \
+            "0.05406, 0.06197, 0.07684, 0.09917, 0.13164, 0.18330, 0.29304", \
+            "0.07332, 0.08240, 0.09963, 0.12474, 0.15930, 0.21131, 0.31587" \
           );
         }
       }
@@ -141,24 +141,24 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.20349, 0.19681, 0.18915, 0.18465, 0.18354, 0.18474, 0.18694", \
-            "0.20274, 0.19605, 0.18837, 0.18382, 0.18259, 0.18373, 0.18595", \
-            "0.20601, 0.19930, 0.19151, 0.18652, 0.18454, 0.18507, 0.18716", \
-            "0.24491, 0.23645, 0.22505, 0.21578, 0.20901, 0.20510, 0.20379", \
-            "0.31649, 0.30560, 0.28847, 0.27354, 0.26130, 0.25161, 0.24458", \
-            "0.45475, 0.44153, 0.41753, 0.39316, 0.37345, 0.35571, 0.33937", \
-            "0.71565, 0.70041, 0.66991, 0.63153, 0.59996, 0.57138, 0.54146" \
+            "0.20378, 0.19713, 0.18952, 0.18504, 0.18394, 0.18513, 0.18734", \
+            "0.20303, 0.19638, 0.18874, 0.18421, 0.18299, 0.18412, 0.18635", \
+            "0.20631, 0.19963, 0.19188, 0.18691, 0.18494, 0.18547, 0.18755", \
+            "0.24518, 0.23676, 0.22542, 0.21617, 0.20941, 0.20550, 0.20419", \
+            "0.31673, 0.30588, 0.28881, 0.27392, 0.26169, 0.25201, 0.24499", \
+            "0.45495, 0.44176, 0.41782, 0.39352, 0.37383, 0.35611, 0.33977", \
+            "0.71578, 0.70057, 0.67012, 0.63183, 0.60031, 0.57176, 0.54185" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.29680, 0.29018, 0.27956, 0.27022, 0.26506, 0.26226, 0.26039", \
-            "0.29552, 0.28887, 0.27818, 0.26873, 0.26350, 0.26070, 0.25887", \
-            "0.29757, 0.29086, 0.28000, 0.27017, 0.26455, 0.26160, 0.25988", \
-            "0.32988, 0.32235, 0.30950, 0.29632, 0.28689, 0.28071, 0.27668", \
-            "0.40046, 0.39132, 0.37475, 0.35560, 0.33988, 0.32785, 0.31842", \
-            "0.53471, 0.52397, 0.50336, 0.47678, 0.45211, 0.43124, 0.41247", \
-            "0.79185, 0.77953, 0.75467, 0.71937, 0.68196, 0.64788, 0.61418" \
+            "0.29647, 0.28987, 0.27929, 0.26998, 0.26484, 0.26204, 0.26018", \
+            "0.29519, 0.28856, 0.27791, 0.26849, 0.26328, 0.26048, 0.25865", \
+            "0.29724, 0.29056, 0.27973, 0.26994, 0.26433, 0.26138, 0.25967", \
+            "0.32956, 0.32205, 0.30924, 0.29609, 0.28667, 0.28051, 0.27647", \
+            "0.40010, 0.39098, 0.37446, 0.35535, 0.33965, 0.32764, 0.31821", \
+            "0.53431, 0.52360, 0.50303, 0.47650, 0.45187, 0.43102, 0.41226", \
+            "0.79140, 0.77910, 0.75428, 0.71904, 0.68169, 0.64764, 0.61396" \
           );
         }
       }

@@ -17,13 +17,14 @@ from idle_swing.draw import build
 
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases" / "cells"
-EIGHT = ["hv_buf_x4", "hv_fill_1", "hv_fill_2", "hv_fill_4", "hv_inv_x1", "hv_tap", "hv_tiehi", "hv_tielo"]
-LOGIC = ["hv_buf_x4", "hv_inv_x1", "hv_tiehi", "hv_tielo"]
+TEN = ["hv_buf_x4", "hv_fill_1", "hv_fill_2", "hv_fill_4", "hv_inv_x1", "hv_tap", "hv_tiehi", "hv_tielo",
+       "ifsb_x1", "ifsi_x1"]
+LOGIC = ["hv_buf_x4", "hv_inv_x1", "hv_tiehi", "hv_tielo", "ifsb_x1", "ifsi_x1"]
 SUPPLIES = ("VDD", "VINT", "VSS")
-BUDGET_S = 10.0            # seconds for the eight cells drawn from their orders in a fresh process
+BUDGET_S = 10.0            # seconds for the ten cells drawn from their orders in a fresh process
 
 # Row template in database units (1 nm)
-SITE_W, HEIGHT = 480, 5880
+SITE_W, HTEN = 480, 5880
 RAIL_W, VINT_Y, VINT_W = 480, 840, 400
 WELL_Y = 3020
 MARKER_EXT = 500
@@ -52,8 +53,8 @@ def files_under(folder: Path) -> set[str]:
     return {str(p.relative_to(folder)) for p in folder.rglob("*")}
 
 
-def test_the_library_draws_these_eight_cells():
-    assert cli.drawn_cells(CELLS) == EIGHT
+def test_the_library_draws_these_ten_cells():
+    assert cli.drawn_cells(CELLS) == TEN
 
 
 # Bad inputs ---------------------------------------------------------------------------------------
@@ -68,7 +69,7 @@ BAD = {
                       [f"{CASES / 'unknown_model' / 'hv_inv_x1.spice'}:4:", "unknown device model 'nokit_nmos'"]),
     "missing_supply": (["hv_inv_x1", "--folder", CASES / "missing_supply"],
                        ["hv_inv_x1: the schematic lacks the supply ports VINT\n"]),
-    # Configuration cases name no cell, so all eight are refused
+    # Configuration cases name no cell, so all ten are refused
     "nokit": (["--config", ROOT / "tests" / "cases" / "nokit.toml"],
               ["names the kit 'nokit'", "drawn for ihp-sg13g2 only"]),
     "nokit_include": (["--config", CASES / "nokit_include.toml"],
@@ -103,8 +104,8 @@ def test_bad_input_fails_with_a_message_and_writes_nothing(case, tmp_path):
     for fragment in said:
         assert fragment in result.stderr, result.stderr
     if case.startswith("nokit"):
-        assert result.stderr.count("cells: error:") == len(EIGHT)
-        assert "cells: 0 of 8 drawn" in result.stdout
+        assert result.stderr.count("cells: error:") == len(TEN)
+        assert f"cells: 0 of {len(TEN)} drawn" in result.stdout
     assert not (tmp_path / "build").exists()
     assert files_under(tmp_path) == set()
 
@@ -126,9 +127,9 @@ def test_bad_input_adds_no_file_to_an_existing_folder(case, tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory, orders) -> Path:
-    """Eight cells drawn in this process, the logic cells from the build's orders."""
+    """Ten cells drawn in this process, the logic cells from the build's orders."""
     out = tmp_path_factory.mktemp("drawn")
-    for cell in EIGHT:
+    for cell in TEN:
         print(f"cells: drawing {cell}")
         build.build(cell, out, orders=orders)
     return out
@@ -173,12 +174,12 @@ def test_a_lower_case_supply_port_draws_as_the_cell(drawn, tmp_path):
 
 def test_drawing_twice_gives_the_same_bytes(drawn, orders, tmp_path):
     again = tmp_path / "again"
-    for cell in EIGHT:
+    for cell in TEN:
         print(f"cells: drawing {cell} again")
         build.build(cell, again, orders=orders)
-    assert sorted(p.name for p in drawn.iterdir()) == [f"{c}.gds" for c in EIGHT]
-    assert sorted(p.name for p in again.iterdir()) == [f"{c}.gds" for c in EIGHT]
-    for cell in EIGHT:
+    assert sorted(p.name for p in drawn.iterdir()) == [f"{c}.gds" for c in TEN]
+    assert sorted(p.name for p in again.iterdir()) == [f"{c}.gds" for c in TEN]
+    for cell in TEN:
         first = (drawn / f"{cell}.gds").read_bytes()
         assert len(first) > 0
         assert first == (again / f"{cell}.gds").read_bytes(), cell
@@ -186,14 +187,14 @@ def test_drawing_twice_gives_the_same_bytes(drawn, orders, tmp_path):
 
 def test_a_fresh_process_gives_the_same_bytes(drawn, fresh):
     folder, _ = fresh
-    assert sorted(p.name for p in folder.iterdir()) == [f"{c}.gds" for c in EIGHT]
-    for cell in EIGHT:
+    assert sorted(p.name for p in folder.iterdir()) == [f"{c}.gds" for c in TEN]
+    for cell in TEN:
         assert (folder / f"{cell}.gds").read_bytes() == (drawn / f"{cell}.gds").read_bytes(), cell
 
 
-def test_the_eight_cells_draw_within_the_budget(fresh):
+def test_the_ten_cells_draw_within_the_budget(fresh):
     _, seconds = fresh
-    print(f"\ncells: 8 cells drawn by `python -m idle_swing.cli cells --order` in a fresh process in {seconds:.2f} s wall "
+    print(f"\ncells: 10 cells drawn by `python -m idle_swing.cli cells --order` in a fresh process in {seconds:.2f} s wall "
           f"(budget {BUDGET_S:.0f} s)")
     assert seconds < BUDGET_S
 
@@ -247,7 +248,7 @@ def gds(drawn):
     return get
 
 
-@pytest.mark.parametrize("cell", EIGHT)
+@pytest.mark.parametrize("cell", TEN)
 def test_one_top_cell_and_its_outline(gds, sites_of, cell):
     layout, top = gds(cell)
     assert layout.dbu == pytest.approx(0.001)
@@ -256,16 +257,16 @@ def test_one_top_cell_and_its_outline(gds, sites_of, cell):
     boundary = region(layout, top, L_PRBOUNDARY)
     assert boundary.count() == 1
     assert boundary.is_box()
-    assert boundary.bbox() == db.Box(0, 0, width, HEIGHT)
+    assert boundary.bbox() == db.Box(0, 0, width, HTEN)
 
 
-@pytest.mark.parametrize("cell", EIGHT)
+@pytest.mark.parametrize("cell", TEN)
 def test_supply_labels_inside_their_rails(gds, sites_of, cell):
     layout, top = gds(cell)
     width = sites_of(cell) * SITE_W
     rails = {
         "VSS": (L_M1, L_M1_PIN, L_M1_TEXT, db.Box(0, -RAIL_W // 2, width, RAIL_W // 2)),
-        "VDD": (L_M1, L_M1_PIN, L_M1_TEXT, db.Box(0, HEIGHT - RAIL_W // 2, width, HEIGHT + RAIL_W // 2)),
+        "VDD": (L_M1, L_M1_PIN, L_M1_TEXT, db.Box(0, HTEN - RAIL_W // 2, width, HTEN + RAIL_W // 2)),
         "VINT": (L_M2, L_M2_PIN, L_M2_TEXT, db.Box(0, VINT_Y - VINT_W // 2, width, VINT_Y + VINT_W // 2)),
     }
     for net, (metal, pin, text, rail) in rails.items():
@@ -281,7 +282,7 @@ def test_supply_labels_inside_their_rails(gds, sites_of, cell):
     assert sorted(n for n, _ in texts(layout, top, L_M2_TEXT)) == ["VINT"]
 
 
-@pytest.mark.parametrize("cell", EIGHT)
+@pytest.mark.parametrize("cell", TEN)
 def test_each_signal_port_labelled_once_on_metal1(gds, cell):
     layout, top = gds(cell)
     ports = spice.read(CELLS / f"{cell}.spice", cell).ports
@@ -295,7 +296,7 @@ def test_each_signal_port_labelled_once_on_metal1(gds, cell):
         assert holding(pin, points[0]) and holding(metal, points[0]), signal
 
 
-@pytest.mark.parametrize("cell", EIGHT)
+@pytest.mark.parametrize("cell", TEN)
 def test_every_shape_on_the_5nm_grid(gds, cell):
     layout, top = gds(cell)
     counted = 0
@@ -314,11 +315,11 @@ def test_every_shape_on_the_5nm_grid(gds, cell):
     assert counted > 0
 
 
-@pytest.mark.parametrize("cell", EIGHT)
+@pytest.mark.parametrize("cell", TEN)
 def test_thick_oxide_and_digibnd_cover_the_outline_plus_half_a_micron(gds, sites_of, cell):
     layout, top = gds(cell)
     width = sites_of(cell) * SITE_W
-    wanted = db.Region(db.Box(-MARKER_EXT, -MARKER_EXT, width + MARKER_EXT, HEIGHT + MARKER_EXT))
+    wanted = db.Region(db.Box(-MARKER_EXT, -MARKER_EXT, width + MARKER_EXT, HTEN + MARKER_EXT))
     for ld in (L_TGO, L_DIGIBND):
         assert (wanted - region(layout, top, ld)).is_empty(), ld
 
@@ -339,8 +340,8 @@ def test_hv_tap_pSD_strip_along_the_vdd_edge(gds, sites_of):
     layout, top = gds("hv_tap")
     width = sites_of("hv_tap") * SITE_W
     psd = region(layout, top, L_PSD)
-    strip = [p.bbox() for p in psd.each() if p.bbox().top == HEIGHT]
-    assert strip == [db.Box(0, HEIGHT - 310, width, HEIGHT)]               # pSD.a tall, full width
+    strip = [p.bbox() for p in psd.each() if p.bbox().top == HTEN]
+    assert strip == [db.Box(0, HTEN - 310, width, HTEN)]               # pSD.a tall, full width
     n_tie = [p.bbox() for p in region(layout, top, L_ACTIV).each() if p.bbox().bottom >= WELL_Y]
     assert strip[0].bottom - n_tie[0].top >= 30                             # pSD.d1 to the N+ tie
 

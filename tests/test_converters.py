@@ -17,7 +17,7 @@ def test_the_converters_keep_the_rules(cell):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("island_finger_just_past", "finger of 0.43 um is wider than its band of 0.42"),
+    ("island_finger_just_past", "finger of 0.3 um is wider than its band of 0.29"),
     ("nmos_finger_just_past", "finger of 2.32 um is wider than its band of 2.31"),
     ("pmos_finger_just_past", "finger of 2.07 um is wider than its band of 2.06"),
     ("island_source_vdd", "VINT-island PMOS with its source on VDD"),

@@ -21,6 +21,7 @@ from idle_swing.order.problem import OrderError, from_subckt
 
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases" / "order"
+# Cells wired by one CP-SAT model; tests/test_island.py reads the converters' results from the build
 LOGIC = ["hv_buf_x4", "hv_inv_x1", "hv_tiehi", "hv_tielo"]
 SUPPLIES = ("VDD", "VINT", "VSS")
 RAILS = {"n": "VSS", "p": "VDD"}
@@ -70,7 +71,7 @@ def runs(tmp_path_factory):
     """(folder, runs): the slow solves, each in its own process, all started before the first test."""
     work = tmp_path_factory.mktemp("runs")
     started = [
-        Run("library", ["-m", "idle_swing.cli", "order", "--out", work / "first"], work, "11"),
+        Run("library", ["-m", "idle_swing.cli", "order", *LOGIC, "--out", work / "first"], work, "11"),
         Run("again", ["-m", "idle_swing.cli", "order", "hv_buf_x4", "--out", work / "second"], work, "22"),
         Run("nineteen", ["-m", "idle_swing.cli", "order", "nineteen_apart", "--folder", CASES / "nineteen_apart",
                          "--out", work / "nineteen"], work, "33"),
@@ -271,10 +272,19 @@ def test_a_conflict_limit_of_one_ends_unknown_and_fails(rules, row):
     with pytest.raises(OrderError) as error:
         cell_order.solve(sub, row, rules, place.Settings(max_conflicts=1))
     print(f"\norder: {error.value}")
-    assert str(error.value).startswith("hv_buf_x4: the order solver ended UNKNOWN after ")
+    # Presolve settles each stage of the order without a conflict; the wiring needs more than one
+    assert str(error.value) == "hv_buf_x4: the wiring solver ended UNKNOWN (without Metal2 jumpers: UNKNOWN)"
 
 
-def test_the_library_orders_each_logic_cell(runs):
+def test_a_conflict_limit_of_one_leaves_the_order_of_eighteen_fingers_unknown(row):
+    sub = build.supplies_respelled(spice.read(CASES / "eighteen_apart" / "eighteen_apart.spice"))
+    result = place.solve(from_subckt(sub, row), place.Settings(max_conflicts=1), WIDEST)
+    print(f"\norder: eighteen_apart at one conflict: {result['status']}, stages {result['stages']}")
+    assert result["status"] == "UNKNOWN"
+    assert "fingers" not in result
+
+
+def test_the_library_orders_each_cell_wired_in_one_model(runs):
     work, started = runs
     run = started["library"].result()
     print(run.stdout.strip())

@@ -35,7 +35,7 @@ EXPECTED = {
     "hv_fill_4": (["VDD", "VINT", "VSS"], {}),
     "ifsi_x1": (["A", "Y", "VDD", "VINT", "VSS"], {
         "XM1": ("n", "sg13_hv_nmos", "n1", "A", "VSS", "VSS", 1.0, 0.45, 1, 1),
-        "XM2": ("p", "sg13_hv_pmos", "n1", "A", "VINT", "VINT", 2.52, 0.45, 6, 1),
+        "XM2": ("p", "sg13_hv_pmos", "n1", "A", "VINT", "VINT", 2.52, 0.45, 9, 1),
         "XM3": ("n", "sg13_hv_nmos", "b", "n1", "VSS", "VSS", 3.0, 0.45, 2, 1),
         "XM9": ("p", "sg13_hv_pmos", "s4", "VSS", "VDD", "VDD", 0.6, 0.45, 1, 1),
         "XM4": ("p", "sg13_hv_pmos", "b", "g", "s4", "VDD", 0.3, 0.45, 1, 1),
@@ -52,7 +52,7 @@ EXPECTED = {
     }),
     "ifsb_x1": (["A", "X", "VDD", "VINT", "VSS"], {
         "XM1": ("n", "sg13_hv_nmos", "n1", "A", "VSS", "VSS", 1.0, 0.45, 1, 1),
-        "XM2": ("p", "sg13_hv_pmos", "n1", "A", "VINT", "VINT", 2.52, 0.45, 6, 1),
+        "XM2": ("p", "sg13_hv_pmos", "n1", "A", "VINT", "VINT", 2.52, 0.45, 9, 1),
         "XM3": ("n", "sg13_hv_nmos", "b", "n1", "VSS", "VSS", 3.0, 0.45, 2, 1),
         "XM9": ("p", "sg13_hv_pmos", "s4", "VSS", "VDD", "VDD", 0.6, 0.45, 1, 1),
         "XM4": ("p", "sg13_hv_pmos", "b", "g", "s4", "VDD", 0.3, 0.45, 1, 1),

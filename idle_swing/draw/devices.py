@@ -3,6 +3,8 @@ from __future__ import annotations
 
 from collections import defaultdict
 
+import klayout.db as db
+
 from idle_swing.draw.canvas import Canvas, DrawError
 from idle_swing.order.grid import Grid, contact_stack
 from idle_swing.order.problem import RAILS, from_subckt
@@ -29,21 +31,58 @@ def activ_and_poly(c: Canvas, g: Grid, problem, order: dict) -> None:
     for item in order["fingers"]:
         f = fingers[item["name"]]
         col = item["column"]
-        y0, y1 = (t.n_lo, snap(t.n_lo + f.width)) if f.band == "n" else (snap(t.p_hi - f.width), t.p_hi)
+        y0, y1 = g.finger_activ(f.band, f.width)
         c.box("Activ", snap(g.x(2 * col) - reach), y0, snap(g.x(2 * col + 2) + reach), y1)
         columns[col][f.band] = (y0, y1)
 
     # Run each gate's poly over its Activ and into the gap, where its contact or bar sits
     half = t.gate_l / 2
     for col, bands in sorted(columns.items()):
-        lo = snap(bands["n"][0] - r["Gat.c"]) if "n" in bands else bar_lo
-        hi = snap(bands["p"][1] + r["Gat.c"]) if "p" in bands else bar_hi
-        if "n" in bands:
-            hi = max(hi, snap(bands["n"][1] + r["Gat.c"]))
-        if "p" in bands:
-            lo = min(lo, snap(bands["p"][0] - r["Gat.c"]))
+        lo = min([bar_lo] + [snap(y0 - r["Gat.c"]) for y0, _ in bands.values()])
+        hi = max([bar_hi] + [snap(y1 + r["Gat.c"]) for _, y1 in bands.values()])
         x = g.x(2 * col + 1)
         c.box("GatPoly", snap(x - half), lo, snap(x + half), hi)
+
+
+def island(c: Canvas, g: Grid, problem, order: dict) -> None:
+    """The VINT island: its NWell, its pSD round the gates and its N+ tie's Activ; and the VDD well's N+ tie."""
+    t, r = g.t, c.rules
+    fingers = {f.name: f for f in problem.fingers}
+    columns = [item["column"] for item in order["fingers"] if fingers[item["name"]].band == "i"]
+    if not columns:
+        return
+    first, last = min(columns), max(columns)
+    reach = snap(r["Cnt.a"] / 2 + r["Cnt.c"])
+    half = t.gate_l / 2
+    ties = [st for st in g.straps(problem, order) if st.tie and st.band == "i"]
+    wells = [st for st in g.straps(problem, order) if st.tie and st.band == "p"]
+    if len(ties) != 1 or len(wells) != 1:
+        raise DrawError(f"{c.name}: {len(ties)} island ties and {len(wells)} VDD well ties, not one each")
+    tie = ties[0]
+
+    # Draw the tie's N+ Activ, NW.e1.dig inside the island's NWell
+    c.box("Activ", snap(g.x(tie.slot) - reach), tie.activ[0], snap(g.x(tie.slot) + reach), tie.activ[1])
+
+    # Draw the NWell round the tie and the P+ fingers, clear of the VSS edge
+    c.box("NWell", snap(g.x(tie.slot) - reach - r["NW.e1.dig"]), t.island_bottom,
+          snap(g.x(2 * last + 2) + reach + r["NW.c1.dig"]), t.island_top)
+
+    # Draw the pSD round the P+ Activ (pSD.c) and its gates (pSD.i1)
+    left = min(g.x(2 * first) - reach - r["pSD.c"], g.x(2 * first + 1) - half - r["pSD.i1"])
+    right = max(g.x(2 * last + 2) + reach + r["pSD.c"], g.x(2 * last + 1) + half + r["pSD.i1"])
+    if g.x(tie.slot) + reach > left - r["pSD.d1"] + 1e-9:
+        raise DrawError(f"{c.name}: the island's N+ tie comes closer than pSD.d1 to its pSD")
+    c.box("pSD", snap(left), t.island_psd_lo, snap(right), t.island_psd_hi)
+
+    # Tie the VDD well: N+ Activ in a hole in the pSD band, pSD.d1 round it
+    well = wells[0]
+    x = g.x(well.slot)
+    c.box("Activ", snap(x - reach), well.activ[0], snap(x + reach), well.activ[1])
+    hole = db.Region(db.Box(c.dbu(snap(x - reach - r["pSD.d1"])), c.dbu(snap(well.activ[0] - r["pSD.d1"])),
+                            c.dbu(snap(x + reach + r["pSD.d1"])), c.dbu(snap(well.activ[1] + r["pSD.d1"]))))
+    psd = c.region("pSD") - hole
+    c.cell.shapes(c.layer("pSD")).clear()
+    c.cell.shapes(c.layer("pSD")).insert(psd)
 
 
 def wires(c: Canvas, g: Grid, problem, order: dict, wiring: dict) -> None:
@@ -77,6 +116,12 @@ def wires(c: Canvas, g: Grid, problem, order: dict, wiring: dict) -> None:
                 lo, hi = min(lo, snap(g.y(k) - half)), max(hi, snap(g.y(k) + half))
         c.box("Metal1", snap(x - half), lo, snap(x + half), hi)
 
+        # Land an island strap on VINT with a Via1 into the VINT strap, the strap as wide as its pad
+        if st.band == "i" and st.net == RAILS["i"]:
+            via = r["V1.a"]
+            c.box("Via1", snap(x - via / 2), snap(t.vint_y - via / 2), snap(x + via / 2), snap(t.vint_y + via / 2))
+            c.box("Metal1", snap(x - g.via_m1[0] / 2), lo, snap(x + g.via_m1[0] / 2), hi)
+
     for net, found in sorted(wiring["nets"].items()):
         # Draw Metal1 between grid nodes
         for s0, k0, s1, k1 in found.get("m1", []):
@@ -104,6 +149,10 @@ def wires(c: Canvas, g: Grid, problem, order: dict, wiring: dict) -> None:
             c.box("Via1", snap(x - via / 2), snap(y - via / 2), snap(x + via / 2), snap(y + via / 2))
             c.box("Metal1", snap(x - m1_w / 2), snap(y - m1_h / 2), snap(x + m1_w / 2), snap(y + m1_h / 2))
             c.box("Metal2", snap(x - m2_w / 2), snap(y - m2_h / 2), snap(x + m2_w / 2), snap(y + m2_h / 2))
+
+            # Fill between the Metal1 pads of two vias a row apart, which would leave notches under M1.b
+            if [s, k + 1] in found["vias"]:
+                c.box("Metal1", snap(x - m1_w / 2), y, snap(x + m1_w / 2), g.y(k + 1))
         m2_half = snap(r["M2.a"] / 2)
         for s0, k0, s1, k1 in found.get("m2", []):
             c.box("Metal2", snap(g.x(min(s0, s1)) - m2_half), snap(g.y(k0) - m2_half),
@@ -117,6 +166,24 @@ def wires(c: Canvas, g: Grid, problem, order: dict, wiring: dict) -> None:
             c.box("Metal1", snap(min(xt, xs) - half), y0, snap(max(xt, xs) + half), y1)
             c.box("Metal1.pin", snap(xt - half), y0, snap(xt + half), y1)
             c.text("Metal1.text", net, xt, snap((y0 + y1) / 2))
+
+            # Fill between the strip and the net's own metal beside it, which would leave a notch under M1.b
+            for s in g.track_slots(pin["track"]):
+                for k0, k1 in runs(found.get("m1", []), s):
+                    lo, hi = max(y0, snap(g.y(k0) - half)), min(y1, snap(g.y(k1) + half))
+                    if hi > lo:
+                        c.box("Metal1", snap(min(xt, g.x(s)) - half), lo, snap(max(xt, g.x(s)) + half), hi)
+
+
+def runs(segments, slot: int) -> list[tuple[int, int]]:
+    """(first row, last row) of each piece of a net's Metal1 in one slot, single nodes included."""
+    spans = []
+    for s0, k0, s1, k1 in segments:
+        if s0 == s1 == slot:
+            spans.append((min(k0, k1), max(k0, k1)))
+        else:
+            spans += [(k, k) for s, k in ((s0, k0), (s1, k1)) if s == slot]
+    return spans
 
 
 def check_areas(c: Canvas) -> None:
@@ -140,8 +207,9 @@ def draw(c: Canvas, t, sub, result: dict) -> float:
     if missing:
         raise DrawError(f"{c.name}: the order does not match the schematic's fingers ({', '.join(missing)})")
     for st in g.straps(problem, order):
-        if st.net == RAILS["p" if st.band == "n" else "n"]:
+        if st.net in RAILS.values() and st.net != RAILS[st.band]:
             raise DrawError(f"{c.name}: {st.net} on the {st.band} band")
     activ_and_poly(c, g, problem, order)
+    island(c, g, problem, order)
     wires(c, g, problem, order, result["wiring"])
     return g.width

@@ -1,12 +1,16 @@
 """Order and wiring of one cell."""
 from __future__ import annotations
 
-from idle_swing.order import place, wiring
-from idle_swing.order.grid import Grid
+from idle_swing.order import maze, place, wiring
+from idle_swing.order.grid import Grid, island_spacing
 from idle_swing.order.problem import OrderError, from_subckt
 
 # Bar a FEASIBLE result from nothing: it is drawn, and signoff/pending lists it
 FAILED = ("INFEASIBLE", "UNKNOWN", "MODEL_INVALID")
+
+# Wire wider cells net by net: the one-model wiring of ifsi_x1 (22 gate columns) ended UNKNOWN at the
+# deterministic-time limit after about 390 s of CPU
+JOINT_COLUMNS = 12
 
 
 def max_columns(t) -> int:
@@ -16,13 +20,20 @@ def max_columns(t) -> int:
 
 
 def solve(sub, t, rules, settings: place.Settings = place.Settings()) -> dict:
-    """Order, then wire: Metal1 and poly first, Metal2 jumpers only if those cannot connect every net."""
+    """Order, then wire: Metal1 and poly first, Metal2 jumpers only if those cannot connect every net.
+
+    A cell wider than JOINT_COLUMNS gate columns is wired net by net, with jumpers from the start.
+    """
     problem = from_subckt(sub, t)
-    order = place.solve(problem, settings, max_columns(t))
+    order = place.solve(problem, settings, max_columns(t), island_spacing(t, rules))
     if order["status"] in FAILED:
         raise OrderError(f"{sub.name}: the order solver ended {order['status']} "
                          f"after {order['conflicts']} conflicts")
     grid = Grid(t, rules, order["figures"]["columns"])
+    if grid.columns > JOINT_COLUMNS:
+        wires = maze.route(problem, order, grid)
+        wires["tried"] = [{"jumpers": True, "status": wires["status"], "router": wires["router"]}]
+        return {"cell": sub.name, "status": "FEASIBLE", "sites": grid.sites, "order": order, "wiring": wires}
     wires = wiring.solve(problem, order, grid, settings, jumpers=False)
     tried = [{"jumpers": False, "status": wires["status"]}]
     if wires["status"] == "INFEASIBLE":

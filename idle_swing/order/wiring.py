@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 from collections import defaultdict
+from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
@@ -10,7 +11,7 @@ from idle_swing.order.place import DRAWN, Settings, statistics
 from idle_swing.order.problem import RAILS, OrderError
 
 # Cost of each kind of edge; a Metal2 jumper costs more than any Metal1 detour in a row cell
-COST = {"m1": 2, "bar": 1, "contact": 1, "via": 100, "m2": 100, "strap": 0, "pin": 0}
+COST = {"m1": 2, "contact": 1, "via": 100, "m2": 100, "strap": 0, "pin": 0}
 
 
 def gate_columns(problem, placement) -> dict[int, str]:
@@ -46,9 +47,55 @@ def pin_options(grid: Grid, net: str, claims: dict, straps) -> list[dict]:
     return options
 
 
-def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(), jumpers: bool = True,
-          linearization: int = 2) -> dict:
-    """Metal1, poly bars, gate contacts, Metal2 jumpers and pins of every signal net."""
+def gate_groups(gates: dict[int, str]) -> list[list[int]]:
+    """Runs of gate columns of one net with no other gate between them, joined by poly bars in the gap."""
+    groups: list[list[int]] = []
+    for c in sorted(gates):
+        if groups and gates[groups[-1][-1]] == gates[c]:
+            groups[-1].append(c)
+        else:
+            groups.append([c])
+    return groups
+
+
+@dataclass
+class Graph:
+    """The wiring grid of one placed cell: nodes, edges, terminals and what each net may use."""
+    straps: list
+    gates: dict
+    groups: list
+    claims: dict
+    nets: list
+    terminals: dict
+    window: dict
+    m1: list
+    m2: list
+    edges: list
+    ports: list
+    options: dict
+    via_allowed: object
+
+    def may_own(self, v, net: str) -> bool:
+        """True when `net` may hold the Metal1 or Metal2 node v."""
+        claimed = self.claims.get(v[1:]) if v[0] == "m1" else None
+        if claimed is not None:
+            return claimed == net
+        return self.window[net][0] <= v[1] <= self.window[net][1]
+
+    def edge_allowed(self, edge, net: str) -> bool:
+        """True when `net` may use the edge."""
+        kind, a, b = edge[:3]
+        if any(v[0] in ("m1", "m2") and not self.may_own(v, net) for v in (a, b)):
+            return False
+        if kind in ("strap", "pin", "contact") and a not in self.terminals[net]:
+            return False
+        if kind == "via" and not self.via_allowed(a[1], a[2], net):
+            return False
+        return True
+
+
+def graph(problem, placement: dict, grid: Grid, jumpers: bool = True, margin: int = 2) -> Graph:
+    """The wiring graph; each net keeps within `margin` slots of its terminals' outermost slots."""
     r = grid.rules
     straps = grid.straps(problem, placement)
     gates = gate_columns(problem, placement)
@@ -64,16 +111,21 @@ def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(),
                     raise OrderError(f"{problem.cell}: slot {st.slot} row {k} lies by straps of {claims[(st.slot, k)]} and {st.net}")
                 reach[(st.slot, st.band)].append(k)
 
-    # List the terminals of each signal net
-    nets = [n for n in problem.signals]
+    # Join neighbouring gates of one net with poly bars: a bar in the gap costs nothing that a wire would not
+    groups = gate_groups(gates)
+    group_of = {c: group[0] for group in groups for c in group}
+
+    # List the terminals of each signal net, and of each rail that a gate takes, from any of its straps
+    rail_gates = sorted({net for net in gates.values() if net in RAILS.values()})
+    nets = list(problem.signals) + rail_gates
     terminals: dict[str, list] = defaultdict(list)
+    for net in rail_gates:
+        terminals[net].append(("rail", net))
     for st in straps:
         if st.net not in RAILS.values():
             terminals[st.net].append(("strap", st.slot, st.band))
-    for c, net in sorted(gates.items()):
-        if net in RAILS.values():
-            raise OrderError(f"{problem.cell}: a gate on the rail {net}; draw a tie cell instead")
-        terminals[net].append(("poly", c))
+    for group in groups:
+        terminals[gates[group[0]]].append(("poly", group[0]))
     ports = [p for p in problem.ports]
     for p in ports:
         terminals[p].append(("pin", p))
@@ -82,10 +134,19 @@ def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(),
         if kinds <= {"poly"}:
             raise OrderError(f"{problem.cell}: net {net} meets only gates: nothing drives it")
 
+    # Keep each net within `margin` slots of its terminals; a rail reaches from any strap of its own
+    window = {}
+    for net in nets:
+        slots = [st.slot for st in straps if st.net == net and st.net not in RAILS.values()]
+        slots += [2 * c + 1 for c in gates if gates[c] == net]
+        if net in rail_gates:
+            slots += [st.slot for st in straps if st.net == net]
+        window[net] = (min(slots) - margin, max(slots) + margin)
+
     # Build the graph: Metal1 and Metal2 nodes, gate poly, one node a strap and a pin
     m1 = [("m1", s, k) for s in range(grid.slots) for k in grid.rows]
     m2 = [("m2", s, k) for s in range(grid.slots) for k in grid.jumper_rows] if jumpers else []
-    edges = []          # (kind, a, b)
+    edges = []          # (kind, a, b[, pin literal or contact column])
     for s in range(grid.slots):
         for i, k in enumerate(grid.rows):
             if s + 1 < grid.slots:
@@ -97,15 +158,14 @@ def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(),
                 edges.append(("m2", ("m2", s, k), ("m2", s + 1, k)))
             edges.append(("via", ("m1", s, k), ("m2", s, k)))
     for c in sorted(gates):
-        edges.append(("contact", ("poly", c), ("m1", 2 * c + 1, grid.gate_row)))
-    ordered = sorted(gates)
-    for a, b in zip(ordered, ordered[1:]):
-        if gates[a] == gates[b]:
-            edges.append(("bar", ("poly", a), ("poly", b)))
+        edges.append(("contact", ("poly", group_of[c]), ("m1", 2 * c + 1, grid.gate_row), c))
     for st in straps:
         if st.net not in RAILS.values():
             for k in reach[(st.slot, st.band)]:
                 edges.append(("strap", ("strap", st.slot, st.band), ("m1", st.slot, k)))
+        elif st.net in rail_gates:
+            for k in reach[(st.slot, st.band)]:
+                edges.append(("strap", ("rail", st.net), ("m1", st.slot, k)))
 
     # Keep a via's pad M1.b clear of other nets' straps
     via_pad = grid.via_m1[1] / 2
@@ -114,9 +174,26 @@ def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(),
         return not any(st.slot == s and st.net != net and
                        grid.near(st.metal, grid.y(k) - via_pad, grid.y(k) + via_pad, r["M1.b"]) for st in straps)
 
+    # List each pin's places within its net's window
+    ports = list(problem.ports)
+    options = {p: [o for o in pin_options(grid, p, claims, straps) if window[p][0] <= o["slot"] <= window[p][1]]
+               for p in ports}
+    for p in ports:
+        if not options[p]:
+            raise OrderError(f"{problem.cell}: the pin of {p} has no place in the cell")
+    return Graph(straps, gates, groups, claims, nets, terminals, window, m1, m2, edges, ports, options, via_allowed)
+
+
+def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(), jumpers: bool = True,
+          linearization: int = 2, margin: int = 2) -> dict:
+    """Metal1, poly bars, gate contacts, Metal2 jumpers and pins of every signal net, as one CP-SAT model."""
+    wiring = graph(problem, placement, grid, jumpers, margin)
+    nets, terminals, edges, options, ports = wiring.nets, wiring.terminals, wiring.edges, wiring.options, wiring.ports
+    gates, groups, claims = wiring.gates, wiring.groups, wiring.claims
+    m1, m2 = wiring.m1, wiring.m2
+
     model = cp_model.CpModel()
-    owner = {(v, n): model.NewBoolVar(f"own_{v}_{n}") for v in m1 + m2 for n in nets
-             if claims.get(v[1:], n) == n or v[0] == "m2"}
+    owner = {(v, n): model.NewBoolVar(f"own_{v}_{n}") for v in m1 + m2 for n in nets if wiring.may_own(v, n)}
     for v in m1 + m2:
         holders = [owner[(v, n)] for n in nets if (v, n) in owner]
         if holders:
@@ -126,16 +203,19 @@ def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(),
             model.Add(owner[(v, claimed)] == 1)
 
     # Give each pin a place, one pin a track
-    options = {p: pin_options(grid, p, claims, straps) for p in ports}
     chosen = {}
     by_track = defaultdict(list)
     for p in ports:
-        if not options[p]:
-            raise OrderError(f"{problem.cell}: the pin of {p} has no place in the cell")
         chosen[p] = [model.NewBoolVar(f"pin_{p}_{i}") for i in range(len(options[p]))]
         model.AddExactlyOne(chosen[p])
         for option, lit in zip(options[p], chosen[p]):
             by_track[option["track"]].append(lit)
+            # Keep Metal2 M2.b clear of the pin's access pads on both slots beside its track
+            for s in grid.track_slots(option["track"]):
+                for k in sorted(set(grid.jumper_rows) - set(grid.over_pin_rows)) if jumpers else []:
+                    for n in nets:
+                        if (("m2", s, k), n) in owner:
+                            model.Add(owner[(("m2", s, k), n)] == 0).OnlyEnforceIf(lit)
             for k in option["span"]:
                 model.Add(owner[(("m1", option["slot"], k), p)] == 1).OnlyEnforceIf(lit)
                 for s in option["blocks"]:
@@ -158,13 +238,7 @@ def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(),
         for index, edge in enumerate(edges):
             kind, a, b = edge[:3]
             ends = [v for v in (a, b) if v[0] in ("m1", "m2")]
-            if any((v, net) not in owner for v in ends):
-                continue
-            if kind in ("strap", "pin", "contact") and a not in terms:
-                continue
-            if kind == "bar" and gates[a[1]] != net:
-                continue
-            if kind == "via" and not via_allowed(a[1], a[2], net):
+            if not wiring.edge_allowed(edge, net):
                 continue
             used = model.NewBoolVar(f"use_{net}_{index}")
             use[(net, index)] = used
@@ -201,7 +275,7 @@ def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(),
         for k in grid.jumper_rows if jumpers else []:
             for n in nets:
                 for n2 in nets:
-                    if n != n2:
+                    if n != n2 and (("m2", s, k), n) in owner and (("m2", s + 1, k), n2) in owner:
                         model.AddBoolOr([owner[(("m2", s, k), n)].Not(), owner[(("m2", s + 1, k), n2)].Not()])
 
     model.Minimize(sum(cost))
@@ -213,10 +287,13 @@ def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(),
     if result["status"] not in DRAWN:
         return result
 
-    # Read the wires back, net by net
+    # Read the wires back, net by net, with the poly bars of each gate run
     wires = {}
     for net in nets:
         found = defaultdict(list)
+        for group in groups:
+            if gates[group[0]] == net and len(group) > 1:
+                found["bars"] += [[a, b] for a, b in zip(group, group[1:])]
         for (n, index), used in use.items():
             if n != net or not solver.Value(used):
                 continue
@@ -226,9 +303,7 @@ def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(),
             elif kind == "via":
                 found["vias"].append([a[1], a[2]])
             elif kind == "contact":
-                found["contacts"].append(a[1])
-            elif kind == "bar":
-                found["bars"].append([a[1], b[1]])
+                found["contacts"].append(edges[index][3])
             elif kind == "strap":
                 found["strap_rows"].append([b[1], b[2]])
         if net in chosen:

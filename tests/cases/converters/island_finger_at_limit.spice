@@ -1,4 +1,4 @@
-* island PMOS fingers of 0.42 um, at the limit
+* island PMOS fingers of 0.29 um, at the limit
 .subckt bad A Y VDD VINT VSS
-XM2 n1 A VINT VINT sg13_hv_pmos w=2.52u l=0.45u ng=6 m=1
+XM2 n1 A VINT VINT sg13_hv_pmos w=2.61u l=0.45u ng=9 m=1
 .ends bad

@@ -16,8 +16,8 @@ tt models, V_ext 3.30 V, V_int 1.20 V, 25 °C.
 
 | cell | delay at 100 fF (ns) | delay at 1 pF (ns) | power at 100 fF (µW) | power at 1 pF (µW) | static current, A low (nA) | static current, A high (nA) |
 |---|---|---|---|---|---|---|
-| `ifsi_x1` | 0.849 | 4.028 | 35.9 | 280.6 | 0.000847 | 0.00120 |
-| `ifsb_x1` | 0.888 | 4.067 | 36.2 | 281.0 | 0.00107 | 0.00106 |
+| `ifsi_x1` | 0.841 | 4.019 | 35.9 | 280.6 | 0.000888 | 0.00133 |
+| `ifsb_x1` | 0.880 | 4.059 | 36.2 | 281.0 | 0.00106 | 0.00120 |
 | `sg13g2_LevelUp` | 0.816 | 2.525 | 41.2 | 284.4 | 0.171 | 0.155 |
 
 ## slow_1p08V_3p00V_125C
@@ -26,6 +26,6 @@ ss models, V_ext 3.00 V, V_int 1.08 V, 125 °C.
 
 | cell | delay at 100 fF (ns) | delay at 1 pF (ns) | power at 100 fF (µW) | power at 1 pF (µW) | static current, A low (nA) | static current, A high (nA) |
 |---|---|---|---|---|---|---|
-| `ifsi_x1` | 1.420 | 6.093 | 29.8 | 225.1 | 0.0694 | 0.123 |
-| `ifsb_x1` | 1.472 | 6.169 | 30.0 | 226.5 | 0.0837 | 0.109 |
+| `ifsi_x1` | 1.418 | 6.092 | 29.8 | 225.1 | 0.0695 | 0.134 |
+| `ifsb_x1` | 1.472 | 6.169 | 30.0 | 226.5 | 0.0837 | 0.120 |
 | `sg13g2_LevelUp` | 1.652 | 4.200 | 35.7 | 236.0 | 0.805 | 1.80 |

@@ -41,7 +41,7 @@ what the device does here.
 | device | type | W/L (µm) | domain | paper | ours | size |
 |---|---|---|---|---|---|---|
 | M1 | NMOS | 1.0/0.45 | | II, "The first two stages (M1, M2, M3, and M4) ... are the most critical stage" | input stage pull-down | drives n1, the gates of M3 and M11 |
-| M2 | PMOS | 2.52/0.45, six fingers | VINT island | II, "if the voltage at the source of M2 is equal to V_int" | input stage pull-up, source and body on VINT | six fingers of 0.42 µm, the island band's limit, bring n1 up in time at V_int = 1.08 V |
+| M2 | PMOS | 2.52/0.45, nine fingers | VINT island | II, "if the voltage at the source of M2 is equal to V_int" | input stage pull-up, source and body on VINT | nine fingers of 0.28 µm, within the island's 0.29 µm, bring n1 up in time at V_int = 1.08 V |
 | M3 | NMOS | 3.0/0.45, two fingers | | II, "the K_r in the second stage ... must be large enough" | pulls b low with V_int on its gate | K_r as built, below |
 | M4 | PMOS | 0.3/0.45 | VDD well | II, as M3 | pulls b to V_ext, gate on g | the narrowest width in use, for a large K_r |
 | M5 | | | | III.A, "deleting one transistor (transistor M5)" | not present | the IFSI has none |
