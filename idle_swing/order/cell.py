@@ -8,8 +8,8 @@ from idle_swing.order.problem import OrderError, from_subckt
 # Bar a FEASIBLE result from nothing: it is drawn, and signoff/pending lists it
 FAILED = ("INFEASIBLE", "UNKNOWN", "MODEL_INVALID")
 
-# Wire wider cells net by net: the one-model wiring of ifsi_x1 (22 gate columns) ended UNKNOWN at the
-# deterministic-time limit after about 390 s of CPU
+# Wire wider cells net by net: the one-model wiring of ifsi_x1 (22 gate columns) ends UNKNOWN at the
+# deterministic-time limit after some 400 s of CPU
 JOINT_COLUMNS = 12
 
 

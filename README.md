@@ -8,8 +8,8 @@ these cells the project builds a bank of 16 level-up converters that lift signal
 V_ext = 3.3 V.
 
 Python code (klayout.db) generates every cell from a hand-written schematic, a layout recipe and the row
-template. An order solver (OR-Tools CP-SAT) places each cell's transistors and wires them. No layout is
-drawn by hand and no kit cell is copied.
+template. An order solver (OR-Tools CP-SAT) places each cell's transistors and wires them, the wider
+converters net by net. No layout is drawn by hand and no kit cell is copied.
 
 ## Two commands on a fresh machine
 

@@ -11,12 +11,12 @@ place them in rows on the site `idle_hv`. Each cell has three supplies.
 | VSS | ground | | Metal1 rail | USE GROUND, SHAPE ABUTMENT |
 | VINT | V_int | 1.2 V | Metal2 strap of its own | USE POWER, SHAPE ABUTMENT |
 
-Every cell carries the VINT strap. No drawn cell connects a device to it yet, and the converters'
-schematics do. Signal pins are Metal1 with USE SIGNAL.
+Every cell carries the VINT strap. Only the converters connect devices to it, and each ties its own VINT
+island to it. Signal pins are Metal1 with USE SIGNAL.
 
-This edition covers the row template, the first eight cells, the order solver that places and wires
-their transistors, the timing views of the four cells with logic, the routed block that uses them and
-the two central converters on their schematics. Every figure names the run that made it,
+This edition covers the row template, ten cells, the order solver that places and wires their
+transistors, the timing views of the four cells with logic, the routed block that uses them, and the
+two central converters drawn with their VINT island. Every figure names the run that made it,
 and the section "Not run yet" lists what no run has covered. The design-review findings, with their
 severity, fix and covering test, are in `doc/design_review.rst`.
 
@@ -24,6 +24,9 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 
 | run | what was run |
 |---|---|
+| R6 | `bash .ci/run` as in R5, with the converters drawn, their VINT island and their well ties |
+| S4 | `idle_swing.order.wiring.solve` on `build/order/ifsi_x1.json` of commit `043766e`, without and then with Metal2 jumpers, with the settings of the order stage |
+| S3 | `signoff run signoff/idle_swing.toml --only spec` on the converters' schematics with M2 in nine fingers of 0.28 µm, before they had a layout (`layout = ""` for both, as in R5) |
 | R5 | `bash .ci/run` as in R4, with the order stage, `hv_buf_x4` and the block's buffer |
 | R4 | `bash .ci/run` as in R3, with `make -j2 test`, the tap with its VDD-edge pSD strip and VINT bridge, and the rows at V_int = 0.9 V |
 | R3 | `bash .ci/run` as in R2, with the K_r table and the converters' benches on their schematics |
@@ -32,7 +35,10 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.4 |
 | U | `make unit` (pytest), with the template's clearance tests and the rule table's test against the kit |
 
-R5 ran on a clean clone of commit `5fc0fe0` pinned to two cores, as R1 did. Its verdict was
+R6 ran on a clean clone of commit `043766e` pinned to two cores, as R1 did. Its verdict was
+`SIGNOFF OPEN`.
+
+R5 ran on a clean clone of commit `5fc0fe0` pinned to two cores, as R1 did. Its verdict was also
 `SIGNOFF OPEN`.
 
 R4 ran on a clean clone of commit `b436449` pinned to two cores, as R1 did. Its verdict was also
@@ -74,10 +80,12 @@ holds that table to the kit's own DRC tables.
 | contacted gate pitch | 0.96, a contact column every 0.96 midway between gates, on the site edges from x = 0.48 | Cnt.a 0.16, Cnt.f 0.11, Gat.a3; pSD.c for the first column's Activ | R5 `drc`, `abutment`, `lvs` on `hv_buf_x4`, five gates on shared diffusion |
 | signal pins | Metal1 0.16 wide on x = 0.24 + 0.48 k, each over two neighbouring access points of y = 1.68, 2.10, 2.52, 2.94 and 0.145 past them | Via1 0.19 with V1.c1 0.05 | R5 `lef`, pins on their own nets |
 | tap spacing | `hv_tap` centres at most 36.48 (76 sites) apart | LU.a, LU.b 20 to a tie | U, from the distance of any point of a row to the nearest tie Activ |
-| VINT island | NWell y 0.31 … 1.22, in converter cells only | half of NW.b 0.62 inside the VSS edge, NW.b1 to the VDD well | U; not drawn yet, comes with the converters |
-| island P+ Activ | y 0.62 … 0.91, so a finger is at most 0.29 wide | NW.c1.dig inside the island | U |
-| island pSD | y 0.22 … 1.31 | pSD.i1 round the island's gates | U |
-| NMOS in an island column | Activ y 1.71 … 2.62 | pSD.j1 from the island's pSD, NW.d1.dig from its NWell | U |
+| VINT island | NWell y 0.31 … 1.22, in converter cells only | half of NW.b 0.62 inside the VSS edge, NW.b1 to the VDD well | U; R6 `drc`, `abutment` |
+| island P+ Activ | y 0.62 … 0.91, so a finger is at most 0.29 wide | NW.c1.dig inside the island | U; R6 `drc`, `lvs` |
+| island pSD | y 0.22 … 1.31 | pSD.i1 round the island's gates | U; R6 `drc` |
+| NMOS in an island column | Activ y 1.71 … 2.62 | pSD.j1 from the island's pSD, NW.d1.dig from its NWell | U; no drawn cell puts an NMOS in an island column yet (see 2.2) |
+| island N+ tie | Activ y 0.55 … 0.98, one contact column left of the island's first P+ contact, strapped to the VINT strap by a Via1 | NW.e1.dig 0.24 inside the island, pSD.d1 to its pSD | R6 `drc`, `lvs` |
+| VDD well tie in a converter | N+ Activ y 4.90 … 5.54 in a hole of the pSD band, under a full-width pSD strip from y = 5.57 to the VDD edge | pSD.d1 round the tie, pSD.a for the strip, pSD.l 0.25 µm² for the hole | R6 `drc`, `lvs` |
 | VINT bridge | in `hv_tap` only, Metal2 0.20 wide at the tap's centre, from the VINT strap to the VSS edge | M2.a; see 1.2 | R4 `drc`, `abutment`, `lvs`, `lef`, `routed` |
 
 ### 1.2 Edge rule
@@ -102,13 +110,13 @@ tap at the same x in every row.
 
 ### 1.3 What the runs confirmed, and what they could not
 
-- In R1, R4 and R5 `drc`, the kit's KLayout decks find nothing in any drawn cell, each placed between taps.
+- In R1, R4, R5 and R6 `drc`, the kit's KLayout decks find nothing in any drawn cell, each placed between taps.
   The decks ran with the main and the extra rules and with the DigiBnd values applied.
-- In R1, R4 and R5 `abutment`, no side-by-side junction shows a violation. The rows place each cell beside itself
+- In R1, R4, R5 and R6 `abutment`, no side-by-side junction shows a violation. The rows place each cell beside itself
   and beside the others in every flip, and the rows share rails across both edges.
-- The VINT island is reserved, and U recomputes each of its clearances from the rule table. No cell
-  draws the island yet, so no run has confirmed it against a mirrored row across the VSS edge. It stays
-  open until the converters draw the island.
+- U recomputes each clearance of the VINT island from the rule table, and R6 confirmed the island as
+  the converters draw it. In R6 `abutment` the rows put 22 pairs of islands face to face across a VSS
+  edge, 0.62 µm apart, with a tap at the same x in every row, and the kit's deck found nothing.
 - `hv_buf_x4` has five gates on shared diffusion, and R5 confirmed the contacted gate pitch on it.
 
 ### 1.4 Changes the runs forced
@@ -130,7 +138,7 @@ Cnt.c outside DigiBnd everywhere.
 
 ### 2.1 Table
 
-Areas are signoff's `CELL.area_um2` figures of R5, from LVS of the drawn layout. Widths come from the LEF.
+Areas are signoff's `CELL.area_um2` figures of R6, from LVS of the drawn layout. Widths come from the LEF.
 
 | cell | function | sites | width (µm) | area (µm²) | devices (W/L, µm) | LEF class |
 |---|---|---|---|---|---|---|
@@ -142,29 +150,46 @@ Areas are signoff's `CELL.area_um2` figures of R5, from LVS of the drawn layout.
 | `hv_fill_1` | filler | 1 | 0.48 | 2.82 | none | CORE SPACER |
 | `hv_fill_2` | filler | 2 | 0.96 | 5.64 | none | CORE SPACER |
 | `hv_fill_4` | filler | 4 | 1.92 | 11.29 | none | CORE SPACER |
+| `ifsi_x1` | Y = !A, A at V_int | 46 | 22.08 | 129.83 | 15 devices, M2 in the VINT island as 9 × 0.28/0.45, all listed in `doc/topology.md` | CORE |
+| `ifsb_x1` | X = A, A at V_int | 46 | 22.08 | 129.83 | as `ifsi_x1`, with M14 and M15 on b | CORE |
 
 ### 2.2 Transistor order and wiring
 
 The order solver `idle_swing/order/` places and wires the transistors of every cell with logic. You
 give a cell its schematic and a recipe that names only its kind and LEF class. The solver splits each
-device into its fingers and gives each finger a gate column and a source/drain flip. An NMOS and a PMOS
-finger share a column, and with it one poly line, only when their gates are one net. Neighbours in a band
+device into its fingers and gives each finger a gate column and a source/drain flip. Fingers of two
+bands share a column, and with it one poly line, only when their gates are one net. Neighbours in a band
 share diffusion where their facing terminals are one net, and an empty column breaks the diffusion
 where they are not. The solver minimises the cell's width first, then the diffusion breaks, then the
 horizontal Metal1 tracks, counted as the most signal nets that cross the boundary between two
-neighbouring slots.
+neighbouring slots. It solves these one after the other, each stage holding the value of the last.
+
+A PMOS with its body on VINT goes in the VINT island, a third band under the NMOS band. Its fingers
+take one run of columns and share diffusion, and its N+ tie sits one contact column to the left. No
+NMOS stands in the columns round the island: three columns stay clear on the left and two on the
+right, which keeps NW.d1.dig from the island's NWell and pSD.j1 from its pSD. The island starts in the
+third column and ends at least one column before the cell's end, so its NWell stays half of NW.b
+inside the side edges. A converter also ties its VDD well, above the island, where no PMOS may stand.
+The solver refuses a finger wider than its band before it solves and names the rule that sets the
+band, so an island finger of 0.30 µm fails on NW.c1.dig.
 
 A second solve wires the cell on a grid of slots 0.48 µm apart and rows 0.42 µm apart. Each net gets
 Metal1 on the grid, gate contacts in the N/P gap at y = 2.94, poly bars in the gap between neighbouring
-gates of one net, and a pin strip on a routing track over two neighbouring access points. The solve
-tries Metal1 and poly alone first. Only if that has no solution may it add Metal2 jumpers, which it
-keeps at y = 3.78 … 5.04, clear of the VINT strap and of every pin's access points.
+gates of one net, and a pin strip on a routing track over two neighbouring access points. In a cell of
+up to 12 gate columns one CP-SAT model wires every net. It tries Metal1 and poly alone first, and only
+if that has no solution may it add Metal2 jumpers at y = 1.68 … 5.04, clear of the VINT strap. A
+jumper keeps M2.b from the access pads of every pin beside the pin's track. A wider cell is wired net
+by net on the same grid at the same costs, with jumpers from the start. Each net takes its cheapest
+tree, and a node that two nets share costs more each round until no node is shared. In S4 the
+one-model wiring of `ifsi_x1`, on the order of R6, ended INFEASIBLE without jumpers after 96 s of CPU
+and UNKNOWN with them at the limit of 60 units of deterministic time, after 404 s of CPU. That is why
+the wider cells are wired net by net.
 
-Both solves run CP-SAT with one worker, seed 1, and at most 200,000 conflicts and 60 units of
-deterministic time, so the same inputs give the same bytes. An OPTIMAL result is drawn. A FEASIBLE one
-is drawn and needs a `plan:order:CELL` row in `signoff/pending`. INFEASIBLE or UNKNOWN stops the build
-and names the cell. `build/order/CELL.json` holds the result, and `doc/reports/order.md` gives each cell's
-status, objective and bound.
+The CP-SAT solves run with one worker, seed 1, and at most 200,000 conflicts and 60 units of
+deterministic time, and the net-by-net router breaks every tie by node, so the same inputs give the
+same bytes. An OPTIMAL result is drawn. A FEASIBLE one is drawn and needs a `plan:order:CELL` row in
+`signoff/pending`. INFEASIBLE or UNKNOWN stops the build and names the cell. `build/order/CELL.json`
+holds the result, and `doc/reports/order.md` gives each cell's status, objective and bound.
 
 | cell | sites of the solver | sites of the earlier hand order | breaks | tracks | status | Metal2 jumpers |
 |---|---|---|---|---|---|---|
@@ -172,23 +197,35 @@ status, objective and bound.
 | `hv_tiehi` | 4 | 4 | 0 | 1 | OPTIMAL | none |
 | `hv_tielo` | 4 | 4 | 0 | 1 | OPTIMAL | none |
 | `hv_buf_x4` | 12 | no hand order | 0 | 2 | OPTIMAL | none |
+| `ifsi_x1` | 46 | no hand order | 2 | 4 | FEASIBLE | 4 nets |
+| `ifsb_x1` | 46 | no hand order | 2 | 4 | FEASIBLE | 3 nets |
 
-The figures come from R5. The three one-gate cells keep their width. Their wiring differs from the hand
-order's, so their GDS and LEF views changed, and with them the Liberty figures of 3.2.
+The figures come from R6. Both converters take 22 gate columns, which the width stage proved least.
+Their break stage stopped at the conflict limit without a bound above zero, and their wiring proves no
+bound, so both stand as FEASIBLE in `signoff/pending`. Of the 22 columns, 12 hold the island, its tie
+and the columns kept clear round it. Four PMOS share no gate with an NMOS and need columns of their own,
+which is why the cell is one column wider than its NMOS and its island need. Since R5 the wiring of
+`hv_buf_x4`, `hv_tiehi` and `hv_tielo` changed where the new wiring model found another route of the same
+cost, and their Liberty figures in 3.2 did not move at the three decimals shown.
 
-### 2.3 Checks of R5 on the eight cells
+### 2.3 Checks of R6 on the ten cells
 
 | check | result |
 |---|---|
-| drc | clean, 8 of 8 |
-| abutment | clean, 136 junctions in 16 rows |
-| lvs | 8 of 8 match in ports, devices and sizes, with the port order as configured |
-| pex | 8 of 8 extracted, C only, wiring 0.24 … 1.86 fF in the one-gate cells and the fillers, 0.60 fF in `hv_tap`, 6.38 fF in `hv_buf_x4` |
-| lef | size, site, pins and cover pass for 8 of 8 |
-| original | 4 of 4 cells with devices differ from all 168 kit cells (cells with no device are not compared) |
-| logic | `hv_inv_x1`, `hv_buf_x4`, `hv_tiehi` and `hv_tielo` agree with their Verilog and Liberty at both corners, and the rails bench stands in for the tap and the fillers |
+| drc | clean, 10 of 10 |
+| abutment | clean, 210 junctions in 19 rows |
+| lvs | 10 of 10 match in ports, devices and sizes, with the port order as configured; each converter matches 15 devices |
+| pex | 10 of 10 extracted, C only, wiring 0.24 … 1.86 fF in the one-gate cells and the fillers, 0.60 fF in `hv_tap`, 6.41 fF in `hv_buf_x4`, 30.69 fF in `ifsi_x1` and 26.53 fF in `ifsb_x1` |
+| lef | size, site, pins and cover pass for 10 of 10 |
+| original | 6 of 6 cells with devices differ from all 168 kit cells (cells with no device are not compared) |
+| logic | `hv_inv_x1`, `hv_buf_x4`, `hv_tiehi` and `hv_tielo` agree with their Verilog and Liberty at both corners, the converters' extracted netlists agree with their Verilog models, and the rails bench stands in for the tap and the fillers |
 | rebuilt | the committed LEF, Liberty and Verilog views and the order report equal the rebuilt ones |
-| spec | `hv_tap_ileak`, `hv_fill_1_ileak`, `hv_fill_2_ileak` and `hv_fill_4_ileak` read 0 nA at both corners, against a limit of 0.001 nA |
+| faults | all three planted faults are caught: `m11_open` and `ifsb_inner_cut` by `lvs` of `ifsb_x1`, and `vint_vext_swapped` by the output-error row of `ifsb_x1` after extraction |
+| spec | `hv_tap_ileak`, `hv_fill_1_ileak`, `hv_fill_2_ileak` and `hv_fill_4_ileak` read 0 nA at both corners, against a limit of 0.001 nA; the converters' rows are in 5.2 |
+
+The two faults of the drawer each patch a copy of `idle_swing/draw/devices.py`, and `make cells` draws
+the library again from the committed orders. `m11_open` leaves the gate of M11 with no contact and no
+poly bar, and `ifsb_inner_cut` leaves out one sideways Metal1 step of net b.
 
 ### 2.4 Rails bench
 
@@ -245,7 +282,7 @@ Each pin's thresholds refer to its own rail, which is VDD for every cell built s
 
 ### 3.2 Figures
 
-These figures are read from the committed Liberty files. Run R5 rebuilt them and found them equal.
+These figures are read from the committed Liberty files. Run R6 rebuilt them and found them equal.
 The inverter's figures moved by up to 0.001 ns and its input capacitance by 0.17 fF when the order
 solver rewired it.
 
@@ -277,7 +314,7 @@ At 0.25 pF the buffer's rising delay is 2.6 times shorter than the inverter's at
 
 ChipDesign-BV's thick-oxide library `sg13g2_stdcell_hv` has a buffer of the same width. Its figures
 come from its typical Liberty file `lib/sg13g2_stdcell_hv_typ_3p30V_25C.lib` and its LEF at commit
-`34de2ce` of that repository, read by bilinear interpolation at the points below. Ours come from R5.
+`34de2ce` of that repository, read by bilinear interpolation at the points below. Ours come from R6.
 Both files are at 3.3 V and 25 °C, with delays at 50 % and transitions at 20 % to 80 % of the rail.
 
 | at an input transition of 0.3 ns | `hv_buf_x4` | `sg13g2_hv_buf_4` |
@@ -304,10 +341,10 @@ and 0.035 pF). For `hv_inv_x1` this gives `(A => Y) = (0.266, 0.205)`.
 
 | check | what it found |
 |---|---|
-| R5 `liberty` | OpenSTA and Yosys read both files without a complaint. Corners, pins, areas and senses agree with the other views, and no arc is missing. |
-| R5 `arcs` | signoff simulates the extracted netlist again. Its delays and transitions lie within 1 % of the tables, and its energy, input capacitance and leakage within 0.3 %. |
-| R5 `logic` | the four cells agree with their Liberty functions and their Verilog models at both corners. |
-| R5 `rebuilt` | the committed Liberty files and Verilog models equal the rebuilt ones. |
+| R6 `liberty` | OpenSTA and Yosys read both files without a complaint. Corners, pins, areas and senses agree with the other views, and no arc is missing. |
+| R6 `arcs` | signoff simulates the extracted netlist again. Its delays and transitions lie within 1 % of the tables, and its energy, input capacitance and leakage within 0.3 %. |
+| R6 `logic` | the four cells agree with their Liberty functions and their Verilog models at both corners. |
+| R6 `rebuilt` | the committed Liberty files and Verilog models equal the rebuilt ones. |
 | U hand estimate | at 0.02 ns and 0.25 pF the hand estimate gives 0.799 ns falling and 1.017 ns rising, against 0.820 ns and 1.042 ns in the typical table |
 
 The hand estimate takes the current of the output device from a DC sweep of the extracted netlist. It
@@ -392,7 +429,7 @@ the strobe's `hv_buf_x4` back.
 `flow/block/hv_block.v` inverts a 4-bit bus, delays a strobe by four inverters and drives it out
 through `hv_buf_x4`, and it drives a fixed 4-bit code from tie cells. Its ports are not buffered.
 `make block` runs the flow, and `flow/block/report.py` reads the figures from the routed database. The
-figures come from R5.
+figures come from R6.
 
 | figure | value |
 |---|---|
@@ -400,17 +437,19 @@ figures come from R5.
 | core | 1083.8 µm², four rows of 96 sites |
 | `hv_inv_x1`, `hv_buf_x4`, `hv_tiehi`, `hv_tielo` | 8, 1, 2, 2 |
 | `hv_tap` | 8 |
-| `hv_fill_4`, `hv_fill_2`, `hv_fill_1` | 70, 6, 8 |
+| `hv_fill_4`, `hv_fill_2`, `hv_fill_1` | 71, 4, 8 |
 | area of the cells with logic | 169.3 µm² |
 | utilisation, taps included | 21.9 % |
-| signal wire length | 170.9 µm |
+| signal wire length | 163.3 µm |
 
 `tests/test_block_flow.py` checks the utilisation against a sum of the LEF sizes, the wire length
 against the detailed router's own total, and the cell counts against the netlist.
 
-In R5, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all 28
+In R6, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all 28
 devices with one VINT net. `signoff`'s `lvs` check leaves a tap's ties to the wells to this check, which compares each
-transistor's body. It found every drawn row cell used as now drawn. Its items for the six cells not drawn yet stand in `signoff/pending`. The check does not cover
+transistor's body. It found every drawn row cell with logic used as now drawn, except the converters, which the block
+does not place until they have Liberty views. Their items and those of the four cells not drawn yet
+stand in `signoff/pending`. The check does not cover
 the block's timing, antennas or metal density. The flow's static IR analysis in R2 found every shape of
 VDD, VSS and VINT connected.
 
@@ -425,39 +464,64 @@ VDD, VSS and VINT connected.
 
 You feed VINT from the same supply as the logic that drives A. Both cells draw no static current from
 either supply once an edge has settled, and no current runs from VDD to VINT. `doc/topology.md`
-describes the circuit, every device and its size, and where it departs from the paper. The cells
-exist as schematics so far. Their layout, and with it their LEF, Liberty and Verilog delays, comes
-with the next part of the library.
+describes the circuit, every device and its size, and where it departs from the paper. Both cells are
+drawn, with their LEF views. Their Liberty views and Verilog delays come with the next part of the
+library, from their extracted netlists.
 
-### 5.2 Figures on the schematic
+Each converter ties its own wells. The VINT island holds M2 and its N+ tie, and a second N+ tie in a
+hole of the pSD band ties the VDD well to VDD. The cell needs a tap for its substrate only, as every
+other cell does.
+
+| | `ifsi_x1` | `ifsb_x1` | `sg13g2_LevelUp` |
+|---|---|---|---|
+| width × height (µm) | 22.08 × 5.88 | 22.08 × 5.88 | 4.75 × 20.04 |
+| area (µm²) | 129.83 | 129.83 | 95.2 |
+| transistors in the schematic | 15 | 15 | 8 |
+| transistors drawn, one a finger | 25 | 25 | 8 |
+| wiring capacitance in the extracted netlist (fF) | 30.69 | 26.53 | |
+
+Our figures come from R6: the width from the LEF, the area from `signoff`'s `CELL.area_um2`, and the
+wiring from its `pex` check. The kit cell's size is the bounding box of `sg13g2_LevelUp` in the kit's
+`sg13g2_io.gds`, and its transistors are those of `sg13g2_io.cdl`, two of them thin-oxide. The kit
+cell is a pad-ring cell with its own tie and is not drawn to a row, so its area is not a row cell's
+footprint. Ours sits in one row of the `idle_hv` site and is 36 % larger.
+
+### 5.2 Figures on the schematic and after extraction
 
 `benches/conv_ifsi_x1.sp` and `benches/conv_ifsb_x1.sp` drive A with a 25 MHz square wave with 100 ps
 edges. Each bench then holds A low for 100 ns and, after a rising edge, high for 100 ns. It takes the
 largest step of 10 ps over its 310 ns window. The delay runs from A at V_int/2 to the output at V_ext/2,
 as the mean of both edges. The static currents are the sum of the magnitudes of the VDD and VINT
 currents at the end of each hold. `signoff` runs each bench at both corners and again at V_ext = 3.6 V.
+The rows at V_int = 0.9 V run the same bench with V_int at 0.9 V, where the kit's level shifter does
+not switch at the slow corner.
 
-The table gives each locked row's worst value over those runs, from R3 unless the last column names
-R4, and the corner where it fell. The rows at V_int = 0.9 V run the same bench with V_int at 0.9 V,
-where the kit's level shifter does not switch at the slow corner.
+The table gives each locked row's worst value over those runs and the corner where it fell. The
+schematic figures come from S3, with M2 in nine fingers of 0.28 µm. Since the cells are drawn, `signoff`
+runs the benches on the netlist that `signoff extract` writes from the layout, and the extracted
+figures come from R6.
 
-| row | limit | `ifsi_x1` | `ifsb_x1` | corner |
-|---|---|---|---|---|
-| delay at 100 fF (ns) | 1.65 | 1.420 | 1.472 | slow |
-| delay-power product at 100 fF (fJ) | 60 | 42.3 | 44.2 | slow |
-| static current, A low (nA) | 20 | 0.069 | 0.084 | slow |
-| static current, A low, V_ext = 3.6 V (nA) | 20 | 0.084 | 0.098 | slow |
-| static current, A high (nA) | 20 | 0.123 | 0.109 | slow |
-| static current, A high, V_ext = 3.6 V (nA) | 20 | 0.138 | 0.123 | slow |
-| island lift (mV) | 300 | 177 | 178 | typ for `ifsi_x1`, slow for `ifsb_x1` |
-| output error at the end of a hold (mV) | 10 | below 0.001 | below 0.001 | slow |
-| current with VDD at 0 V (nA) | 1000 | 0.22 | 0.40 | slow |
-| current with VINT at 0 V (nA) | 1000 | 0.15 | 1.83 | slow for `ifsi_x1`, typ for `ifsb_x1` |
-| delay at 100 fF, V_int = 0.9 V (ns) | 4.2 | 2.574 | 2.673 | slow, from R4 |
-| output error at the end of a hold, V_int = 0.9 V (mV) | 10 | below 0.001 | below 0.001 | slow, from R4 |
+| row | limit | `ifsi_x1` schematic | `ifsi_x1` extracted | `ifsb_x1` schematic | `ifsb_x1` extracted | corner |
+|---|---|---|---|---|---|---|
+| delay at 100 fF (ns) | 1.65 | 1.418 | 2.457 | 1.472 | 2.253 | slow |
+| delay-power product at 100 fF (fJ) | 60 | 42.3 | 92.1 | 44.2 | 87.0 | slow |
+| static current, A low (nA) | 20 | 0.069 | 0.072 | 0.084 | 0.086 | slow |
+| static current, A low, V_ext = 3.6 V (nA) | 20 | 0.084 | 0.087 | 0.098 | 0.101 | slow |
+| static current, A high (nA) | 20 | 0.134 | 0.134 | 0.120 | 0.120 | slow |
+| static current, A high, V_ext = 3.6 V (nA) | 20 | 0.149 | 0.148 | 0.134 | 0.133 | slow |
+| island lift (mV) | 300 | 184 | 171 | 184 | 181 | slow |
+| output error at the end of a hold (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | slow |
+| current with VDD at 0 V (nA) | 1000 | 0.23 | 0.37 | 0.40 | 0.10 | slow |
+| current with VINT at 0 V (nA) | 1000 | 0.15 | 0.15 | 1.83 | 0.15 | slow, and typ for `ifsb_x1` on its schematic |
+| delay at 100 fF, V_int = 0.9 V (ns) | 4.2 | 2.568 | 4.823 | 2.668 | 5.304 | slow |
+| output error at the end of a hold, V_int = 0.9 V (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | slow |
 
-Every binding row holds on the schematic at both corners. The stretch goals of 0.8 ns and 30 fJ are
-missed. The rows of the layout stay open in `signoff/pending` until the cells are drawn.
+Every binding row holds on the schematic at both corners. After extraction the delay at 100 fF, the
+delay-power product and the delay at V_int = 0.9 V miss their limits in both cells, and they stand in
+`signoff/pending` with these figures. The drawn wiring adds 26.5 to 30.7 fF in all, and the slow edge,
+the weak pull-up of the cross-coupled pair, slows most. The cells are resized for their extracted netlists
+next, and the benches stay as they are. Every other row holds after extraction. The stretch goals of
+0.8 ns and 30 fJ are missed on both netlists.
 
 The island lift is the largest rise of any terminal of the VINT-island PMOS M2 above VINT, over the
 whole run, edges included. Its worst case is the kick that the rising edge of A gives n1 through the
@@ -507,13 +571,16 @@ as a rating of the cells.
 `doc/compare.md` sets both converters beside the kit's `sg13g2_LevelUp` at both corners, with the delay
 at 100 fF and 1 pF, the power and the static current. `python -m idle_swing.compare` runs the kit cell
 from the kit's netlist and the converters from their schematics through the same bench in one run, and
-`signoff`'s rebuilt check holds the committed page equal to the one that R3 ran. At 100 fF the converters
+`signoff`'s rebuilt check holds the committed page equal to the one that R6 ran, with M2 in nine fingers. At 100 fF the converters
 are faster than the kit cell at the slow corner and a little slower at the typical one. At 1 pF they are
 slower, since their output stage is that of `hv_inv_x1`, and the x4 cells are meant for such loads. Their
-static current is one to two orders of magnitude below the kit cell's.
+static current is one to two orders of magnitude below the kit cell's. The page compares schematics
+with the kit's netlist. After extraction our converters are slower than the kit cell's schematic at
+both loads (5.2), and the comparison of both cells after extraction comes with the next part.
 
 ## 6. Not run yet
 
 The flip-flop, `ifsb_x4` and the rivals are not drawn, so they have no Liberty views and their
-specification rows have not run. The two converters are not drawn either, so their rows hold only on
-their schematics. The bank is not built. Each of these stands in `signoff/pending`.
+specification rows have not run. The two converters are drawn, but three of their rows miss after
+extraction, and they have no Liberty view, so the routed block does not place them yet. The bank is
+not built. Each of these stands in `signoff/pending`.

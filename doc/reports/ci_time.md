@@ -2,11 +2,11 @@
 
 ## Run
 
-The figures come from run R5 of the datasheet, one run of `taskset -c 2,3 bash .ci/run` with HOME
-unset, on a clean clone (`git clone . /tmp/ci16b`) of commit `5fc0fe0`. That commit holds the first
-eight cells, the order solver that places and wires them, their Liberty views, the K_r tool, the two
-converters on their schematics with their benches, and the routed block, and `.ci/run` calls
-`make -j2 test`. Each line of the table is what `.ci/stage` printed for one
+The figures come from run R6 of the datasheet, one run of `taskset -c 2,3 bash .ci/run` with HOME
+unset, on a clean clone (`git clone . /tmp/ci17a`) of commit `043766e`. That commit holds ten cells,
+the two converters among them with their VINT island, the order solver that places and wires them,
+the Liberty views of the four cells with logic, the K_r tool, the converters' benches, and the routed
+block, and `.ci/run` calls `make -j2 test`. Each line of the table is what `.ci/stage` printed for one
 stage. CPU time is the user plus system time of the stage and all its children.
 
 The budget column splits the project's CI budget of 100 core-minutes by stage.
@@ -16,23 +16,29 @@ The budget column splits the project's CI budget of 100 core-minutes by stage.
 | stage | what it runs | wall (s) | CPU (s) | CPU (core-min) | budget (core-min) |
 |---|---|---|---|---|---|
 | tools | checks that signoff, ngspice, OpenROAD, OpenSTA, Magic, Netgen, KLayout, Yosys, the kit and the flow scripts are present | 0.0 | 0.0 | 0.00 | (install) |
-| install | `make venv`, a fresh venv with the pinned packages from PyPI | 53.8 | 52.1 | 0.87 | 3 |
-| order | `make -j order`, the order and wiring solves of the 4 logic cells and the order report | 30.3 | 34.9 | 0.58 | (cells) |
-| cells | `make cells lef`, 8 GDS and 9 LEF with one Python process for each file | 14.0 | 26.1 | 0.43 | 4 |
-| characterise | `make -j2 lib verilog`, extraction, 8 cell and corner runs, 2 Liberty files and the Verilog models | 131.9 | 201.8 | 3.36 | 27 |
-| kr | `make kr figures`, the K_r table with 4 ngspice runs, its plot and the converters' schematic figures | 9.8 | 12.5 | 0.21 | 1 |
-| compare | `make compare`, 6 bench runs of the converters and the kit's level shifter | 115.4 | 224.0 | 3.73 | 4 |
-| block | `make block`, the flow from synthesis to the merged GDS of `hv_block` and its report | 51.4 | 51.0 | 0.85 | 10 |
-| unit | `pytest -q tests` (823 tests) | 207.6 | 266.2 | 4.44 | 4 |
-| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches and one planted fault | 374.4 | 725.6 | 12.09 | 30 |
-| **total** | | **988.6** | **1594.2** | **26.57** | 100 |
+| install | `make venv`, a fresh venv with the pinned packages from PyPI | 49.1 | 48.3 | 0.81 | 3 |
+| order | `make -j order`, the order and wiring solves of the 6 cells with logic and the order report | 102.9 | 171.3 | 2.86 | (cells) |
+| cells | `make cells lef`, 10 GDS and 11 LEF with one Python process for each file | 14.9 | 28.8 | 0.48 | 4 |
+| characterise | `make -j2 lib verilog`, extraction, 8 cell and corner runs, 2 Liberty files and the Verilog models | 111.8 | 178.9 | 2.98 | 27 |
+| kr | `make kr figures`, the K_r table with 4 ngspice runs, its plot and the converters' schematic figures | 10.5 | 13.3 | 0.22 | 1 |
+| compare | `make compare`, 6 bench runs of the converters and the kit's level shifter | 100.8 | 190.6 | 3.18 | 4 |
+| block | `make block`, the flow from synthesis to the merged GDS of `hv_block` and its report | 50.1 | 50.9 | 0.85 | 10 |
+| unit | `pytest -q tests` (861 tests) | 253.6 | 297.7 | 4.96 | 4 |
+| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches on their extracted netlists and three planted faults | 602.7 | 1146.9 | 19.12 | 30 |
+| **total** | | **1296.4** | **2126.7** | **35.45** | 100 |
 
-The order stage shares the cells stage's budget. Nearly all of it goes to `hv_buf_x4`. In a separate
-run on the same machine, `python -m idle_swing.cli order hv_buf_x4` took 29.2 s of CPU and
-`python -m idle_swing.cli order hv_inv_x1` 2.2 s, most of the latter for starting Python.
+The order stage shares the cells stage's budget, and the two stay within it at 3.34 core-minutes.
+Nearly all of the order stage goes to the two converters, whose break stage runs to the conflict limit.
+In a separate run on the same machine, `python -m idle_swing.cli order ifsi_x1` took 59.9 s of CPU and
+`python -m idle_swing.cli order ifsb_x1` 55.9 s, each timed with `/usr/bin/time`. The result of
+`ifsi_x1` was byte-equal to the build's. Routed again from their orders in one more process, the
+net-by-net wiring took 14.8 s of CPU for `ifsi_x1`, which routed only with its fourth set of pin places,
+and 0.5 s for `ifsb_x1`.
 
-The unit stage takes 4.44 core-minutes, over its budget of 4. Its new tests solve `hv_buf_x4` afresh
-several times, in fresh processes, to hold the solver to the same bytes.
+The unit stage takes 4.96 core-minutes, over its budget of 4. Its order tests solve `hv_buf_x4` afresh
+several times, in fresh processes, to hold the solver to the same bytes. They do not solve the
+converters afresh, which would add about two more core-minutes; `tests/test_island.py` reads the
+converters' results from the build and routes `ifsi_x1` again from its order.
 
 The flow runs one step at a time, because its own make runs with `-j1`.
 
@@ -109,6 +115,7 @@ the fastest input and the smallest load.
 
 ## Drawing time
 
-Drawing the eight cells from their orders in one process took 1.52 s of wall time in run U.
+Drawing the eight cells from their orders in one process took 1.52 s of wall time in run U, before
+the converters were drawn.
 `tests/test_cells.py` prints that time and fails above a budget of 10 s. The `cells` stage takes longer because make starts Python once for
 each GDS and each LEF.
