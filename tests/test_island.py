@@ -13,6 +13,7 @@ from idle_swing.draw import build
 from idle_swing.order import cell as cell_order, maze, place
 from idle_swing.order.grid import Grid, IslandSpacing, island_spacing
 from idle_swing.order.problem import OrderError, from_subckt
+from placements import breaks_and_tracks, ends
 
 CASES = ROOT / "tests" / "cases" / "order"
 CONVERTERS = ["ifsb_x1", "ifsi_x1"]
@@ -68,10 +69,6 @@ def band_of(device) -> str:
     return "i" if device.kind == "p" and device.b == "VINT" else device.kind
 
 
-def ends(device, flip: int) -> tuple[str, str]:
-    return (device.d, device.s) if flip else (device.s, device.d)
-
-
 def counted(fingers, ports, columns, flips) -> tuple[int, int, int] | None:
     """(columns, breaks, tracks) of one placement of fingers (devices, one a finger), or None when illegal."""
     bands = [band_of(f) for f in fingers]
@@ -97,24 +94,7 @@ def counted(fingers, ports, columns, flips) -> tuple[int, int, int] | None:
         if any(first - 3 < c < last + 2 for c, band in zip(columns, bands) if band == "n"):
             return None
 
-    # Count a break between band neighbours that are not in adjacent columns
-    breaks = 0
-    for band in ("n", "p", "i"):
-        taken = sorted(c for c, b in zip(columns, bands) if b == band)
-        breaks += sum(1 for left, right in zip(taken, taken[1:]) if right != left + 1)
-
-    # Count the signal nets crossing each boundary between slot i and slot i + 1
-    nets = ({n for f in fingers for n in (f.g, f.s, f.d)} | set(ports)) - set(SUPPLIES)
-    spans = []
-    for net in sorted(nets):
-        slots = []
-        for f, c, flip in zip(fingers, columns, flips):
-            left, right = ends(f, flip)
-            slots += [2 * c] if left == net else []
-            slots += [2 * c + 1] if f.g == net else []
-            slots += [2 * c + 2] if right == net else []
-        spans.append((min(slots), max(slots)))
-    tracks = max(sum(1 for lo, hi in spans if lo <= i < hi) for i in range(2 * used))
+    breaks, tracks = breaks_and_tracks(fingers, bands, ports, columns, flips)
     return used, breaks, tracks
 
 

@@ -18,6 +18,7 @@ from idle_swing.draw import build
 from idle_swing.order import cell as cell_order, place, report
 from idle_swing.order.grid import Grid
 from idle_swing.order.problem import OrderError, from_subckt
+from placements import breaks_and_tracks, ends
 
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases" / "order"
@@ -109,11 +110,6 @@ SMALL = ["inverter_pair_a", "inverter_pair_b", "nand2_a", "nand2_b", "transmissi
 BEST = {"inverter_pair": (2, 0, 1), "nand2": (2, 0, 1), "transmission_gate": (2, 0, 1)}
 
 
-def ends(device, flip: int) -> tuple[str, str]:
-    """Nets at the left and right contact of a finger: source then drain, or swapped when flipped."""
-    return (device.d, device.s) if flip else (device.s, device.d)
-
-
 def counted(devices, ports, columns, flips) -> tuple[int, int, int] | None:
     """(columns, breaks, tracks) of one placement of one-finger devices, or None when it is illegal."""
     # Refuse two fingers of a band in a column, N and P of different gates in a column, and unlike neighbours
@@ -127,26 +123,8 @@ def counted(devices, ports, columns, flips) -> tuple[int, int, int] | None:
         elif columns[i] == columns[j] and a.g != b.g:
             return None
 
-    # Count a break between band neighbours that are not in adjacent columns
-    used = max(columns) + 1
-    breaks = 0
-    for kind in RAILS:
-        taken = sorted(c for d, c in zip(devices, columns) if d.kind == kind)
-        breaks += sum(1 for left, right in zip(taken, taken[1:]) if right != left + 1)
-
-    # Count the signal nets whose slot span crosses each boundary between slot i and slot i + 1
-    nets = ({n for d in devices for n in (d.g, d.s, d.d)} | set(ports)) - set(SUPPLIES)
-    spans = []
-    for net in sorted(nets):
-        slots = []
-        for d, c, f in zip(devices, columns, flips):
-            left, right = ends(d, f)
-            slots += [2 * c] if left == net else []
-            slots += [2 * c + 1] if d.g == net else []
-            slots += [2 * c + 2] if right == net else []
-        spans.append((min(slots), max(slots)))
-    tracks = max(sum(1 for lo, hi in spans if lo <= i < hi) for i in range(2 * used))
-    return used, breaks, tracks
+    breaks, tracks = breaks_and_tracks(devices, [d.kind for d in devices], ports, columns, flips)
+    return max(columns) + 1, breaks, tracks
 
 
 def weights_of(devices, ports) -> dict:
