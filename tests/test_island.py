@@ -288,3 +288,26 @@ def test_the_nearest_pin_places_come_first_in_either_order(near, far):
 def test_two_pins_on_one_track_are_never_offered():
     graph = Options({"A": [pin_place(6, 6)], "Y": [pin_place(6, 7)]})
     assert list(maze.pin_sets(graph, {"A": 6, "Y": 6}, 2)) == []
+
+
+def test_a_pin_set_that_cuts_a_net_off_gives_way_to_the_next(orders, rules, row, monkeypatch):
+    sub = build.supplies_respelled(spice.read(ROOT / "cells" / "ifsb_x1.spice", "ifsb_x1"))
+    result = json.loads((orders / "ifsb_x1.json").read_text())
+    grid = Grid(row, rules, result["order"]["figures"]["columns"])
+    real = maze.negotiate
+    seen = []
+
+    # Cut a net off under the set that routes, so the router must take a later one
+    def cut_first(g, grid, pins, *rest):
+        seen.append(sorted((p, o["track"], o["slot"], tuple(o["rows"])) for p, o in pins.items()))
+        if len(seen) == 1:
+            raise maze.NoPath("net X: no path (planted by the test)")
+        return real(g, grid, pins, *rest)
+
+    monkeypatch.setattr(maze, "negotiate", cut_first)
+    routed = maze.route(from_subckt(sub, row), result["order"], grid)
+    print(f"\nisland: ifsb_x1 routed with pin set {len(seen)} after the first was cut: {seen[-1]}")
+    assert len(seen) >= 2 and seen[0] != seen[-1]
+    assert routed["status"] == "FEASIBLE"
+    assert {net: w.get("pin") for net, w in routed["nets"].items() if w.get("pin")} != \
+           {net: w.get("pin") for net, w in result["wiring"]["nets"].items() if w.get("pin")}

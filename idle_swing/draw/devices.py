@@ -54,8 +54,9 @@ def island(c: Canvas, g: Grid, problem, order: dict) -> None:
     first, last = min(columns), max(columns)
     reach = snap(r["Cnt.a"] / 2 + r["Cnt.c"])
     half = t.gate_l / 2
-    ties = [st for st in g.straps(problem, order) if st.tie and st.band == "i"]
-    wells = [st for st in g.straps(problem, order) if st.tie and st.band == "p"]
+    straps = g.straps(problem, order)
+    ties = [st for st in straps if st.tie and st.band == "i"]
+    wells = [st for st in straps if st.tie and st.band == "p"]
     if len(ties) != 1 or len(wells) != 1:
         raise DrawError(f"{c.name}: {len(ties)} island ties and {len(wells)} VDD well ties, not one each")
     tie = ties[0]

@@ -17,6 +17,10 @@ HISTORY_STEP = 20.0
 PIN_CHOICES = 4
 
 
+class NoPath(OrderError):
+    """A net that finds no path with the pins where they are; other pin places may leave one."""
+
+
 def pin_sets(g, centre: dict, per_port: int):
     """Places for every pin, each on its own track, the sets nearest their nets' terminals first."""
     ranked = {p: sorted(g.options[p], key=lambda o: (abs(o["slot"] - centre[p]), o["track"], o["rows"]))[:per_port]
@@ -64,15 +68,19 @@ def route(problem, placement: dict, grid: Grid, rounds: int = 60, margin: int = 
 
     # Try the pins' places, nearest first, until one set routes
     centre = {net: (g.window[net][0] + g.window[net][1]) / 2 for net in g.nets}
-    tried = 0
+    tried, cut = 0, 0
     for pins in pin_sets(g, centre, PIN_CHOICES):
         tried += 1
-        routed = negotiate(g, grid, pins, adjacency, entries, rounds)
+        try:
+            routed = negotiate(g, grid, pins, adjacency, entries, rounds)
+        except NoPath:
+            cut += 1
+            continue
         if routed is not None:
             break
     else:
         raise OrderError(f"{problem.cell}: the net-by-net router left contested nodes after {rounds} rounds "
-                         f"with each of {tried} sets of pin places")
+                         f"with each of {tried} sets of pin places ({cut} of them left a net with no path)")
     result, attempt = routed
 
     # Write the wires in the wiring solver's form
@@ -230,7 +238,7 @@ def route_net(net, g, adjacent, entry, pin, usable, holders, vias, history, pres
                     came[other] = ("edge", index, node)
                     heapq.heappush(heap, (nd, other))
         if found is None:
-            raise OrderError(f"net {net}: no path to {', '.join(str(t) for t in left)}")
+            raise NoPath(f"net {net}: no path to {', '.join(str(t) for t in left)}")
 
         # Walk the path back into the tree
         d, node, index, term = found

@@ -175,7 +175,6 @@ def graph(problem, placement: dict, grid: Grid, jumpers: bool = True, margin: in
                        grid.near(st.metal, grid.y(k) - via_pad, grid.y(k) + via_pad, r["M1.b"]) for st in straps)
 
     # List each pin's places within its net's window
-    ports = list(problem.ports)
     options = {p: [o for o in pin_options(grid, p, claims, straps) if window[p][0] <= o["slot"] <= window[p][1]]
                for p in ports}
     for p in ports:
