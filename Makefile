@@ -16,7 +16,9 @@ DRAWER := $(wildcard idle_swing/*.py idle_swing/draw/*.py idle_swing/order/*.py)
 LOGIC_CELLS := $(basename $(notdir $(shell grep -l '^kind = "logic"' $(CELL_SOURCES))))
 ORDERS := $(LOGIC_CELLS:%=build/order/%.json)
 ORDER_SOLVER := $(wildcard idle_swing/order/*.py) idle_swing/spice.py idle_swing/template.py idle_swing/rules.py \
-	idle_swing/draw/build.py tech/sg13g2_rules.toml
+	idle_swing/draw/build.py idle_swing/net_weights.py tech/sg13g2_rules.toml
+# Net weights of the cells that have them, from idle_swing.net_weights
+WEIGHTS := $(wildcard cells/weights/*.toml)
 
 # Characterised cells, as listed in the Liberty contents, and corners
 CHAR_CELLS := $(shell sed -n 's/^\[cell\.\(.*\)\]$$/\1/p' lib/idle_swing.toml)
@@ -30,7 +32,7 @@ EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/idle_swing_%.lib)
 MODELS := $(patsubst cells/%,build/verilog/%,$(wildcard cells/*.v))
 
-.PHONY: all order cells lef lib verilog kr figures compare platform block print-block venv unit signoff test update-views pending clean
+.PHONY: all order cells kit-extract lef lib verilog kr figures compare platform block print-block venv unit signoff test update-views pending clean
 
 all: order cells lef lib verilog kr figures compare block
 
@@ -45,6 +47,7 @@ $(VENV_STAMP): pyproject.toml
 order: $(ORDERS) build/order/order.md
 build/order/%.json: cells/%.spice cells/%.toml $(ORDER_SOLVER) | $(VENV_STAMP)
 	$(PYTHON) -m idle_swing.cli order $*
+$(foreach w,$(WEIGHTS),$(eval build/order/$(notdir $(w:.toml=.json)): $(w)))
 build/order/order.md: $(ORDERS) idle_swing/order/report.py idle_swing/cli.py | $(VENV_STAMP)
 	$(PYTHON) -m idle_swing.cli order-report build/order --out $@
 
@@ -53,6 +56,10 @@ cells: $(GDS)
 $(LOGIC_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/order/%.json
 build/gds/%.gds: cells/%.spice cells/%.toml $(DRAWER) | $(VENV_STAMP)
 	$(PYTHON) -m idle_swing.cli cells $* --order build/order
+
+# Extract the kit's sg13g2_LevelUp from the kit's GDS, to set beside the converters
+kit-extract:
+	signoff extract signoff/kit_levelup.toml sg13g2_LevelUp --out build/signoff/kit_levelup --to build/extracted/kit
 
 # Write the LEF views
 lef: $(LEFS)

@@ -255,6 +255,66 @@ the plan for faults at the row's edges. Cases 1 to 3 come from those deck runs.
        pitch to LU.a and LU.b. ``signoff``'s ``routed`` check runs the kit's DRC deck on the block
        in ``make test``.
 
+Fourth review
+-------------
+
+The first drawn converters lost about 1 ns to their in-cell wiring at the slow corner. The fourth
+review read the plan's answer, wire length in the order and NMOS stacked over the island, for faults
+in ordinary use of the generator. The figures of the fixes come from run S5 of the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The solver took each device's finger count from the schematic. M1 was one finger of 1.00 µm and
+       M7 two of 1.50 µm, both wider than the 0.91 µm that the band over the island holds, so nothing
+       could stack and the converters stayed 22 columns wide.
+     - function
+     - In a cell with an island, an NMOS that fits the band over the island may stand there, and a
+       wider one is also offered the least finger count that fits. The solver picks the count and the
+       band. M1 became 2 × 0.50 µm and M7 4 × 0.75 µm, both over the island, and the converters are
+       19 columns wide. LVS merges the parallel fingers.
+     - ``tests/test_stacking.py::test_a_1_um_nmos_on_the_island_gate_stands_over_it_as_two_halves``
+       and ``test_an_nmos_finger_past_the_nmos_band_is_refused_before_any_split``. ``signoff``'s
+       ``lvs`` matches both converters with their split fingers.
+   * - 2
+     - Column span weighed every net alike. b, pulled up by a 0.3 µm PMOS, costs about three times
+       more delay per fF than z, and A's span counted though the bench drives A from a source.
+     - specification
+     - Each net's span is weighed by the delay that 1 fF on it adds, measured on the extracted netlist
+       with its wiring capacitors removed, at least 1. The net-by-net router prices a net's steps by
+       the same weight and twice over beside a net that switches the other way.
+     - ``cells/weights/ifsi_x1.toml`` and ``ifsb_x1.toml`` from run W1, each with its heaviest net
+       weighed again at 4 fF. ``tests/test_net_weights.py`` holds the measurement to an RC stand-in, and
+       ``tests/test_weighted_order.py`` holds the order and the router to unequal weights in both
+       orders.
+   * - 3
+     - A stacked M7 with VSS over an island contact of n1 leaves both VSS and n1 needing the one
+       Metal1 track between the island's pads and the stacked pads.
+     - function
+     - The model knows the net of each contact over and under the island. A rail never stands over an
+       island signal contact, and an island contact under another signal counts two slots of its net
+       in the wire length, for its run along the track. A VSS strap over the island is wired to the
+       rail by the router, down a gate column.
+     - ``tests/test_stacking.py::test_legal_takes_one_flip_of_the_stacked_nmos_and_refuses_the_other``
+       runs both flips, and ``test_a_vss_strap_over_the_island_floats_and_the_router_drops_it_to_the_rail``
+       follows each floating strap to the rail. ``signoff``'s ``drc`` and ``lvs`` of both converters.
+   * - 4
+     - The break stage of ``ifsb_x1`` stopped at its conflict limit, and a wire-length stage before it
+       has no stronger bound, so each converter could run to the limit in every stage.
+     - budget
+     - Each stage starts from the last stage's placement, holds that placement's own value, and gets
+       lower bounds from the island (its gate net spans every island gate). The limits are 20,000
+       conflicts and 10 units of deterministic time a stage.
+     - ``tests/test_order.py::test_an_order_cut_short_holds_each_stage_at_its_placements_figures``.
+       The order stage's CPU time on two cores is in ``doc/reports/ci_time.md``.
+
 Island drain-lift run
 ---------------------
 

@@ -130,7 +130,8 @@ def cmd_order(args) -> int:
         part.replace(target)
         order, wiring = result["order"], result["wiring"]
         print(f"order: {name}: {result['status']}, {result['sites']} sites, "
-              f"{order['figures']['breaks']} breaks, {order['figures']['tracks']} tracks; "
+              f"wire length {order['figures']['wirelength']}, {order['figures']['breaks']} breaks, "
+              f"{order['figures']['tracks']} tracks; "
               f"order {order['status']} after {order['conflicts']} conflicts, "
               f"wiring {wiring['status']} after {wiring['conflicts']} conflicts")
     return 1 if failed else 0

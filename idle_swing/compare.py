@@ -6,6 +6,7 @@ import math
 import re
 import sys
 import time
+from collections.abc import Sequence
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,6 +27,15 @@ PAGE = "compare.md"
 KIT_CELL = "sg13g2_LevelUp"
 KIT_NETLIST = Path(KIT, "libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
 
+# Name the kit cell's netlist that `make kit-extract` writes from the kit's GDS
+EXTRACTED = ROOT / "build" / "extracted" / "kit" / f"{KIT_CELL}.spice"
+
+# Connect each kit cell port, by its lower-case name, to a wrapper port
+KIT_PORTS = {"i": "A", "o": "X", "iovdd": "VDD", "vdd": "VINT", "vss": "VSS"}
+
+# List the ports in the order of the kit's own netlist
+KIT_ORDER = ("vdd", "iovdd", "vss", "i", "o")
+
 # Run at most two ngspice processes at once
 WORKERS = 2
 
@@ -42,10 +52,10 @@ FIGURES = tuple(name for name, _, _ in COLUMNS)
 
 # Name the wrapper ifsb_x1, as the bench instantiates that name, and tie an n1 to VINT
 # for the bench's island probe, as the kit cell has no n1
-WRAPPER = f"""* Stand in for ifsb_x1: the kit's {KIT_CELL} in our port order
+_WRAPPER = """* Stand in for ifsb_x1: the kit's {cell} in our port order
 * Map vdd to VINT and iovdd to VDD; tie n1 to VINT for the bench's island probe
 .subckt ifsb_x1 A X VDD VINT VSS
-Xlevelup VINT VDD VSS A X {KIT_CELL}
+Xlevelup {nets} {cell}
 Vn1 n1 VINT 0
 .ends ifsb_x1
 """
@@ -55,6 +65,65 @@ _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
 class CompareError(RuntimeError):
     """A missing input, an unreadable figure or a failed run."""
+
+
+def wrapper(ports: Sequence[str], source: str) -> str:
+    """The ifsb_x1 stand-in that connects the kit cell's ports, given in its order, by name."""
+    names = [port.lower() for port in ports]
+    unknown = [port for port in ports if port.lower() not in KIT_PORTS]
+    if unknown:
+        raise CompareError(f"{source}: {KIT_CELL} has unknown port {', '.join(unknown)}; "
+                           f"expected {' '.join(KIT_PORTS)}")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise CompareError(f"{source}: {KIT_CELL} lists port {', '.join(repeated)} twice")
+    missing = [name for name in KIT_PORTS if name not in names]
+    if missing:
+        raise CompareError(f"{source}: {KIT_CELL} has no port {', '.join(missing)}")
+    return _WRAPPER.format(cell=KIT_CELL, nets=" ".join(KIT_PORTS[name] for name in names))
+
+
+WRAPPER = wrapper(KIT_ORDER, "the kit's port order")
+
+
+def subckt_ports(text: str, source: str) -> list[str]:
+    """The port names on the netlist's one .subckt line for the kit cell, with its + lines."""
+    lines = text.splitlines()
+    found = []
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != KIT_CELL.lower():
+            continue
+
+        # Join continuation lines, then stop at the first parameter
+        for more in lines[number + 1:]:
+            if not more.lstrip().startswith("+"):
+                break
+            words += more.lstrip()[1:].split()
+        ports = []
+        for word in words[2:]:
+            if "=" in word or word.lower() == "params:":
+                break
+            ports.append(word)
+        found.append(ports)
+    if not found:
+        raise CompareError(f"{source}: no .subckt {KIT_CELL}")
+    if len(found) > 1:
+        raise CompareError(f"{source}: .subckt {KIT_CELL} appears {len(found)} times")
+    return found[0]
+
+
+def given_netlist(path: Path) -> tuple[Path, str]:
+    """A kit cell netlist given in place of the kit's, and the wrapper built from its port names."""
+    path = path.resolve()
+    if not path.is_file():
+        raise CompareError(f"cannot simulate {KIT_CELL}: no netlist {path}")
+    return path, wrapper(subckt_ports(path.read_text(errors="replace"), str(path)), str(path))
+
+
+def shown(path: Path) -> str:
+    """A path relative to the project when it lies inside it."""
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.as_posix()
 
 
 @dataclass(frozen=True)
@@ -126,11 +195,11 @@ def bench_body(bench: str) -> str:
     return body
 
 
-def deck(device: Device, corner: Corner, kit_path: Path) -> str:
+def deck(device: Device, corner: Corner, kit_path: Path, kit_wrapper: str = WRAPPER) -> str:
     """Title, corner header, netlist includes, then the bench body."""
     lines = [f"compare: {device.name} on {device.bench} at {corner.name}", corner.header().rstrip("\n")]
     if device.kit:
-        lines += [f".include {kit_path}", WRAPPER.rstrip("\n")]
+        lines += [f".include {kit_path}", kit_wrapper.rstrip("\n")]
     else:
         netlist = CELLS / f"{device.name}.spice"
         if not netlist.is_file():
@@ -139,14 +208,34 @@ def deck(device: Device, corner: Corner, kit_path: Path) -> str:
     return "\n".join(lines) + "\n" + bench_body(device.bench)
 
 
-def page(corners: list[Corner], figures: dict[tuple[str, str], dict[str, float]], runs: int) -> str:
+def kit_paragraph(given: Path | None) -> str:
+    """Where the kit cell comes from and how the wrapper connects it."""
+    if given is None:
+        return (f"`{KIT_CELL}` comes from `$PDK_ROOT/{KIT_NETLIST.as_posix()}` and runs through the `ifsb_x1` "
+                "bench, as it has the same polarity. A wrapper connects its vdd to VINT, iovdd to VDD, vss to "
+                "VSS, i to A and o to X.")
+    text = (f"`{KIT_CELL}` comes from `{shown(given)}`, given with `--kit-netlist` in place of "
+            f"`$PDK_ROOT/{KIT_NETLIST.as_posix()}`. ")
+    if given == EXTRACTED:
+        text += "`make kit-extract` writes that netlist from the kit's GDS with `signoff extract`. "
+    return text + ("`ifsi_x1` and `ifsb_x1` still come from their schematics in `cells/`. The kit cell runs "
+                   "through the `ifsb_x1` bench, as it has the same polarity. A wrapper reads the port names "
+                   "on its `.subckt` line and connects vdd to VINT, iovdd to VDD, vss to VSS, i to A and o to X.")
+
+
+def page(corners: list[Corner], figures: dict[tuple[str, str], dict[str, float]], runs: int,
+         given: Path | None = None) -> str:
     """The comparison page: one table a corner."""
     heading = "| cell | " + " | ".join(title for _, title, _ in COLUMNS) + " |"
     rule = "|---|" + "---|" * len(COLUMNS)
+    generator = GENERATOR if given is None else f"`python -m idle_swing.compare --kit-netlist {shown(given)}`"
+    title = "# Converters beside the kit's level shifter"
+    if given is not None:
+        title += f" from `{shown(given)}`"
     lines = [
-        f"Generated by {GENERATOR} from `benches/conv_ifsi_x1.sp` and `benches/conv_ifsb_x1.sp`.",
+        f"Generated by {generator} from `benches/conv_ifsi_x1.sp` and `benches/conv_ifsb_x1.sp`.",
         "",
-        "# Converters beside the kit's level shifter",
+        title,
         "",
         f"These tables set `ifsi_x1` and `ifsb_x1` beside the kit's level shifter `{KIT_CELL}`. Each cell runs "
         "through the project's converter bench on its own VDD and VINT supplies.",
@@ -156,11 +245,9 @@ def page(corners: list[Corner], figures: dict[tuple[str, str], dict[str, float]]
         "power is the mean of VDD and VINT power over two whole periods. The static current is the magnitude "
         "of the VDD current plus the magnitude of the VINT current at the end of a 100 ns hold.",
         "",
-        f"`{KIT_CELL}` comes from `$PDK_ROOT/{KIT_NETLIST.as_posix()}` and runs through the `ifsb_x1` bench, "
-        "as it has the same polarity. A wrapper connects its vdd to VINT, iovdd to VDD, vss to VSS, i to A "
-        "and o to X. The bench also probes the island node n1 of our converters, which the kit cell lacks. "
-        f"The wrapper ties an n1 to VINT, so the island lift is not reported for `{KIT_CELL}`. The sign-off "
-        "limits hold the lift of our converters, and the tables leave it out.",
+        kit_paragraph(given) + " The bench also probes the island node n1 of our converters, which the kit "
+        f"cell lacks. The wrapper ties an n1 to VINT, so the island lift is not reported for `{KIT_CELL}`. "
+        "The sign-off limits hold the lift of our converters, and the tables leave it out.",
         "",
         f"The page comes from {runs} ngspice runs, one for each cell at each corner, at most {WORKERS} at a "
         "time and each on one thread.",
@@ -211,20 +298,27 @@ def run_all(jobs: dict[tuple[str, str], str], out: Path) -> dict[tuple[str, str]
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m idle_swing.compare", description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "compare")
+    parser.add_argument("--kit-netlist", type=Path, metavar="PATH",
+                        help=f"simulate {KIT_CELL} from this netlist in place of the kit's, "
+                             f"such as {shown(EXTRACTED)}")
     args = parser.parse_args(argv)
     start = time.monotonic()
 
     # Check every input and build every deck before the first run
     try:
         corners = list(corner_table.load().values())
-        kit_path = kit_netlist()
-        jobs = {(corner.name, device.name): deck(device, corner, kit_path)
+        if args.kit_netlist is None:
+            kit_path, kit_wrapper = kit_netlist(), WRAPPER
+        else:
+            kit_path, kit_wrapper = given_netlist(args.kit_netlist)
+        jobs = {(corner.name, device.name): deck(device, corner, kit_path, kit_wrapper)
                 for corner in corners for device in DEVICES}
     except (CompareError, CornerError, SimulationError) as error:
         print(f"compare: error: {error}", file=sys.stderr)
         return 1
     print(f"compare: {len(jobs)} runs, {len(DEVICES)} cells at {len(corners)} corners, "
           f"at most {WORKERS} at a time", flush=True)
+    print(f"compare: {KIT_CELL} from {kit_path}", flush=True)
 
     # Run, then write the page only when every run has passed
     try:
@@ -234,7 +328,7 @@ def main(argv=None) -> int:
         return 1
     args.out.mkdir(parents=True, exist_ok=True)
     part = args.out / f"{PAGE}.part"
-    part.write_text(page(corners, figures, len(jobs)))
+    part.write_text(page(corners, figures, len(jobs), None if args.kit_netlist is None else kit_path))
     part.replace(args.out / PAGE)
     print(f"compare: wrote {args.out / PAGE} after {time.monotonic() - start:.0f} s")
     return 0

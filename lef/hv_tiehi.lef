@@ -14,8 +14,8 @@ MACRO hv_tiehi
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.160 2.375 0.560 3.085 ;
-        RECT 0.400 3.085 0.560 5.450 ;
+        RECT 1.360 2.375 1.760 3.085 ;
+        RECT 1.360 3.085 1.520 5.450 ;
     END
   END L_HI
   PIN VDD
@@ -24,7 +24,7 @@ MACRO hv_tiehi
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.360 4.510 1.520 5.640 ;
+        RECT 0.400 4.510 0.560 5.640 ;
         RECT 0.000 5.640 1.920 6.120 ;
     END
   END VDD
@@ -49,9 +49,9 @@ MACRO hv_tiehi
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.360 0.475 1.520 2.020 ;
-      RECT 0.880 2.020 1.520 2.180 ;
-      RECT 0.880 2.180 1.040 2.860 ;
+      RECT 1.360 0.475 1.520 1.600 ;
+      RECT 0.880 1.600 1.520 1.760 ;
+      RECT 0.880 1.760 1.040 2.860 ;
       RECT 0.830 2.860 1.090 3.020 ;
   END
 END hv_tiehi

@@ -14,8 +14,8 @@ MACRO hv_tielo
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.400 0.555 0.560 1.535 ;
-        RECT 0.160 1.535 0.560 2.245 ;
+        RECT 1.360 0.555 1.520 1.535 ;
+        RECT 1.360 1.535 1.760 2.245 ;
     END
   END L_LO
   PIN VDD
@@ -44,15 +44,15 @@ MACRO hv_tielo
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.240 1.920 0.240 ;
-        RECT 1.360 0.240 1.520 1.280 ;
+        RECT 0.400 0.240 0.560 1.280 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.830 2.860 1.090 3.020 ;
-      RECT 0.880 3.020 1.040 4.540 ;
-      RECT 0.880 4.540 1.520 4.700 ;
-      RECT 1.360 4.700 1.520 5.360 ;
+      RECT 0.880 3.020 1.040 3.280 ;
+      RECT 0.880 3.280 1.520 3.440 ;
+      RECT 1.360 3.440 1.520 5.360 ;
   END
 END hv_tielo
 

@@ -6,7 +6,7 @@ MACRO ifsb_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ifsb_x1 0 0 ;
-  SIZE 22.080 BY 5.880 ;
+  SIZE 19.200 BY 5.880 ;
   SYMMETRY X Y ;
   SITE idle_hv ;
   PIN A
@@ -14,23 +14,9 @@ MACRO ifsb_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.240 1.535 10.640 1.600 ;
-        RECT 10.240 1.600 11.600 1.760 ;
-        RECT 10.240 1.760 10.640 2.020 ;
-        RECT 11.440 1.760 11.600 2.440 ;
-        RECT 8.560 2.020 10.640 2.180 ;
-        RECT 8.560 2.180 8.720 2.860 ;
-        RECT 10.240 2.180 10.640 2.245 ;
-        RECT 11.440 2.440 12.080 2.600 ;
-        RECT 11.920 2.600 12.080 3.280 ;
-        RECT 8.510 2.860 8.770 3.020 ;
-        RECT 12.880 2.860 13.570 3.020 ;
-        RECT 15.760 2.860 16.450 3.020 ;
-        RECT 12.880 3.020 13.040 3.280 ;
-        RECT 15.760 3.020 15.920 3.280 ;
-        RECT 17.175 3.215 17.385 3.280 ;
-        RECT 11.920 3.280 17.385 3.440 ;
-        RECT 17.175 3.440 17.385 3.505 ;
+        RECT 16.240 1.535 16.640 2.245 ;
+        RECT 16.240 2.245 16.400 2.860 ;
+        RECT 16.190 2.860 16.450 3.020 ;
     END
   END A
   PIN X
@@ -38,12 +24,13 @@ MACRO ifsb_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 19.600 0.575 19.760 1.535 ;
-        RECT 19.360 1.535 19.760 2.020 ;
-        RECT 19.120 2.020 19.760 2.245 ;
-        RECT 19.120 2.245 19.280 2.860 ;
-        RECT 19.120 2.860 19.760 3.020 ;
-        RECT 19.600 3.020 19.760 5.370 ;
+        RECT 1.360 0.575 1.520 1.535 ;
+        RECT 1.120 1.535 1.520 2.020 ;
+        RECT 0.880 2.020 1.520 2.245 ;
+        RECT 0.880 2.245 1.040 4.120 ;
+        RECT 1.360 4.090 1.520 4.120 ;
+        RECT 0.880 4.120 1.520 4.280 ;
+        RECT 1.360 4.280 1.520 5.370 ;
     END
   END X
   PIN VDD
@@ -52,12 +39,12 @@ MACRO ifsb_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 20.560 4.090 20.720 5.640 ;
-        RECT 2.320 4.510 2.480 5.640 ;
-        RECT 12.880 5.050 13.040 5.640 ;
-        RECT 3.280 5.090 3.440 5.640 ;
-        RECT 18.640 5.100 18.800 5.640 ;
-        RECT 0.000 5.640 22.080 6.120 ;
+        RECT 2.320 4.090 2.480 5.640 ;
+        RECT 6.160 4.510 6.320 5.640 ;
+        RECT 18.640 5.050 18.800 5.640 ;
+        RECT 10.000 5.090 10.160 5.640 ;
+        RECT 0.400 5.100 0.560 5.640 ;
+        RECT 0.000 5.640 19.200 6.120 ;
     END
   END VDD
   PIN VINT
@@ -66,7 +53,7 @@ MACRO ifsb_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.640 22.080 1.040 ;
+        RECT 0.000 0.640 19.200 1.040 ;
     END
   END VINT
   PIN VSS
@@ -75,111 +62,118 @@ MACRO ifsb_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.240 22.080 0.240 ;
-        RECT 13.840 0.240 14.000 1.535 ;
-        RECT 15.760 0.240 15.920 1.700 ;
-        RECT 18.640 0.240 18.800 1.700 ;
-        RECT 20.560 0.240 20.720 0.690 ;
-        RECT 13.815 1.535 14.025 1.825 ;
+        RECT 0.000 -0.240 19.200 0.240 ;
+        RECT 0.400 0.240 0.560 0.590 ;
+        RECT 2.320 0.240 2.480 0.960 ;
+        RECT 4.240 0.240 4.400 1.600 ;
+        RECT 6.160 0.240 6.320 1.700 ;
+        RECT 18.160 0.240 18.320 2.860 ;
+        RECT 13.335 1.535 13.545 1.600 ;
+        RECT 3.280 1.600 4.400 1.760 ;
+        RECT 13.335 1.600 14.000 1.760 ;
+        RECT 3.280 1.760 3.440 2.440 ;
+        RECT 13.335 1.760 13.545 1.825 ;
+        RECT 13.840 1.760 14.000 2.860 ;
+        RECT 15.760 1.830 15.920 2.860 ;
+        RECT 2.800 2.440 3.440 2.600 ;
+        RECT 2.800 2.600 2.960 2.860 ;
+        RECT 2.750 2.860 3.010 3.020 ;
+        RECT 13.840 2.860 15.920 3.020 ;
+        RECT 16.720 2.860 18.370 3.020 ;
+        RECT 15.760 3.020 15.920 3.280 ;
+        RECT 16.720 3.020 16.880 3.280 ;
+        RECT 15.760 3.280 16.880 3.440 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 14.800 0.465 14.960 1.600 ;
-      RECT 16.720 0.465 16.880 0.760 ;
-      RECT 17.680 0.465 17.840 0.760 ;
-      RECT 21.520 0.475 21.680 2.440 ;
-      RECT 1.335 0.555 1.545 0.985 ;
-      RECT 2.295 0.555 2.505 0.985 ;
-      RECT 4.215 0.555 4.425 0.985 ;
-      RECT 6.135 0.555 6.345 0.985 ;
+      RECT 5.200 0.465 5.360 1.600 ;
+      RECT 7.120 0.465 7.280 1.600 ;
+      RECT 3.280 0.475 3.440 1.180 ;
       RECT 8.055 0.555 8.265 0.985 ;
       RECT 9.975 0.555 10.185 0.985 ;
-      RECT 12.880 0.555 13.040 0.760 ;
-      RECT 3.280 0.630 3.440 1.180 ;
-      RECT 5.200 0.630 5.360 1.180 ;
-      RECT 7.120 0.630 7.280 1.180 ;
+      RECT 11.895 0.555 12.105 0.985 ;
+      RECT 13.815 0.555 14.025 0.985 ;
+      RECT 15.735 0.555 15.945 0.985 ;
+      RECT 17.655 0.555 17.865 0.985 ;
       RECT 9.040 0.630 9.200 1.180 ;
-      RECT 10.960 0.630 11.120 0.760 ;
-      RECT 10.960 0.760 13.040 0.920 ;
-      RECT 16.720 0.760 17.840 0.920 ;
-      RECT 10.960 0.920 11.120 1.180 ;
-      RECT 12.880 0.920 13.040 1.180 ;
-      RECT 16.720 0.920 16.880 1.745 ;
-      RECT 17.680 0.920 17.840 3.700 ;
-      RECT 3.280 1.180 11.120 1.340 ;
-      RECT 12.880 1.180 13.520 1.340 ;
-      RECT 13.360 1.340 13.520 2.020 ;
-      RECT 12.855 1.535 13.065 1.600 ;
-      RECT 12.400 1.600 13.065 1.760 ;
-      RECT 14.800 1.600 15.440 1.760 ;
-      RECT 12.400 1.760 12.560 2.795 ;
-      RECT 12.855 1.760 13.065 1.825 ;
-      RECT 15.280 1.760 15.440 2.020 ;
-      RECT 17.175 1.955 17.385 2.020 ;
-      RECT 18.135 1.955 18.345 2.245 ;
-      RECT 13.360 2.020 14.000 2.180 ;
-      RECT 15.280 2.020 17.385 2.180 ;
-      RECT 13.840 2.180 14.000 2.440 ;
-      RECT 17.175 2.180 17.385 2.245 ;
-      RECT 18.160 2.245 18.320 2.440 ;
-      RECT 0.400 2.440 1.520 2.600 ;
-      RECT 13.840 2.440 16.880 2.600 ;
-      RECT 18.160 2.440 18.800 2.600 ;
-      RECT 20.080 2.440 21.680 2.600 ;
-      RECT 0.400 2.600 0.560 5.410 ;
-      RECT 1.360 2.600 1.520 3.700 ;
-      RECT 13.840 2.600 14.000 2.860 ;
-      RECT 16.720 2.600 16.880 2.860 ;
-      RECT 18.640 2.600 18.800 3.280 ;
-      RECT 20.080 2.600 20.240 2.860 ;
-      RECT 21.520 2.600 21.680 5.450 ;
-      RECT 10.935 2.795 11.145 2.860 ;
-      RECT 12.375 2.795 12.585 2.860 ;
-      RECT 0.830 2.860 1.090 3.020 ;
+      RECT 10.960 0.630 11.120 1.180 ;
+      RECT 12.880 0.630 13.040 1.180 ;
+      RECT 14.800 0.630 14.960 1.180 ;
+      RECT 16.720 0.630 16.880 1.180 ;
+      RECT 2.320 1.180 3.440 1.340 ;
+      RECT 7.600 1.180 16.880 1.340 ;
+      RECT 2.320 1.340 2.480 2.440 ;
+      RECT 7.600 1.340 7.760 2.440 ;
+      RECT 8.560 1.340 8.720 2.860 ;
+      RECT 14.800 1.340 14.960 2.395 ;
+      RECT 10.455 1.535 10.665 1.600 ;
+      RECT 11.415 1.535 11.625 1.600 ;
+      RECT 12.375 1.535 12.585 1.600 ;
+      RECT 4.720 1.600 5.360 1.760 ;
+      RECT 6.640 1.600 7.280 1.760 ;
+      RECT 10.000 1.600 10.665 1.760 ;
+      RECT 11.415 1.600 12.585 1.760 ;
+      RECT 4.720 1.760 4.880 2.020 ;
+      RECT 6.640 1.760 6.800 2.020 ;
+      RECT 10.000 1.760 10.160 2.385 ;
+      RECT 10.455 1.760 10.665 1.825 ;
+      RECT 11.415 1.760 11.625 1.825 ;
+      RECT 11.920 1.760 12.080 2.385 ;
+      RECT 12.375 1.760 12.585 1.825 ;
+      RECT 9.040 1.785 9.200 3.280 ;
+      RECT 10.960 1.785 11.120 2.440 ;
+      RECT 12.880 1.785 13.040 2.440 ;
+      RECT 8.080 1.830 8.240 3.280 ;
+      RECT 3.760 2.020 6.800 2.180 ;
+      RECT 3.760 2.180 3.920 2.860 ;
+      RECT 5.680 2.180 5.840 2.860 ;
+      RECT 1.840 2.440 2.480 2.600 ;
+      RECT 7.120 2.440 7.760 2.600 ;
+      RECT 10.480 2.440 11.120 2.600 ;
+      RECT 12.400 2.440 13.040 2.600 ;
+      RECT 1.840 2.600 2.000 2.860 ;
+      RECT 7.120 2.600 7.280 2.860 ;
+      RECT 10.480 2.600 10.640 3.280 ;
+      RECT 12.400 2.600 12.560 3.280 ;
+      RECT 5.175 2.795 5.385 2.860 ;
+      RECT 6.135 2.795 6.345 2.860 ;
       RECT 1.790 2.860 2.050 3.020 ;
-      RECT 10.000 2.860 11.145 3.020 ;
-      RECT 11.390 2.860 11.650 3.020 ;
-      RECT 12.350 2.860 12.610 3.020 ;
-      RECT 13.840 2.860 14.530 3.020 ;
-      RECT 16.720 2.860 17.410 3.020 ;
-      RECT 18.110 2.860 18.370 3.020 ;
-      RECT 20.030 2.860 20.290 3.020 ;
-      RECT 20.560 2.860 21.250 3.020 ;
-      RECT 0.880 3.020 1.040 4.120 ;
+      RECT 3.710 2.860 3.970 3.020 ;
+      RECT 4.670 2.860 5.385 3.020 ;
+      RECT 5.630 2.860 5.890 3.020 ;
+      RECT 6.135 2.860 7.280 3.020 ;
+      RECT 7.550 2.860 7.810 3.020 ;
+      RECT 8.510 2.860 8.770 3.020 ;
       RECT 1.840 3.020 2.000 3.280 ;
-      RECT 10.000 3.020 10.160 3.280 ;
-      RECT 10.935 3.020 11.145 3.085 ;
-      RECT 11.440 3.020 11.600 3.700 ;
-      RECT 12.375 3.020 12.585 3.085 ;
-      RECT 18.160 3.020 18.320 3.215 ;
-      RECT 20.560 3.020 20.720 3.280 ;
-      RECT 18.135 3.215 18.345 3.505 ;
-      RECT 1.840 3.280 10.160 3.440 ;
-      RECT 18.640 3.280 19.280 3.440 ;
-      RECT 20.080 3.280 20.720 3.440 ;
-      RECT 19.120 3.440 19.280 3.635 ;
-      RECT 20.080 3.440 20.240 3.635 ;
-      RECT 19.095 3.635 19.305 3.925 ;
-      RECT 20.055 3.635 20.265 3.925 ;
-      RECT 1.360 3.700 17.840 3.860 ;
-      RECT 19.120 3.925 19.280 4.120 ;
-      RECT 0.880 4.120 2.960 4.280 ;
-      RECT 10.960 4.120 19.280 4.280 ;
-      RECT 2.800 4.280 2.960 4.540 ;
-      RECT 10.960 4.280 11.120 4.960 ;
-      RECT 1.360 4.510 1.520 5.450 ;
-      RECT 2.800 4.540 3.920 4.700 ;
-      RECT 3.760 4.700 3.920 4.960 ;
-      RECT 11.920 4.745 12.080 5.310 ;
-      RECT 3.760 4.960 11.120 5.120 ;
-      RECT 10.960 5.120 11.120 5.460 ;
+      RECT 5.175 3.020 5.385 3.085 ;
+      RECT 5.680 3.020 5.840 4.120 ;
+      RECT 6.135 3.020 6.345 3.085 ;
+      RECT 7.600 3.020 7.760 3.280 ;
+      RECT 1.840 3.280 4.880 3.440 ;
+      RECT 6.160 3.280 12.560 3.440 ;
+      RECT 4.720 3.440 4.880 4.540 ;
+      RECT 6.160 3.440 6.320 3.635 ;
+      RECT 4.215 3.635 4.425 3.925 ;
+      RECT 6.135 3.635 6.345 3.925 ;
+      RECT 4.240 3.925 4.400 5.410 ;
+      RECT 5.680 4.120 6.800 4.280 ;
+      RECT 6.640 4.280 6.800 4.960 ;
+      RECT 3.280 4.510 3.440 5.450 ;
+      RECT 5.200 4.510 5.360 4.540 ;
+      RECT 4.720 4.540 5.360 4.700 ;
+      RECT 8.080 4.540 17.840 4.700 ;
+      RECT 5.200 4.700 5.360 5.450 ;
+      RECT 8.080 4.700 8.240 5.460 ;
+      RECT 17.680 4.700 17.840 5.310 ;
+      RECT 7.120 4.895 7.280 4.960 ;
+      RECT 6.640 4.960 7.280 5.120 ;
+      RECT 7.120 5.120 7.280 5.460 ;
     LAYER Metal2 ;
-      RECT 12.815 1.580 14.065 1.780 ;
-      RECT 17.135 2.000 18.385 2.200 ;
-      RECT 10.895 2.840 12.625 3.040 ;
-      RECT 17.135 3.260 18.385 3.460 ;
-      RECT 19.055 3.680 20.305 3.880 ;
+      RECT 10.415 1.580 11.665 1.780 ;
+      RECT 12.335 1.580 13.585 1.780 ;
+      RECT 5.135 2.840 6.385 3.040 ;
+      RECT 4.175 3.680 6.385 3.880 ;
   END
 END ifsb_x1
 

@@ -85,6 +85,88 @@ def test_kit_deck_wraps_the_kit_cell():
     assert not [line for line in block.splitlines() if line.strip() and line in lines]
 
 
+# Wrapper ports
+
+# Connect each kit port to the wrapper port of the same supply or signal, by name
+CONNECTIONS = {"i": "A", "o": "X", "iovdd": "VDD", "vdd": "VINT", "vss": "VSS"}
+
+
+def connections(wrapper: str, ports: list[str]) -> dict[str, str]:
+    """Kit port -> wrapper net, from the wrapper's instance line and the kit cell's port order."""
+    instances = [line.split() for line in wrapper.splitlines() if line.startswith("Xlevelup ")]
+    assert len(instances) == 1
+    assert instances[0][-1] == "sg13g2_LevelUp"
+    return dict(zip([port.lower() for port in ports], instances[0][1:-1], strict=True))
+
+
+def test_default_wrapper_follows_the_kit_netlist():
+    print("compare: the default wrapper's instance line follows the kit's .subckt sg13g2_LevelUp line")
+    netlist = compare.kit_netlist()
+    assert str(netlist).startswith(KIT_ROOT)
+    lines = re.findall(r"^\.subckt\s+sg13g2_LevelUp\s+(.*)$", netlist.read_text(), re.MULTILINE | re.IGNORECASE)
+    assert len(lines) == 1
+    ports = lines[0].split()
+    print(f"compare: kit order {' '.join(ports)}")
+    assert connections(compare.WRAPPER, ports) == CONNECTIONS
+    assert ".subckt ifsb_x1 A X VDD VINT VSS" in compare.WRAPPER.splitlines()
+
+
+@pytest.mark.parametrize("case", ["levelup_cdl_order.spice", "levelup_shuffled.spice"])
+def test_wrapper_connects_ports_by_name(case):
+    print(f"compare: {case} gives the same connections as the kit's order")
+    source = CASES / case
+    ports = compare.subckt_ports(source.read_text(), case)
+    assert sorted(port.lower() for port in ports) == sorted(CONNECTIONS)
+    wrapper = compare.wrapper(ports, case)
+    assert connections(wrapper, ports) == CONNECTIONS
+
+    # Differ from the default wrapper in the instance line only
+    assert [line for line in wrapper.splitlines() if not line.startswith("Xlevelup ")] == \
+        [line for line in compare.WRAPPER.splitlines() if not line.startswith("Xlevelup ")]
+
+
+def test_shuffled_ports_read_across_the_continuation_line():
+    ports = compare.subckt_ports((CASES / "levelup_shuffled.spice").read_text(), "levelup_shuffled.spice")
+    assert ports == ["VSS", "O", "I", "vdd", "IOVDD"]
+    wrapper = compare.wrapper(ports, "levelup_shuffled.spice")
+    assert "Xlevelup VSS X A VINT VDD sg13g2_LevelUp" in wrapper.splitlines()
+
+
+def test_cdl_order_differs_from_the_kit_order():
+    print("compare: the extracted CDL order needs its own instance line")
+    ports = compare.subckt_ports((CASES / "levelup_cdl_order.spice").read_text(), "levelup_cdl_order.spice")
+    assert ports == ["i", "iovdd", "o", "vdd", "vss"]
+    wrapper = compare.wrapper(ports, "levelup_cdl_order.spice")
+    assert "Xlevelup A VDD X VINT VSS sg13g2_LevelUp" in wrapper.splitlines()
+    assert wrapper != compare.WRAPPER
+
+
+@pytest.mark.parametrize("case, message", [
+    ("levelup_missing_port.spice", "sg13g2_LevelUp has no port vdd"),
+    ("levelup_unknown_port.spice", "sg13g2_LevelUp has unknown port sub; expected i o iovdd vdd vss"),
+    ("levelup_repeated_port.spice", "sg13g2_LevelUp lists port i twice"),
+    ("levelup_twice.spice", ".subckt sg13g2_LevelUp appears 2 times"),
+    ("no_levelup.spi", "no .subckt sg13g2_LevelUp"),
+])
+def test_bad_kit_ports_fail(case, message):
+    print(f"compare: {case} fails")
+    with pytest.raises(CompareError, match=re.escape(f"{CASES / case}: {message}")):
+        compare.given_netlist(CASES / case)
+
+
+def test_given_deck_includes_the_given_netlist():
+    print("compare: the kit deck includes the given netlist with the wrapper built from it")
+    corner = slow()
+    path, wrapper = compare.given_netlist(CASES / "levelup_cdl_order.spice")
+    assert path == CASES / "levelup_cdl_order.spice"
+    text = compare.deck(KIT_DEVICE, corner, path, wrapper)
+    lines = text.splitlines()
+    assert f".include {path}" in lines
+    assert wrapper in text and compare.WRAPPER not in text
+    assert "sg13g2_io.spi" not in text
+    assert text.index(f".include {path}") < text.index(wrapper) < text.index("Va a 0 PWL")
+
+
 # Table writer
 
 def table_cells(text: str) -> dict[tuple[str, str, str], str]:
@@ -192,6 +274,58 @@ def test_page_written_once_every_run_passes_and_same_on_rerun(tmp_path, monkeypa
     assert compare.main(["--out", str(out)]) == 0
     assert (out / "compare.md").read_bytes() == first
     assert not (out / "compare.md.part").exists()
+
+
+def stand_in_keeping_deck(deck_text: str, folder: Path) -> tuple[str, float]:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck_text)
+    return (CASES / "good.txt").read_text(), 0.0
+
+
+def test_given_netlist_page_names_its_source(tmp_path, monkeypatch):
+    print("compare: --kit-netlist runs the kit cell from the given netlist and says so on the page")
+    monkeypatch.setattr(compare, "simulate", stand_in_keeping_deck)
+    given = tmp_path / "levelup.spice"
+    shutil.copyfile(CASES / "levelup_cdl_order.spice", given)
+    out = tmp_path / "out"
+    assert compare.main(["--kit-netlist", str(given), "--out", str(out)]) == 0
+    text = (out / "compare.md").read_text()
+    assert text.splitlines()[0].startswith(f"Generated by `python -m idle_swing.compare --kit-netlist {given}`")
+    assert f"# Converters beside the kit's level shifter from `{given}`" in text.splitlines()
+    assert f"`sg13g2_LevelUp` comes from `{given}`, given with `--kit-netlist`" in text
+    assert "make kit-extract" not in text
+    for corner in corners.load():
+        kit_deck = (out / "runs" / corner / "sg13g2_LevelUp" / "deck.sp").read_text()
+        assert f".include {given}" in kit_deck.splitlines()
+        assert "Xlevelup A VDD X VINT VSS sg13g2_LevelUp" in kit_deck.splitlines()
+        assert "sg13g2_io.spi" not in kit_deck
+        own_deck = (out / "runs" / corner / "ifsb_x1" / "deck.sp").read_text()
+        assert f".include {ROOT / 'cells' / 'ifsb_x1.spice'}" in own_deck.splitlines()
+
+
+def test_extracted_page_names_the_extraction():
+    print("compare: the page for the extracted netlist names make kit-extract and signoff extract")
+    text = compare.page(list(corners.load().values()), made_up({}), 6, compare.EXTRACTED)
+    assert text.splitlines()[0].startswith(
+        "Generated by `python -m idle_swing.compare --kit-netlist build/extracted/kit/sg13g2_LevelUp.spice`")
+    assert "`make kit-extract` writes that netlist from the kit's GDS with `signoff extract`." in text
+    assert "`sg13g2_LevelUp` comes from `$PDK_ROOT" not in text
+    assert str(ROOT) not in text
+    default = compare.page(list(corners.load().values()), made_up({}), 6)
+    assert "--kit-netlist" not in default and "signoff extract" not in default
+
+
+@pytest.mark.parametrize("case, message", [
+    ("levelup_unknown_port.spice", "has unknown port sub"),
+    ("absent.spice", "cannot simulate sg13g2_LevelUp: no netlist"),
+])
+def test_bad_given_netlist_fails_and_writes_nothing(case, message, tmp_path, monkeypatch, capsys):
+    print(f"compare: --kit-netlist {case} fails before any run")
+    monkeypatch.setattr(compare, "simulate", stand_in)
+    out = tmp_path / "out"
+    assert compare.main(["--kit-netlist", str(CASES / case), "--out", str(out)]) == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_one_bad_run_writes_no_page(tmp_path, monkeypatch, capsys):

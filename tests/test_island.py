@@ -8,16 +8,17 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from idle_swing import ROOT, cli, rules as rule_table, spice, template
+from idle_swing import ROOT, cli, net_weights, rules as rule_table, spice, template
 from idle_swing.draw import build
 from idle_swing.order import cell as cell_order, maze, place
 from idle_swing.order.grid import Grid, IslandSpacing, island_spacing
-from idle_swing.order.problem import OrderError, from_subckt
-from placements import breaks_and_tracks, ends
+from idle_swing.order.problem import OrderError, from_subckt, placed
+from placements import counts, ends
 
 CASES = ROOT / "tests" / "cases" / "order"
 CONVERTERS = ["ifsb_x1", "ifsi_x1"]
 SUPPLIES = ("VDD", "VINT", "VSS")
+STAGES = ("columns", "wirelength", "breaks", "tracks")
 
 # Island spacing in gate columns, worked by hand from the rule table at a slot pitch of 0.48 um:
 # the N+ tie sits two slots left of the first island contact, its NWell 0.96 + 0.15 + 0.24 = 1.35 um past
@@ -65,70 +66,145 @@ def test_an_island_at_its_spacing_holds(first, last, columns, nmos):
 
 # Orders against enumeration -------------------------------------------------------------------------
 
-def band_of(device) -> str:
-    return "i" if device.kind == "p" and device.b == "VINT" else device.kind
+# Widest finger over the island: Activ from island_n_lo to n_hi, 2.62 - 1.71 = 0.91 um. XN of 1.0 um
+# is wider, so it stands over the island as 2 fingers of 0.5 um, the least count that fits and keeps to
+# the 5 nm grid; whole, it stands only in the NMOS band.
+OVER_ISLAND_UM = 0.91
+SPLIT = {"XN": (2, 0.5)}
 
 
-def counted(fingers, ports, columns, flips) -> tuple[int, int, int] | None:
-    """(columns, breaks, tracks) of one placement of fingers (devices, one a finger), or None when illegal."""
-    bands = [band_of(f) for f in fingers]
+def columns_fault(fingers, bands, columns) -> bool:
+    """True when the columns alone break a rule, whatever the flips."""
+    # Keep one NMOS a column over both NMOS bands, one finger a column in the others
+    groups = ["n" if band in ("n", "s") else band for band in bands]
+    for i, j in itertools.combinations(range(len(fingers)), 2):
+        if columns[i] != columns[j]:
+            continue
+        if groups[i] == groups[j]:
+            return True
+        # Share a column only on one gate net, never an NMOS of the NMOS band with the island
+        if fingers[i].g != fingers[j].g or {bands[i], bands[j]} == {"n", "i"}:
+            return True
 
-    # Refuse two fingers of a band in a column, unlike neighbours, and bands of other gates in a column
+    # Keep an NMOS over the island out of the columns beside the NMOS band
     for i, j in itertools.permutations(range(len(fingers)), 2):
-        a, b = fingers[i], fingers[j]
-        if bands[i] == bands[j]:
-            if columns[i] == columns[j]:
-                return None
-            if columns[j] == columns[i] + 1 and ends(a, flips[i])[1] != ends(b, flips[j])[0]:
-                return None
-        elif columns[i] == columns[j] and (a.g != b.g or {bands[i], bands[j]} == {"n", "i"}):
-            return None
+        if bands[i] == "n" and bands[j] == "s" and abs(columns[i] - columns[j]) == 1:
+            return True
 
-    # Hold the island in one run of columns, its tie and the NMOS clear of it
+    # Hold the island in one run from column 2, a column after it, its tie clear of PMOS
     used = max(columns) + 1
     island = [c for c, band in zip(columns, bands) if band == "i"]
-    if island:
-        first, last = min(island), max(island)
-        if last - first != len(island) - 1 or first < 2 or used - 1 - last < 1:
-            return None
-        if any(first - 3 < c < last + 2 for c, band in zip(columns, bands) if band == "n"):
+    first, last = min(island), max(island)
+    if last - first != len(island) - 1 or first < 2 or used - 1 - last < 1:
+        return True
+    tie = first + 1 if len(island) > 1 else first
+    for c, band in zip(columns, bands):
+        # Keep the NMOS band 3 columns left or 2 right of the island, and the band over it within them
+        if band == "n" and first - 3 < c < last + 2:
+            return True
+        if band == "s" and not first - 2 <= c <= last + 1:
+            return True
+        if band == "p" and c in (tie - 1, tie):
+            return True
+    return False
+
+
+def counted(fingers, bands, ports, columns, flips) -> tuple[int, int, int, int] | None:
+    """(columns, wire length, breaks, tracks) of one placement of fingers in their bands, or None when illegal.
+
+    fingers are devices, one a finger; bands gives each one's band, "s" for an NMOS over the island.
+    """
+    if columns_fault(fingers, bands, columns):
+        return None
+
+    # Refuse unlike neighbours in a band
+    for i, j in itertools.permutations(range(len(fingers)), 2):
+        touching = bands[i] == bands[j] and columns[j] == columns[i] + 1
+        if touching and ends(fingers[i], flips[i])[1] != ends(fingers[j], flips[j])[0]:
             return None
 
-    breaks, tracks = breaks_and_tracks(fingers, bands, ports, columns, flips)
-    return used, breaks, tracks
+    # Refuse VSS over an island contact of a signal net: left contact in column c, right in c + 1
+    under = {}
+    for f, band, c, flip in zip(fingers, bands, columns, flips):
+        if band == "i":
+            under[c], under[c + 1] = ends(f, flip)
+    for f, band, c, flip in zip(fingers, bands, columns, flips):
+        if band == "s":
+            for contact, net in zip((c, c + 1), ends(f, flip)):
+                if under.get(contact, "VINT") != "VINT" and net == "VSS":
+                    return None
+
+    breaks, length, tracks = counts(fingers, bands, ports, columns, flips)
+    return max(columns) + 1, length, breaks, tracks
+
+
+def test_the_counter_refuses_vss_over_the_islands_signal_contact():
+    # Check this test's own counter by hand: XN over XI in column 2, island at columns 2 and 3, XP in 4
+    sub = spice.read(CASES / "island" / "island_inverter.spice")
+    xn, xi, xp = sub.devices
+    fingers, bands, ports = [xn, xn, xi, xi, xp], ["s", "s", "i", "i", "p"], ["A", "Y", "X"]
+    # VSS Y | Y VSS over VINT Y | Y VINT: A spans slots 5 to 7, Y slots 6 to 9 (XP's gate)
+    assert counted(fingers, bands, ports, (2, 3, 2, 3, 4), (0, 1, 0, 1, 0)) == (5, 5, 0, 2)
+    # Y VSS | VSS Y over the same island puts VSS over Y at slot 6
+    assert counted(fingers, bands, ports, (2, 3, 2, 3, 4), (1, 0, 0, 1, 0)) is None
+    # An NMOS in its own band beside one over the island
+    assert counted(fingers, ["n", "s", "i", "i", "p"], ports, (5, 4, 2, 3, 0), (0, 0, 0, 1, 0)) is None
+    # An NMOS over the island one column past its zone, columns 0 to 4
+    assert counted(fingers, bands, ports, (4, 5, 2, 3, 0), (0, 1, 0, 1, 0)) is None
 
 
 def test_an_island_netlist_orders_to_the_least_of_every_placement(rules, row):
     sub = spice.read(CASES / "island" / "island_inverter.spice")
     ports = [p for p in sub.ports if p not in SUPPLIES]
+    xn, xi, xp = sub.devices
+    assert [d.name for d in sub.devices] == ["XN", "XI", "XP"]
+    assert round(row.n_hi - row.island_n_lo, 6) == OVER_ISLAND_UM
+    assert xn.finger_w > OVER_ISLAND_UM and SPLIT["XN"][0] * SPLIT["XN"][1] == xn.w
 
-    # Split XI into its two fingers, alike
-    fingers = [d for d in sub.devices for _ in range(d.ng)]
-    assert [d.name for d in fingers] == ["XN", "XI", "XI", "XP"]
+    # Place XN whole in the NMOS band, or split in two, each finger in either NMOS band
+    ways = [([xn, xi, xi, xp], ["n", "i", "i", "p"])]
+    for upper in itertools.product(("n", "s"), repeat=2):
+        ways.append(([xn, xn, xi, xi, xp], [*upper, "i", "i", "p"]))
 
     # Enumerate every column (0 to 7) and flip; a placement past column 7 is wider than the best found
     best, legal = None, 0
-    for columns in itertools.product(range(8), repeat=len(fingers)):
-        for flips in itertools.product((0, 1), repeat=len(fingers)):
-            figures = counted(fingers, ports, columns, flips)
-            if figures is not None:
-                legal += 1
-                best = figures if best is None or figures < best else best
-    print(f"\nisland: {legal} legal placements, best {best} (columns, breaks, tracks)")
-    assert best is not None and best[0] < 8
-    assert best == (6, 0, 2)
+    for fingers, bands in ways:
+        for columns in itertools.product(range(8), repeat=len(fingers)):
+            if columns_fault(fingers, bands, columns):
+                continue
+            for flips in itertools.product((0, 1), repeat=len(fingers)):
+                figures = counted(fingers, bands, ports, columns, flips)
+                if figures is not None:
+                    legal += 1
+                    best = (figures, bands) if best is None or figures < best[0] else best
+    print(f"\nisland: {legal} legal placements, best {best[0]} (columns, wire length, breaks, tracks) "
+          f"in bands {best[1]}")
+    assert best[0][0] < 8
 
-    # Solve and count the solver's placement with this test's counter
-    result = place.solve(from_subckt(build.supplies_respelled(sub), row), place.Settings(),
-                         cell_order.max_columns(row), island_spacing(row, rules))
-    print(f"island: solver {result['status']}, figures {result['figures']}")
+    # Hand check: the island needs columns 2 and 3 and one column after it, so 5 columns at least; XN
+    # whole needs 3 columns left or 2 right of the island, 6 in all, so it stands split over the island.
+    # XN's halves over XI share the gates at slots 5 and 7, A spans 2; Y holds the middle island contact
+    # at slot 6 and XP's gate at slot 9 (XP stays off the tie's columns 2 and 3), 3 slots; X is one slot.
+    # Both bands of two abut, no break; A and Y cross slot boundary 6, 2 tracks.
+    assert best == ((5, 5, 0, 2), ["s", "s", "i", "i", "p"])
+
+    # Solve and hold the solver to the enumeration, stage by stage
+    problem = from_subckt(build.supplies_respelled(sub), row)
+    result = place.solve(problem, place.Settings(), cell_order.max_columns(row), island_spacing(row, rules))
+    print(f"island: solver {result['status']}, stages {result['objective']}, bounds {result['bound']}")
     assert result["status"] == "OPTIMAL"
-    placed = sorted(result["fingers"], key=lambda item: item["name"])
-    assert [item["name"] for item in placed] == ["XI.1", "XI.2", "XN.1", "XP.1"]
-    by_name = {item["name"]: item for item in placed}
-    order = ["XN.1", "XI.1", "XI.2", "XP.1"]
-    mine = counted(fingers, ports, [by_name[n]["column"] for n in order], [by_name[n]["flip"] for n in order])
-    assert mine == best
+    assert tuple(result["objective"][stage] for stage in STAGES) == best[0]
+    assert result["bound"] == result["objective"]
+
+    # Count the solver's placement with this test's counter: XN split in two over the island
+    by_name = {item["name"]: item for item in result["fingers"]}
+    assert sorted(by_name) == ["XI.1", "XI.2", "XN.1/2", "XN.2/2", "XP.1"]
+    order = ["XN.1/2", "XN.2/2", "XI.1", "XI.2", "XP.1"]
+    assert [by_name[n]["band"] for n in order] == best[1]
+    assert [by_name[n]["width"] for n in order[:2]] == [0.5, 0.5]
+    mine = counted([xn, xn, xi, xi, xp], [by_name[n]["band"] for n in order], ports,
+                   [by_name[n]["column"] for n in order], [by_name[n]["flip"] for n in order])
+    assert mine == best[0]
     assert result["figures"]["island"] == sorted(by_name[n]["column"] for n in ("XI.1", "XI.2"))
 
 
@@ -184,19 +260,30 @@ def test_each_net_of_a_converter_holds_its_own_nodes(orders, rules, row, cell):
     print(f"\nisland: {cell}: {len(held)} nodes, {len(vias)} vias, each of one net")
 
 
+def placed_problem(cell: str, result: dict, row):
+    """The converter's fingers as its order places them: variants chosen, NMOS in their bands."""
+    sub = build.supplies_respelled(spice.read(ROOT / "cells" / f"{cell}.spice", cell))
+    return placed(from_subckt(sub, row), result["order"])
+
+
+def cell_weights(cell: str):
+    """The committed net weights that the build routed the converter with."""
+    return net_weights.load(ROOT / "cells" / "weights" / f"{cell}.toml")
+
+
 def test_the_router_gives_up_when_its_rounds_run_out(orders, rules, row):
-    sub = build.supplies_respelled(spice.read(ROOT / "cells" / "ifsi_x1.spice", "ifsi_x1"))
     result = json.loads((orders / "ifsi_x1.json").read_text())
     grid = Grid(row, rules, result["order"]["figures"]["columns"])
     with pytest.raises(OrderError, match="the net-by-net router left contested nodes after 1 rounds with each of"):
-        maze.route(from_subckt(sub, row), result["order"], grid, rounds=1)
+        maze.route(placed_problem("ifsi_x1", result, row), result["order"], grid, cell_weights("ifsi_x1"), rounds=1)
 
 
-def test_the_router_gives_the_same_wires_twice(orders, rules, row):
-    sub = build.supplies_respelled(spice.read(ROOT / "cells" / "ifsi_x1.spice", "ifsi_x1"))
-    result = json.loads((orders / "ifsi_x1.json").read_text())
+@pytest.mark.parametrize("cell", CONVERTERS)
+def test_the_router_gives_the_same_wires_twice(orders, rules, row, cell):
+    result = json.loads((orders / f"{cell}.json").read_text())
     grid = Grid(row, rules, result["order"]["figures"]["columns"])
-    again = maze.route(from_subckt(sub, row), result["order"], grid)
+    again = maze.route(placed_problem(cell, result, row), result["order"], grid, cell_weights(cell))
+    print(f"\nisland: {cell}: routed again, {len(again['nets'])} nets")
     assert json.dumps(again["nets"], sort_keys=True) == json.dumps(result["wiring"]["nets"], sort_keys=True)
 
 
@@ -251,6 +338,44 @@ def test_the_vdd_well_tie_sits_in_a_hole_of_the_psd_band(orders, rules, row, cel
     print(f"\nisland: {cell}: VDD well tie {tie}")
 
 
+@pytest.mark.parametrize("cell", CONVERTERS)
+def test_each_floating_vss_strap_is_drawn_onto_the_rail(orders, rules, row, cell):
+    result = json.loads((orders / f"{cell}.json").read_text())
+    grid = Grid(row, rules, result["order"]["figures"]["columns"])
+    floating = [st for st in grid.straps(placed_problem(cell, result, row), result["order"]) if st.floating]
+    assert floating and all(st.net == "VSS" and st.band == "s" for st in floating)
+    assert result["wiring"]["nets"]["VSS"].get("drops")
+
+    # Join the drawn Metal1 and Metal2 shapes through each Via1
+    canvas = build.draw(cell, order=result)
+    um = 1000
+    shapes = [("Metal1", p) for p in canvas.region("Metal1").merged().each()]
+    shapes += [("Metal2", p) for p in canvas.region("Metal2").merged().each()]
+    parent = list(range(len(shapes)))
+
+    def root(i: int) -> int:
+        while parent[i] != i:
+            i = parent[i]
+        return i
+
+    for via in canvas.region("Via1").each():
+        touched = [i for i, (_, p) in enumerate(shapes) if db.Region(p).interacting(db.Region(via)).count()]
+        for i in touched[1:]:
+            parent[root(i)] = root(touched[0])
+
+    # Find the Metal1 shape under each floating strap's lowest contact: it joins the VSS rail at y = 0
+    rail = {root(i) for i, (layer, p) in enumerate(shapes) if layer == "Metal1" and p.bbox().bottom <= 0}
+    for st in floating:
+        x, y = round(grid.x(st.slot) * um), round((st.contacts[0][0] + st.contacts[0][1]) / 2 * um)
+        probe = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+        under = [i for i, (layer, p) in enumerate(shapes)
+                 if layer == "Metal1" and db.Region(p).interacting(probe).count()]
+        assert len(under) == 1, (st.slot, under)
+        assert root(under[0]) in rail, f"{cell}: the VSS strap at slot {st.slot} is drawn off the rail"
+    print(f"\nisland: {cell}: floating VSS straps at slots {[st.slot for st in floating]}, drops at "
+          f"{result['wiring']['nets']['VSS']['drops']}, each on the rail's Metal1")
+
+
 def with_rules(rules, **values) -> rule_table.Rules:
     return rule_table.Rules(rules.kit, {**rules.rules, **values}, rules.layers, source="test copy")
 
@@ -291,7 +416,6 @@ def test_two_pins_on_one_track_are_never_offered():
 
 
 def test_a_pin_set_that_cuts_a_net_off_gives_way_to_the_next(orders, rules, row, monkeypatch):
-    sub = build.supplies_respelled(spice.read(ROOT / "cells" / "ifsb_x1.spice", "ifsb_x1"))
     result = json.loads((orders / "ifsb_x1.json").read_text())
     grid = Grid(row, rules, result["order"]["figures"]["columns"])
     real = maze.negotiate
@@ -305,7 +429,7 @@ def test_a_pin_set_that_cuts_a_net_off_gives_way_to_the_next(orders, rules, row,
         return real(g, grid, pins, *rest)
 
     monkeypatch.setattr(maze, "negotiate", cut_first)
-    routed = maze.route(from_subckt(sub, row), result["order"], grid)
+    routed = maze.route(placed_problem("ifsb_x1", result, row), result["order"], grid, cell_weights("ifsb_x1"))
     print(f"\nisland: ifsb_x1 routed with pin set {len(seen)} after the first was cut: {seen[-1]}")
     assert len(seen) >= 2 and seen[0] != seen[-1]
     assert routed["status"] == "FEASIBLE"

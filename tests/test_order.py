@@ -18,7 +18,7 @@ from idle_swing.draw import build
 from idle_swing.order import cell as cell_order, place, report
 from idle_swing.order.grid import Grid
 from idle_swing.order.problem import OrderError, from_subckt
-from placements import breaks_and_tracks, ends
+from placements import counts, ends
 
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases" / "order"
@@ -106,12 +106,14 @@ def test_the_widest_cell_holds_35_gate_columns(row):
 # Orders of small netlists against enumeration -------------------------------------------------------
 
 SMALL = ["inverter_pair_a", "inverter_pair_b", "nand2_a", "nand2_b", "transmission_gate_a", "transmission_gate_b"]
-# Columns, breaks and tracks of the best order, worked by hand
-BEST = {"inverter_pair": (2, 0, 1), "nand2": (2, 0, 1), "transmission_gate": (2, 0, 1)}
+# Stages of the solver, in order
+STAGES = ("columns", "wirelength", "breaks", "tracks")
+# Columns, wire length, breaks and tracks of the best order, worked by hand
+BEST = {"inverter_pair": (2, 3, 0, 1), "nand2": (2, 2, 0, 1), "transmission_gate": (2, 4, 0, 1)}
 
 
-def counted(devices, ports, columns, flips) -> tuple[int, int, int] | None:
-    """(columns, breaks, tracks) of one placement of one-finger devices, or None when it is illegal."""
+def counted(devices, ports, columns, flips) -> tuple[int, int, int, int] | None:
+    """(columns, wire length, breaks, tracks) of one placement of one-finger devices, or None when it is illegal."""
     # Refuse two fingers of a band in a column, N and P of different gates in a column, and unlike neighbours
     for i, j in itertools.permutations(range(len(devices)), 2):
         a, b = devices[i], devices[j]
@@ -123,28 +125,16 @@ def counted(devices, ports, columns, flips) -> tuple[int, int, int] | None:
         elif columns[i] == columns[j] and a.g != b.g:
             return None
 
-    breaks, tracks = breaks_and_tracks(devices, [d.kind for d in devices], ports, columns, flips)
-    return max(columns) + 1, breaks, tracks
+    breaks, length, tracks = counts(devices, [d.kind for d in devices], ports, columns, flips)
+    return max(columns) + 1, length, breaks, tracks
 
 
-def weights_of(devices, ports) -> dict:
-    """Weights that rank width over breaks over tracks: each outweighs every count of the next."""
-    nets = ({n for d in devices for n in (d.g, d.s, d.d)} | set(ports)) - set(SUPPLIES)
-    breaks = len(nets) + 1
-    return {"columns": (len(devices) + 1) * breaks, "breaks": breaks, "tracks": 1}
-
-
-def objective(weights: dict, figures: tuple[int, int, int]) -> int:
-    return sum(w * n for w, n in zip((weights["columns"], weights["breaks"], weights["tracks"]), figures))
-
-
-def least(devices, ports) -> tuple[int, tuple[int, int, int], int]:
-    """(objective, figures, legal placements) of the best placement in columns 0 to len(devices).
+def least(devices, ports) -> tuple[tuple[int, int, int, int], int]:
+    """(figures, legal placements) of the best placement in columns 0 to len(devices), stage by stage.
 
     A placement reaching past that bound is at least one column wider than every placement inside it,
-    and one column outweighs every break and track, so the least found inside is the least of all.
+    and width is the first stage, so the least found inside is the least of all.
     """
-    weights = weights_of(devices, ports)
     best = None
     legal = 0
     for columns in itertools.product(range(len(devices) + 1), repeat=len(devices)):
@@ -153,11 +143,14 @@ def least(devices, ports) -> tuple[int, tuple[int, int, int], int]:
             if figures is None:
                 continue
             legal += 1
-            value = objective(weights, figures)
-            if best is None or value < best[0]:
-                best = (value, figures)
+            if best is None or figures < best:
+                best = figures
     assert best is not None, "no legal placement inside the bound"
-    return best[0], best[1], legal
+    return best, legal
+
+
+def stage_values(result: dict) -> tuple[int, int, int, int]:
+    return tuple(result["objective"][stage] for stage in STAGES)
 
 
 @pytest.mark.parametrize("case", SMALL)
@@ -168,18 +161,18 @@ def test_a_small_netlist_orders_to_the_least_objective_of_every_placement(case, 
     assert all(d.ng == 1 and d.m == 1 for d in devices)
 
     # Enumerate every column and flip of every finger
-    value, figures, legal = least(devices, ports)
-    print(f"\norder: {case}: {legal} legal placements, least objective {value} at "
-          f"{figures[0]} columns, {figures[1]} breaks, {figures[2]} tracks")
+    figures, legal = least(devices, ports)
+    print(f"\norder: {case}: {legal} legal placements, least at {figures[0]} columns, wire length "
+          f"{figures[1]}, {figures[2]} breaks, {figures[3]} tracks")
     assert figures == BEST[sub.name]
 
     # Solve and hold the solver to the enumeration
     result = place.solve(from_subckt(build.supplies_respelled(sub), row), place.Settings(), cell_order.max_columns(row))
-    print(f"order: {case}: solver {result['status']}, objective {result['objective']}, bound {result['bound']}")
+    print(f"order: {case}: solver {result['status']}, stages {result['objective']}, bounds {result['bound']}")
     assert result["status"] == "OPTIMAL"
-    assert result["weights"] == weights_of(devices, ports)
-    assert result["objective"] == value
-    assert result["bound"] == value
+    assert set(result["weights"].values()) == {1}
+    assert stage_values(result) == figures
+    assert result["bound"] == result["objective"]
 
     # Count the solver's own placement with this test's counter
     placed = {item["name"]: item for item in result["fingers"]}
@@ -188,8 +181,9 @@ def test_a_small_netlist_orders_to_the_least_objective_of_every_placement(case, 
     flips = tuple(placed[f"{d.name}.1"]["flip"] for d in devices)
     mine = counted(devices, ports, columns, flips)
     assert mine is not None, f"the solver's placement is illegal: {result['fingers']}"
-    assert objective(weights_of(devices, ports), mine) == result["objective"]
-    assert result["figures"] == {"sites": 2 * mine[0] + 2, "columns": mine[0], "breaks": mine[1], "tracks": mine[2]}
+    assert mine == stage_values(result)
+    assert result["figures"] == {"sites": 2 * mine[0] + 2, "columns": mine[0], "wirelength": mine[1],
+                                 "breaks": mine[2], "tracks": mine[3]}
 
 
 def test_the_counter_refuses_unlike_neighbours_and_counts_a_crossing():
@@ -200,9 +194,9 @@ def test_the_counter_refuses_unlike_neighbours_and_counts_a_crossing():
     # Refuse XN1 unflipped, whose Y faces the x of XN2
     assert counted(devices, ports, (0, 1, 0, 1), (0, 1, 0, 0)) is None
     # Share x between the NMOS and VDD between the PMOS, so Y runs from slot 0 to slot 4
-    assert counted(devices, ports, (0, 1, 0, 1), (1, 1, 1, 0)) == (2, 0, 1)
-    # Part both pairs by a column: one break a band, and x and Y both cross slots 2 to 6
-    assert counted(devices, ports, (0, 2, 0, 2), (0, 0, 0, 0)) == (3, 2, 2)
+    assert counted(devices, ports, (0, 1, 0, 1), (1, 1, 1, 0)) == (2, 4, 0, 1)
+    # Part both pairs by a column: one break a band, x runs 0 to 6 and Y 2 to 6, both crossing slots 2 to 6
+    assert counted(devices, ports, (0, 2, 0, 2), (0, 0, 0, 0)) == (3, 10, 2, 2)
 
 
 # Past the widest cell -------------------------------------------------------------------------------
@@ -240,7 +234,7 @@ def test_eighteen_fingers_apart_fill_the_widest_cell(runs):
     print(f"order: eighteen_apart: {result['status']}, {result['figures']}, objective {result['objective']}, "
           f"bound {result['bound']}, {result['conflicts']} conflicts")
     assert result["status"] in place.DRAWN
-    assert result["figures"] == {"sites": 72, "columns": WIDEST, "breaks": 17, "tracks": 0}
+    assert result["figures"] == {"sites": 72, "columns": WIDEST, "wirelength": 0, "breaks": 17, "tracks": 0}
 
 
 # Limits, seeds and bytes ----------------------------------------------------------------------------
@@ -250,8 +244,20 @@ def test_a_conflict_limit_of_one_ends_unknown_and_fails(rules, row):
     with pytest.raises(OrderError) as error:
         cell_order.solve(sub, row, rules, place.Settings(max_conflicts=1))
     print(f"\norder: {error.value}")
-    # Presolve settles each stage of the order without a conflict; the wiring needs more than one
+    # The order ends FEASIBLE at the limit and is wired from there; the wiring needs more than one conflict
     assert str(error.value) == "hv_buf_x4: the wiring solver ended UNKNOWN (without Metal2 jumpers: UNKNOWN)"
+
+
+def test_an_order_cut_short_holds_each_stage_at_its_placements_figures(row):
+    # Hold each stage at the figure of the placement found, never at a rounded objective that differs
+    sub = build.supplies_respelled(spice.read(CELLS / "hv_buf_x4.spice", "hv_buf_x4"))
+    result = place.solve(from_subckt(sub, row), place.Settings(max_conflicts=1), WIDEST)
+    print(f"\norder: hv_buf_x4 at one conflict: {result['status']}, stages {result['stages']}")
+    assert result["status"] == "FEASIBLE"
+    assert list(result["stages"]) == list(STAGES)
+    assert result["objective"] == {stage: result["figures"][stage] for stage in STAGES}
+    for stage in STAGES:
+        assert result["bound"][stage] <= result["objective"][stage], stage
 
 
 def test_a_conflict_limit_of_one_leaves_the_order_of_eighteen_fingers_unknown(row):

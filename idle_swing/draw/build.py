@@ -8,7 +8,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from idle_swing import ROOT, rules as rule_table, spice, template
+from idle_swing import ROOT, net_weights, rules as rule_table, spice, template
 from idle_swing.draw import devices, row, ties
 from idle_swing.draw.canvas import Canvas, DrawError
 from idle_swing.order import cell as cell_order
@@ -108,7 +108,10 @@ def solve_order(cell: str, folder: Path | None = None, rules=None) -> dict:
     if spec["kind"] != "logic":
         raise DrawError(f"{cell}: a {spec['kind']} cell has no devices to order")
     sub = supplies_respelled(spice.read(folder / f"{cell}.spice", cell))
-    return cell_order.solve(sub, template.derive(r), r)
+    # Weigh nets by the committed weights where a cell has them, every net alike where not
+    path = folder / "weights" / f"{cell}.toml"
+    weights = net_weights.load(path) if path.exists() else None
+    return cell_order.solve(sub, template.derive(r), r, weights=weights)
 
 
 def supplies_respelled(sub):

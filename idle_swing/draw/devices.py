@@ -7,7 +7,7 @@ import klayout.db as db
 
 from idle_swing.draw.canvas import Canvas, DrawError
 from idle_swing.order.grid import Grid, contact_stack
-from idle_swing.order.problem import RAILS, from_subckt
+from idle_swing.order.problem import RAILS, OrderError, from_subckt, placed
 from idle_swing.template import snap
 
 
@@ -124,6 +124,10 @@ def wires(c: Canvas, g: Grid, problem, order: dict, wiring: dict) -> None:
             c.box("Metal1", snap(x - g.via_m1[0] / 2), lo, snap(x + g.via_m1[0] / 2), hi)
 
     for net, found in sorted(wiring["nets"].items()):
+        # Drop VSS from the lowest row to the rail
+        for s in found.get("drops", []):
+            c.box("Metal1", snap(g.x(s) - half), 0.0, snap(g.x(s) + half), snap(g.y(g.rows[0]) + half))
+
         # Draw Metal1 between grid nodes
         for s0, k0, s1, k1 in found.get("m1", []):
             c.box("Metal1", snap(g.x(min(s0, s1)) - half), snap(g.y(min(k0, k1)) - half),
@@ -200,13 +204,12 @@ def check_areas(c: Canvas) -> None:
 
 def draw(c: Canvas, t, sub, result: dict) -> float:
     """Draw the ordered and wired devices; returns the cell's width."""
-    problem = from_subckt(sub, t)
     order = result["order"]
     g = Grid(t, c.rules, order["figures"]["columns"])
-    placed = {item["name"] for item in order["fingers"]}
-    missing = sorted({f.name for f in problem.fingers} ^ placed)
-    if missing:
-        raise DrawError(f"{c.name}: the order does not match the schematic's fingers ({', '.join(missing)})")
+    try:
+        problem = placed(from_subckt(sub, t), order)
+    except OrderError as error:
+        raise DrawError(f"{c.name}: the order does not match the schematic: {error}") from None
     for st in g.straps(problem, order):
         if st.net in RAILS.values() and st.net != RAILS[st.band]:
             raise DrawError(f"{c.name}: {st.net} on the {st.band} band")

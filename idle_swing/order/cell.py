@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from idle_swing.order import maze, place, wiring
 from idle_swing.order.grid import Grid, island_spacing
-from idle_swing.order.problem import OrderError, from_subckt
+from idle_swing.order.problem import OrderError, from_subckt, placed
 
 # Bar a FEASIBLE result from nothing: it is drawn, and signoff/pending lists it
 FAILED = ("INFEASIBLE", "UNKNOWN", "MODEL_INVALID")
@@ -19,19 +19,21 @@ def max_columns(t) -> int:
     return (t.tap_pitch_sites - tap_sites - 2) // 2
 
 
-def solve(sub, t, rules, settings: place.Settings = place.Settings()) -> dict:
+def solve(sub, t, rules, settings: place.Settings = place.Settings(), weights=None) -> dict:
     """Order, then wire: Metal1 and poly first, Metal2 jumpers only if those cannot connect every net.
 
     A cell wider than JOINT_COLUMNS gate columns is wired net by net, with jumpers from the start.
+    weights (net_weights.NetWeights) prices each net's length in both; without it every net weighs 1.
     """
-    problem = from_subckt(sub, t)
-    order = place.solve(problem, settings, max_columns(t), island_spacing(t, rules))
+    order = place.solve(from_subckt(sub, t), settings, max_columns(t), island_spacing(t, rules),
+                        weights.weights if weights else None)
     if order["status"] in FAILED:
         raise OrderError(f"{sub.name}: the order solver ended {order['status']} "
                          f"after {order['conflicts']} conflicts")
+    problem = placed(from_subckt(sub, t), order)
     grid = Grid(t, rules, order["figures"]["columns"])
     if grid.columns > JOINT_COLUMNS:
-        wires = maze.route(problem, order, grid)
+        wires = maze.route(problem, order, grid, weights)
         wires["tried"] = [{"jumpers": True, "status": wires["status"], "router": wires["router"]}]
         return {"cell": sub.name, "status": "FEASIBLE", "sites": grid.sites, "order": order, "wiring": wires}
     wires = wiring.solve(problem, order, grid, settings, jumpers=False)

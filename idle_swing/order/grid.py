@@ -106,6 +106,7 @@ class Strap:
     contacts: tuple[tuple[float, float], ...]
     metal: tuple[float, float]            # y span of its Metal1, the rail included for a rail net
     tie: bool = False                     # an N+ well tie: the island's, or the VDD well's in a cell with an island
+    floating: bool = False                # a rail net's strap over the island, wired to its rail like a signal
 
 
 @dataclass
@@ -230,6 +231,10 @@ class Grid:
                     raise OrderError(f"{problem.cell}: slot {slot} of the {f.band} band meets {entry['net']} and {net}")
                 entry["width"] = max(entry["width"], f.width)
         out = []
+        island_slots = {slot for slot, band in found if band == "i"}
+        island = [item["column"] for item in placement["fingers"] if fingers[item["name"]].band == "i"]
+        if island:
+            island_slots.add(2 * min(island) - 2)
         for (slot, band), entry in sorted(found.items()):
             net, width = entry["net"], entry["width"]
             activ = self.finger_activ(band, width)
@@ -244,17 +249,18 @@ class Grid:
             if not contacts:
                 raise OrderError(f"{problem.cell}: the contact column at slot {slot} of the {band} band holds no contact")
             metal = (snap(contacts[0][0] - r["M1.c1"]), snap(contacts[-1][1] + r["M1.c1"]))
-            if net == RAILS[band]:
+            # Wire a VSS strap over an island contact to the rail like a signal: the island blocks its way down
+            floating = band == "s" and net == RAILS[band] and slot in island_slots
+            if net == RAILS[band] and not floating:
                 metal = self.rail_metal(band, metal)
             else:
                 # Stretch a short strap away from its rail until it holds M1.d
                 least = math.ceil(r["M1.d"] / r["M1.a"] / r.grid - 1e-9) * r.grid
                 if metal[1] - metal[0] < least - 1e-9:
                     metal = (metal[0], snap(metal[0] + least)) if band != "p" else (snap(metal[1] - least), metal[1])
-            out.append(Strap(slot, band, net, activ, contacts, metal))
+            out.append(Strap(slot, band, net, activ, contacts, metal, floating=floating))
 
         # Tie the island to VINT in the contact column left of its first finger
-        island = [item["column"] for item in placement["fingers"] if fingers[item["name"]].band == "i"]
         if island:
             slot = 2 * min(island) - 2
             activ = (snap(t.island_bottom + r["NW.e1.dig"]), snap(t.island_top - r["NW.e1.dig"]))
@@ -286,11 +292,13 @@ class Grid:
             return t.n_lo, snap(t.n_lo + width)
         if band == "p":
             return snap(t.p_hi - width), t.p_hi
+        if band == "s":
+            return t.island_n_lo, snap(t.island_n_lo + width)
         return t.island_p_lo, snap(t.island_p_lo + width)
 
     def rail_metal(self, band: str, metal: tuple[float, float]) -> tuple[float, float]:
         """y span of a rail strap's Metal1: to the rail, or over the Via1 that lands on the VINT strap."""
-        if band == "n":
+        if band in ("n", "s"):
             return 0.0, metal[1]
         if band == "p":
             return metal[0], self.t.height

@@ -15,6 +15,8 @@ PRESENT_GROWTH = 1.6
 HISTORY_STEP = 20.0
 # Try this many places for each pin, nearest first
 PIN_CHOICES = 4
+# Price a step beside a net that switches the other way this many times over: the coupling counts about twice
+OPPOSITE = 2.0
 
 
 class NoPath(OrderError):
@@ -41,13 +43,17 @@ def pin_sets(g, centre: dict, per_port: int):
             yield chosen
 
 
-def route(problem, placement: dict, grid: Grid, rounds: int = 60, margin: int = 2) -> dict:
+def route(problem, placement: dict, grid: Grid, weights=None, rounds: int = 60, margin: int = 2) -> dict:
     """Every signal net routed one at a time on the wiring graph, shared nodes negotiated away round by round.
 
     Nets are routed in a fixed order and ties broken by node, so one input always gives one result. The
-    result is FEASIBLE: no bound is proven.
+    result is FEASIBLE: no bound is proven. weights (net_weights.NetWeights) prices each net's Metal1 and
+    Metal2 steps by its weight, at least 1, and a step beside a net that switches the other way at
+    OPPOSITE times; without it every step keeps its plain cost.
     """
     g = graph(problem, placement, grid, jumpers=True, margin=margin)
+    g.scale = {net: max(weights.weights.get(net, 1), 1) if weights else 1 for net in g.nets}
+    g.rises = {net: up for net, up in weights.rises.items() if weights.switches.get(net, True)} if weights else {}
 
     # Index each net's edges by node
     adjacency = {}
@@ -189,7 +195,25 @@ def route_net(net, g, adjacent, entry, pin, usable, holders, vias, history, pres
             s, k = g.edges[index][1][1:]
             for row in (k - 1, k + 1):
                 others += len(vias.get((s, row), set()) - {net})
+        if g.edges[index][0] in ("m1", "m2"):
+            step *= g.scale[net]
+            if opposite(node):
+                step *= OPPOSITE
         return step + present * others + history[node]
+
+    def opposite(node) -> bool:
+        """True when a node beside this one on its layer holds a net that switches the other way."""
+        sense = g.rises.get(net)
+        if sense is None:
+            return False
+        layer, s, k = node
+        for side in ((layer, s - 1, k), (layer, s + 1, k), (layer, s, k - 1), (layer, s, k + 1)):
+            held = set(holders.get(side, set()))
+            if layer == "m1" and side[1:] in g.claims:
+                held.add(g.claims[side[1:]])
+            if any(g.rises.get(other, sense) != sense for other in held - {net}):
+                return True
+        return False
 
     wires = defaultdict(list)
     edges_used, via_nodes = set(), set()
@@ -198,11 +222,15 @@ def route_net(net, g, adjacent, entry, pin, usable, holders, vias, history, pres
     # Start from the first terminal: a strap or rail holds all its nodes at once, a gate run one contact
     first = terms[0]
     tree = set()
+    drops = {}
     if first[0] in ("strap", "rail"):
-        tree = {node for node, _, _ in targets[first]}
-        wires["strap_rows"] += [[node[1], node[2]] for node, _, _ in targets[first][:1]]
+        # Hold a strap's nodes, which it covers anyway; a drop to the rail is a wire, taken only where used
+        tree = {node for node, _, index in targets[first] if g.edges[index][0] != "drop"}
+        drops = {node: (step, index, first) for node, step, index in targets[first] if g.edges[index][0] == "drop"}
+        wires["strap_rows"] += [[node[1], node[2]] for node, _, index in targets[first][:1] if g.edges[index][0] != "drop"]
     left = [term for term in terms[1:]]
-    start = {} if tree else {node: (step, index, first) for node, step, index in targets[first]}
+    start = {} if tree else {node: (step, index, first) for node, step, index in targets[first]
+                             if node not in drops}
 
     while left:
         # Search from the tree, or from the first terminal's contacts while the tree is empty
@@ -211,8 +239,8 @@ def route_net(net, g, adjacent, entry, pin, usable, holders, vias, history, pres
         for node in sorted(tree):
             best[node] = 0.0
             heapq.heappush(heap, (0.0, node))
-        for node, (step, index, term) in sorted(start.items()):
-            if usable(node, net):
+        for node, (step, index, term) in sorted({**drops, **start}.items()):
+            if usable(node, net) and node not in tree:
                 best[node] = float(step)
                 came[node] = ("entry", index, term)
                 heapq.heappush(heap, (float(step), node))
@@ -262,7 +290,8 @@ def route_net(net, g, adjacent, entry, pin, usable, holders, vias, history, pres
             _, index, source = came[node]
             cost += COST[g.edges[index][0]]
             record_entry(g, wires, source, node, index)
-            start = {}
+            if node not in drops:
+                start = {}
         tree |= set(path)
         if term[0] in ("strap", "rail"):
             tree |= {n for n, _, _ in targets[term]}
@@ -283,3 +312,5 @@ def record_entry(g, wires, term, node, index) -> None:
         wires["contacts"].append(g.edges[index][3])
     elif kind == "strap":
         wires["strap_rows"].append([node[1], node[2]])
+    elif kind == "drop":
+        wires["drops"].append(node[1])

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 from collections import defaultdict
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
@@ -11,7 +11,7 @@ from idle_swing.order.place import DRAWN, Settings, statistics
 from idle_swing.order.problem import RAILS, OrderError
 
 # Cost of each kind of edge; a Metal2 jumper costs more than any Metal1 detour in a row cell
-COST = {"m1": 2, "contact": 1, "via": 100, "m2": 100, "strap": 0, "pin": 0}
+COST = {"m1": 2, "contact": 1, "via": 100, "m2": 100, "strap": 0, "pin": 0, "drop": 2}
 
 
 def gate_columns(problem, placement) -> dict[int, str]:
@@ -74,6 +74,8 @@ class Graph:
     ports: list
     options: dict
     via_allowed: object
+    scale: dict = field(default_factory=dict)     # each net's price for a step of wire
+    rises: dict = field(default_factory=dict)     # each net's sense: True if it rises with the input
 
     def may_own(self, v, net: str) -> bool:
         """True when `net` may hold the Metal1 or Metal2 node v."""
@@ -87,7 +89,7 @@ class Graph:
         kind, a, b = edge[:3]
         if any(v[0] in ("m1", "m2") and not self.may_own(v, net) for v in (a, b)):
             return False
-        if kind in ("strap", "pin", "contact") and a not in self.terminals[net]:
+        if kind in ("strap", "pin", "contact", "drop") and a not in self.terminals[net]:
             return False
         if kind == "via" and not self.via_allowed(a[1], a[2], net):
             return False
@@ -115,14 +117,15 @@ def graph(problem, placement: dict, grid: Grid, jumpers: bool = True, margin: in
     groups = gate_groups(gates)
     group_of = {c: group[0] for group in groups for c in group}
 
-    # List the terminals of each signal net, and of each rail that a gate takes, from any of its straps
-    rail_gates = sorted({net for net in gates.values() if net in RAILS.values()})
+    # List the terminals of each signal net, and of each rail that a gate or a strap over the island takes
+    rail_gates = sorted({net for net in gates.values() if net in RAILS.values()} |
+                        {st.net for st in straps if st.floating})
     nets = list(problem.signals) + rail_gates
     terminals: dict[str, list] = defaultdict(list)
     for net in rail_gates:
         terminals[net].append(("rail", net))
     for st in straps:
-        if st.net not in RAILS.values():
+        if st.net not in RAILS.values() or st.floating:
             terminals[st.net].append(("strap", st.slot, st.band))
     for group in groups:
         terminals[gates[group[0]]].append(("poly", group[0]))
@@ -137,7 +140,7 @@ def graph(problem, placement: dict, grid: Grid, jumpers: bool = True, margin: in
     # Keep each net within `margin` slots of its terminals; a rail reaches from any strap of its own
     window = {}
     for net in nets:
-        slots = [st.slot for st in straps if st.net == net and st.net not in RAILS.values()]
+        slots = [st.slot for st in straps if st.net == net and (st.net not in RAILS.values() or st.floating)]
         slots += [2 * c + 1 for c in gates if gates[c] == net]
         if net in rail_gates:
             slots += [st.slot for st in straps if st.net == net]
@@ -160,12 +163,23 @@ def graph(problem, placement: dict, grid: Grid, jumpers: bool = True, margin: in
     for c in sorted(gates):
         edges.append(("contact", ("poly", group_of[c]), ("m1", 2 * c + 1, grid.gate_row), c))
     for st in straps:
-        if st.net not in RAILS.values():
+        if st.net not in RAILS.values() or st.floating:
             for k in reach[(st.slot, st.band)]:
                 edges.append(("strap", ("strap", st.slot, st.band), ("m1", st.slot, k)))
         elif st.net in rail_gates:
             for k in reach[(st.slot, st.band)]:
                 edges.append(("strap", ("rail", st.net), ("m1", st.slot, k)))
+
+    # Drop VSS from the lowest row to its rail wherever no other net's strap lies in the way
+    if RAILS["n"] in rail_gates:
+        low = grid.rows[0]
+        top = grid.y(low) + half + r["M1.b"]
+        for s in range(grid.slots):
+            if any(st.slot == s and st.net != RAILS["n"] and st.metal[0] < top - 1e-9 for st in straps):
+                continue
+            if claims.get((s, low), RAILS["n"]) != RAILS["n"]:
+                continue
+            edges.append(("drop", ("rail", RAILS["n"]), ("m1", s, low)))
 
     # Keep a via's pad M1.b clear of other nets' straps
     via_pad = grid.via_m1[1] / 2
@@ -305,6 +319,8 @@ def solve(problem, placement: dict, grid: Grid, settings: Settings = Settings(),
                 found["contacts"].append(edges[index][3])
             elif kind == "strap":
                 found["strap_rows"].append([b[1], b[2]])
+            elif kind == "drop":
+                found["drops"].append(b[1])
         if net in chosen:
             option = next(o for o, lit in zip(options[net], chosen[net]) if solver.Value(lit))
             found["pin"] = {"track": option["track"], "slot": option["slot"], "rows": option["rows"]}

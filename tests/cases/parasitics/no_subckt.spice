@@ -1,0 +1,1 @@
+* no_subckt: a comment and nothing else, so no cell parsed

@@ -60,12 +60,16 @@ You install these on the machine. The project does not install them.
 | `hv_tiehi`, `hv_tielo` | 4 | L_HI = 1, L_LO = 0 |
 | `hv_tap` | 3 | P+ substrate tie on VSS, N+ well tie on VDD, Metal2 bridge from VINT to the VSS edge |
 | `hv_fill_1`, `hv_fill_2`, `hv_fill_4` | 1, 2, 4 | filler |
+| `ifsi_x1` | 40 | Y = !A, from A at V_int to Y at V_ext |
+| `ifsb_x1` | 40 | X = A, from A at V_int to X at V_ext |
 
-The cells with logic have Liberty views at both locked corners, made by the characteriser
-`python -m idle_swing.char` from their extracted netlists. Every cell in the table is placed and
-routed in the block `hv_block`, and `signoff` runs DRC and LVS on the routed block. `doc/kr.md` sizes
-the converters' first two stages with the paper's equations and sets each prediction beside ngspice. The converters, the
-flip-flop, `ifsb_x4`, the rivals and the bank are not built yet. Each of them stands in `signoff/pending` with the part that will build it.
+The cells with logic other than the converters have Liberty views at both locked corners, made by the
+characteriser `python -m idle_swing.char` from their extracted netlists, and they are placed and routed
+in the block `hv_block`, where `signoff` runs DRC and LVS. The converters are drawn with their VINT
+island and have LEF views. Their Liberty views come from their extracted netlists in a later part, and
+until then the block does not place them. `doc/kr.md` sizes the converters' first two stages with the
+paper's equations and sets each prediction beside ngspice. The flip-flop, `ifsb_x4`, the rivals and the
+bank are not built yet. Each missing part stands in `signoff/pending` with the part that will build it.
 
 The figures of the built cells are in `doc/datasheet.md`. The design-review findings, with their
 severity, fix and covering test, are in `doc/design_review.rst`.
@@ -73,8 +77,10 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 ## Repository layout
 
     cells/        CELL.spice (schematic), CELL.toml (layout recipe), CELL.v (Verilog model)
+    cells/weights/  each converter's net weights for the order solver, written by idle_swing.net_weights
     tech/         sg13g2_rules.toml, every rule value the drawer uses under the kit's rule name
-    idle_swing/   template.py (row numbers), draw/ (klayout.db drawer), lef.py, spice.py, rules.py, kit.py, cli.py
+    idle_swing/   template.py (row numbers), draw/ (klayout.db drawer), lef.py, spice.py, rules.py, kit.py, cli.py,
+                  net_weights.py (net weights from an extracted netlist), parasitics.py (per-net wiring tables)
     idle_swing/order/  the transistor order and in-cell wiring solvers (CP-SAT) and the order report
     idle_swing/char/  the characteriser, the Liberty writer and the specify writer
     idle_swing/sizing/  the K_r sizing tool, with its settings in kr.toml
@@ -83,7 +89,8 @@ severity, fix and covering test, are in `doc/design_review.rst`.
     flow/platform/  the ORFS platform config.mk with its tap, track and clock-tree scripts
     flow/block/   hv_block.v, constraint.sdc, config.mk, pdn.tcl and vint.tcl for the routed block
     benches/      ngspice decks, such as rails.sp for the cells with no logic
-    signoff/      idle_swing.toml, the locked idle_swing.limits.toml, pending
+    signoff/      idle_swing.toml, the locked idle_swing.limits.toml, pending, and kit_levelup.toml,
+                  which extracts the kit's sg13g2_LevelUp for comparison (`make kit-extract`)
     tests/        pytest tests, with the inputs written for them in tests/cases/
     doc/          datasheet, design-review table, K_r table, reports
     .ci/          run (the CI script) and stage (the stage timer)

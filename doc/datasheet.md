@@ -160,18 +160,58 @@ give a cell its schematic and a recipe that names only its kind and LEF class. T
 device into its fingers and gives each finger a gate column and a source/drain flip. Fingers of two
 bands share a column, and with it one poly line, only when their gates are one net. Neighbours in a band
 share diffusion where their facing terminals are one net, and an empty column breaks the diffusion
-where they are not. The solver minimises the cell's width first, then the diffusion breaks, then the
-horizontal Metal1 tracks, counted as the most signal nets that cross the boundary between two
-neighbouring slots. It solves these one after the other, each stage holding the value of the last.
+where they are not.
+
+The solver minimises four figures one after the other. Each stage holds the value of the last and
+starts from its placement.
+
+| stage | figure |
+|---|---|
+| 1 | the cell's width in gate columns |
+| 2 | the weighted wire length |
+| 3 | diffusion breaks |
+| 4 | horizontal Metal1 tracks, the most signal nets that cross the boundary between two neighbouring slots |
+
+The wire length adds each signal net's span in slots, over every band, times the net's weight. The
+weight is the delay in ps that 1 fF on the net adds to the cell's bench delay at the slow corner with
+100 fF, measured on the extracted netlist with its wiring capacitors removed, and rounded. A net that
+adds less than 1 ps a fF, such as the input pin that the bench drives from a source, weighs 1. Wire
+length comes before breaks because extraction charges it. `python -m idle_swing.net_weights CELL`
+measures the weights, and `cells/weights/CELL.toml` holds them with the run that made them. A cell with
+no weights file, such as every cell without an island, weighs each net 1.
+
+| net | `ifsi_x1` weight (ps/fF) | `ifsb_x1` weight (ps/fF) |
+|---|---|---|
+| A | 0 | 0 |
+| n1 | 25 | 28 |
+| b | 25 | 59 |
+| g | 47 | 21 |
+| z | 24 | 21 |
+| output | 5 | 5 |
+| s4 | 1 | 0 |
+| s6 | 0 | 1 |
+
+The weights come from run W1. W1 also weighed each cell's heaviest net again with 4 fF. g of
+`ifsi_x1` gave 45.752 ps/fF against 46.820 at 1 fF, and b of `ifsb_x1` gave 56.325 against 58.630.
 
 A PMOS with its body on VINT goes in the VINT island, a third band under the NMOS band. Its fingers
-take one run of columns and share diffusion, and its N+ tie sits one contact column to the left. No
-NMOS stands in the columns round the island: three columns stay clear on the left and two on the
-right, which keeps NW.d1.dig from the island's NWell and pSD.j1 from its pSD. The island starts in the
-third column and ends at least one column before the cell's end, so its NWell stays half of NW.b
-inside the side edges. A converter also ties its VDD well, above the island, where no PMOS may stand.
-The solver refuses a finger wider than its band before it solves and names the rule that sets the
-band, so an island finger of 0.30 µm fails on NW.c1.dig.
+take one run of columns and share diffusion, and its N+ tie sits one contact column to the left. The
+island starts in the third column and ends at least one column before the cell's end, so its NWell stays
+half of NW.b inside the side edges. A converter also ties its VDD well, above the island, where no PMOS
+may stand. The solver refuses a finger wider than its band before it solves and names the rule that
+sets the band, so an island finger of 0.30 µm fails on NW.c1.dig.
+
+An NMOS may stand over the island, in Activ from y = 1.71 to 2.62 µm, which keeps NW.d1.dig from the
+island's NWell and pSD.j1 from its pSD. Over an island finger it needs the island finger's gate net,
+since one poly line serves both, and beside the island it may stand in the columns that the NMOS band
+keeps clear, three on the left and two on the right. A device too wide for that band is also offered
+the least finger count that fits it, and the solver picks the count. In both converters M1 became
+2 × 0.50 µm and M7 4 × 0.75 µm, all six fingers over the island. An NMOS over the island never stands
+next to one in the NMOS band. The solver knows the net of each contact over and under the island. A
+VSS contact never stands over an island contact of a signal, since both would need the one Metal1
+track between the island's pads and the NMOS pads. A VSS contact over a VINT contact is wired to the
+rail down the gate column beside it. An island contact under another signal runs along the track to
+the gate column beside it, and the wire length counts that run as two slots of its net.
 
 A second solve wires the cell on a grid of slots 0.48 µm apart and rows 0.42 µm apart. Each net gets
 Metal1 on the grid, gate contacts in the N/P gap at y = 2.94, poly bars in the gap between neighbouring
@@ -179,34 +219,37 @@ gates of one net, and a pin strip on a routing track over two neighbouring acces
 up to 12 gate columns one CP-SAT model wires every net. It tries Metal1 and poly alone first, and only
 if that has no solution may it add Metal2 jumpers at y = 1.68 … 5.04, clear of the VINT strap. A
 jumper keeps M2.b from the access pads of every pin beside the pin's track. A wider cell is wired net
-by net on the same grid at the same costs, with jumpers from the start. Each net takes its cheapest
-tree, and a node that two nets share costs more each round until no node is shared. In S4 the
-one-model wiring of `ifsi_x1`, on the order of R6, ended INFEASIBLE without jumpers after 96 s of CPU
-and UNKNOWN with them at the limit of 60 units of deterministic time, after 404 s of CPU. That is why
-the wider cells are wired net by net.
+by net on the same grid, with jumpers from the start. Each net takes its cheapest tree. A step of
+Metal1 or Metal2 costs its net's weight times over, and twice that beside a net that switches the other
+way, and a node that two nets share costs more each round until no node is shared. In S4 the one-model
+wiring of `ifsi_x1`, on the order of R6, ended INFEASIBLE without jumpers after 96 s of CPU and UNKNOWN
+with them at the limit of 60 units of deterministic time, after 404 s of CPU. That is why the wider
+cells are wired net by net.
 
-The CP-SAT solves run with one worker, seed 1, and at most 200,000 conflicts and 60 units of
-deterministic time, and the net-by-net router breaks every tie by node, so the same inputs give the
-same bytes. An OPTIMAL result is drawn. A FEASIBLE one is drawn and needs a `plan:order:CELL` row in
-`signoff/pending`. INFEASIBLE or UNKNOWN stops the build and names the cell. `build/order/CELL.json`
-holds the result, and `doc/reports/order.md` gives each cell's status, objective and bound.
+The CP-SAT solves run with one worker, seed 1, and at most 20,000 conflicts and 10 units of
+deterministic time a stage. A stage cut short keeps the value of the placement it returns. The
+net-by-net router breaks every tie by node, so the same inputs give the same bytes. An OPTIMAL result
+is drawn. A FEASIBLE one is drawn and needs a `plan:order:CELL` row in `signoff/pending`. INFEASIBLE or
+UNKNOWN stops the build and names the cell. `build/order/CELL.json` holds the result, and
+`doc/reports/order.md` gives each cell's stages, weighted wire length and bound.
 
-| cell | sites of the solver | sites of the earlier hand order | breaks | tracks | status | Metal2 jumpers |
+| cell | sites | weighted wire length | breaks | tracks | status | Metal2 jumpers |
 |---|---|---|---|---|---|---|
-| `hv_inv_x1` | 4 | 4 | 0 | 0 | OPTIMAL | none |
-| `hv_tiehi` | 4 | 4 | 0 | 1 | OPTIMAL | none |
-| `hv_tielo` | 4 | 4 | 0 | 1 | OPTIMAL | none |
-| `hv_buf_x4` | 12 | no hand order | 0 | 2 | OPTIMAL | none |
-| `ifsi_x1` | 46 | no hand order | 2 | 4 | FEASIBLE | 4 nets |
-| `ifsb_x1` | 46 | no hand order | 2 | 4 | FEASIBLE | 3 nets |
+| `hv_inv_x1` | 4 | 0 | 0 | 0 | OPTIMAL | none |
+| `hv_tiehi` | 4 | 1 | 0 | 1 | OPTIMAL | none |
+| `hv_tielo` | 4 | 1 | 0 | 1 | OPTIMAL | none |
+| `hv_buf_x4` | 12 | 13 | 0 | 2 | OPTIMAL | none |
+| `ifsi_x1` | 40 | 2345 | 6 | 4 | FEASIBLE | 3 nets |
+| `ifsb_x1` | 40 | 2164 | 6 | 4 | FEASIBLE | 3 nets |
 
-The figures come from R6. Both converters take 22 gate columns, which the width stage proved least.
-Their break stage stopped at the conflict limit without a bound above zero, and their wiring proves no
-bound, so both stand as FEASIBLE in `signoff/pending`. Of the 22 columns, 12 hold the island, its tie
-and the columns kept clear round it. Four PMOS share no gate with an NMOS and need columns of their own,
-which is why the cell is one column wider than its NMOS and its island need. Since R5 the wiring of
-`hv_buf_x4`, `hv_tiehi` and `hv_tielo` changed where the new wiring model found another route of the same
-cost, and their Liberty figures in 3.2 did not move at the three decimals shown.
+The figures come from S5. Both converters take 19 gate columns, against 22 in R6. The width stage
+stopped at its conflict limit with a bound of 18 columns, the break stage with a bound of 0, and their
+wiring proves no bound, so both stand as FEASIBLE in `signoff/pending`. The wire-length stage proved
+its value least for the width found. Of the 19 columns, 9 hold the island with six NMOS fingers over
+it, and M11 stands in the band over the island in the clear column left of it. Three PMOS share no
+gate with an NMOS and need columns of their own. The four cells without an island are solved again with every net weighing 1.
+`hv_tiehi` and `hv_tielo` now take the mirror of their R6 order, at the same cost, and their Liberty
+figures in 3.2 did not change. `hv_inv_x1` and `hv_buf_x4` are drawn as in R6.
 
 ### 2.3 Checks of R6 on the ten cells
 
@@ -474,17 +517,27 @@ other cell does.
 
 | | `ifsi_x1` | `ifsb_x1` | `sg13g2_LevelUp` |
 |---|---|---|---|
-| width × height (µm) | 22.08 × 5.88 | 22.08 × 5.88 | 4.75 × 20.04 |
-| area (µm²) | 129.83 | 129.83 | 95.2 |
+| width × height (µm) | 19.20 × 5.88 | 19.20 × 5.88 | 4.75 × 20.04 |
+| area (µm²) | 112.90 | 112.90 | 95.2 |
 | transistors in the schematic | 15 | 15 | 8 |
-| transistors drawn, one a finger | 25 | 25 | 8 |
-| wiring capacitance in the extracted netlist (fF) | 30.69 | 26.53 | |
+| transistors drawn, one a finger | 28 | 28 | 8 |
+| wiring capacitance in the extracted netlist (fF) | 20.78 | 20.46 | 9.84 |
 
-Our figures come from R6: the width from the LEF, the area from `signoff`'s `CELL.area_um2`, and the
-wiring from its `pex` check. The kit cell's size is the bounding box of `sg13g2_LevelUp` in the kit's
-`sg13g2_io.gds`, and its transistors are those of `sg13g2_io.cdl`, two of them thin-oxide. The kit
-cell is a pad-ring cell with its own tie and is not drawn to a row, so its area is not a row cell's
-footprint. Ours sits in one row of the `idle_hv` site and is 36 % larger.
+Our figures come from S5: the width from the LEF, the area from `signoff`'s `CELL.area_um2`, and the
+wiring from its `pex` check. In R6 both converters were 22.08 µm wide, with 30.69 and 26.53 fF of
+wiring. The kit cell's size is the bounding box of `sg13g2_LevelUp` in the kit's `sg13g2_io.gds`, and
+its transistors are those of `sg13g2_io.cdl`, two of them thin-oxide. Its wiring comes from K1, where
+`make kit-extract` extracts it from the kit's GDS with `signoff extract` and `signoff`'s `pex` check
+reads it. The kit cell is a pad-ring cell with its own tie and is not drawn to a row, so its area is
+not a row cell's footprint. Ours sits in one row of the `idle_hv` site and is 19 % larger.
+
+The layout's targets for this edition were at most 40 sites and at most 15 fF of wiring, on the way to
+33 sites and the kit cell's 9.8 fF. Both converters meet the width and miss the wiring. About 4.1 fF of
+each lies between the supplies' rails and straps, where the kit cell has 0.19 fF.
+
+`doc/reports/wiring.md` gives the wiring of each signal net of both converters and of the kit cell, from
+the netlists of S5 and K1. The largest in our cells is n1, 4.64 fF in `ifsb_x1` and 4.78 fF in
+`ifsi_x1`, and next is A, about 4.2 fF in each, whose poly runs over the nine island columns.
 
 ### 5.2 Figures on the schematic and after extraction
 
@@ -497,31 +550,47 @@ The rows at V_int = 0.9 V run the same bench with V_int at 0.9 V, where the kit'
 not switch at the slow corner.
 
 The table gives each locked row's worst value over those runs and the corner where it fell. The
-schematic figures come from S3, with M2 in nine fingers of 0.28 µm. Since the cells are drawn, `signoff`
-runs the benches on the netlist that `signoff extract` writes from the layout, and the extracted
-figures come from R6.
+schematic figures come from S3, with M2 in nine fingers of 0.28 µm. The extracted figures come from S5,
+on the netlist that `signoff extract` writes from the layout. The kit cell's come from K1, through the
+same bench, with its netlist extracted from the kit's GDS.
 
-| row | limit | `ifsi_x1` schematic | `ifsi_x1` extracted | `ifsb_x1` schematic | `ifsb_x1` extracted | corner |
-|---|---|---|---|---|---|---|
-| delay at 100 fF (ns) | 1.65 | 1.418 | 2.457 | 1.472 | 2.253 | slow |
-| delay-power product at 100 fF (fJ) | 60 | 42.3 | 92.1 | 44.2 | 87.0 | slow |
-| static current, A low (nA) | 20 | 0.069 | 0.072 | 0.084 | 0.086 | slow |
-| static current, A low, V_ext = 3.6 V (nA) | 20 | 0.084 | 0.087 | 0.098 | 0.101 | slow |
-| static current, A high (nA) | 20 | 0.134 | 0.134 | 0.120 | 0.120 | slow |
-| static current, A high, V_ext = 3.6 V (nA) | 20 | 0.149 | 0.148 | 0.134 | 0.133 | slow |
-| island lift (mV) | 300 | 184 | 171 | 184 | 181 | slow |
-| output error at the end of a hold (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | slow |
-| current with VDD at 0 V (nA) | 1000 | 0.23 | 0.37 | 0.40 | 0.10 | slow |
-| current with VINT at 0 V (nA) | 1000 | 0.15 | 0.15 | 1.83 | 0.15 | slow, and typ for `ifsb_x1` on its schematic |
-| delay at 100 fF, V_int = 0.9 V (ns) | 4.2 | 2.568 | 4.823 | 2.668 | 5.304 | slow |
-| output error at the end of a hold, V_int = 0.9 V (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | slow |
+| row | limit | `ifsi_x1` schematic | `ifsi_x1` extracted | `ifsb_x1` schematic | `ifsb_x1` extracted | `sg13g2_LevelUp` extracted | corner |
+|---|---|---|---|---|---|---|---|
+| delay at 100 fF (ns) | 1.65 | 1.418 | 1.846 | 1.472 | 1.828 | 1.672 | slow |
+| delay-power product at 100 fF (fJ) | 60 | 42.3 | 61.66 | 44.2 | 60.64 | | slow |
+| static current, A low (nA) | 20 | 0.069 | 0.074 | 0.084 | 0.088 | 0.800 | slow |
+| static current, A low, V_ext = 3.6 V (nA) | 20 | 0.084 | 0.089 | 0.098 | 0.103 | | slow |
+| static current, A high (nA) | 20 | 0.134 | 0.134 | 0.120 | 0.120 | 1.80 | slow |
+| static current, A high, V_ext = 3.6 V (nA) | 20 | 0.149 | 0.148 | 0.134 | 0.134 | | slow |
+| island lift (mV) | 300 | 184 | 121 | 184 | 120 | | slow |
+| output error at the end of a hold (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | | slow |
+| current with VDD at 0 V (nA) | 1000 | 0.23 | 0.19 | 0.40 | 0.16 | | slow |
+| current with VINT at 0 V (nA) | 1000 | 0.15 | 0.15 | 1.83 | 0.15 | | slow, and typ for `ifsb_x1` on its schematic |
+| delay at 100 fF, V_int = 0.9 V (ns) | 4.2 | 2.568 | 3.716 | 2.668 | 3.705 | | slow |
+| output error at the end of a hold, V_int = 0.9 V (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | | slow |
 
-Every binding row holds on the schematic at both corners. After extraction the delay at 100 fF, the
-delay-power product and the delay at V_int = 0.9 V miss their limits in both cells, and they stand in
-`signoff/pending` with these figures. The drawn wiring adds 26.5 to 30.7 fF in all, and the slow edge,
-the weak pull-up of the cross-coupled pair, slows most. The cells are resized for their extracted netlists
-next, and the benches stay as they are. Every other row holds after extraction. The stretch goals of
-0.8 ns and 30 fJ are missed on both netlists.
+At the typical corner the delay at 100 fF is 1.046 ns for `ifsi_x1` and 1.042 ns for `ifsb_x1` after
+extraction in S5, and 0.800 ns for the kit cell in K1.
+
+Every binding row holds on the schematic at both corners. After extraction the delay at 100 fF and the
+delay-power product miss their limits at the slow corner in both cells, and they stand in
+`signoff/pending` with these figures. Every other row holds after extraction, the delay at
+V_int = 0.9 V included, which missed in R6. The cells keep their schematic sizes in this edition, so
+that the figures measure the layout. They are resized for their extracted netlists next, and the
+benches stay as they are. The stretch goals of 0.8 ns and 30 fJ are missed on both netlists.
+
+Part of the extracted delay is the extraction's own. `signoff extract` gives M11, whose source and
+drain are both on g, a source junction of 2.60 µm² and 32.99 µm in `ifsb_x1` and 3.11 µm² and 39.25 µm
+in `ifsi_x1`, where its drawn diffusion is 0.20 µm² and 1.81 µm a side. Magic with the kit's extract
+style makes the two sides of such a device one terminal and gives it the area and perimeter of the
+net's Metal1, since the kit's `*hvndiff` type has no resistance class of its own. A scratch layout of
+one NMOS with its source and drain joined showed the same, and the kit's KLayout deck gave the drawn
+diffusion on the same layouts. The delay rows that this moves carry a reason that starts with 'tool:'.
+
+S6 checked the stacking rule against a stricter one. With no island contact allowed under another
+net's contact, so that M7 cannot stand over the island, both converters take 44 sites, with 23.57 fF
+(`ifsi_x1`) and 24.91 fF (`ifsb_x1`) of wiring and 1.961 and 1.988 ns at 100 fF at the slow corner.
+The stacked layout is narrower, has less wiring and is faster, so the library keeps it.
 
 The island lift is the largest rise of any terminal of the VINT-island PMOS M2 above VINT, over the
 whole run, edges included. Its worst case is the kick that the rising edge of A gives n1 through the
@@ -535,8 +604,8 @@ final M3 and M4, with the equations' prediction beside the simulated transfer cu
 ### 5.4 Output stage headroom
 
 The paper drives its output with an NPN totem pole. With the output low, the upper NPN holds off about
-V_ext between collector and emitter, and with the output high the lower one does. The kit's process
-specification (`SG13G2_os_process_spec.pdf`, Rev. 1.2, section 3.1) gives NPN13G2_BVCEO, the
+V_ext between collector and emitter, and with the output high the lower one does. The kit's *SG13G2
+Process Specification*, Rev. 1.2, section 3.1, gives NPN13G2_BVCEO, the
 collector-emitter breakdown with the base open, as 1.4 V minimum and 1.6 V target.
 
 | V_ext (V) | largest V_CE of either NPN (V) | V_CE over the 1.4 V minimum |
@@ -571,16 +640,18 @@ as a rating of the cells.
 `doc/compare.md` sets both converters beside the kit's `sg13g2_LevelUp` at both corners, with the delay
 at 100 fF and 1 pF, the power and the static current. `python -m idle_swing.compare` runs the kit cell
 from the kit's netlist and the converters from their schematics through the same bench in one run, and
-`signoff`'s rebuilt check holds the committed page equal to the one that R6 ran, with M2 in nine fingers. At 100 fF the converters
-are faster than the kit cell at the slow corner and a little slower at the typical one. At 1 pF they are
-slower, since their output stage is that of `hv_inv_x1`, and the x4 cells are meant for such loads. Their
-static current is one to two orders of magnitude below the kit cell's. The page compares schematics
-with the kit's netlist. After extraction our converters are slower than the kit cell's schematic at
-both loads (5.2), and the comparison of both cells after extraction comes with the next part.
+`signoff`'s rebuilt check holds the committed page equal to the one that `make` writes. At 100 fF the
+converters are faster than the kit cell at the slow corner and a little slower at the typical one. At
+1 pF they are slower, since their output stage is that of `hv_inv_x1`, and the x4 cells are meant for
+such loads. Their static current is at least 9.6 times below the kit cell's at the slow corner and over
+100 times below it at the typical one. The page compares schematics with the kit's netlist. After extraction at
+100 fF, 5.2 sets our converters beside the kit cell extracted the same way. They are then 0.16 to
+0.17 ns slower at the slow corner and about 0.24 ns slower at the typical one. No extracted figure at
+1 pF has been run for either.
 
 ## 6. Not run yet
 
 The flip-flop, `ifsb_x4` and the rivals are not drawn, so they have no Liberty views and their
-specification rows have not run. The two converters are drawn, but three of their rows miss after
+specification rows have not run. The two converters are drawn, but two of their rows miss after
 extraction, and they have no Liberty view, so the routed block does not place them yet. The bank is
 not built. Each of these stands in `signoff/pending`.
