@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from idle_swing import ROOT, cli, net_weights, rules as rule_table, spice, template
+from idle_swing import ROOT, cli, net_weights, rules as rule_table, spice
 from idle_swing.draw import build
 from idle_swing.order import cell as cell_order, maze, place
 from idle_swing.order.grid import Grid, IslandSpacing, island_spacing
@@ -28,16 +28,6 @@ STAGES = ("columns", "wirelength", "breaks", "tracks")
 # right gap: 0.96 (g - 1) - 0.15 >= 0.46 + 0.31 gives g = 2.
 # end gap: 0.48 + 0.96 g - 0.46 >= 0.31 gives g = 1.
 HAND = IslandSpacing(first=2, left_gap=3, right_gap=2, end_gap=1)
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
-
-
-@pytest.fixture(scope="module")
-def row(rules):
-    return template.derive(rules)
 
 
 def test_the_island_spacing_is_the_hand_value(rules, row):

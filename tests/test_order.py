@@ -1,7 +1,6 @@
 """Order and wiring solver tests."""
 from __future__ import annotations
 
-import itertools
 import json
 import os
 import shutil
@@ -13,12 +12,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from idle_swing import ROOT, cli, rules as rule_table, spice, template
+from idle_swing import ROOT, cli, spice
 from idle_swing.draw import build
 from idle_swing.order import cell as cell_order, place, report
 from idle_swing.order.grid import Grid
 from idle_swing.order.problem import OrderError, from_subckt
-from placements import counts, ends
+from placements import counted, legal_placements
 
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases" / "order"
@@ -84,16 +83,6 @@ def runs(tmp_path_factory):
         run.stop()
 
 
-@pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
-
-
-@pytest.fixture(scope="module")
-def row(rules):
-    return template.derive(rules)
-
-
 def files_under(folder: Path) -> set[str]:
     return {str(p.relative_to(folder)) for p in folder.rglob("*")}
 
@@ -112,41 +101,15 @@ STAGES = ("columns", "wirelength", "breaks", "tracks")
 BEST = {"inverter_pair": (2, 3, 0, 1), "nand2": (2, 2, 0, 1), "transmission_gate": (2, 4, 0, 1)}
 
 
-def counted(devices, ports, columns, flips) -> tuple[int, int, int, int] | None:
-    """(columns, wire length, breaks, tracks) of one placement of one-finger devices, or None when it is illegal."""
-    # Refuse two fingers of a band in a column, N and P of different gates in a column, and unlike neighbours
-    for i, j in itertools.permutations(range(len(devices)), 2):
-        a, b = devices[i], devices[j]
-        if a.kind == b.kind:
-            if columns[i] == columns[j]:
-                return None
-            if columns[j] == columns[i] + 1 and ends(a, flips[i])[1] != ends(b, flips[j])[0]:
-                return None
-        elif columns[i] == columns[j] and a.g != b.g:
-            return None
-
-    breaks, length, tracks = counts(devices, [d.kind for d in devices], ports, columns, flips)
-    return max(columns) + 1, length, breaks, tracks
-
-
 def least(devices, ports) -> tuple[tuple[int, int, int, int], int]:
     """(figures, legal placements) of the best placement in columns 0 to len(devices), stage by stage.
 
     A placement reaching past that bound is at least one column wider than every placement inside it,
     and width is the first stage, so the least found inside is the least of all.
     """
-    best = None
-    legal = 0
-    for columns in itertools.product(range(len(devices) + 1), repeat=len(devices)):
-        for flips in itertools.product((0, 1), repeat=len(devices)):
-            figures = counted(devices, ports, columns, flips)
-            if figures is None:
-                continue
-            legal += 1
-            if best is None or figures < best:
-                best = figures
-    assert best is not None, "no legal placement inside the bound"
-    return best, legal
+    found = legal_placements(devices, ports)
+    assert found, "no legal placement inside the bound"
+    return min(tuple(figures[stage] for stage in STAGES) for figures, _, _ in found), len(found)
 
 
 def stage_values(result: dict) -> tuple[int, int, int, int]:
@@ -174,29 +137,28 @@ def test_a_small_netlist_orders_to_the_least_objective_of_every_placement(case, 
     assert stage_values(result) == figures
     assert result["bound"] == result["objective"]
 
-    # Count the solver's own placement with this test's counter
+    # Count the solver's own placement with the enumeration's counter
     placed = {item["name"]: item for item in result["fingers"]}
     assert sorted(placed) == sorted(f"{d.name}.1" for d in devices)
     columns = tuple(placed[f"{d.name}.1"]["column"] for d in devices)
     flips = tuple(placed[f"{d.name}.1"]["flip"] for d in devices)
     mine = counted(devices, ports, columns, flips)
     assert mine is not None, f"the solver's placement is illegal: {result['fingers']}"
-    assert mine == stage_values(result)
-    assert result["figures"] == {"sites": 2 * mine[0] + 2, "columns": mine[0], "wirelength": mine[1],
-                                 "breaks": mine[2], "tracks": mine[3]}
+    assert tuple(mine[stage] for stage in STAGES) == stage_values(result)
+    assert result["figures"] == {"sites": 2 * mine["columns"] + 2, **mine}
 
 
 def test_the_counter_refuses_unlike_neighbours_and_counts_a_crossing():
-    # Check this test's own counter on the NAND2's series pair, by hand
+    # Check the enumeration's counter on the NAND2's series pair, by hand
     sub = spice.read(CASES / "small" / "nand2_a.spice")
     devices = sub.devices                  # XN1 Y A x, XN2 x B VSS, XP1 Y A VDD, XP2 Y B VDD
     ports = ["A", "B", "Y"]
     # Refuse XN1 unflipped, whose Y faces the x of XN2
     assert counted(devices, ports, (0, 1, 0, 1), (0, 1, 0, 0)) is None
     # Share x between the NMOS and VDD between the PMOS, so Y runs from slot 0 to slot 4
-    assert counted(devices, ports, (0, 1, 0, 1), (1, 1, 1, 0)) == (2, 4, 0, 1)
+    assert counted(devices, ports, (0, 1, 0, 1), (1, 1, 1, 0)) == dict(zip(STAGES, (2, 4, 0, 1)))
     # Part both pairs by a column: one break a band, x runs 0 to 6 and Y 2 to 6, both crossing slots 2 to 6
-    assert counted(devices, ports, (0, 2, 0, 2), (0, 0, 0, 0)) == (3, 10, 2, 2)
+    assert counted(devices, ports, (0, 2, 0, 2), (0, 0, 0, 0)) == dict(zip(STAGES, (3, 10, 2, 2)))
 
 
 # Past the widest cell -------------------------------------------------------------------------------

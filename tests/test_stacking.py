@@ -5,7 +5,7 @@ import dataclasses
 
 import pytest
 
-from idle_swing import ROOT, rules as rule_table, spice, template
+from idle_swing import ROOT, spice
 from idle_swing.draw import build
 from idle_swing.order import cell as cell_order, maze, place
 from idle_swing.order.grid import Grid, island_spacing
@@ -14,16 +14,6 @@ from idle_swing.order.problem import Finger, OrderError, Problem, from_subckt, p
 CASES = ROOT / "tests" / "cases" / "order"
 # Widest finger over the island, Activ from island_n_lo = 1.71 um to n_hi = 2.62 um
 OVER_ISLAND_UM = 0.91
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
-
-
-@pytest.fixture(scope="module")
-def row(rules):
-    return template.derive(rules)
 
 
 def problem_of(row, folder: str, name: str) -> Problem:

@@ -1,69 +1,20 @@
 """Weighted wire length and stage order tests."""
 from __future__ import annotations
 
-import itertools
 import json
 
 import pytest
 
-from idle_swing import ROOT, rules as rule_table, spice, template
+from idle_swing import ROOT, spice
 from idle_swing.draw import build
 from idle_swing.net_weights import NetWeights
 from idle_swing.order import cell as cell_order, maze, place, wiring
 from idle_swing.order.grid import Grid, island_spacing
 from idle_swing.order.problem import OrderError, from_subckt, placed
-from placements import SUPPLIES, counts, ends
+from placements import SUPPLIES, counted, legal_placements, span
 
 CASES = ROOT / "tests" / "cases" / "order"
 STAGES = ("columns", "wirelength", "breaks", "tracks")
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
-
-
-@pytest.fixture(scope="module")
-def row(rules):
-    return template.derive(rules)
-
-
-def counted(devices, ports, columns, flips, weights=None) -> dict | None:
-    """Figures of one placement of one-finger devices in the NMOS and PMOS bands, or None when illegal."""
-    # Refuse two fingers of a band in a column, N and P of different gates in a column, and unlike neighbours
-    for i, j in itertools.permutations(range(len(devices)), 2):
-        a, b = devices[i], devices[j]
-        if a.kind == b.kind:
-            if columns[i] == columns[j]:
-                return None
-            if columns[j] == columns[i] + 1 and ends(a, flips[i])[1] != ends(b, flips[j])[0]:
-                return None
-        elif columns[i] == columns[j] and a.g != b.g:
-            return None
-    breaks, length, tracks = counts(devices, [d.kind for d in devices], ports, columns, flips, weights)
-    return {"columns": max(columns) + 1, "wirelength": length, "breaks": breaks, "tracks": tracks}
-
-
-def placements(devices, ports, weights=None) -> list[tuple[dict, tuple, tuple]]:
-    """(figures, columns, flips) of every legal placement in columns 0 to len(devices)."""
-    found = []
-    for columns in itertools.product(range(len(devices) + 1), repeat=len(devices)):
-        for flips in itertools.product((0, 1), repeat=len(devices)):
-            figures = counted(devices, ports, columns, flips, weights)
-            if figures is not None:
-                found.append((figures, columns, flips))
-    return found
-
-
-def span(devices, columns, flips, net: str) -> int:
-    """A net's span in slots: gate 2c + 1, contacts 2c and 2c + 2."""
-    slots = []
-    for d, c, f in zip(devices, columns, flips):
-        left, right = ends(d, f)
-        slots += [2 * c] if left == net else []
-        slots += [2 * c + 1] if d.g == net else []
-        slots += [2 * c + 2] if right == net else []
-    return max(slots) - min(slots)
 
 
 def solved(devices, result) -> tuple[tuple, tuple]:
@@ -87,7 +38,7 @@ def test_the_heavier_net_takes_the_short_span(row, heavy, light):
     # Hand check: 3 fingers of gate B in 2 columns, the NMOS under one PMOS; the net of that PMOS shares
     # its contact slot with the NMOS, span 0, the other PMOS's net reaches past the abutted VDD, span 2;
     # B spans gate slots 1 to 3. Wire length 2 + 5 x 0 + 1 x 2 = 4.
-    found = placements(devices, ports, weights)
+    found = legal_placements(devices, ports, weights)
     least = min(tuple(f[s] for s in STAGES) for f, _, _ in found)
     best = [(c, f) for figures, c, f in found if tuple(figures[s] for s in STAGES) == least]
     assert least == (2, 4, 0, 2)
@@ -134,7 +85,7 @@ def test_wire_length_comes_before_breaks(row):
     # band for 0 breaks at wire length 5, where wire length first gives 3 at 1 break.
     sub = spice.read(CASES / "stage_order" / "short_or_abutted.spice")
     devices, ports = sub.devices, [p for p in sub.ports if p not in SUPPLIES]
-    found = placements(devices, ports)
+    found = legal_placements(devices, ports)
     in_order = min(tuple(f[s] for s in STAGES) for f, _, _ in found)
     swapped = min((f["columns"], f["breaks"], f["wirelength"], f["tracks"]) for f, _, _ in found)
     print(f"\nstages: {len(found)} legal placements; wire length first {in_order}, breaks first "

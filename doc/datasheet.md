@@ -24,6 +24,12 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 
 | run | what was run |
 |---|---|
+| R7 | `bash .ci/run` as in R6, with NMOS stacked over the island and the weighted wire length in the order |
+| S5 | `signoff run signoff/idle_swing.toml --only drc,lvs,pex,abutment,lef,original,spec` on the layouts of commit `ba79282`, built by `make order cells lef` before the commit |
+| S6 | the `pex` and `spec` checks of S5 on a scratch copy of commit `ba79282` whose `place.stack_fault` also refuses an island contact under another net's contact |
+| S7 | `idle_swing.order.place.solve` of `ifsb_x1` alone in one process, with the solver and weights of commit `ba79282`, each stage timed |
+| W1 | `python -m idle_swing.net_weights CELL` for both converters, on their layouts of commit `4757170` extracted by `signoff extract` |
+| K1 | `make kit-extract`, then `signoff run signoff/kit_levelup.toml --only pex` and `python -m idle_swing.compare --kit-netlist build/extracted/kit/sg13g2_LevelUp.spice`, on commit `ba79282` |
 | R6 | `bash .ci/run` as in R5, with the converters drawn, their VINT island and their well ties |
 | S4 | `idle_swing.order.wiring.solve` on `build/order/ifsi_x1.json` of commit `043766e`, without and then with Metal2 jumpers, with the settings of the order stage |
 | S3 | `signoff run signoff/idle_swing.toml --only spec` on the converters' schematics with M2 in nine fingers of 0.28 µm, before they had a layout (`layout = ""` for both, as in R5) |
@@ -35,7 +41,10 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.4 |
 | U | `make unit` (pytest), with the template's clearance tests and the rule table's test against the kit |
 
-R6 ran on a clean clone of commit `043766e` pinned to two cores, as R1 did. Its verdict was
+R7 ran on a clean clone of commit `ba79282` pinned to two cores, as R1 did. Its verdict was
+`SIGNOFF OPEN`.
+
+R6 ran on a clean clone of commit `043766e` pinned to two cores, as R1 did. Its verdict was also
 `SIGNOFF OPEN`.
 
 R5 ran on a clean clone of commit `5fc0fe0` pinned to two cores, as R1 did. Its verdict was also
@@ -251,20 +260,22 @@ gate with an NMOS and need columns of their own. The four cells without an islan
 `hv_tiehi` and `hv_tielo` now take the mirror of their R6 order, at the same cost, and their Liberty
 figures in 3.2 did not change. `hv_inv_x1` and `hv_buf_x4` are drawn as in R6.
 
-### 2.3 Checks of R6 on the ten cells
+### 2.3 Checks of R7 on the ten cells
 
 | check | result |
 |---|---|
 | drc | clean, 10 of 10 |
 | abutment | clean, 210 junctions in 19 rows |
-| lvs | 10 of 10 match in ports, devices and sizes, with the port order as configured; each converter matches 15 devices |
-| pex | 10 of 10 extracted, C only, wiring 0.24 … 1.86 fF in the one-gate cells and the fillers, 0.60 fF in `hv_tap`, 6.41 fF in `hv_buf_x4`, 30.69 fF in `ifsi_x1` and 26.53 fF in `ifsb_x1` |
+| lvs | 10 of 10 match in ports, devices and sizes, with the port order as configured; each converter matches 15 devices, its split fingers merged |
+| pex | 10 of 10 extracted, C only, wiring 0.24 … 1.87 fF in the one-gate cells and the fillers, 0.60 fF in `hv_tap`, 6.41 fF in `hv_buf_x4`, 20.78 fF in `ifsi_x1` and 20.46 fF in `ifsb_x1` |
 | lef | size, site, pins and cover pass for 10 of 10 |
 | original | 6 of 6 cells with devices differ from all 168 kit cells (cells with no device are not compared) |
 | logic | `hv_inv_x1`, `hv_buf_x4`, `hv_tiehi` and `hv_tielo` agree with their Verilog and Liberty at both corners, the converters' extracted netlists agree with their Verilog models, and the rails bench stands in for the tap and the fillers |
 | rebuilt | the committed LEF, Liberty and Verilog views and the order report equal the rebuilt ones |
 | faults | all three planted faults are caught: `m11_open` and `ifsb_inner_cut` by `lvs` of `ifsb_x1`, and `vint_vext_swapped` by the output-error row of `ifsb_x1` after extraction |
 | spec | `hv_tap_ileak`, `hv_fill_1_ileak`, `hv_fill_2_ileak` and `hv_fill_4_ileak` read 0 nA at both corners, against a limit of 0.001 nA; the converters' rows are in 5.2 |
+
+R7 gave the same converter figures as S5, to every digit that `signoff` reports.
 
 The two faults of the drawer each patch a copy of `idle_swing/draw/devices.py`, and `make cells` draws
 the library again from the committed orders. `m11_open` leaves the gate of M11 with no contact and no

@@ -2,12 +2,13 @@
 
 ## Run
 
-The figures come from run R6 of the datasheet, one run of `taskset -c 2,3 bash .ci/run` with HOME
-unset, on a clean clone (`git clone . /tmp/ci17a`) of commit `043766e`. That commit holds ten cells,
-the two converters among them with their VINT island, the order solver that places and wires them,
-the Liberty views of the four cells with logic, the K_r tool, the converters' benches, and the routed
-block, and `.ci/run` calls `make -j2 test`. Each line of the table is what `.ci/stage` printed for one
-stage. CPU time is the user plus system time of the stage and all its children.
+The figures come from run R7 of the datasheet, one run of `taskset -c 2,3 bash .ci/run` with HOME
+unset, on a clean clone (`git clone . /tmp/ci24a`) of commit `ba79282`. That commit holds ten cells,
+the two converters among them with NMOS stacked over their VINT island, the order solver with its
+weighted wire length, the Liberty views of the four cells with logic, the K_r tool, the converters'
+benches, and the routed block, and `.ci/run` calls `make -j2 test`. Each line of the table is what
+`.ci/stage` printed for one stage. CPU time is the user plus system time of the stage and all its
+children.
 
 The budget column splits the project's CI budget of 100 core-minutes by stage.
 
@@ -16,29 +17,28 @@ The budget column splits the project's CI budget of 100 core-minutes by stage.
 | stage | what it runs | wall (s) | CPU (s) | CPU (core-min) | budget (core-min) |
 |---|---|---|---|---|---|
 | tools | checks that signoff, ngspice, OpenROAD, OpenSTA, Magic, Netgen, KLayout, Yosys, the kit and the flow scripts are present | 0.0 | 0.0 | 0.00 | (install) |
-| install | `make venv`, a fresh venv with the pinned packages from PyPI | 49.1 | 48.3 | 0.81 | 3 |
-| order | `make -j order`, the order and wiring solves of the 6 cells with logic and the order report | 102.9 | 171.3 | 2.86 | (cells) |
-| cells | `make cells lef`, 10 GDS and 11 LEF with one Python process for each file | 14.9 | 28.8 | 0.48 | 4 |
-| characterise | `make -j2 lib verilog`, extraction, 8 cell and corner runs, 2 Liberty files and the Verilog models | 111.8 | 178.9 | 2.98 | 27 |
-| kr | `make kr figures`, the K_r table with 4 ngspice runs, its plot and the converters' schematic figures | 10.5 | 13.3 | 0.22 | 1 |
-| compare | `make compare`, 6 bench runs of the converters and the kit's level shifter | 100.8 | 190.6 | 3.18 | 4 |
-| block | `make block`, the flow from synthesis to the merged GDS of `hv_block` and its report | 50.1 | 50.9 | 0.85 | 10 |
-| unit | `pytest -q tests` (861 tests) | 253.6 | 297.7 | 4.96 | 4 |
-| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches on their extracted netlists and three planted faults | 602.7 | 1146.9 | 19.12 | 30 |
-| **total** | | **1296.4** | **2126.7** | **35.45** | 100 |
+| install | `make venv`, a fresh venv with the pinned packages from PyPI | 41.3 | 40.2 | 0.67 | 3 |
+| order | `make -j order`, the order and wiring solves of the 6 cells with logic and the order report | 175.2 | 314.9 | 5.25 | (cells) |
+| cells | `make cells lef`, 10 GDS and 11 LEF with one Python process for each file | 12.9 | 24.0 | 0.40 | 4 |
+| characterise | `make -j2 lib verilog`, extraction, 8 cell and corner runs, 2 Liberty files and the Verilog models | 104.9 | 171.2 | 2.85 | 27 |
+| kr | `make kr figures`, the K_r table with 4 ngspice runs, its plot and the converters' schematic figures | 9.7 | 12.3 | 0.21 | 1 |
+| compare | `make compare`, 6 bench runs of the converters and the kit's level shifter | 105.3 | 207.0 | 3.45 | 4 |
+| block | `make block`, the flow from synthesis to the merged GDS of `hv_block` and its report | 55.2 | 54.4 | 0.91 | 10 |
+| unit | `pytest -q tests` (983 tests) | 466.2 | 517.9 | 8.63 | 4 |
+| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches on their extracted netlists and three planted faults | 706.7 | 1334.4 | 22.24 | 30 |
+| **total** | | **1676.7** | **2676.3** | **44.61** | 100 |
 
-The order stage shares the cells stage's budget, and the two stay within it at 3.34 core-minutes.
-Nearly all of the order stage goes to the two converters, whose break stage runs to the conflict limit.
-In a separate run on the same machine, `python -m idle_swing.cli order ifsi_x1` took 59.9 s of CPU and
-`python -m idle_swing.cli order ifsb_x1` 55.9 s, each timed with `/usr/bin/time`. The result of
-`ifsi_x1` was byte-equal to the build's. Routed again from their orders in one more process, the
-net-by-net wiring took 14.8 s of CPU for `ifsi_x1`, which routed only with its fourth set of pin places,
-and 0.5 s for `ifsb_x1`.
+The order stage shares the cells stage's budget, and the two take 5.65 core-minutes against it, which
+stands in `signoff/pending`. Nearly all of the order stage goes to the two converters, whose width and
+break stages run to the conflict limit of 20,000 conflicts a stage, and the two solve side by side. In
+run S7 on the same machine, the order of `ifsb_x1` took 121.2 s of CPU, of which the width
+stage took 18.1 s, the wire-length stage 46.2 s, the break stage 49.0 s and the track stage 7.8 s.
 
-The unit stage takes 4.96 core-minutes, over its budget of 4. Its order tests solve `hv_buf_x4` afresh
-several times, in fresh processes, to hold the solver to the same bytes. They do not solve the
-converters afresh, which would add about two more core-minutes; `tests/test_island.py` reads the
-converters' results from the build and routes `ifsi_x1` again from its order.
+The unit stage takes 8.63 core-minutes, over its budget of 4, which also stands in `signoff/pending`.
+Its order tests solve `hv_buf_x4` afresh several times, in fresh processes, to hold the solver to the
+same bytes, and the tests of the net weights, the stacking and the kit's wrapper run ngspice and the
+router. They do not solve the converters afresh; `tests/test_island.py` reads the converters' results
+from the build and routes both again from their orders.
 
 The flow runs one step at a time, because its own make runs with `-j1`.
 
