@@ -92,7 +92,8 @@ $(MODELS) &: build/lib/idle_swing_$(TYPICAL).lib $(wildcard cells/*.v) $(VERILOG
 
 # Size the converters' first two stages from DC sweeps of the kit's devices
 SIZING := $(wildcard idle_swing/sizing/*.py) idle_swing/sizing/kr.toml idle_swing/char/ngspice.py \
-	idle_swing/char/waveform.py idle_swing/char/corners.py signoff/idle_swing.limits.toml
+	idle_swing/char/waveform.py idle_swing/char/corners.py signoff/idle_swing.limits.toml idle_swing/spice.py \
+	cells/ifsi_x1.spice cells/ifsb_x1.spice cells/isi_basic_x1.spice cells/isi_acc_x1.spice
 kr: build/kr/kr.md
 build/kr/kr.md build/kr/kr.png &: $(SIZING) | $(VENV_STAMP)
 	$(PYTHON) -m idle_swing.cli kr --out build/kr

@@ -17,11 +17,11 @@ from idle_swing.draw import build
 
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases" / "cells"
-TEN = ["hv_buf_x4", "hv_fill_1", "hv_fill_2", "hv_fill_4", "hv_inv_x1", "hv_tap", "hv_tiehi", "hv_tielo",
-       "ifsb_x1", "ifsi_x1"]
-LOGIC = ["hv_buf_x4", "hv_inv_x1", "hv_tiehi", "hv_tielo", "ifsb_x1", "ifsi_x1"]
+DRAWN = ["hv_buf_x4", "hv_fill_1", "hv_fill_2", "hv_fill_4", "hv_inv_x1", "hv_tap", "hv_tiehi", "hv_tielo",
+         "ifsb_x1", "ifsi_x1", "isi_acc_x1", "isi_basic_x1"]
+LOGIC = ["hv_buf_x4", "hv_inv_x1", "hv_tiehi", "hv_tielo", "ifsb_x1", "ifsi_x1", "isi_acc_x1", "isi_basic_x1"]
 SUPPLIES = ("VDD", "VINT", "VSS")
-BUDGET_S = 10.0            # seconds for the ten cells drawn from their orders in a fresh process
+BUDGET_S = 10.0            # seconds for the twelve cells drawn from their orders in a fresh process
 
 # Row template in database units (1 nm)
 SITE_W, HTEN = 480, 5880
@@ -54,7 +54,7 @@ def files_under(folder: Path) -> set[str]:
 
 
 def test_the_library_draws_these_ten_cells():
-    assert cli.drawn_cells(CELLS) == TEN
+    assert cli.drawn_cells(CELLS) == DRAWN
 
 
 # Bad inputs ---------------------------------------------------------------------------------------
@@ -69,7 +69,7 @@ BAD = {
                       [f"{CASES / 'unknown_model' / 'hv_inv_x1.spice'}:4:", "unknown device model 'nokit_nmos'"]),
     "missing_supply": (["hv_inv_x1", "--folder", CASES / "missing_supply"],
                        ["hv_inv_x1: the schematic lacks the supply ports VINT\n"]),
-    # Configuration cases name no cell, so all ten are refused
+    # Configuration cases name no cell, so all twelve are refused
     "nokit": (["--config", ROOT / "tests" / "cases" / "nokit.toml"],
               ["names the kit 'nokit'", "drawn for ihp-sg13g2 only"]),
     "nokit_include": (["--config", CASES / "nokit_include.toml"],
@@ -104,8 +104,8 @@ def test_bad_input_fails_with_a_message_and_writes_nothing(case, tmp_path):
     for fragment in said:
         assert fragment in result.stderr, result.stderr
     if case.startswith("nokit"):
-        assert result.stderr.count("cells: error:") == len(TEN)
-        assert f"cells: 0 of {len(TEN)} drawn" in result.stdout
+        assert result.stderr.count("cells: error:") == len(DRAWN)
+        assert f"cells: 0 of {len(DRAWN)} drawn" in result.stdout
     assert not (tmp_path / "build").exists()
     assert files_under(tmp_path) == set()
 
@@ -129,7 +129,7 @@ def test_bad_input_adds_no_file_to_an_existing_folder(case, tmp_path, capsys):
 def drawn(tmp_path_factory, orders) -> Path:
     """Ten cells drawn in this process, the logic cells from the build's orders."""
     out = tmp_path_factory.mktemp("drawn")
-    for cell in TEN:
+    for cell in DRAWN:
         print(f"cells: drawing {cell}")
         build.build(cell, out, orders=orders)
     return out
@@ -174,12 +174,12 @@ def test_a_lower_case_supply_port_draws_as_the_cell(drawn, tmp_path):
 
 def test_drawing_twice_gives_the_same_bytes(drawn, orders, tmp_path):
     again = tmp_path / "again"
-    for cell in TEN:
+    for cell in DRAWN:
         print(f"cells: drawing {cell} again")
         build.build(cell, again, orders=orders)
-    assert sorted(p.name for p in drawn.iterdir()) == [f"{c}.gds" for c in TEN]
-    assert sorted(p.name for p in again.iterdir()) == [f"{c}.gds" for c in TEN]
-    for cell in TEN:
+    assert sorted(p.name for p in drawn.iterdir()) == [f"{c}.gds" for c in DRAWN]
+    assert sorted(p.name for p in again.iterdir()) == [f"{c}.gds" for c in DRAWN]
+    for cell in DRAWN:
         first = (drawn / f"{cell}.gds").read_bytes()
         assert len(first) > 0
         assert first == (again / f"{cell}.gds").read_bytes(), cell
@@ -187,8 +187,8 @@ def test_drawing_twice_gives_the_same_bytes(drawn, orders, tmp_path):
 
 def test_a_fresh_process_gives_the_same_bytes(drawn, fresh):
     folder, _ = fresh
-    assert sorted(p.name for p in folder.iterdir()) == [f"{c}.gds" for c in TEN]
-    for cell in TEN:
+    assert sorted(p.name for p in folder.iterdir()) == [f"{c}.gds" for c in DRAWN]
+    for cell in DRAWN:
         assert (folder / f"{cell}.gds").read_bytes() == (drawn / f"{cell}.gds").read_bytes(), cell
 
 
@@ -248,7 +248,7 @@ def gds(drawn):
     return get
 
 
-@pytest.mark.parametrize("cell", TEN)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_one_top_cell_and_its_outline(gds, sites_of, cell):
     layout, top = gds(cell)
     assert layout.dbu == pytest.approx(0.001)
@@ -260,7 +260,7 @@ def test_one_top_cell_and_its_outline(gds, sites_of, cell):
     assert boundary.bbox() == db.Box(0, 0, width, HTEN)
 
 
-@pytest.mark.parametrize("cell", TEN)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_supply_labels_inside_their_rails(gds, sites_of, cell):
     layout, top = gds(cell)
     width = sites_of(cell) * SITE_W
@@ -282,7 +282,7 @@ def test_supply_labels_inside_their_rails(gds, sites_of, cell):
     assert sorted(n for n, _ in texts(layout, top, L_M2_TEXT)) == ["VINT"]
 
 
-@pytest.mark.parametrize("cell", TEN)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_each_signal_port_labelled_once_on_metal1(gds, cell):
     layout, top = gds(cell)
     ports = spice.read(CELLS / f"{cell}.spice", cell).ports
@@ -296,7 +296,7 @@ def test_each_signal_port_labelled_once_on_metal1(gds, cell):
         assert holding(pin, points[0]) and holding(metal, points[0]), signal
 
 
-@pytest.mark.parametrize("cell", TEN)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_every_shape_on_the_5nm_grid(gds, cell):
     layout, top = gds(cell)
     counted = 0
@@ -315,7 +315,7 @@ def test_every_shape_on_the_5nm_grid(gds, cell):
     assert counted > 0
 
 
-@pytest.mark.parametrize("cell", TEN)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_thick_oxide_and_digibnd_cover_the_outline_plus_half_a_micron(gds, sites_of, cell):
     layout, top = gds(cell)
     width = sites_of(cell) * SITE_W

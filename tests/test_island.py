@@ -425,3 +425,34 @@ def test_a_pin_set_that_cuts_a_net_off_gives_way_to_the_next(orders, rules, row,
     assert routed["status"] == "FEASIBLE"
     assert {net: w.get("pin") for net, w in routed["nets"].items() if w.get("pin")} != \
            {net: w.get("pin") for net, w in result["wiring"]["nets"].items() if w.get("pin")}
+
+
+# A gate on VINT -------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", ["isi_basic_x1", "isi_acc_x1"])
+def test_a_gate_on_vint_is_wired_to_a_vint_strap_of_the_island(rules, row, cell):
+    path = ROOT / "build" / "order" / f"{cell}.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make first")
+    result = json.loads(path.read_text())
+    sub = build.supplies_respelled(spice.read(ROOT / "cells" / f"{cell}.spice", cell))
+    gated = sorted(d.name for d in sub.devices if d.g == "VINT")
+    print(f"\nisland: {cell} has its gates on VINT in {', '.join(gated)}")
+    assert gated
+
+    # Find each VINT gate's column contacted or barred, and VINT joined to an island VINT strap
+    vint = result["wiring"]["nets"]["VINT"]
+    contacted = set(vint.get("contacts", [])) | {c for pair in vint.get("bars", []) for c in pair}
+    for device in gated:
+        columns = {item["column"] for item in result["order"]["fingers"] if item["device"] == device}
+        assert columns <= contacted, (device, columns, vint)
+    grid = Grid(row, rules, result["order"]["figures"]["columns"])
+    problem = placed(from_subckt(sub, row), result["order"])
+    vint_straps = {st.slot for st in grid.straps(problem, result["order"]) if st.net == "VINT" and st.band == "i"}
+    assert {slot for slot, _ in vint.get("strap_rows", [])} & vint_straps, vint
+
+
+def test_a_gate_on_vint_in_a_cell_without_an_island_is_refused(row):
+    sub = build.supplies_respelled(spice.read(CASES / "island" / "vint_gate_no_island.spice"))
+    with pytest.raises(OrderError, match="XM5 has its gate on VINT, which a cell without a VINT island cannot reach"):
+        from_subckt(sub, row)

@@ -5,14 +5,15 @@ import math
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from idle_swing import ROOT
+from idle_swing import ROOT, spice
 from idle_swing.char import corners, ngspice
-from idle_swing.sizing import curve, equations, fit, kr, sweep
+from idle_swing.sizing import curve, equations, fit, kr, report, sweep
 
 CASES = ROOT / "tests" / "cases" / "kr"
 TYPICAL = "typ_1p20V_3p30V_25C"
@@ -271,3 +272,169 @@ def test_the_fit_predicts_a_fresh_operating_point(tmp_path):
     predicted = fitted.law.current(vgs)
     print(f"|V_GS| {vgs} V: ngspice {measured * 1e6:.3f} uA, fit {predicted * 1e6:.3f} uA")
     assert predicted == pytest.approx(measured, rel=0.05)
+
+
+# Second stages as built ---------------------------------------------------------------------------
+
+SCHEMATICS = CASES / "cells"
+
+
+def built_settings(tmp_path: Path, built: str) -> Path:
+    """The tool's settings with `built` as their [built] table."""
+    path = tmp_path / "kr.toml"
+    path.write_text(kr.SETTINGS.read_text().split("[built]")[0] + "[built]\n" + built)
+    return path
+
+
+def test_the_widths_are_read_from_a_schematic():
+    # Count M3's two fingers once and M4's two parallel devices twice
+    widths = kr.second_stage(SCHEMATICS / "wide_x1.spice", "wide_x1")
+    print(f"wide_x1: M3 {widths[0]} um, M4 {widths[1]} um")
+    assert widths == (3.0, 0.8)
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("no_m4_x1", "no_m4_x1 has no device XM4"),
+    ("swapped_x1", "needs M3 an NMOS and M4 a PMOS"),
+    ("long_x1", "XM3 has L = 0.46 um"),
+    ("garbled_x1", "cannot read the parameter 'w='"),
+    ("absent_x1", "no such schematic"),
+], ids=["missing_device", "swapped_polarity", "length_past_the_fit", "garbled", "missing_schematic"])
+def test_a_schematic_without_a_clear_second_stage_fails(cell, message):
+    with pytest.raises(kr.SettingsError, match=message):
+        kr.second_stage(SCHEMATICS / f"{cell}.spice", cell)
+
+
+def test_rivals_built_alike_share_one_stage(tmp_path):
+    path = built_settings(tmp_path, 'converters = ["narrow_x1"]\nrivals = ["wide_x1", "alike_x1"]\n')
+    built = kr.load_settings(path, SCHEMATICS).built
+    print(built)
+    assert built == (kr.Built("converters", ("narrow_x1",), 3.0, 0.3),
+                     kr.Built("rivals", ("wide_x1", "alike_x1"), 3.0, 0.8))
+
+
+def test_rivals_built_apart_keep_their_own_stages(tmp_path):
+    path = built_settings(tmp_path, 'converters = ["alike_x1"]\nrivals = ["narrow_x1", "wide_x1"]\n')
+    built = kr.load_settings(path, SCHEMATICS).built
+    print(built)
+    assert built[1:] == (kr.Built("rivals", ("narrow_x1",), 3.0, 0.3), kr.Built("rivals", ("wide_x1",), 3.0, 0.8))
+
+
+@pytest.mark.parametrize("order", [["wide_x1", "narrow_x1"], ["narrow_x1", "wide_x1"]],
+                         ids=["wide_first", "narrow_first"])
+def test_converters_built_apart_fail(tmp_path, order):
+    path = built_settings(tmp_path, f'converters = ["{order[0]}", "{order[1]}"]\nrivals = ["alike_x1"]\n')
+    with pytest.raises(kr.SettingsError, match="the converters' second stages differ"):
+        kr.load_settings(path, SCHEMATICS)
+
+
+@pytest.mark.parametrize("built, message", [
+    ('converters = ["narrow_x1"]\n', "needs exactly converters and rivals"),
+    ('converters = ["narrow_x1"]\nrivals = "wide_x1"\n', "rivals must list cell names"),
+    ('converters = ["narrow_x1"]\nrivals = []\n', "rivals must list cell names"),
+    ('converters = ["narrow_x1"]\nrivals = ["wide_x1", "narrow_x1"]\n', "names a cell twice"),
+    ('converters = ["narrow_x1"]\nrivals = ["no_m4_x1"]\n', "no_m4_x1 has no device XM4"),
+], ids=["no_rivals", "not_a_list", "empty", "named_twice", "rival_without_m4"])
+def test_a_bad_built_table_fails(tmp_path, built, message):
+    with pytest.raises(kr.SettingsError, match=message):
+        kr.load_settings(built_settings(tmp_path, built), SCHEMATICS)
+
+
+def test_the_settings_read_the_cells_as_built():
+    built = kr.load_settings().built
+    print(built)
+    assert [stage.group for stage in built][0] == "converters"
+    assert sum(stage.group == "converters" for stage in built) == 1
+    for stage in built:
+        for cell in stage.cells:
+            schematic = spice.read(ROOT / "cells" / f"{cell}.spice", cell)
+            assert (schematic.device("XM3").total_w, schematic.device("XM4").total_w) == (stage.wn_um, stage.wp_um)
+
+
+# Sized rows ---------------------------------------------------------------------------------------
+
+# Per micron of width: NMOS 120 uA/V^2 at V_tn 0.48 V, PMOS 40 uA/V^2 at |V_tp| 0.52 V, so V_t 0.50 V
+HAND_BUILT = (kr.Built("converters", ("narrow_x1",), 3.0, 0.3), kr.Built("rivals", ("wide_x1", "alike_x1"), 3.0, 0.8))
+
+
+def hand_settings() -> kr.Settings:
+    return kr.Settings((0.3, 0.9), 0.1, 0.15, 3.6, 0.005, 0.001, (1.08, 1.2), (3.0, 3.3, 3.6),
+                       {"nmos": 1.0, "pmos": 0.3, "island": 2.52}, HAND_BUILT)
+
+
+def hand_fitted(device: sweep.Device) -> kr.Fitted:
+    k_per_um, threshold = (120e-6, 0.48) if device.polarity == "n" else (40e-6, 0.52)
+    return kr.Fitted(device, fit.SquareLaw(k_per_um * device.width_um, threshold, 0.0, 10), (0.8, 1.4))
+
+
+def hand_pair() -> tuple[kr.Fitted, kr.Fitted]:
+    return (hand_fitted(sweep.Device("nmos_330", "n", 1.0, 3.3, 0.0)),
+            hand_fitted(sweep.Device("pmos_330", "p", 0.3, 3.3, 0.0)))
+
+
+def test_a_sized_row_matches_a_hand_calculation():
+    row = kr.size(hand_settings(), TYPICAL, "second", 1.2, 3.3, *hand_pair())
+    print(f"least K_r {row.least_ratio:.4f}, W_n {row.wn_um} um, K_r {row.ratio:.4f}, V_IH {row.predicted.v_ih:.4f} V")
+
+    # Size by hand: least K_r = (((3.3 - 1.0) / (1.05 - 0.50))^2 - 1) / 2 = 8.2438
+    # W_n = 8.2438 x 40 x 0.3 / 120 = 0.824, 0.82 on the grid; K_r = 120 x 0.82 / (40 x 0.3) = 8.20
+    # An inverted width ratio would give W_n 7.42 and K_r 74.2
+    assert row.threshold == pytest.approx(0.50)
+    assert row.least_ratio == pytest.approx(8.2438, abs=1e-4)
+    assert (row.wn_um, row.wp_um) == (0.82, 0.3)
+    assert row.ratio == pytest.approx(8.20)
+
+    # Predict V_IH = 0.50 + 2.3 / sqrt(2 x 8.20 + 1) = 1.0514 V, a little above 1.05 V as the grid rounds W_n down
+    assert row.predicted.v_ih == pytest.approx(1.0514, abs=1e-4)
+    assert not row.refusal
+
+
+def test_a_row_as_built_matches_a_hand_calculation():
+    row = kr.size(hand_settings(), TYPICAL, "second", 1.08, 3.3, *hand_pair())
+    rival = kr.built(row, HAND_BUILT[1])
+    print(f"as built: W_n / W_p {rival.wn_um} / {rival.wp_um} um, K_r {rival.ratio:.4f}, "
+          f"V_IH {rival.predicted.v_ih:.4f} V")
+
+    # Work by hand: K_r = 120 x 3 / (40 x 0.8) = 11.25, V_IH = 0.50 + 2.3 / sqrt(23.5) = 0.9745 V
+    assert (rival.wn_um, rival.wp_um) == (3.0, 0.8)
+    assert rival.ratio == pytest.approx(11.25)
+    assert rival.predicted.v_ih == pytest.approx(0.9745, abs=1e-4)
+    assert rival.least_ratio is None and rival.as_built == HAND_BUILT[1]
+    assert rival.name == "second_108_330_built_wide_x1_alike_x1"
+    assert kr.built(row, HAND_BUILT[0]).name == "second_108_330_built"
+
+
+def test_devices_cover_every_bias():
+    biased = {device.name: device for device in kr.devices(hand_settings())}
+    print(sorted(biased))
+
+    # Count NMOS at five supplies, PMOS at three, PMOS with its source at V_int six times, the island twice
+    assert len(biased) == 16
+    assert biased["pmos_108_330"] == sweep.Device("pmos_108_330", "p", 0.3, 1.08, 2.22)
+    assert biased["island_120"] == sweep.Device("island_120", "p", 2.52, 1.2, 0.0)
+    assert biased["nmos_108"] == sweep.Device("nmos_108", "n", 1.0, 1.08, 0.0)
+
+
+def test_the_stage_rows_give_each_stage_as_built():
+    settings = hand_settings()
+    fitted = {device.name: hand_fitted(device) for device in kr.devices(settings)}
+    rows = kr.stage_rows(settings, TYPICAL, fitted)
+    print("\n".join(f"{row.name}: {row.wn_um} / {row.wp_um} um, K_r {row.ratio:.2f}" for row in rows))
+
+    # Count two first-stage rows, six sized second-stage rows, and three rows for each stage as built
+    assert len(rows) == 14 and len({row.name for row in rows}) == 14
+    rivals = [row for row in rows if row.as_built and row.as_built.group == "rivals"]
+    assert [row.supply for row in rivals] == [3.0, 3.3, 3.6]
+    assert all(row.vint == 1.08 and (row.wn_um, row.wp_um) == (3.0, 0.8) for row in rivals)
+
+
+def test_the_page_names_the_cells_of_each_rival_row():
+    settings = hand_settings()
+    fitted = {device.name: hand_fitted(device) for device in kr.devices(settings)}
+    points = curve.UnityGain(0.6, 1.0, 3.2, 0.1)
+    rows = [replace(row, simulated=points) for row in kr.stage_rows(settings, TYPICAL, fitted)]
+    text = "\n".join(report.rivals(kr.Study(settings, {}, rows, {})))
+    print(text)
+    assert "`wide_x1` and `alike_x1` build M3 and M4 at 3 and 0.8 µm." in text
+    table = [line for line in text.splitlines() if line.startswith("| `")]
+    assert len(table) == 3 and all(line.startswith("| `wide_x1` and `alike_x1` | typ_") for line in table)

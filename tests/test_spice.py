@@ -66,6 +66,28 @@ EXPECTED = {
         "XM12": ("p", "sg13_hv_pmos", "X", "z", "VDD", "VDD", 0.5, 0.45, 1, 1),
         "XM17": ("n", "sg13_hv_nmos", "X", "z", "VSS", "VSS", 0.7, 0.45, 1, 1),
         "XM13": ("n", "sg13_hv_nmos", "X", "z", "VSS", "VSS", 0.3, 0.45, 1, 1),
+    }),    "isi_basic_x1": (["A", "Y", "VDD", "VINT", "VSS"], {
+        "XM1": ("n", "sg13_hv_nmos", "n1", "A", "VSS", "VSS", 4.0, 0.45, 2, 1),
+        "XM2": ("p", "sg13_hv_pmos", "n1", "A", "VINT", "VINT", 2.52, 0.45, 9, 1),
+        "XM3": ("n", "sg13_hv_nmos", "b", "n1", "VSS", "VSS", 3.0, 0.45, 2, 1),
+        "XM4": ("p", "sg13_hv_pmos", "b", "g", "VDD", "VDD", 0.4, 0.45, 1, 1),
+        "XM5": ("n", "sg13_hv_nmos", "g", "VINT", "n1", "VSS", 4.0, 0.45, 2, 1),
+        "XM6": ("p", "sg13_hv_pmos", "g", "b", "VDD", "VDD", 0.3, 0.45, 1, 1),
+        "XM7": ("n", "sg13_hv_nmos", "Y", "b", "VSS", "VSS", 1.0, 0.45, 1, 1),
+        "XM8": ("p", "sg13_hv_pmos", "Y", "b", "VDD", "VDD", 2.0, 0.45, 1, 1),
+    }),
+    "isi_acc_x1": (["A", "Y", "VDD", "VINT", "VSS"], {
+        "XM1": ("n", "sg13_hv_nmos", "n1", "A", "VSS", "VSS", 4.0, 0.45, 2, 1),
+        "XM2": ("p", "sg13_hv_pmos", "n1", "A", "VINT", "VINT", 2.52, 0.45, 9, 1),
+        "XM3": ("n", "sg13_hv_nmos", "b", "n1", "VSS", "VSS", 3.0, 0.45, 2, 1),
+        "XM4": ("p", "sg13_hv_pmos", "b", "g", "VDD", "VDD", 0.4, 0.45, 1, 1),
+        "XM5": ("n", "sg13_hv_nmos", "g", "VINT", "n1", "VSS", 4.0, 0.45, 2, 1),
+        "XM6": ("p", "sg13_hv_pmos", "g", "b", "VDD", "VDD", 0.3, 0.45, 1, 1),
+        "XM9": ("n", "sg13_hv_nmos", "c9", "VINT", "n1", "VSS", 4.0, 0.45, 2, 1),
+        "XM11": ("n", "sg13_hv_nmos", "c9", "c10", "c9", "VSS", 2.86, 0.45, 2, 1),
+        "XM10": ("p", "sg13_hv_pmos", "g", "VSS", "c10", "VDD", 1.6, 0.45, 1, 1),
+        "XM7": ("n", "sg13_hv_nmos", "Y", "b", "VSS", "VSS", 1.0, 0.45, 1, 1),
+        "XM8": ("p", "sg13_hv_pmos", "Y", "b", "VDD", "VDD", 2.0, 0.45, 1, 1),
     }),
 }
 
@@ -74,7 +96,7 @@ def fields(dev: spice.Device) -> tuple:
     return (dev.kind, dev.model, dev.d, dev.g, dev.s, dev.b, dev.w, dev.l, dev.ng, dev.m)
 
 
-def test_the_library_has_these_ten_schematics():
+def test_the_library_has_these_twelve_schematics():
     assert sorted(p.stem for p in CELLS.glob("*.spice")) == sorted(EXPECTED)
 
 

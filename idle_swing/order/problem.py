@@ -108,8 +108,9 @@ def from_subckt(sub: spice.Subckt, t, supplies=("VDD", "VINT", "VSS")) -> Proble
             if rail in (dev.s, dev.d):
                 owner = next(k for k in ("n", "p", "i") if RAILS[k] == rail)
                 raise OrderError(f"{sub.name}: {dev.name} has a terminal on {rail}, the rail of the {BAND_NAMES[owner]}")
-        if dev.g == "VINT":
-            raise OrderError(f"{sub.name}: {dev.name} has its gate on VINT, which no row gate may take")
+        # Take a gate on VINT only where an island's VINT straps give the router a place to reach it
+        if dev.g == "VINT" and not has_island:
+            raise OrderError(f"{sub.name}: {dev.name} has its gate on VINT, which a cell without a VINT island cannot reach")
         if band == "i" and RAILS["i"] not in (dev.s, dev.d):
             raise OrderError(f"{sub.name}: {dev.name} sits in the VINT island with neither terminal on VINT")
         count = dev.ng * dev.m

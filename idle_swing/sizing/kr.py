@@ -1,4 +1,4 @@
-"""K_r study of the converters' first two stages."""
+"""K_r study of the first two stages."""
 from __future__ import annotations
 
 import tomllib
@@ -7,19 +7,31 @@ from pathlib import Path
 
 import numpy as np
 
+from idle_swing import ROOT, spice
 from idle_swing.char import corners as corner_table
 from idle_swing.char.corners import Corner
 from idle_swing.sizing import curve, equations, fit, sweep
 
 SETTINGS = Path(__file__).with_name("kr.toml")
+CELLS = ROOT / "cells"
 KEYS = {"window", "threshold_current_ua", "margin", "sweep_top", "device_step", "curve_step", "vint", "vext", "width",
         "built"}
 WIDTHS = {"nmos", "pmos", "island"}
+CONVERTERS, RIVALS = "converters", "rivals"
 GRID_UM = 0.01
 
 
 class SettingsError(ValueError):
     """A settings file that is missing, garbled or incomplete."""
+
+
+@dataclass(frozen=True)
+class Built:
+    """A second stage as built: its group, the cells that build it alike, and M3 and M4 widths, um."""
+    group: str
+    cells: tuple[str, ...]
+    wn_um: float
+    wp_um: float
 
 
 @dataclass(frozen=True)
@@ -33,11 +45,63 @@ class Settings:
     vint: tuple[float, ...]
     vext: tuple[float, ...]
     width: dict[str, float]
-    built: tuple[float, float]
+    built: tuple[Built, ...]    # the converters first, then the rivals
 
 
-def load_settings(path: Path = SETTINGS) -> Settings:
-    """Read the tool's settings; an unknown or missing key fails."""
+def second_stage(path: Path, cell: str) -> tuple[float, float]:
+    """Widths of M3 and M4 in a cell's schematic, all fingers together, um.
+
+    A missing schematic or device, a device of the wrong polarity and a length other than the fitted
+    one each fail.
+    """
+    try:
+        sub = spice.read(path, cell)
+        nmos, pmos = sub.device("XM3"), sub.device("XM4")
+    except spice.SchematicError as error:
+        raise SettingsError(str(error)) from None
+    if nmos.kind != "n" or pmos.kind != "p":
+        raise SettingsError(f"{path}: {cell} needs M3 an NMOS and M4 a PMOS, not {nmos.model} and {pmos.model}")
+    for device in (nmos, pmos):
+        if device.l != sweep.LENGTH_UM:
+            raise SettingsError(f"{path}: {cell} {device.name} has L = {device.l:g} um; the fits hold at "
+                                f"{sweep.LENGTH_UM:g} um only")
+    return nmos.total_w, pmos.total_w
+
+
+def built_stages(groups: dict, cells: Path, where: Path) -> tuple[Built, ...]:
+    """Second stages as built, read from the schematics; cells of a group with equal widths share one.
+
+    The converters must share one, as the table gives them as one.
+    """
+    if set(groups) != {CONVERTERS, RIVALS}:
+        raise SettingsError(f"{where}: [built] needs exactly {CONVERTERS} and {RIVALS}")
+    for group in (CONVERTERS, RIVALS):
+        names = groups[group]
+        if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+            raise SettingsError(f"{where}: [built] {group} must list cell names")
+    named = groups[CONVERTERS] + groups[RIVALS]
+    if len(set(named)) != len(named):
+        raise SettingsError(f"{where}: [built] names a cell twice")
+
+    # Group each kind's cells by their widths, in the order listed
+    out = []
+    for group in (CONVERTERS, RIVALS):
+        alike: dict[tuple[float, float], list[str]] = {}
+        for name in groups[group]:
+            alike.setdefault(second_stage(cells / f"{name}.spice", name), []).append(name)
+        out += [Built(group, tuple(names), wn, wp) for (wn, wp), names in alike.items()]
+    if sum(stage.group == CONVERTERS for stage in out) != 1:
+        found = ", ".join(f"{' and '.join(stage.cells)} {stage.wn_um:g} / {stage.wp_um:g}"
+                          for stage in out if stage.group == CONVERTERS)
+        raise SettingsError(f"the converters' second stages differ ({found} um); the table gives them as one")
+    return tuple(out)
+
+
+def load_settings(path: Path = SETTINGS, cells: Path = CELLS) -> Settings:
+    """Read the tool's settings and the widths as built from the schematics in `cells`.
+
+    An unknown or missing key fails, and so does a schematic that cannot give M3 and M4.
+    """
     if not path.is_file():
         raise SettingsError(f"{path}: no settings file")
     try:
@@ -48,14 +112,12 @@ def load_settings(path: Path = SETTINGS) -> Settings:
         raise SettingsError(f"{path}: keys {sorted(set(data) ^ KEYS)} missing or unknown")
     if set(data["width"]) != WIDTHS:
         raise SettingsError(f"{path}: [width] needs exactly {sorted(WIDTHS)}")
-    if set(data["built"]) != {"second"} or len(data["built"]["second"]) != 2:
-        raise SettingsError(f"{path}: [built] needs second = [W_n, W_p]")
     low, high = data["window"]
     return Settings((float(low), float(high)), float(data["threshold_current_ua"]), float(data["margin"]),
                     float(data["sweep_top"]), float(data["device_step"]), float(data["curve_step"]),
                     tuple(map(float, data["vint"])), tuple(map(float, data["vext"])),
                     {key: float(value) for key, value in data["width"].items()},
-                    tuple(float(value) for value in data["built"]["second"]))
+                    built_stages(data["built"], cells, path))
 
 
 def _mv(volts: float) -> str:
@@ -122,7 +184,7 @@ class Row:
     ratio: float
     predicted: equations.Transition | None
     simulated: curve.UnityGain | None = None
-    as_built: bool = False
+    as_built: Built | None = None
 
     @property
     def threshold(self) -> float:
@@ -130,7 +192,10 @@ class Row:
 
     @property
     def name(self) -> str:
-        return f"{self.stage}_{_mv(self.vint)}_{_mv(self.supply)}" + ("_built" if self.as_built else "")
+        suffix = "_built" if self.as_built else ""
+        if self.as_built and self.as_built.group == RIVALS:
+            suffix += "_" + "_".join(self.as_built.cells)
+        return f"{self.stage}_{_mv(self.vint)}_{_mv(self.supply)}{suffix}"
 
 
 def size(settings: Settings, corner: str, stage: str, vint: float, supply: float, nmos: Fitted,
@@ -161,9 +226,9 @@ def size(settings: Settings, corner: str, stage: str, vint: float, supply: float
     return Row(corner, stage, vint, supply, nmos, pmos, least, refusal, round(wn, 3), wp, ratio, predicted)
 
 
-def built(settings: Settings, row: Row) -> Row:
+def built(row: Row, stage: Built) -> Row:
     """The same stage at its widths as built, predicted at the ratio those widths give."""
-    wn, wp = settings.built
+    wn, wp = stage.wn_um, stage.wp_um
     ratio = row.nmos.k_per_um * wn / (row.pmos.k_per_um * wp)
     predicted, refusal = None, ""
     try:
@@ -171,20 +236,21 @@ def built(settings: Settings, row: Row) -> Row:
     except equations.RangeError as error:
         refusal = str(error)
     return Row(row.corner, row.stage, row.vint, row.supply, row.nmos, row.pmos, None, refusal, wn, wp, ratio,
-               predicted, as_built=True)
+               predicted, as_built=stage)
 
 
 def stage_rows(settings: Settings, corner: str, fitted: dict[str, Fitted]) -> list[Row]:
     """The first stage at V_int, and the second stage from V_int to V_ext, sized and as built.
 
-    The stage as built does not depend on V_int, so it is given once, at the lowest V_int.
+    The stage as built does not depend on V_int, so it is given once, at the lowest V_int, for the
+    converters and then for the rivals.
     """
     rows = [size(settings, corner, "first", vi, vi, fitted[f"nmos_{_mv(vi)}"], fitted[f"island_{_mv(vi)}"])
             for vi in settings.vint]
     second = [size(settings, corner, "second", vi, ve, fitted[f"nmos_{_mv(ve)}"], fitted[f"pmos_{_mv(ve)}"])
               for vi in settings.vint for ve in settings.vext]
     lowest = min(settings.vint)
-    return rows + second + [built(settings, row) for row in second if row.vint == lowest]
+    return rows + second + [built(row, stage) for stage in settings.built for row in second if row.vint == lowest]
 
 
 # Study --------------------------------------------------------------------------------------------
@@ -197,8 +263,12 @@ class Study:
     curves: dict[str, dict[str, tuple[np.ndarray, np.ndarray]]]   # by corner, then row
 
 
+def _rival(row: Row) -> bool:
+    return row.as_built is not None and row.as_built.group == RIVALS
+
+
 def run(settings: Settings, folder: Path, corners: list[Corner] | None = None) -> Study:
-    """Sweep, fit, size and simulate at each corner, two ngspice runs a corner."""
+    """Sweep, fit, size and simulate at each corner, three ngspice runs a corner."""
     corners = corners if corners is not None else list(corner_table.load().values())
     biased = devices(settings)
     fitted, rows, curves = {}, [], {}
@@ -209,11 +279,15 @@ def run(settings: Settings, folder: Path, corners: list[Corner] | None = None) -
         fitted[corner.name] = fit_devices(settings, swept, biased)
         corner_rows = stage_rows(settings, corner.name, fitted[corner.name])
 
-        # Simulate each sized stage's transfer curve
-        print(f"kr: {corner.name}: simulating {len(corner_rows)} stages", flush=True)
-        stages = [sweep.Stage(row.name, row.supply, row.wn_um, row.wp_um) for row in corner_rows]
-        traced = sweep.sweep_stages(corner, stages, settings.sweep_top, settings.curve_step,
-                                    folder / corner.name / "stages")
+        # Simulate each stage's transfer curve
+        # Run the rivals in a deck of their own; stages in one deck shift each other's curves by up to 0.2 mV
+        traced = {}
+        for run_name, group in (("stages", [row for row in corner_rows if not _rival(row)]),
+                                ("rivals", [row for row in corner_rows if _rival(row)])):
+            print(f"kr: {corner.name}: simulating {len(group)} stages ({run_name})", flush=True)
+            stages = [sweep.Stage(row.name, row.supply, row.wn_um, row.wp_um) for row in group]
+            traced.update(sweep.sweep_stages(corner, stages, settings.sweep_top, settings.curve_step,
+                                             folder / corner.name / run_name))
         curves[corner.name] = traced
         for row in corner_rows:
             vin, vout = traced[row.name]

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from idle_swing.sizing.kr import Fitted, Row, Study
+from idle_swing.sizing.kr import CONVERTERS, RIVALS, Fitted, Row, Study
 
 GENERATOR = "`make kr` (`python -m idle_swing.cli kr`)"
 STAGES = {
@@ -44,12 +44,19 @@ def parameters(study: Study) -> list[str]:
     return lines
 
 
-def stage_table(rows: list[Row]) -> list[str]:
-    """Prediction beside simulation for one stage."""
+def _names(names: list[str]) -> str:
+    quoted = [f"`{name}`" for name in names]
+    return quoted[0] if len(quoted) == 1 else ", ".join(quoted[:-1]) + " and " + quoted[-1]
+
+
+def stage_table(rows: list[Row], circuit: bool = False) -> list[str]:
+    """Prediction beside simulation for one stage, with a leading circuit column if asked."""
     lines = ["| corner | V_int (V) | V (V) | V_tn (V) | \\|V_tp\\| (V) | V_t used (V) | least K_r | "
              "W_n / W_p (µm) | K_r | V_IL eq. | V_IL sim. | V_IH eq. | V_IH sim. | V_OH eq. | V_OH sim. | "
              "V_OL eq. | V_OL sim. |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    if circuit:
+        lines = ["| circuit " + lines[0], "|---" + lines[1]]
     refusals = []
     for row in rows:
         if row.as_built:
@@ -65,12 +72,33 @@ def stage_table(rows: list[Row]) -> list[str]:
                  f"{row.wn_um:.2f} / {row.wp_um:.2f}", f"{row.ratio:.2f}"]
         for name in ("v_il", "v_ih", "v_oh", "v_ol"):
             cells += [_v(getattr(predicted, name) if predicted else None), _v(getattr(simulated, name))]
+        if circuit:
+            cells.insert(0, _names(row.as_built.cells))
         lines.append("| " + " | ".join(cells) + " |")
         if row.refusal:
-            refusals.append(f"- {row.corner}, V_int {row.vint:.2f} V, V {row.supply:.2f} V: {row.refusal}.")
+            where = f"{_names(row.as_built.cells)}, " if circuit else ""
+            refusals.append(f"- {where}{row.corner}, V_int {row.vint:.2f} V, V {row.supply:.2f} V: {row.refusal}.")
     if refusals:
         lines += ["", "The equations refused these rows, so the stage keeps its widths in use:", ""] + refusals
     return lines
+
+
+def rivals(study: Study) -> list[str]:
+    """The rivals' second stages as built, one row set for the cells that build it alike."""
+    stages = [stage for stage in study.settings.built if stage.group == RIVALS]
+    built = " ".join(f"{_names(stage.cells)} build{'s' if len(stage.cells) == 1 else ''} M3 and M4 at "
+                     f"{stage.wn_um:g} and {stage.wp_um:g} µm." for stage in stages)
+    lines = ["", "## Rivals' second stage as built", "",
+             f"The rivals are the paper's ISIs. {built} The tool reads these widths from each cell's schematic. "
+             "M3 takes n1, which swings from 0 V to V_int only, the case of equations (1) to (4). In the cells "
+             "M4's gate is g, which M5 passes from n1 up to V_int less a threshold and M6 then lifts to V_ext. "
+             "Here M4 takes the same input as M3, as in the converters' rows, and each device runs as one "
+             "finger of its whole width. The circuit column names the cells of each row. The rows give the "
+             "prediction at the ratio those widths give, beside the simulated curve, at the lowest V_int of "
+             "the study. Their curves come from one more ngspice process at each corner. The comparison is no "
+             "pass mark.", ""]
+    return lines + stage_table([row for row in study.rows if row.as_built and row.as_built.group == RIVALS],
+                               circuit=True)
 
 
 def missed_bound(study: Study) -> list[str]:
@@ -128,11 +156,13 @@ def markdown(study: Study, plot_name: str) -> str:
         lines += ["", f"## {title}", "", text, ""]
         lines += stage_table([row for row in study.rows if row.stage == stage and not row.as_built])
     lines += ["", *missed_bound(study)]
+    converters = next(stage for stage in settings.built if stage.group == CONVERTERS)
     lines += ["", "## Second stage as built", "",
-              f"The converters build M3 and M4 at {study.settings.built[0]:g} and {study.settings.built[1]:g} µm. "
+              f"The converters build M3 and M4 at {converters.wn_um:g} and {converters.wp_um:g} µm. "
               "The rows give the prediction at the ratio those widths give, beside the simulated curve, at the "
               "lowest V_int of the study.", ""]
-    lines += stage_table([row for row in study.rows if row.as_built])
+    lines += stage_table([row for row in study.rows if row.as_built and row.as_built.group == CONVERTERS])
+    lines += rivals(study)
     lines += ["", "## Transfer curves", "",
               f"![Second stage transfer curves with the predicted points]({plot_name})", "",
               "The plot shows the simulated second-stage curves at both corners. The circles mark the "

@@ -1,0 +1,6 @@
+* narrow_x1 schematic
+* Second stage of a K_r test case: M4 narrower than in wide_x1
+.subckt narrow_x1 A Y VDD VINT VSS
+XM3 Y n1 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1
+XM4 Y g VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+.ends narrow_x1

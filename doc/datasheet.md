@@ -27,6 +27,7 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | R7 | `bash .ci/run` as in R6, with NMOS stacked over the island and the weighted wire length in the order |
 | S5 | `signoff run signoff/idle_swing.toml --only drc,lvs,pex,abutment,lef,original,spec` on the layouts of commit `ba79282`, built by `make order cells lef` before the commit |
 | S6 | the `pex` and `spec` checks of S5 on a scratch copy of commit `ba79282` whose `place.stack_fault` also refuses an island contact under another net's contact |
+| S8 | `signoff run signoff/idle_swing.toml --only drc,lvs,pex,abutment,lef,original,logic,spec` on the layouts of the rivals `isi_basic_x1` and `isi_acc_x1`, with the converters of commit `ba79282` |
 | S7 | `idle_swing.order.place.solve` of `ifsb_x1` alone in one process, with the solver and weights of commit `ba79282`, each stage timed |
 | W1 | `python -m idle_swing.net_weights CELL` for both converters, on their layouts of commit `4757170` extracted by `signoff extract` |
 | K1 | `make kit-extract`, then `signoff run signoff/kit_levelup.toml --only pex` and `python -m idle_swing.compare --kit-netlist build/extracted/kit/sg13g2_LevelUp.spice`, on commit `ba79282` |
@@ -660,9 +661,34 @@ such loads. Their static current is at least 9.6 times below the kit cell's at t
 0.17 ns slower at the slow corner and about 0.24 ns slower at the typical one. No extracted figure at
 1 pF has been run for either.
 
+### 5.6 The rivals
+
+`isi_basic_x1` and `isi_acc_x1` are the paper's basic and acc ISI, rebuilt as `doc/topology.md`
+describes. Both give Y = !A, with the ports of `ifsi_x1`, and you use them as the library's converters
+only to compare. The order solver places and wires them as it does the converters. M5, and M9 in
+`isi_acc_x1`, have their gates on VINT, and the router takes VINT from a strap of the island to those
+gates. A cell without an island refuses a gate on VINT, since no VINT strap is there to reach.
+
+| | `isi_basic_x1` | `isi_acc_x1` |
+|---|---|---|
+| width (sites) | 36 | 44 |
+| area (µm²) | 101.61 | 124.19 |
+| transistors in the schematic | 8 | 11 |
+| transistors drawn, one a finger | 23 | 27 |
+| wiring capacitance in the extracted netlist (fF) | 18.23 | 22.14 |
+| delay at 100 fF after extraction, slow (ns) | 2.328 | 2.767 |
+| delay at 100 fF after extraction, typ (ns) | 1.198 | 1.381 |
+| static current, A high, after extraction, slow (nA) | 0.124 | 0.551 |
+
+The figures come from S8. Both rivals are clean in drc, abutment, lvs, pex, lef and original, and their
+extracted netlists agree with their Verilog models at both corners. Their stretch rows of 1.65 ns at
+100 fF miss at the slow corner, and their static-current rows hold. The benches stay as they are. Their
+Liberty views and their place in the routed block wait for the level-shifter Liberty that the
+converters' extracted netlists give, and those items stand in `signoff/pending`.
+
 ## 6. Not run yet
 
-The flip-flop, `ifsb_x4` and the rivals are not drawn, so they have no Liberty views and their
-specification rows have not run. The two converters are drawn, but two of their rows miss after
+The flip-flop and `ifsb_x4` are not drawn, so they have no Liberty views and their specification rows
+have not run. The rivals are drawn but have no Liberty views either. The two converters are drawn, but two of their rows miss after
 extraction, and they have no Liberty view, so the routed block does not place them yet. The bank is
 not built. Each of these stands in `signoff/pending`.

@@ -99,6 +99,19 @@ The converters build M3 and M4 at 3 and 0.3 µm. The rows give the prediction at
 | slow_1p08V_3p00V_125C | 1.08 | 3.30 | 0.513 | 0.492 | 0.503 | as built | 3.00 / 0.30 | 32.14 | 0.571 | 0.601 | 0.787 | 0.980 | 3.266 | 3.232 | 0.221 | 0.130 |
 | slow_1p08V_3p00V_125C | 1.08 | 3.60 | 0.505 | 0.488 | 0.497 | as built | 3.00 / 0.30 | 32.37 | 0.574 | 0.600 | 0.818 | 1.024 | 3.562 | 3.530 | 0.251 | 0.145 |
 
+## Rivals' second stage as built
+
+The rivals are the paper's ISIs. `isi_basic_x1` and `isi_acc_x1` build M3 and M4 at 3 and 0.4 µm. The tool reads these widths from each cell's schematic. M3 takes n1, which swings from 0 V to V_int only, the case of equations (1) to (4). In the cells M4's gate is g, which M5 passes from n1 up to V_int less a threshold and M6 then lifts to V_ext. Here M4 takes the same input as M3, as in the converters' rows, and each device runs as one finger of its whole width. The circuit column names the cells of each row. The rows give the prediction at the ratio those widths give, beside the simulated curve, at the lowest V_int of the study. Their curves come from one more ngspice process at each corner. The comparison is no pass mark.
+
+| circuit | corner | V_int (V) | V (V) | V_tn (V) | \|V_tp\| (V) | V_t used (V) | least K_r | W_n / W_p (µm) | K_r | V_IL eq. | V_IL sim. | V_IH eq. | V_IH sim. | V_OH eq. | V_OH sim. | V_OL eq. | V_OL sim. |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `isi_basic_x1` and `isi_acc_x1` | typ_1p20V_3p30V_25C | 1.08 | 3.00 | 0.491 | 0.554 | 0.523 | as built | 3.00 / 0.40 | 21.95 | 0.606 | 0.619 | 0.814 | 0.948 | 2.959 | 2.944 | 0.216 | 0.116 |
+| `isi_basic_x1` and `isi_acc_x1` | typ_1p20V_3p30V_25C | 1.08 | 3.30 | 0.483 | 0.551 | 0.517 | as built | 3.00 / 0.40 | 21.99 | 0.613 | 0.621 | 0.855 | 0.998 | 3.253 | 3.241 | 0.250 | 0.134 |
+| `isi_basic_x1` and `isi_acc_x1` | typ_1p20V_3p30V_25C | 1.08 | 3.60 | 0.475 | 0.547 | 0.511 | as built | 3.00 / 0.40 | 22.23 | 0.620 | 0.621 | 0.893 | 1.045 | 3.547 | 3.539 | 0.284 | 0.151 |
+| `isi_basic_x1` and `isi_acc_x1` | slow_1p08V_3p00V_125C | 1.08 | 3.00 | 0.521 | 0.495 | 0.508 | as built | 3.00 / 0.40 | 23.97 | 0.586 | 0.624 | 0.791 | 0.975 | 2.962 | 2.929 | 0.213 | 0.125 |
+| `isi_basic_x1` and `isi_acc_x1` | slow_1p08V_3p00V_125C | 1.08 | 3.30 | 0.513 | 0.492 | 0.503 | as built | 3.00 / 0.40 | 24.11 | 0.592 | 0.626 | 0.830 | 1.027 | 3.256 | 3.226 | 0.246 | 0.143 |
+| `isi_basic_x1` and `isi_acc_x1` | slow_1p08V_3p00V_125C | 1.08 | 3.60 | 0.505 | 0.488 | 0.497 | as built | 3.00 / 0.40 | 24.28 | 0.598 | 0.626 | 0.867 | 1.077 | 3.550 | 3.523 | 0.278 | 0.160 |
+
 ## Transfer curves
 
 ![Second stage transfer curves with the predicted points](kr.png)

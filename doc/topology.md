@@ -103,6 +103,80 @@ and M13 therefore share the gate node z with M16 and M17 and add to their widths
 devices make the output stage of `hv_inv_x1`, a 2.0 µm PMOS and a 1.0 µm NMOS. The datasheet gives the
 headroom that rules out the NPN pair at V_ext.
 
+## The rivals
+
+`isi_basic_x1` and `isi_acc_x1` rebuild the paper's two earlier circuits, the basic ISI of its Figure 1
+(a) and the acc ISI of its Figure 1 (b), from sections I, II and III.A and Table II. Both give Y = !A,
+with the ports of `ifsi_x1`. The paper calls both circuits increased swing inverters (section I), and its
+four stages invert three times on the way from A to Y. The schematics are `cells/isi_basic_x1.spice`
+and `cells/isi_acc_x1.spice`. Every device is `sg13_hv_nmos` or `sg13_hv_pmos` at L = 0.45 µm, and M2
+alone sits in the VINT island.
+
+### How a signal passes
+
+1. The input stage, M1 and M2, inverts A on V_int into node n1, as in `ifsi_x1`.
+2. M5 passes n1 onto node g, the point A of the paper's Figure 5. Its gate is on VINT, so g follows n1
+   up to V_int less a threshold and no further.
+3. When n1 rises, M3 pulls node b low against M4, whose gate is still near g's low level. M6 then
+   lifts g to V_ext, which turns M4 off. M5 is off by then, because its source n1 sits at its gate
+   voltage, so no current runs from VDD into VINT.
+4. When n1 falls, M1 pulls g low through M5 against M6. M4 then pulls b to V_ext, which turns M6 off.
+   After every edge b and g rest at the rails, and no current flows.
+5. The output stage, M7 and M8, inverts b into Y.
+6. In `isi_acc_x1` a second branch joins n1 and g beside M5: M9, the MOS capacitor M11 and M10 in
+   series.
+
+### isi_basic_x1
+
+| device | type | W/L (µm) | fingers | domain | drain, gate, source | paper | size |
+|---|---|---|---|---|---|---|---|
+| M1 | NMOS | 4.0/0.45 | 2 | | n1, A, VSS | II, "The first two stages (M1, M2, M3, and M4) ... are the most critical stage" | pulls g low through M5 against M6 at full V_SG |
+| M2 | PMOS | 2.52/0.45 | 9 | VINT island | n1, A, VINT | II, "if the voltage at the source of M2 is equal to V_int" | as in `ifsi_x1` |
+| M3 | NMOS | 3.0/0.45 | 2 | | b, n1, VSS | II, "the K_r in the second stage ... must be large enough" | as in `ifsi_x1`, wins against M4 with V_int on its gate |
+| M4 | PMOS | 0.4/0.45 | 1 | VDD well | b, g, VDD | II, as M3 | weak enough for M3 to win while g sits near V_int less a threshold |
+| M5 | NMOS | 4.0/0.45 | 2 | | g, VINT, n1 | III.A, "The voltage at B is higher than the voltage at A since M5 is connected to V_int" | as M1, in series with it |
+| M6 | PMOS | 0.3/0.45 | 1 | VDD well | g, b, VDD | II, "feedback stage (M5, M6)" | the narrowest width in use, for M1 and M5 to win |
+| M7 | NMOS | 1.0/0.45 | 1 | | Y, b, VSS | II, "at least four stages of CMOS inverters" | the output NMOS of `hv_inv_x1` |
+| M8 | PMOS | 2.0/0.45 | 1 | VDD well | Y, b, VDD | IV, M8 "needs to provide larger fanout" | the output PMOS of `hv_inv_x1`, twice M7 as in Table II |
+
+### isi_acc_x1
+
+`isi_acc_x1` holds the eight devices of `isi_basic_x1` at the same sizes and adds three.
+
+| device | type | W/L (µm) | fingers | domain | drain, gate, source | paper | size |
+|---|---|---|---|---|---|---|---|
+| M9 | NMOS | 4.0/0.45 | 2 | | c9, VINT, n1 | III.A, M5 "is connected in parallel to R9, R10 and CC" | as M5, as Table II gives both 8/0.8 |
+| M11 | NMOS capacitor | 2.86/0.45 | 2 | | c9, c10, c9 | III.A, "The existence of CC can provide a dynamic boost" | gate on c10, source and drain on c9, below |
+| M10 | PMOS | 1.6/0.45 | 1 | VDD well | g, VSS, c10 | III.A, as M9 | M9's width at Table II's ratio of 3.2 to 8 |
+
+The domain column names the VINT island for M2 alone. Every other PMOS has its body on VDD, and every
+NMOS has its body on VSS. `tests/test_isi_benches.py` holds both schematics to these rules and to the
+template's finger bands.
+
+### Sizing
+
+Table II gives M1 to M4 the same sizes in all four circuits, so M2 and M3 keep their sizes from
+`ifsi_x1`. M1 is four times as wide as in `ifsi_x1`. In the rivals M1 pulls g low through M5, and the
+pair must beat M6 with V_int on its gates while M6 sees the full V_ext. M4 and M6 are as narrow as M3
+and the pair M1 and M5 need, so that each fight ends at both corners. M7 and M8 make the output stage of
+`hv_inv_x1`, so all three circuits drive their loads alike, and M8 is twice M7 as in Table II.
+
+M11 follows the charge rule of the architecture. The paper has 64 µm² of M11 gate against 8.96 µm² on
+the gates of M3 and M4, which its node A drives. Here g drives the gate of M4 alone, 0.18 µm², so M11
+takes 1.29 µm² of gate, 2.86 µm at L = 0.45 µm.
+
+### Where this reading departs from the paper
+
+In the paper's Figure 2 one input drives both gates of a stage. Here M3 takes n1 and only M4 takes g. M5
+delivers at most V_int less its threshold to g. At the slow corner `doc/kr.md` fits 0.558 V for the NMOS
+threshold at V_int = 1.08 V, so g reaches at most 0.52 V, and less with the body effect. That is no more
+than the 0.521 V threshold of M3 at V_DS = 3.0 V. With its gate on g, M3 could not pull b low against
+M4. With its gate on n1, M3 sees the full V_int, as M3 does in `ifsi_x1`.
+
+The paper names R9, R10 and CC in its Figure 5 (a) and puts M5 in parallel with them. Here they are M9,
+M10 and M11 in series between n1 and g, which is one reading of those words. M9 has its gate on VINT
+like M5, so the rise of g to V_ext cannot couple through M11 onto n1 and lift the island.
+
 ## K_r
 
 The K_r tool sizes a plain inverter whose two gates share one input, as in the paper's Figure 2. Its
