@@ -32,7 +32,7 @@ EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/idle_swing_%.lib)
 MODELS := $(patsubst cells/%,build/verilog/%,$(wildcard cells/*.v))
 
-.PHONY: all order cells kit-extract lef lib verilog kr figures compare platform block print-block venv unit signoff test update-views pending clean
+.PHONY: all order cells kit-extract study lef lib verilog kr figures compare platform block print-block venv unit signoff test update-views pending clean
 
 all: order cells lef lib verilog kr figures compare block
 
@@ -56,6 +56,14 @@ cells: $(GDS)
 $(LOGIC_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/order/%.json
 build/gds/%.gds: cells/%.spice cells/%.toml $(DRAWER) | $(VENV_STAMP)
 	$(PYTHON) -m idle_swing.cli cells $* --order build/order
+
+# Set the ISI family and both IFSI readings on one bench, about 15 min on four cores; not part of make
+STUDY := idle_swing/study.py idle_swing/compare.py idle_swing/char/ngspice.py idle_swing/char/corners.py \
+	benches/conv_ifsi_x1.sp benches/conv_ifsb_x1.sp cells/ifsi_x1.spice cells/isi_basic_x1.spice \
+	cells/isi_acc_x1.spice cells/study/ifsi_cc.spice signoff/idle_swing.limits.toml
+study: build/study/isi_study.md
+build/study/isi_study.md build/study/isi_study_vint.png build/study/isi_study_load.png &: $(STUDY) | $(VENV_STAMP)
+	$(PYTHON) -m idle_swing.study --out build/study
 
 # Extract the kit's sg13g2_LevelUp from the kit's GDS, to set beside the converters
 kit-extract:

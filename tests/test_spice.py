@@ -66,30 +66,28 @@ EXPECTED = {
         "XM12": ("p", "sg13_hv_pmos", "X", "z", "VDD", "VDD", 0.5, 0.45, 1, 1),
         "XM17": ("n", "sg13_hv_nmos", "X", "z", "VSS", "VSS", 0.7, 0.45, 1, 1),
         "XM13": ("n", "sg13_hv_nmos", "X", "z", "VSS", "VSS", 0.3, 0.45, 1, 1),
-    }),    "isi_basic_x1": (["A", "Y", "VDD", "VINT", "VSS"], {
-        "XM1": ("n", "sg13_hv_nmos", "n1", "A", "VSS", "VSS", 4.0, 0.45, 2, 1),
-        "XM2": ("p", "sg13_hv_pmos", "n1", "A", "VINT", "VINT", 2.52, 0.45, 9, 1),
-        "XM3": ("n", "sg13_hv_nmos", "b", "n1", "VSS", "VSS", 3.0, 0.45, 2, 1),
-        "XM4": ("p", "sg13_hv_pmos", "b", "g", "VDD", "VDD", 0.4, 0.45, 1, 1),
-        "XM5": ("n", "sg13_hv_nmos", "g", "VINT", "n1", "VSS", 4.0, 0.45, 2, 1),
-        "XM6": ("p", "sg13_hv_pmos", "g", "b", "VDD", "VDD", 0.3, 0.45, 1, 1),
-        "XM7": ("n", "sg13_hv_nmos", "Y", "b", "VSS", "VSS", 1.0, 0.45, 1, 1),
-        "XM8": ("p", "sg13_hv_pmos", "Y", "b", "VDD", "VDD", 2.0, 0.45, 1, 1),
     }),
-    "isi_acc_x1": (["A", "Y", "VDD", "VINT", "VSS"], {
+    "isi_basic_x1": (["A", "Y", "VDD", "VINT", "VSS"], {
         "XM1": ("n", "sg13_hv_nmos", "n1", "A", "VSS", "VSS", 4.0, 0.45, 2, 1),
         "XM2": ("p", "sg13_hv_pmos", "n1", "A", "VINT", "VINT", 2.52, 0.45, 9, 1),
         "XM3": ("n", "sg13_hv_nmos", "b", "n1", "VSS", "VSS", 3.0, 0.45, 2, 1),
         "XM4": ("p", "sg13_hv_pmos", "b", "g", "VDD", "VDD", 0.4, 0.45, 1, 1),
         "XM5": ("n", "sg13_hv_nmos", "g", "VINT", "n1", "VSS", 4.0, 0.45, 2, 1),
         "XM6": ("p", "sg13_hv_pmos", "g", "b", "VDD", "VDD", 0.3, 0.45, 1, 1),
-        "XM9": ("n", "sg13_hv_nmos", "c9", "VINT", "n1", "VSS", 4.0, 0.45, 2, 1),
-        "XM11": ("n", "sg13_hv_nmos", "c9", "c10", "c9", "VSS", 2.86, 0.45, 2, 1),
-        "XM10": ("p", "sg13_hv_pmos", "g", "VSS", "c10", "VDD", 1.6, 0.45, 1, 1),
         "XM7": ("n", "sg13_hv_nmos", "Y", "b", "VSS", "VSS", 1.0, 0.45, 1, 1),
         "XM8": ("p", "sg13_hv_pmos", "Y", "b", "VDD", "VDD", 2.0, 0.45, 1, 1),
     }),
 }
+
+# Give the acc ISI the basic ISI's devices, its coupling branch before the output stage
+BASIC = EXPECTED["isi_basic_x1"][1]
+EXPECTED["isi_acc_x1"] = (["A", "Y", "VDD", "VINT", "VSS"], {
+    **{name: BASIC[name] for name in ("XM1", "XM2", "XM3", "XM4", "XM5", "XM6")},
+    "XM9": ("n", "sg13_hv_nmos", "c9", "VINT", "n1", "VSS", 4.0, 0.45, 2, 1),
+    "XM11": ("n", "sg13_hv_nmos", "c9", "c10", "c9", "VSS", 2.86, 0.45, 2, 1),
+    "XM10": ("p", "sg13_hv_pmos", "g", "VSS", "c10", "VDD", 1.6, 0.45, 1, 1),
+    **{name: BASIC[name] for name in ("XM7", "XM8")},
+})
 
 
 def fields(dev: spice.Device) -> tuple:

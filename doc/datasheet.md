@@ -27,7 +27,8 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | R7 | `bash .ci/run` as in R6, with NMOS stacked over the island and the weighted wire length in the order |
 | S5 | `signoff run signoff/idle_swing.toml --only drc,lvs,pex,abutment,lef,original,spec` on the layouts of commit `ba79282`, built by `make order cells lef` before the commit |
 | S6 | the `pex` and `spec` checks of S5 on a scratch copy of commit `ba79282` whose `place.stack_fault` also refuses an island contact under another net's contact |
-| S8 | `signoff run signoff/idle_swing.toml --only drc,lvs,pex,abutment,lef,original,logic,spec` on the layouts of the rivals `isi_basic_x1` and `isi_acc_x1`, with the converters of commit `ba79282` |
+| I1 | `python -m idle_swing.study` (`make study`) on four cores, which writes `doc/isi_study.md` and its two plots |
+| S8 | `signoff run signoff/idle_swing.toml --only drc,lvs,pex,abutment,lef,original,logic,spec` on the layouts of the rivals `isi_basic_x1` and `isi_acc_x1`, as commit `85b7c30` holds them, before the commit |
 | S7 | `idle_swing.order.place.solve` of `ifsb_x1` alone in one process, with the solver and weights of commit `ba79282`, each stage timed |
 | W1 | `python -m idle_swing.net_weights CELL` for both converters, on their layouts of commit `4757170` extracted by `signoff extract` |
 | K1 | `make kit-extract`, then `signoff run signoff/kit_levelup.toml --only pex` and `python -m idle_swing.compare --kit-netlist build/extracted/kit/sg13g2_LevelUp.spice`, on commit `ba79282` |
@@ -685,6 +686,14 @@ extracted netlists agree with their Verilog models at both corners. Their stretc
 100 fF miss at the slow corner, and their static-current rows hold. The benches stay as they are. Their
 Liberty views and their place in the routed block wait for the level-shifter Liberty that the
 converters' extracted netlists give, and those items stand in `signoff/pending`.
+
+### 5.7 Both readings and the rivals on one bench
+
+`doc/isi_study.md` sets the basic ISI, the acc ISI, both readings of the IFSI and `sg13g2_LevelUp` side
+by side at both corners, each on its schematic or the kit's netlist, with M11's effect in each reading,
+the lowest V_int at which each converts, and plots of delay against V_int and against load. Its figures
+come from run I1. `doc/topology.md` explains why the library keeps its first reading. At V_ext = 3.3 V,
+25 MHz and 100 fF, `ifsi_x1` converts down to V_int = 0.82 V and the kit cell down to 0.93 V.
 
 ## 6. Not run yet
 

@@ -103,6 +103,36 @@ and M13 therefore share the gate node z with M16 and M17 and add to their widths
 devices make the output stage of `hv_inv_x1`, a 2.0 µm PMOS and a 1.0 µm NMOS. The datasheet gives the
 headroom that rules out the NPN pair at V_ext.
 
+## A second reading, where M11 alone moves g
+
+The paper's section III.A can be read another way: the IFSI is "the circuit in Figure 1 (b)" less M5, so
+that CC couples the input stage's edge onto the second stage's input and the feedback pair then holds
+that node at its rail. `cells/study/ifsi_cc.spice` builds that reading as `ifsi_cc`, with M11 at the
+paper's charge ratio, 19.3 µm² of gate against the 2.7 µm² of M4's gate on g. It also holds
+`ifsi_cc_without_m11` and `ifsi_cc_split`, which has the output stage of the paper's section IV, its
+pull-up and pull-down turned on at different times. No cell uses them.
+
+`python -m idle_swing.study` (`make study`) runs both readings, the rivals and the kit's
+`sg13g2_LevelUp` through one bench at both corners, and writes `doc/isi_study.md` with its plots. The
+figures here come from its run I1.
+
+The library keeps the first reading. At the slow corner `ifsi_x1` meets every locked row, with its least
+margin of 14 % on the delay at 100 fF, 1.418 ns against 1.65 ns. `ifsi_cc` misses three rows. Its delay
+at 100 fF is 2.656 ns, 61 % over the limit, its delay-power product is 182.7 fJ against 60 fJ, and at
+V_int = 0.9 V it does not switch at all. It is better only in its island lift, 87 mV against 184 mV.
+
+The second reading is slow because g moves only by the charge that M11 couples, at most V_int times
+M11's share of g's capacitance. That step leaves M4 little overdrive past its threshold, so M4 has to be
+6 µm wide to lift b. M4 then needs the limiter M9 and an 8 µm M3 to lose the opposite fight, and M6 must
+be weak enough to lose the race against the coupled step yet strong enough to settle g within the hold.
+The output stage of section IV serves worse than the plain pair. `ifsi_cc_split` takes 6.725 ns at the
+slow corner, since its pull-up waits for g, which rises slowly.
+
+M11's effect is measured in each reading. In `ifsi_x1` it adds 0.047 ns at the slow corner and lowers
+the island lift by 9 mV. In `isi_acc_x1` it adds 0.117 ns. In `ifsi_cc` it is what makes the circuit
+switch, since without it g never crosses M4's threshold. The paper's claim about M11 holds in this
+process only in the reading that the library does not keep.
+
 ## The rivals
 
 `isi_basic_x1` and `isi_acc_x1` rebuild the paper's two earlier circuits, the basic ISI of its Figure 1
