@@ -134,15 +134,10 @@ def strip_capacitors(text: str) -> tuple[str, int]:
 
 def subckt_text(text: str, cell: str) -> str:
     """The lines of one .subckt, from .subckt to .ends."""
-    lines = text.splitlines()
-    start = [i for i, line in enumerate(lines)
-             if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell.lower()]
-    if len(start) != 1:
-        raise WeightsError(f"the netlist has {len(start)} .subckt {cell}, not one")
-    for end in range(start[0] + 1, len(lines)):
-        if lines[end].split()[:1] and lines[end].split()[0].lower() == ".ends":
-            return "\n".join(lines[start[0]:end + 1]) + "\n"
-    raise WeightsError(f".subckt {cell} has no .ends")
+    try:
+        return "\n".join(spice.subckt_lines(text, cell, "the netlist")) + "\n"
+    except spice.SchematicError as error:
+        raise WeightsError(str(error)) from None
 
 
 def weighted_copy(text: str, cell: str, net: str, farads: float) -> str:

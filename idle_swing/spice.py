@@ -57,6 +57,20 @@ class Subckt:
         return found
 
 
+def subckt_lines(text: str, name: str, source: str) -> list[str]:
+    """The lines of `.subckt name` through its `.ends` in a netlist's text (raises SchematicError)."""
+    lines = text.splitlines()
+    starts = [number for number, line in enumerate(lines)
+              if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == name.lower()]
+    if len(starts) != 1:
+        raise SchematicError(f"{source}: {len(starts)} .subckt {name}, expected one")
+    for number in range(starts[0] + 1, len(lines)):
+        words = lines[number].split()
+        if words and words[0].lower() == ".ends":
+            return lines[starts[0]:number + 1]
+    raise SchematicError(f"{source}: .subckt {name} has no .ends")
+
+
 def value_um(text: str, where: str) -> float:
     """A SPICE length in metres as µm; a trailing 'm' after the scale is read as metre."""
     match = NUMBER.match(text.strip())

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from idle_swing import ROOT, compare
+from idle_swing import ROOT, compare, spice
 from idle_swing.char import corners as corner_table
 from idle_swing.char import ngspice
 from idle_swing.char.corners import Corner, CornerError
@@ -142,17 +142,10 @@ class Results:
 
 def subckt_block(text: str, name: str, source: str) -> list[str]:
     """The lines of `.subckt name` through its `.ends`."""
-    lines = text.splitlines()
-    starts = [number for number, line in enumerate(lines)
-              if line.split()[:2] and line.split()[0].lower() == ".subckt" and len(line.split()) > 1
-              and line.split()[1].lower() == name.lower()]
-    if len(starts) != 1:
-        raise StudyError(f"{source}: {len(starts)} .subckt {name}, expected one")
-    for number in range(starts[0] + 1, len(lines)):
-        words = lines[number].split()
-        if words and words[0].lower() == ".ends":
-            return lines[starts[0]:number + 1]
-    raise StudyError(f"{source}: .subckt {name} has no .ends")
+    try:
+        return spice.subckt_lines(text, name, source)
+    except spice.SchematicError as error:
+        raise StudyError(str(error)) from None
 
 
 def without_m11(text: str, base: str, name: str, source: str) -> str:

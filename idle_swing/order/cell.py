@@ -25,12 +25,13 @@ def solve(sub, t, rules, settings: place.Settings = place.Settings(), weights=No
     A cell wider than JOINT_COLUMNS gate columns is wired net by net, with jumpers from the start.
     weights (net_weights.NetWeights) prices each net's length in both; without it every net weighs 1.
     """
-    order = place.solve(from_subckt(sub, t), settings, max_columns(t), island_spacing(t, rules),
+    candidates = from_subckt(sub, t)
+    order = place.solve(candidates, settings, max_columns(t), island_spacing(t, rules),
                         weights.weights if weights else None)
     if order["status"] in FAILED:
         raise OrderError(f"{sub.name}: the order solver ended {order['status']} "
                          f"after {order['conflicts']} conflicts")
-    problem = placed(from_subckt(sub, t), order)
+    problem = placed(candidates, order)
     grid = Grid(t, rules, order["figures"]["columns"])
     if grid.columns > JOINT_COLUMNS:
         wires = maze.route(problem, order, grid, weights)

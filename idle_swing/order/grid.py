@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 
 from idle_swing import template as row_template
-from idle_swing.order.problem import RAILS, OrderError
+from idle_swing.order.problem import RAILS, OrderError, side_nets
 from idle_swing.template import snap
 
 
@@ -107,6 +107,11 @@ class Strap:
     metal: tuple[float, float]            # y span of its Metal1, the rail included for a rail net
     tie: bool = False                     # an N+ well tie: the island's, or the VDD well's in a cell with an island
     floating: bool = False                # a rail net's strap over the island, wired to its rail like a signal
+
+    @property
+    def wired(self) -> bool:
+        """True when the router wires the strap as a terminal of its net, not as part of a rail."""
+        return self.net not in RAILS.values() or self.floating
 
 
 @dataclass
@@ -224,7 +229,7 @@ class Grid:
         found: dict[tuple[int, str], dict] = {}
         for item in placement["fingers"]:
             f = fingers[item["name"]]
-            left, right = (f.source, f.drain) if not item["flip"] else (f.drain, f.source)
+            left, right = side_nets(f, item["flip"])
             for slot, net in ((2 * item["column"], left), (2 * item["column"] + 2, right)):
                 entry = found.setdefault((slot, f.band), {"net": net, "width": 0.0})
                 if entry["net"] != net:

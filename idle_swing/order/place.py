@@ -1,13 +1,13 @@
 """Transistor order solver."""
 from __future__ import annotations
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from itertools import combinations
 
 from ortools.sat.python import cp_model
 
 from idle_swing.order.grid import vdd_tie_column
-from idle_swing.order.problem import BANDS, RAILS, OrderError, Problem
+from idle_swing.order.problem import BANDS, RAILS, OrderError, Problem, placed, side_nets
 
 STATUS = {cp_model.OPTIMAL: "OPTIMAL", cp_model.FEASIBLE: "FEASIBLE", cp_model.INFEASIBLE: "INFEASIBLE",
           cp_model.UNKNOWN: "UNKNOWN", cp_model.MODEL_INVALID: "MODEL_INVALID"}
@@ -37,7 +37,7 @@ def statistics(solver: cp_model.CpSolver, status: int) -> dict:
 
 def slot_of(finger, net: str, column: int, flip: int) -> list[int]:
     """Slots where `net` meets the finger: 2c is its left contact column, 2c + 1 its gate, 2c + 2 its right."""
-    left, right = (finger.source, finger.drain) if not flip else (finger.drain, finger.source)
+    left, right = side_nets(finger, flip)
     slots = []
     if left == net:
         slots.append(2 * column)
@@ -50,9 +50,7 @@ def slot_of(finger, net: str, column: int, flip: int) -> list[int]:
 
 def facing(left_finger, left_flip: int, right_finger, right_flip: int) -> bool:
     """True when the right terminal of one finger equals the left terminal of its right neighbour."""
-    right_net = left_finger.drain if not left_flip else left_finger.source
-    left_net = right_finger.source if not right_flip else right_finger.drain
-    return right_net == left_net
+    return side_nets(left_finger, left_flip)[1] == side_nets(right_finger, right_flip)[0]
 
 
 def score(problem: Problem, columns: dict[str, int], flips: dict[str, int], weights: dict | None = None) -> dict:
@@ -101,11 +99,6 @@ def net_weight(weights: dict | None, net: str) -> int:
 def trapped(island_net: str, upper_net: str) -> bool:
     """True when an island contact's signal must run along the track under the NMOS over it."""
     return island_net != RAILS["i"] and upper_net not in RAILS.values() and upper_net != island_net
-
-
-def side_nets(finger, flip: int) -> tuple[str, str]:
-    """Nets of a finger's left and right contact columns."""
-    return (finger.source, finger.drain) if not flip else (finger.drain, finger.source)
 
 
 def stack_fault(island_net: str, upper_net: str) -> bool:
@@ -549,18 +542,16 @@ def solve(problem: Problem, settings: Settings = Settings(), max_columns: int | 
             model.AddHint(var, solver.Value(var))
 
     # Read the placement back and count its figures directly
-    names = [f.name for f in fingers if not f.optional or solver.Value(present[f.name])]
-    bands = {f.name: ("s" if f.name in inside and solver.Value(inside[f.name]) else f.band) for f in fingers}
-    chosen = Problem(problem.cell, tuple(replace(f, band=bands[f.name]) for f in fingers if f.name in names),
-                     problem.ports, problem.widths)
-    columns = {n: solver.Value(column[n]) for n in names}
-    flips = {n: solver.Value(flip[n]) for n in names}
+    items = [{"name": f.name, "device": f.device, "band": "s" if f.name in inside and solver.Value(inside[f.name]) else f.band,
+              "width": f.width, "column": solver.Value(column[f.name]), "flip": solver.Value(flip[f.name])}
+             for f in fingers if not f.optional or solver.Value(present[f.name])]
+    chosen = placed(problem, {"fingers": items})
+    columns = {item["name"]: item["column"] for item in items}
+    flips = {item["name"]: item["flip"] for item in items}
     problem_score = score(chosen, columns, flips, weights)
     figures = {name: problem_score[name] for name in stages}
     if figures != values or legal(chosen, columns, flips, spacing):
         raise OrderError(f"{problem.cell}: the solver's placement does not count as its stages "
                          f"({figures} against {values}; {legal(chosen, columns, flips, spacing)})")
-    result.update({"objective": values, "bound": bounds, "figures": problem_score,
-                   "fingers": [{"name": f.name, "device": f.device, "band": f.band, "width": f.width,
-                                "column": columns[f.name], "flip": flips[f.name]} for f in chosen.fingers]})
+    result.update({"objective": values, "bound": bounds, "figures": problem_score, "fingers": items})
     return result

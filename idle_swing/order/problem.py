@@ -60,6 +60,11 @@ class Problem:
         return not any(f.optional for f in self.fingers)
 
 
+def side_nets(finger, flip: int) -> tuple[str, str]:
+    """Nets of a finger's left and right contact columns: source then drain, swapped when flipped."""
+    return (finger.source, finger.drain) if not flip else (finger.drain, finger.source)
+
+
 def band_of(dev) -> str:
     """The band of a device: a PMOS with its body on VINT sits in the VINT island."""
     return "i" if dev.kind == "p" and dev.b == "VINT" else dev.kind

@@ -125,7 +125,7 @@ def graph(problem, placement: dict, grid: Grid, jumpers: bool = True, margin: in
     for net in rail_gates:
         terminals[net].append(("rail", net))
     for st in straps:
-        if st.net not in RAILS.values() or st.floating:
+        if st.wired:
             terminals[st.net].append(("strap", st.slot, st.band))
     for group in groups:
         terminals[gates[group[0]]].append(("poly", group[0]))
@@ -140,7 +140,7 @@ def graph(problem, placement: dict, grid: Grid, jumpers: bool = True, margin: in
     # Keep each net within `margin` slots of its terminals; a rail reaches from any strap of its own
     window = {}
     for net in nets:
-        slots = [st.slot for st in straps if st.net == net and (st.net not in RAILS.values() or st.floating)]
+        slots = [st.slot for st in straps if st.net == net and st.wired]
         slots += [2 * c + 1 for c in gates if gates[c] == net]
         if net in rail_gates:
             slots += [st.slot for st in straps if st.net == net]
@@ -163,7 +163,7 @@ def graph(problem, placement: dict, grid: Grid, jumpers: bool = True, margin: in
     for c in sorted(gates):
         edges.append(("contact", ("poly", group_of[c]), ("m1", 2 * c + 1, grid.gate_row), c))
     for st in straps:
-        if st.net not in RAILS.values() or st.floating:
+        if st.wired:
             for k in reach[(st.slot, st.band)]:
                 edges.append(("strap", ("strap", st.slot, st.band), ("m1", st.slot, k)))
         elif st.net in rail_gates:
