@@ -124,15 +124,13 @@ build/compare/compare.md: $(COMPARE) | $(VENV_STAMP)
 # Build the flow's platform folder from the kit's technology files and ours
 FLOW_HOME ?= /opt/orfs/flow
 KIT_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
-KIT_FILES := lef/sg13g2_tech.lef setRC.tcl rcx_patterns.rules sg13g2.lyp sg13g2.map
+KIT_FILES := lef/sg13g2_tech.lef setRC.tcl rcx_patterns.rules sg13g2.lyp sg13g2.lyt sg13g2.map
 PLATFORM_FOLDER := build/platform/idle_hv
 platform: $(PLATFORM_FOLDER)/config.mk
 $(PLATFORM_FOLDER)/config.mk: $(wildcard flow/platform/*)
 	rm -rf $(PLATFORM_FOLDER)
 	mkdir -p $(PLATFORM_FOLDER)
 	cp $(KIT_FILES:%=$(KIT_PLATFORM)/%) $(PLATFORM_FOLDER)/
-	sed 's|<map-file>sg13g2.map</map-file>|<map-file>$(CURDIR)/$(PLATFORM_FOLDER)/sg13g2.map</map-file>|' \
-		$(KIT_PLATFORM)/sg13g2.lyt > $(PLATFORM_FOLDER)/sg13g2.lyt
 	cp flow/platform/* $(PLATFORM_FOLDER)/
 
 # Place and route the block from the drawn cells and the committed views

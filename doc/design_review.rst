@@ -34,16 +34,17 @@ First review
        NW.b1 clearance of the island band. ``doc/kr.md``, which ``make kr`` rebuilds in
        ``make test``, refits V_t and K at each device's source-to-body voltage, the VDD-well PMOS
        with its source at V_int included. The converters' benches print ``i_vdd_off`` and
-       ``i_vint_off``, and the locked rows hold them on the schematic. The drawn island comes with
-       the converters' layout.
+       ``i_vint_off``, and the locked rows hold them on the converters' extracted netlists in
+       ``make test``. Both converters draw the island.
    * - 2
      - The first template numbers fail NW.c1 and pSD.i1 at the VDD edge, and a tap with its N+ tie
        under the VDD rail fails NW.e1.
      - function
      - PMOS Activ ends 0.40 µm below the cell's top, NWell reaches 0.31 µm past the edge, and the
        tap's N+ tie sits inside the PMOS band.
-     - The ``drc`` and ``abutment`` checks of ``signoff run`` in ``make test``, on every cell in
-       every flip.
+     - The ``drc`` and ``abutment`` checks of ``signoff run`` in ``make test``. ``abutment`` places
+       every cell beside every other in every flip, and above and below a cell meets itself and a
+       sample of the others.
    * - 3
      - The kit's ORFS platform sets PLACE_SITE and the tie cells after the design's config, so the
        floorplan looks for kit cells.
@@ -86,7 +87,8 @@ First review
      - Each current figure is the sum of the magnitudes of the VDD and VINT currents, and both are
        also printed signed.
      - ``tests/test_rails.py::test_rails_figures`` puts 1 MΩ between each pair of supplies and
-       reads each leak within 1 %. The converters' ``iq`` rows come with their benches.
+       reads each leak within 1 %. The converters' benches print ``iq_lo`` and ``iq_hi`` as the same
+       sum of magnitudes.
    * - 8
      - The first CI split needs 90 to 150 minutes on two cores.
      - budget
@@ -150,7 +152,7 @@ Second review
      - function
      - Input-port buffering is off, V_int nets are don't-touch, and a test of the final netlist
        checks that each converter's A meets a V_int port.
-     - ``flow/block/config.mk`` sets ``DONT_BUFFER_PORTS``, and the flow inserts no port buffer.
+     - ``flow/platform/config.mk`` sets ``DONT_BUFFER_PORTS``, and the flow inserts no port buffer.
        The block has no converter yet, so the don't-touch and the netlist test come with the first
        converter in it. Listed as ``review:block:vint_ports_unbuffered``.
    * - 3
@@ -160,7 +162,7 @@ Second review
        locked rows ``*_island_lift`` bound it.
      - ``benches/island_drain_lift.sp`` shows the case (results below). ``benches/conv_ifsi_x1.sp``
        and ``benches/conv_ifsb_x1.sp`` print ``island_lift_mv`` over the whole run, and the locked
-       rows hold it on the schematic in ``make test``.
+       rows hold it on the converters' extracted netlists in ``make test``.
    * - 4
      - At 3.6 V an operating point solved afresh can land on the switched state of the feedback
        pair, so the static-current rows pass on a converter that would not switch.
@@ -169,7 +171,7 @@ Second review
        bound the output's distance from its correct rail.
      - ``benches/conv_ifsi_x1.sp`` and ``benches/conv_ifsb_x1.sp`` read ``iq_lo`` and ``iq_hi`` at
        the end of 100 ns holds, each after a real edge of A, and ``vout_err_mv`` at the same times.
-       The locked rows hold both on the schematic in ``make test``.
+       The locked rows hold both on the converters' extracted netlists in ``make test``.
 
 Third review
 ------------
@@ -211,8 +213,9 @@ the plan for faults at the row's edges. Cases 1 to 3 come from those deck runs.
        ``test_a_rule_changed_by_10nm_moves_the_island_numbers_it_sets`` hold the numbers to the
        rule table. The edge rule test holds each drawn cell, ``ifsi_x1`` and ``ifsb_x1`` included,
        and ``tests/test_island.py::test_the_drawn_island_keeps_the_template_numbers`` holds their
-       drawn islands to the template. ``signoff``'s ``abutment`` rows place both converters in
-       every flip, with no violation.
+       drawn islands to the template. ``signoff``'s ``abutment`` rows place both converters
+       beside every cell in every flip, and above and below each meets itself and a sample of the
+       others, with no violation.
    * - 3
      - Two islands that face each other across a VSS edge are 0.62 µm apart. The kit's deck takes an
        NWell's net from drawn connections only, so unless both rows' VINT straps meet in metal it
@@ -220,7 +223,7 @@ the plan for faults at the row's edges. Cases 1 to 3 come from those deck runs.
      - function
      - ``hv_tap`` has a Metal2 bridge, 0.20 µm wide at its centre, from its VINT strap to the VSS
        edge. Wherever taps stack, the two rows' VINT joins there. The block's tap script puts a tap at
-       the same x in every row, and ``flow/block/bridges.tcl`` stops the flow when a VSS via comes
+       the same x in every row, and ``flow/platform/bridges.tcl`` stops the flow when a VSS via comes
        within Metal2 spacing of a bridge.
      - ``tests/test_cells.py::test_hv_tap_bridges_its_vint_strap_to_the_vss_edge`` holds the drawn
        bridge. ``tests/test_block_flow.py`` runs the bridge check on the routed block and on a tap
@@ -320,7 +323,8 @@ Island drain-lift run
 
 ``benches/island_drain_lift.sp`` biases one ``sg13_hv_pmos`` of W/L 1/0.45 with source, gate and
 NWell at 1.2 V and sweeps its drain, with the kit's typical models at 25 °C. The table gives the
-current magnitudes in µA.
+current magnitudes in µA from run D1 on commit ``796394d``, which ran
+``PDK=ihp-sg13g2 ngspice -b island_drain_lift.sp`` beside the kit's ``.spiceinit``.
 
 .. list-table::
    :header-rows: 1

@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from collections.abc import Iterable
 from pathlib import Path
 
 from idle_swing.char.ngspice import SimulationError, check_threads
@@ -19,19 +20,36 @@ _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$")
 _TRAILER = re.compile(r"^(?:[A-Za-z_]+\s*=\s*\S+\s*)*$")
 _ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 
+# Match ngspice's error lines after a failed measure
+# ngspice reports the measure, then each let that reads it, then each echo of a name left undefined
+_MEASURE_FAILED = re.compile(r"^\s*error:\s*measure\s+(\w+)\b", re.IGNORECASE)
+_NO_SUCH_VECTOR = re.compile(r"no such vector", re.IGNORECASE)
+_RHS_INVALID = re.compile(r'^\s*error:\s*rhs\s+"(.*)"\s+invalid\s*$', re.IGNORECASE)
+_NO_SUCH_VARIABLE = re.compile(r"^\s*error:\s*&(\w+):\s*no such variable\.?\s*$", re.IGNORECASE)
+_WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
 
 class BenchError(RuntimeError):
     """The bench did not give a clean set of figures."""
 
 
-def parse_figures(output: str) -> dict[str, float]:
-    """Read every `name = value` line; raise on a value that is no finite number."""
+def parse_figures(output: str, may_fail: Iterable[str] = ()) -> dict[str, float]:
+    """Read every `name = value` line; raise on a value that is no finite number.
+
+    A name in `may_fail` may print with no value at all, as echo does for an undefined name;
+    it is then left out.
+    """
+    allowed = {name.lower() for name in may_fail}
     figures: dict[str, float] = {}
     for line in output.splitlines():
         m = _FIGURE.match(line)
         if not m:
             continue
         name, rest = m.group(1), m.group(2)
+
+        # Skip an empty value only under a name that may fail
+        if not rest and name.lower() in allowed:
+            continue
         value_text, _, trailer = rest.partition(" ")
         if not _TRAILER.match(trailer.strip()):
             raise BenchError(f"cannot parse figure line: {line!r}")
@@ -45,6 +63,26 @@ def parse_figures(output: str) -> dict[str, float]:
             raise BenchError(f"figure {name} printed twice: {figures[name]} and {value}")
         figures[name] = value
     return figures
+
+
+def follows_failure(line: str, may_fail: Iterable[str]) -> bool:
+    """True for an ngspice error line that reports only a failed measure in `may_fail`.
+
+    That is the measure's own line, a let whose expression reads a name in `may_fail`, and an
+    echo of an undefined name in `may_fail`. Every other error line counts.
+    """
+    allowed = {name.lower() for name in may_fail}
+
+    # Count a measure of a vector that does not exist: a misspelt probe, not a failed search
+    if _NO_SUCH_VECTOR.search(line):
+        return False
+    m = _MEASURE_FAILED.match(line) or _NO_SUCH_VARIABLE.match(line)
+    if m:
+        return m.group(1).lower() in allowed
+    m = _RHS_INVALID.match(line)
+    if m:
+        return any(word.lower() in allowed for word in _WORD.findall(m.group(1)))
+    return False
 
 
 def _strip_deck(deck_text: str, cell_names: set[str]) -> str:
@@ -86,9 +124,15 @@ def run_deck(
     temp: float,
     params: dict[str, float],
     names: list[str] | None = None,
+    may_fail: Iterable[str] = (),
     timeout: float = 60.0,
 ) -> dict[str, float]:
-    """Run `deck` at one corner with the stand-in cells; raise BenchError on any failure."""
+    """Run `deck` at one corner with the stand-in cells; raise BenchError on any failure.
+
+    The measures and figures in `may_fail` may fail and go missing, with the error lines that
+    ngspice gives for them. Each name in `names` must still print a finite value.
+    """
+    may_fail = tuple(may_fail)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
@@ -139,10 +183,13 @@ def run_deck(
     output = proc.stdout + "\n" + proc.stderr
     if proc.returncode != 0:
         raise BenchError(f"ngspice exited {proc.returncode} on {deck}:\n{output}")
-    errors = [line for line in output.splitlines() if _ERROR.match(line)]
+    errors = [
+        line for line in output.splitlines()
+        if _ERROR.match(line) and not follows_failure(line, may_fail)
+    ]
     if errors:
         raise BenchError(f"ngspice error on {deck}: " + "; ".join(errors))
-    figures = parse_figures(proc.stdout)
+    figures = parse_figures(proc.stdout, may_fail)
     missing = [name for name in (names or []) if name not in figures]
     if missing:
         raise BenchError(f"{deck} printed no {', '.join(missing)}")

@@ -2,18 +2,20 @@
 from __future__ import annotations
 
 import itertools
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from idle_swing.char import arcs, logic, waveform
 from idle_swing.char.arcs import ArcTables, CellContents, CharacterisationError, Grid, Settings
-from idle_swing.char.corners import Corner
+from idle_swing.char.corners import Corner, CornerError
 
 CORNER = Corner("typ_1p20V_3p30V_25C", "tt", 3.3, 25.0, params={"vint": 1.2})
 VDD, VINT = 3.3, 1.2
 INVERTER = CellContents("inv", {"Y": logic.parse("!A")})
 AND_NOT = CellContents("andn", {"Y": logic.parse("A & !B")}, {"B": "VINT"})
+CONVERTER = CellContents("ifsi_x1", {"Y": logic.parse("!A")}, {"A": "VINT"})
 PORTS = ["A", "Y", "VDD", "VINT", "VSS"]
 NAMES = ["v(a)", "v(y)", "i(va)", "i(vvdd)", "i(vvint)", "i(vvss)"]
 PICOSECOND = 1e-12
@@ -130,10 +132,11 @@ def test_read_leakage_non_finite(value):
 # Worst of side states
 
 def arc(values: list[list[float]], capacitance: float, pin: str = "A", sense: str = "positive_unate",
-        when: str = "!B") -> ArcTables:
+        when: str = "!B", fall: float | None = None) -> ArcTables:
     keys = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
     tables = {key: [[v + index for v in row] for row in values] for index, key in enumerate(keys)}
-    return ArcTables(pin, "Y", sense, when, tables, {"rise": capacitance, "fall": 2 * capacitance}, 4, 1.5)
+    fall = 2 * capacitance if fall is None else fall
+    return ArcTables(pin, "Y", sense, when, tables, {"rise": capacitance, "fall": fall}, 4, 1.5)
 
 
 def test_worst_both_orders():
@@ -147,6 +150,16 @@ def test_worst_both_orders():
         assert merged.capacitance == {"rise": 0.004, "fall": 0.008}
         assert merged.when == ""
         assert (merged.runs, merged.cpu_seconds) == (8, 3.0)
+
+
+def test_worst_capacitance_crossing_both_orders():
+    # Give one side state the larger rise and the other the larger fall
+    larger_rise = arc([[1.0, 2.0], [3.0, 4.0]], 0.004, when="!B", fall=0.002)
+    larger_fall = arc([[1.0, 2.0], [3.0, 4.0]], 0.003, when="B", fall=0.005)
+    for order in ([larger_rise, larger_fall], [larger_fall, larger_rise]):
+        merged = arcs.worst(order)
+        print(f"worst: side states {[a.when for a in order]} give capacitance {merged.capacitance} pF")
+        assert merged.capacitance == {"rise": 0.004, "fall": 0.005}
 
 
 def test_worst_single_keeps_when():
@@ -242,6 +255,10 @@ def test_load_contents(tmp_path):
     ("garbled function", 'Y = "A & !B"', 'Y = "A & "', "FunctionError"),
     ("no sim", "[sim]", "[simulation]", "KeyError"),
     ("not TOML", "[grid]", "[grid", "TOMLDecodeError"),
+    ("related pin in lower case", 'related_power = { B = "VINT" }', 'related_power = { b = "VINT" }', "names b"),
+    ("related pin not in the cell", 'related_power = { B = "VINT" }', 'related_power = { C = "VINT" }', "names C"),
+    ("related supply unknown", 'related_power = { B = "VINT" }', 'related_power = { B = "VIO" }', "is VIO"),
+    ("related supply ground", 'related_power = { B = "VINT" }', 'related_power = { B = "VSS" }', "is VSS"),
 ])
 def test_load_contents_bad(tmp_path, case, old, new, message):
     path = tmp_path / "contents.toml"
@@ -318,31 +335,34 @@ LEAKAGE = [{"state": {"A": 0}, "power_nw": 0.4}, {"state": {"A": 1}, "power_nw":
 LEAK = 1e-10
 
 
-def point_edges(i: int, j: int) -> list[dict]:
-    """Rise then fall of one grid point, with lags and pulses that differ per point."""
+def point_edges(i: int, j: int, pins: tuple[float, float] = (2e-5, 2e-5)) -> list[dict]:
+    """Rise then fall of one grid point, with lags and pulses that differ per point.
+
+    `pins` holds the peak pin current of the rising and the falling input at the smallest load, A.
+    """
     slew, load = SETTINGS.grid.slews[i], SETTINGS.grid.loads[j]
     ramp_in = slew / 0.6 * 1e-9
     half = arcs.half_period(SETTINGS, slew, load) * 1e-9
     start = arcs.START_NS * 1e-9
-    shared = {"ramp_in": ramp_in, "vint": 1e-5 * (1 + i), "pin": 2e-5 * (1 + j)}
+    shared = {"ramp_in": ramp_in, "vint": 1e-5 * (1 + i)}
     return [
         {**shared, "t0": start, "input_rising": True, "lag": (30 + 10 * i + 5 * j) * PICOSECOND,
-         "ramp_out": (100 + 40 * j) * PICOSECOND, "vdd": 1e-4 * (1 + j)},
+         "ramp_out": (100 + 40 * j) * PICOSECOND, "vdd": 1e-4 * (1 + j), "pin": pins[0] * (1 + j)},
         {**shared, "t0": start + half, "input_rising": False, "lag": (50 + 10 * i + 7 * j) * PICOSECOND,
-         "ramp_out": (120 + 50 * j) * PICOSECOND, "vdd": 3e-4 * (1 + j)},
+         "ramp_out": (120 + 50 * j) * PICOSECOND, "vdd": 3e-4 * (1 + j), "pin": pins[1] * (1 + j)},
     ]
 
 
-def write_points(folder):
+def write_points(folder, swing_in: float = VDD, pins: tuple[float, float] = (2e-5, 2e-5)):
     """Point files of the 2 x 2 grid as wrdata writes them, and the expected tables."""
     folder.mkdir(parents=True, exist_ok=True)
     tables = {key: [[0.0, 0.0], [0.0, 0.0]] for key in
               ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
     capacitance = {}
     for k, (i, j) in enumerate(itertools.product(range(2), range(2))):
-        edges = point_edges(i, j)
+        edges = point_edges(i, j, pins)
         half = arcs.half_period(SETTINGS, SETTINGS.grid.slews[i], SETTINGS.grid.loads[j]) * 1e-9
-        pieces, figures = inverter(edges, VDD, LEAK)
+        pieces, figures = inverter(edges, swing_in, LEAK)
         stop = (arcs.START_NS + arcs.TAIL_NS) * 1e-9 + 2 * half
         data = signals(pieces, stop)
         columns = np.column_stack([data["time"]] + [data[name] for name in NAMES])
@@ -355,7 +375,8 @@ def write_points(folder):
             energy = expected_energy(figure, LEAK, LEAKAGE[state]["power_nw"] * 1e-9, half, load_f, rising_out)
             tables[f"{edge}_power"][i][j] = energy * 1e12
         if (i, j) == (1, 1):
-            capacitance = {"rise": abs(figures[0]["charge"]) / VDD * 1e12, "fall": abs(figures[1]["charge"]) / VDD * 1e12}
+            capacitance = {"rise": abs(figures[0]["charge"]) / swing_in * 1e12,
+                           "fall": abs(figures[1]["charge"]) / swing_in * 1e12}
     return tables, capacitance
 
 
@@ -373,6 +394,35 @@ def test_analyse_arc(tmp_path):
     assert len({v for row in found.tables["cell_rise"] + found.tables["cell_fall"] for v in row}) == 8
 
 
+def test_analyse_arc_converter(tmp_path):
+    # Drive A on VINT and load Y on VDD, with unequal input charge on the two edges
+    tables, _ = write_points(tmp_path / "A_Y_0", VINT, pins=(1.5e-5, 0.9e-5))
+    found = arcs.analyse_arc(tmp_path / "A_Y_0", CONVERTER, CORNER, "A", "Y", {}, "negative_unate", SETTINGS, LEAKAGE)
+    print(f"arc: converter, cell_rise {np.round(found.tables['cell_rise'], 5).tolist()} ns, capacitance {found.capacitance} pF")
+    for key in tables:
+        assert np.allclose(found.tables[key], tables[key], rtol=1e-9, atol=0), key
+
+    # Take Q / V at the middle point: a 0.2 ns input ramp, triangular pin current
+    # of 2 x 15 uA peak on the rise and 2 x 9 uA on the fall, over the 1.2 V of VINT
+    rise_charge = 30e-6 * 0.2e-9 / 2
+    fall_charge = 18e-6 * 0.2e-9 / 2
+    assert found.capacitance["rise"] == pytest.approx(rise_charge / 1.2 * 1e12, rel=1e-9)
+    assert found.capacitance["fall"] == pytest.approx(fall_charge / 1.2 * 1e12, rel=1e-9)
+    assert found.capacitance == pytest.approx({"rise": 0.0025, "fall": 0.0015}, rel=1e-9)
+
+
+def test_analyse_arc_converter_bad(tmp_path):
+    folder = tmp_path / "A_Y_0"
+    write_points(folder, VINT, pins=(1.5e-5, 0.9e-5))
+    print("arc: converter without a vint parameter, or with its pin on an unknown rail, must raise")
+    without_vint = Corner("typ_1p20V_3p30V_25C", "tt", 3.3, 25.0)
+    with pytest.raises(CornerError, match="has no vint parameter"):
+        arcs.analyse_arc(folder, CONVERTER, without_vint, "A", "Y", {}, "negative_unate", SETTINGS, LEAKAGE)
+    unknown_rail = CellContents("ifsi_x1", CONVERTER.functions, {"A": "VIO"})
+    with pytest.raises(CornerError, match="no rail named VIO"):
+        arcs.analyse_arc(folder, unknown_rail, CORNER, "A", "Y", {}, "negative_unate", SETTINGS, LEAKAGE)
+
+
 def test_analyse_arc_bad(tmp_path):
     write_points(tmp_path / "A_Y_0")
     folder = tmp_path / "A_Y_0"
@@ -386,3 +436,47 @@ def test_analyse_arc_bad(tmp_path):
     (folder / "point2").unlink()
     with pytest.raises(waveform.WaveformError, match="point2: no waveform file"):
         arcs.analyse_arc(folder, INVERTER, CORNER, "A", "Y", {}, "negative_unate", SETTINGS, LEAKAGE)
+
+
+# Arc deck
+
+def deck_values(deck: str) -> tuple[dict[str, str], list[str]]:
+    """Parameters of the deck's .param line, and its lines."""
+    lines = deck.splitlines()
+    params = [line for line in lines if line.startswith(".param slew=")]
+    assert len(params) == 1, params
+    return {word.split("=")[0]: word.split("=")[1] for word in params[0].split()[1:]}, lines
+
+
+@pytest.mark.parametrize("pin, state, swing, side", [
+    ("B", {"A": 1}, "1.2", "vA A 0 3.3"),
+    ("A", {"B": 1}, "3.3", "vB B 0 1.2"),
+])
+def test_arc_deck_swing_from_pin_rail(pin, state, swing, side):
+    # Take the swing from the pin's rail: B on VINT, A and Y on VDD
+    deck = arcs.arc_deck(AND_NOT, CORNER, Path("andn.spice"), PORTS[:1] + ["B"] + PORTS[1:], pin, "Y", state, SETTINGS)
+    params, lines = deck_values(deck)
+    print(f"deck: {pin} to Y swings {params['swing']} V, side input line {side!r}")
+    assert params["swing"] == swing
+    assert side in lines
+    assert ["vVDD VDD 0 3.3", "vVINT VINT 0 1.2", "vVSS VSS 0 0"] == [line for line in lines if line.startswith("vV")]
+    drive = [line for line in lines if line.startswith(f"v{pin} {pin} 0 pwl(")]
+    assert len(drive) == 1 and drive[0].count("{swing}") == 2
+
+
+def test_arc_deck_converter():
+    deck = arcs.arc_deck(CONVERTER, CORNER, Path("ifsi_x1.spice"), PORTS, "A", "Y", {}, SETTINGS)
+    params, lines = deck_values(deck)
+    print(f"deck: converter A on VINT swings {params['swing']} V")
+    assert params["swing"] == "1.2"
+    assert lines[0] == "* ifsi_x1 A to Y at typ_1p20V_3p30V_25C"
+
+
+def test_arc_deck_bad():
+    print("deck: a corner without vint, or a pin on an unknown rail, must raise")
+    without_vint = Corner("typ_1p20V_3p30V_25C", "tt", 3.3, 25.0)
+    with pytest.raises(CornerError, match="has no vint parameter"):
+        arcs.arc_deck(CONVERTER, without_vint, Path("ifsi_x1.spice"), PORTS, "A", "Y", {}, SETTINGS)
+    unknown_rail = CellContents("ifsi_x1", CONVERTER.functions, {"A": "VIO"})
+    with pytest.raises(CornerError, match="no rail named VIO"):
+        arcs.arc_deck(unknown_rail, CORNER, Path("ifsi_x1.spice"), PORTS, "A", "Y", {}, SETTINGS)

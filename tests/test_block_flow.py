@@ -28,6 +28,7 @@ DERIVED = {
     "PROJECT_ROOT": str(ROOT),
 }
 ASSIGNMENT = re.compile(r"^export\s+(\w+)\s*(\?=|:=|\+=|=)\s*(.*)$")
+CONDITIONAL = re.compile(r"^(ifndef|ifdef|ifeq|ifneq|else|endif)\b|^\$\(error ")
 
 
 def our_values(paths: list[Path]) -> dict[str, str]:
@@ -35,7 +36,8 @@ def our_values(paths: list[Path]) -> dict[str, str]:
     values = {}
     for path in paths:
         for number, line in enumerate(path.read_text().splitlines(), 1):
-            if not line.strip() or line.startswith("#"):
+            line = line.strip()
+            if not line or line.startswith("#") or CONDITIONAL.match(line):
                 continue
             match = ASSIGNMENT.match(line)
             if not match:
@@ -144,15 +146,37 @@ def test_utilisation_is_the_hand_sum_of_the_cell_areas(block_figures):
     assert abs(float(block_figures["utilisation_percent"]) - hand) < 0.1
 
 
+# Count hv_block.v by hand: 16 bus inverters and 32 in the strobe's chain, one buffer, and one tie cell
+# for each bit of the code 8'b0101_1010
+HAND_COUNTS = {"hv_inv_x1": 16 + 32, "hv_buf_x4": 1, "hv_tiehi": 4, "hv_tielo": 4}
+
+
 def test_logic_cell_counts_are_the_netlists(block_figures):
-    netlist = (ROOT / "flow" / "block" / "hv_block.v").read_text()
+    netlist = (ROOT / "build" / "block" / "6_final.v").read_text()
     written = {}
-    for cell in re.findall(r"^\s*(hv_\w+)\s+\w+\s*\(", netlist, re.MULTILINE):
+    for cell in re.findall(r"^\s*(hv_\w+)\s+\S+\s*\(", netlist, re.MULTILINE):
         written[cell] = written.get(cell, 0) + 1
     reported = {name.removeprefix("cells_"): int(count) for name, count in block_figures.items()
-                if name.startswith("cells_") and name.removeprefix("cells_") in written}
-    print(f"netlist {written}, report {reported}")
-    assert reported == written
+                if name.startswith("cells_") and not name.startswith(("cells_hv_fill_", "cells_hv_tap"))}
+    print(f"hand {HAND_COUNTS}, netlist {written}, report {reported}")
+    assert written == HAND_COUNTS
+    assert reported == HAND_COUNTS
+
+
+def test_each_constant_output_has_a_tie_cell_of_its_own():
+    result = subprocess.run(["openroad", "-python", "-exit", str(CASES / "tie_drivers.py"), str(ODB)],
+                            capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    drivers = dict(re.findall(r"^(code\[\d\]) = (\S+)$", result.stdout, re.MULTILINE))
+    assert sorted(drivers) == [f"code[{bit}]" for bit in range(8)]
+    masters = dict(re.findall(r"^(\S+) is (hv_\w+)$", result.stdout, re.MULTILINE))
+    assert len(set(drivers.values())) == 8
+    assert all(masters[driver] in ("hv_tiehi", "hv_tielo") for driver in drivers.values())
+
+    # Read the code 8'b0101_1010 from its tie cells
+    value = sum(1 << bit for bit in range(8) if masters[drivers[f"code[{bit}]"]] == "hv_tiehi")
+    assert value == 0b0101_1010
 
 
 def test_wire_length_agrees_with_the_router(block_figures):
@@ -174,17 +198,17 @@ def test_the_report_refuses_a_bad_database(odb):
 
 # VSS vias against the taps' VINT bridges ----------------------------------------------------------------
 
-BRIDGES = ROOT / "flow" / "block" / "bridges.tcl"
+BRIDGES = ROOT / "flow" / "platform" / "bridges.tcl"
 M2_SPACE_NM = 210                 # M2.b, which the check reads from the technology LEF
 
 
-def bridge_check(**settings) -> subprocess.CompletedProcess:
-    """The bridge check on the routed block, a tap moved or turned as settings ask."""
+def clash_case(case: str, prefix: str, check: Path, **settings) -> subprocess.CompletedProcess:
+    """A check of flow/platform on the routed block, changed as settings ask, through its case script."""
     if not ODB.exists():
         pytest.fail(f"{ODB.relative_to(ROOT)} is missing: run make first")
-    env = dict(os.environ, BRIDGE_ODB=str(ODB), BRIDGE_CHECK=str(BRIDGES),
-               **{f"BRIDGE_{name.upper()}": str(value) for name, value in settings.items()})
-    result = subprocess.run(["openroad", "-no_init", "-exit", str(CASES / "bridge_clash.tcl")],
+    env = dict(os.environ, **{f"{prefix}_ODB": str(ODB), f"{prefix}_CHECK": str(check)},
+               **{f"{prefix}_{name.upper()}": str(value) for name, value in settings.items()})
+    result = subprocess.run(["openroad", "-no_init", "-exit", str(CASES / case)],
                             env=env, capture_output=True, text=True, timeout=120)
     print(result.stdout, result.stderr)
     return result
@@ -194,6 +218,11 @@ def clashes(result: subprocess.CompletedProcess) -> int:
     found = re.findall(r"^clashes = (\d+)$", result.stdout, re.MULTILINE)
     assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
     return int(found[0])
+
+
+def bridge_check(**settings) -> subprocess.CompletedProcess:
+    """The bridge check on the routed block, a tap moved or turned as settings ask."""
+    return clash_case("bridge_clash.tcl", "BRIDGE", BRIDGES, **settings)
 
 
 def test_no_vss_via_comes_near_a_bridge_in_the_routed_block():
@@ -215,3 +244,83 @@ def test_a_tap_turned_out_of_its_row_fails():
     result = bridge_check(orient="R90")
     assert result.returncode != 0
     assert "orientation R90; taps stand R0 or MX" in result.stdout + result.stderr
+
+
+# Metal4 stripes of different supplies ------------------------------------------------------------------
+
+STRIPES = ROOT / "flow" / "platform" / "stripes.tcl"
+M4_WIDE_SPACE_NM = 240            # Metal4 SPACINGTABLE, width over 0.39 um and run over 1 um
+
+
+def stripe_check(**settings) -> subprocess.CompletedProcess:
+    """The stripe check on the routed block, with one more VINT stripe where settings put it."""
+    return clash_case("stripe_clash.tcl", "STRIPE", STRIPES, **settings)
+
+
+def test_the_routed_block_has_no_stripes_too_close():
+    result = stripe_check()
+    assert clashes(result) == 0
+    stripes = re.search(r"Metal4 stripes: (\d+) of (\d+) nets", result.stdout)
+    assert stripes and int(stripes.group(1)) >= 9 and int(stripes.group(2)) == 3
+
+
+# Add the stripe on the side away from the other supply of the group: VDD's right holds VINT, VSS's left
+# holds the last group's VINT
+SIDES = {"VDD": "right", "VSS": "left"}
+
+
+@pytest.mark.parametrize("net", ["VDD", "VSS"])
+def test_a_vint_stripe_at_the_spacing_passes(net):
+    assert clashes(stripe_check(net=net, side=SIDES[net], gap=M4_WIDE_SPACE_NM)) == 0
+
+
+@pytest.mark.parametrize("net", ["VDD", "VSS"])
+def test_a_vint_stripe_one_step_inside_the_spacing_fails_and_names_both_nets(net):
+    result = stripe_check(net=net, side=SIDES[net], gap=M4_WIDE_SPACE_NM - 5)
+    assert clashes(result) == 1
+    assert re.search(rf"^{net} and VINT Metal4 stripes 0\.235 um apart at \(", result.stdout, re.MULTILINE)
+
+
+def test_a_vint_stripe_over_another_supply_fails():
+    result = stripe_check(net="VDD", side="right", gap=-500)
+    assert clashes(result) >= 1
+    assert "VDD and VINT Metal4 stripes overlap at (" in result.stdout
+
+
+def test_a_block_with_one_supply_on_metal4_fails():
+    result = stripe_check(only="VDD")
+    assert result.returncode != 0
+    assert "Metal4 stripes of 1 supply nets" in result.stdout + result.stderr
+
+
+# The platform's grid laid again on the tapped floorplan -----------------------------------------------
+
+TAPPED = ROOT / "build" / "block" / "work" / "results" / "idle_hv" / "hv_block" / "base" / "2_3_floorplan_tapcell.odb"
+
+
+def lay_grid(spacing: str) -> subprocess.CompletedProcess:
+    """pdn.tcl, pdngen and vint.tcl on hv_block's tapped floorplan with the block's stripes at `spacing` um."""
+    if not TAPPED.exists():
+        pytest.fail(f"{TAPPED.relative_to(ROOT)} is missing: run make first")
+    flow = effective(["STRIPE_WIDTH", "STRIPE_PITCH", "STRIPE_OFFSET", "PDN_TCL", "POST_PDN_TCL"])
+    env = dict(os.environ, GRID_ODB=str(TAPPED), STRIPE_SPACING=spacing, **flow)
+    result = subprocess.run(["openroad", "-no_init", "-exit", str(CASES / "power_grid.tcl")],
+                            env=env, capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def test_the_grid_with_its_stripes_at_the_spacing_is_laid():
+    result = lay_grid("0.24")
+    assert result.returncode == 0
+    assert "Metal4 stripes: 9 of 3 nets, 0 pairs too close" in result.stdout
+    assert "grid laid" in result.stdout
+
+
+def test_the_grid_with_its_stripes_one_step_inside_the_spacing_stops_the_flow():
+    result = lay_grid("0.235")
+    assert result.returncode != 0
+    assert "PDN-9007" in result.stdout + result.stderr
+    assert "grid laid" not in result.stdout
+    assert re.search(r"^VDD and VSS Metal4 stripes 0\.235 um apart at \(", result.stdout, re.MULTILINE)
+    assert re.search(r"^VDD and VINT Metal4 stripes 0\.235 um apart at \(", result.stdout, re.MULTILINE)

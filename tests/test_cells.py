@@ -53,7 +53,7 @@ def files_under(folder: Path) -> set[str]:
     return {str(p.relative_to(folder)) for p in folder.rglob("*")}
 
 
-def test_the_library_draws_these_ten_cells():
+def test_the_library_draws_these_cells():
     assert cli.drawn_cells(CELLS) == DRAWN
 
 
@@ -192,9 +192,9 @@ def test_a_fresh_process_gives_the_same_bytes(drawn, fresh):
         assert (folder / f"{cell}.gds").read_bytes() == (drawn / f"{cell}.gds").read_bytes(), cell
 
 
-def test_the_ten_cells_draw_within_the_budget(fresh):
+def test_the_cells_draw_within_the_budget(fresh):
     _, seconds = fresh
-    print(f"\ncells: 10 cells drawn by `python -m idle_swing.cli cells --order` in a fresh process in {seconds:.2f} s wall "
+    print(f"\ncells: {len(DRAWN)} cells drawn by `python -m idle_swing.cli cells --order` in a fresh process in {seconds:.2f} s wall "
           f"(budget {BUDGET_S:.0f} s)")
     assert seconds < BUDGET_S
 

@@ -4,9 +4,11 @@ from __future__ import annotations
 import pytest
 
 from idle_swing import ROOT
-from idle_swing.char import arcs, cell, corners, ngspice
+from idle_swing.char import arcs, cell, corners, logic, ngspice
 
 NETLIST = ROOT / "build" / "extracted" / "hv_inv_x1.spice"
+CASES = ROOT / "tests" / "cases" / "char"
+CORNER = "typ_1p20V_3p30V_25C"
 
 # Use a 2 x 2 grid to keep the test short
 CONTENTS = """
@@ -71,3 +73,49 @@ def test_unknown_corner_fails(tmp_path):
     contents.write_text(CONTENTS)
     with pytest.raises(corners.CornerError, match="no corner 'nokit_tt'"):
         cell.characterise("hv_inv_x1", "nokit_tt", NETLIST, tmp_path / "runs", contents)
+
+
+# Pin capacitance over several arcs
+
+def leakage_output(inputs: int) -> str:
+    """Printed supply currents of every input state, as the leakage deck prints them."""
+    lines = []
+    for state in range(2 ** inputs):
+        lines += [f"state {state}", "i(vvdd) = -1.000000e-12", "i(vvint) = -1.000000e-12", "i(vvss) = 2.000000e-12"]
+    return "\n".join(lines + [ngspice.DONE]) + "\n"
+
+
+def fake_runs(monkeypatch, capacitance: dict[tuple[str, str], dict[str, float]]) -> None:
+    """Replace ngspice by fixed leakage and each arc's analysis by the given capacitance, pF."""
+    def run(deck, folder, name="run", timeout=1800.0):
+        return ngspice.Run(folder, leakage_output(2) if folder.name == "leakage" else ngspice.DONE + "\n", 0.25)
+
+    def analyse_arc(folder, contents, corner, pin, output, state, sense, settings, leakage):
+        tables = {key: [[1.0, 2.0], [3.0, 4.0]] for key in
+                  ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
+        return arcs.ArcTables(pin, output, sense, logic.when(state), tables, dict(capacitance[pin, output]), 4, 0.0)
+
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(arcs, "analyse_arc", analyse_arc)
+
+
+@pytest.mark.parametrize("case, to_x, to_y", [
+    ("X larger in rise", {"rise": 0.004, "fall": 0.002}, {"rise": 0.003, "fall": 0.005}),
+    ("Y larger in rise", {"rise": 0.003, "fall": 0.005}, {"rise": 0.004, "fall": 0.002}),
+])
+def test_pin_capacitance_largest_over_arcs(tmp_path, monkeypatch, case, to_x, to_y):
+    # Cross the arcs of A: one larger in rise, the other larger in fall
+    fake_runs(monkeypatch, {("A", "X"): to_x, ("A", "Y"): to_y, ("B", "X"): {"rise": 0.001, "fall": 0.0015}})
+    result = cell.characterise("fanout_x1", CORNER, CASES / "fanout_x1.spice", tmp_path / "runs", CASES / "fanout_x1.toml")
+    print(f"capacitance: {case}: {result['capacitance']} pF")
+    assert [(arc["pin"], arc["output"]) for arc in result["arcs"]] == [("A", "X"), ("B", "X"), ("A", "Y")]
+    assert result["capacitance"] == {"A": {"rise": 0.004, "fall": 0.005}, "B": {"rise": 0.001, "fall": 0.0015}}
+
+
+def test_pin_capacitance_port_missing(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, {})
+    netlist = tmp_path / "fanout_x1.spice"
+    netlist.write_text((CASES / "fanout_x1.spice").read_text().replace(" Y VDD", " VDD"))
+    print("capacitance: a netlist without port Y must raise")
+    with pytest.raises(arcs.CharacterisationError, match=r"missing \['Y'\]"):
+        cell.characterise("fanout_x1", CORNER, netlist, tmp_path / "runs", CASES / "fanout_x1.toml")

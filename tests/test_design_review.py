@@ -91,7 +91,7 @@ def test_the_review_table_is_complete():
 @pytest.mark.parametrize("old, message", [
     ("     - The order of work. The tie and fill cells pass ``drc``, ``lvs`` and ``lef`` in\n"
      "       ``make test`` today.\n", "First review: row \\['10'\\] has an empty cell"),
-    ("     - ``flow/block/config.mk`` sets ``DONT_BUFFER_PORTS``, and the flow inserts no port buffer.\n"
+    ("     - ``flow/platform/config.mk`` sets ``DONT_BUFFER_PORTS``, and the flow inserts no port buffer.\n"
      "       The block has no converter yet, so the don't-touch and the netlist test come with the first\n"
      "       converter in it. Listed as ``review:block:vint_ports_unbuffered``.\n",
      "Second review: row \\['2'\\] has an empty cell"),

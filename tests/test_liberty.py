@@ -73,7 +73,7 @@ def test_library_header(tmp_path):
     assert library.attribute("default_operating_conditions") == CORNER
     assert library.attribute("default_max_transition") == "0.2"
 
-    # Read the voltage maps from the text; libread keeps one complex attribute of a name
+    # Check the voltage_map lines as written
     maps = re.findall(r"^  voltage_map \((\w+), ([\d.]+)\);$", path.read_text(), re.MULTILINE)
     print(f"liberty: voltage maps {maps}")
     assert maps == [("VDD", "3.3"), ("VINT", "1.2"), ("VSS", "0")]
@@ -85,7 +85,7 @@ def test_library_header(tmp_path):
 def test_libread_keeps_every_voltage_map(tmp_path):
     _, library = write(tmp_path)
     print(f"liberty: libread voltage_map {library.complex['voltage_map']}")
-    assert "VDD" in library.complex["voltage_map"]
+    assert library.complex["voltage_map"] == ["VDD", "3.3", "VINT", "1.2", "VSS", "0"]
 
 
 def test_inverter_cell(tmp_path):

@@ -87,6 +87,21 @@ def files_under(folder: Path) -> set[str]:
     return {str(p.relative_to(folder)) for p in folder.rglob("*")}
 
 
+def solved_and_recounted(case, sub, row, devices, ports):
+    """The solver's OPTIMAL result, and its placement counted again by the enumeration's counter."""
+    result = place.solve(from_subckt(build.supplies_respelled(sub), row), place.Settings(), cell_order.max_columns(row))
+    print(f"order: {case}: solver {result['status']}, stages {result['objective']}, bounds {result['bound']}")
+    assert result["status"] == "OPTIMAL"
+    assert result["bound"] == result["objective"]
+    placed = {item["name"]: item for item in result["fingers"]}
+    assert sorted(placed) == sorted(f"{d.name}.1" for d in devices)
+    columns = tuple(placed[f"{d.name}.1"]["column"] for d in devices)
+    flips = tuple(placed[f"{d.name}.1"]["flip"] for d in devices)
+    mine = counted(devices, ports, columns, flips)
+    assert mine is not None, f"the solver's placement is illegal: {result['fingers']}"
+    return result, mine
+
+
 def test_the_widest_cell_holds_35_gate_columns(row):
     assert row.tap_pitch_sites == 76
     assert cell_order.max_columns(row) == WIDEST
@@ -130,21 +145,10 @@ def test_a_small_netlist_orders_to_the_least_objective_of_every_placement(case, 
     assert figures == BEST[sub.name]
 
     # Solve and hold the solver to the enumeration
-    result = place.solve(from_subckt(build.supplies_respelled(sub), row), place.Settings(), cell_order.max_columns(row))
-    print(f"order: {case}: solver {result['status']}, stages {result['objective']}, bounds {result['bound']}")
-    assert result["status"] == "OPTIMAL"
+    result, mine = solved_and_recounted(case, sub, row, devices, ports)
     assert set(result["weights"].values()) == {1}
     assert stage_values(result) == figures
-    assert result["bound"] == result["objective"]
-
-    # Count the solver's own placement with the enumeration's counter
-    placed = {item["name"]: item for item in result["fingers"]}
-    assert sorted(placed) == sorted(f"{d.name}.1" for d in devices)
-    columns = tuple(placed[f"{d.name}.1"]["column"] for d in devices)
-    flips = tuple(placed[f"{d.name}.1"]["flip"] for d in devices)
-    mine = counted(devices, ports, columns, flips)
-    assert mine is not None, f"the solver's placement is illegal: {result['fingers']}"
-    assert tuple(mine[stage] for stage in STAGES) == stage_values(result)
+    assert tuple(mine[stage] for stage in STAGES) == figures
     assert result["figures"] == {"sites": 2 * mine["columns"] + 2, **mine}
 
 
@@ -159,6 +163,90 @@ def test_the_counter_refuses_unlike_neighbours_and_counts_a_crossing():
     assert counted(devices, ports, (0, 1, 0, 1), (1, 1, 1, 0)) == dict(zip(STAGES, (2, 4, 0, 1)))
     # Part both pairs by a column: one break a band, x runs 0 to 6 and Y 2 to 6, both crossing slots 2 to 6
     assert counted(devices, ports, (0, 2, 0, 2), (0, 0, 0, 0)) == dict(zip(STAGES, (3, 10, 2, 2)))
+
+
+# Stage order against enumeration --------------------------------------------------------------------
+
+# Netlists where the best of one stage costs the next: the stage given up, then the one it buys
+TRADES = {
+    "narrow_or_short": ("columns", "wirelength"),
+    "short_or_unbroken": ("wirelength", "breaks"),
+    "unbroken_or_one_track": ("breaks", "tracks"),
+}
+# Columns, wire length, breaks and tracks of the best order in the solver's stage order, then with the
+# case's two stages swapped, worked by hand:
+# narrow_or_short: the PMOS share Y and the NMOS share x. In 2 columns Y and x each run 2 slots, from a
+#   middle contact to the other band's end contact, and C spans 2: 6 in all, 2 tracks. With the NMOS one
+#   column off the PMOS, Y and x each stand in one slot and C spans 4: 3 columns, 4, 1 track.
+# short_or_unbroken: the PMOS over the gap between the pull-downs wires x and Y in one slot each, at a
+#   break. The pull-downs abutted on VSS put x and Y 4 slots apart, and the PMOS, whose gate B neither
+#   NMOS takes, stands in a third column past one end: 6 slots.
+# unbroken_or_one_track: in 3 columns XN2, on B, takes an end column under no PMOS. With the pull-ups
+#   abutted on VDD beside it, Y runs 2 slots from XN1 to XP1 and A spans 2, both across one slot
+#   boundary: 2 tracks. XP2 a column off XP1 lets XP1 stand over XN1 with Y in one slot and leaves A
+#   alone across 4: the same 4 slots, 1 track, a break.
+TRADED = {
+    "narrow_or_short": ((2, 6, 0, 2), (3, 4, 0, 1)),
+    "short_or_unbroken": ((3, 0, 1, 0), (3, 6, 0, 1)),
+    "unbroken_or_one_track": ((3, 4, 0, 2), (3, 4, 1, 1)),
+}
+
+
+def swapped(first: str, second: str) -> tuple[str, ...]:
+    """The solver's stages with two of them swapped."""
+    return tuple(second if stage == first else first if stage == second else stage for stage in STAGES)
+
+
+def best_under(found, order) -> tuple[int, int, int, int]:
+    """Columns, wire length, breaks and tracks of the best placement with the stages taken in `order`."""
+    figures = min((f for f, _, _ in found), key=lambda f: tuple(f[stage] for stage in order))
+    return tuple(figures[stage] for stage in STAGES)
+
+
+def test_the_best_under_an_order_ranks_by_its_first_stage_first():
+    # Swap two stages, the others in place
+    narrow, short = dict(zip(STAGES, (2, 6, 0, 2))), dict(zip(STAGES, (3, 4, 0, 1)))
+    assert swapped("columns", "wirelength") == ("wirelength", "columns", "breaks", "tracks")
+    assert swapped("breaks", "tracks") == ("columns", "wirelength", "tracks", "breaks")
+
+    # Offer the narrow placement first, then last
+    for found in ([(narrow, (), ()), (short, (), ())], [(short, (), ()), (narrow, (), ())]):
+        assert best_under(found, STAGES) == (2, 6, 0, 2)
+        assert best_under(found, swapped("columns", "wirelength")) == (3, 4, 0, 1)
+
+    # Fail on no placement, and on figures that lack a stage
+    with pytest.raises(ValueError):
+        best_under([], STAGES)
+    with pytest.raises(KeyError):
+        best_under([({"columns": 2, "wirelength": 6, "breaks": 0}, (), ())], STAGES)
+
+
+@pytest.mark.parametrize("case", sorted(TRADES))
+def test_each_stage_gives_way_to_the_one_before_it(case, row):
+    sub = spice.read(CASES / "stage_order" / f"{case}.spice")
+    devices = sub.devices
+    ports = [p for p in sub.ports if p not in SUPPLIES]
+    assert all(d.ng == 1 and d.m == 1 for d in devices)
+    first, second = TRADES[case]
+
+    # Enumerate every column and flip, and take the best in the solver's stage order and with two swapped
+    # Once width is not the first stage, a placement past column len(devices) may beat the swapped best
+    # found here; it beats the solver's best under the swap all the same
+    found = legal_placements(devices, ports)
+    best, traded = best_under(found, STAGES), best_under(found, swapped(first, second))
+    print(f"\norder: {case}: {len(found)} legal placements, best {best} (columns, wire length, breaks, "
+          f"tracks); with {first} and {second} swapped {traded}")
+    assert (best, traded) == TRADED[case]
+
+    # Check that the case trades: the swapped best gives up the first stage for the second
+    one, two = STAGES.index(first), STAGES.index(second)
+    assert traded[one] > best[one] and traded[two] < best[two]
+    assert traded[:one] == best[:one]
+
+    # Solve and hold the solver to the best in its stage order
+    result, mine = solved_and_recounted(case, sub, row, devices, ports)
+    assert stage_values(result) == best
+    assert tuple(mine[stage] for stage in STAGES) == best
 
 
 # Past the widest cell -------------------------------------------------------------------------------

@@ -1,7 +1,13 @@
 # hv_block flow settings
 
-# Find the project from this file
-export PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
+# Find the library: a copy of this file elsewhere must set PROJECT_ROOT to the idle-swing checkout
+# Read this file's place at once: later in the flow, the last makefile read is another
+ifndef PROJECT_ROOT
+  export PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
+endif
+ifeq ($(wildcard $(PROJECT_ROOT)/build/platform/idle_hv/config.mk),)
+  $(error PROJECT_ROOT = $(PROJECT_ROOT) holds no build/platform/idle_hv: set it to the idle-swing checkout and run make there)
+endif
 
 # Use the platform folder that the project's Makefile builds
 export PLATFORM = idle_hv
@@ -11,24 +17,14 @@ export DESIGN_NAME = hv_block
 export VERILOG_FILES = $(PROJECT_ROOT)/flow/block/hv_block.v
 export SDC_FILE = $(PROJECT_ROOT)/flow/block/constraint.sdc
 
-# Floorplan four rows of 96 sites
+# Floorplan eight rows of 160 sites
 # Put the core's corner on a row height and a site width, where the floorplan would snap it
-export DIE_AREA = 0 0 55.68 35.28
-export CORE_AREA = 4.80 5.88 50.88 29.40
+export DIE_AREA = 0 0 86.40 58.80
+export CORE_AREA = 4.80 5.88 81.60 52.92
 
-# Lay VDD and VSS with pdngen, then VINT down to every row's Metal2 strap
-export PDN_TCL = $(PROJECT_ROOT)/flow/block/pdn.tcl
-export POST_PDN_TCL = $(PROJECT_ROOT)/flow/block/vint.tcl
-
-# Keep every port unbuffered: a V_ext buffer reads a V_int high as low
-export DONT_BUFFER_PORTS = 1
-
-# Keep the netlist's hv_buf_x4: timing-driven placement first removes every buffer, and with the
-# ports unbuffered the resizer puts none back on the strobe's output
-export GPL_TIMING_DRIVEN = 0
-
-# Keep the netlist's tie cells and their names: each drives one port
-export SKIP_REPAIR_TIE_FANOUT = 1
+# Repeat the supply stripes every 52 sites: at the platform's 48 sites, the fourth VSS stripe of a
+# core this wide would stand on the third tap column
+export STRIPE_PITCH = 24.96
 
 # Fix the only seed
 export OR_SEED = 1

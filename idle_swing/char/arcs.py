@@ -74,6 +74,15 @@ def load_contents(path: Path = CONTENTS) -> tuple[Settings, dict[str, CellConten
     except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
         raise CharacterisationError(f"{path}: {type(error).__name__}: {error}") from None
 
+    # Refuse a related supply on a pin that the cell lacks, or on no power rail
+    for cell in cells.values():
+        pins = set(cell.inputs) | set(cell.functions)
+        for pin, supply in cell.related_power.items():
+            if pin not in pins:
+                raise CharacterisationError(f"{path}: {cell.name}: related_power names {pin}, which is no pin of the cell")
+            if supply not in ("VDD", "VINT"):
+                raise CharacterisationError(f"{path}: {cell.name}: related_power of {pin} is {supply}, not VDD or VINT")
+
     # Require increasing positive indices
     for label, values in (("slews", grid.slews), ("loads", grid.loads)):
         if len(values) < 2 or any(v <= 0 for v in values) or list(values) != sorted(set(values)):

@@ -120,6 +120,8 @@ def read(path: Path) -> Group:
             elif following == "(":
                 arguments = []
                 while (token := take()) != ")":
+                    if token in (";", "(", "{", "}"):
+                        raise LibertyReadError(f"{path}: {word}(...) lacks its ')'")
                     if token != ",":
                         arguments.append(token.strip('"'))
                 after = take()

@@ -1,4 +1,4 @@
-# hv_block VINT grid
+# idle_hv VINT grid
 
 # Draw VINT after pdngen: it removes a stripe that it can't connect, and it can't see the cells' Metal2 straps
 set block [ord::get_db_block]
@@ -14,11 +14,14 @@ $vint setSpecial
 $vint setSigType POWER
 set vint_wire [odb::dbSWire_create $vint "ROUTED"]
 
-# Run one VINT stripe on Metal4 beside each VDD and VSS pair
-set width [expr {round(1.00 * $dbu)}]
-set pitch [expr {round(23.04 * $dbu)}]
+# Run one VINT stripe on Metal4 beside each VSS and VDD pair, at the pair's spacing
+# pdngen centres the pair's first stripe on the offset, so VINT's left edge lies two widths and two spacings on
+set width [expr {round($::env(STRIPE_WIDTH) * $dbu)}]
+set spacing [expr {round($::env(STRIPE_SPACING) * $dbu)}]
+set pitch [expr {round($::env(STRIPE_PITCH) * $dbu)}]
+set offset [expr {round($::env(STRIPE_OFFSET) * $dbu) - $width / 2 + 2 * ($width + $spacing)}]
 set stripes {}
-for {set x [expr {[$core xMin] + round(8.20 * $dbu)}]} {$x + $width <= [$core xMax]} {incr x $pitch} {
+for {set x [expr {[$core xMin] + $offset}]} {$x + $width <= [$core xMax]} {incr x $pitch} {
   odb::dbSBox_create $vint_wire $metal4 $x [$core yMin] [expr {$x + $width}] [$core yMax] "STRIPE"
   lappend stripes [expr {$x + $width / 2}]
 }
@@ -60,6 +63,12 @@ foreach x $stripes {
   odb::dbBox_create $pin $metal4 [expr {$x - $width / 2}] [$core yMin] [expr {$x + $width / 2}] [$core yMax]
 }
 puts "VINT: [llength $stripes] stripes on Metal4, each stacked down to the Metal2 rails of [llength [$block getRows]] rows"
+
+# Stop where stripes of two supplies overlap or come closer than Metal4 spacing
+source [file join [file dirname [info script]] stripes.tcl]
+if { [stripe_clashes $block] > 0 } {
+  utl::error PDN 9007 "Metal4 stripes of two supplies too close; set STRIPE_WIDTH, STRIPE_SPACING, STRIPE_PITCH and STRIPE_OFFSET, never the stripes one by one"
+}
 
 # Stop where a VSS via stack lands on a tap's VINT bridge
 source [file join [file dirname [info script]] bridges.tcl]

@@ -1,4 +1,4 @@
-# hv_block power grid
+# idle_hv power grid
 
 # Connect the cells' supply pins
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
@@ -7,8 +7,10 @@ add_global_connection -net {VINT} -pin_pattern {^VINT$} -power
 global_connect
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 
-# Lay the Metal1 followpins and the Metal4 stripes, which become the block's pins
+# Lay the Metal1 followpins and the VSS and VDD Metal4 stripes, which become the block's pins
+# vint.tcl puts a VINT stripe beside each pair from the same four settings
 define_pdn_grid -name {core} -voltage_domains {CORE} -pins {Metal4}
 add_pdn_stripe -grid {core} -layer {Metal1} -width {0.48} -followpins
-add_pdn_stripe -grid {core} -layer {Metal4} -width {1.00} -spacing {0.60} -pitch {23.04} -offset {5.00}
+add_pdn_stripe -grid {core} -layer {Metal4} -width $::env(STRIPE_WIDTH) -spacing $::env(STRIPE_SPACING) \
+  -pitch $::env(STRIPE_PITCH) -offset $::env(STRIPE_OFFSET)
 add_pdn_connect -grid {core} -layers {Metal1 Metal4}

@@ -76,6 +76,9 @@ that will build it.
 The figures of the built cells are in `doc/datasheet.md`. The design-review findings, with their
 severity, fix and covering test, are in `doc/design_review.rst`.
 
+To place and route your own block with these cells, run `make` once and then follow section 4.1 of
+`doc/datasheet.md`. It gives the flow command and every setting that your `config.mk` needs.
+
 ## Repository layout
 
     cells/        CELL.spice (schematic), CELL.toml (layout recipe), CELL.v (Verilog model)
@@ -88,8 +91,8 @@ severity, fix and covering test, are in `doc/design_review.rst`.
     idle_swing/sizing/  the K_r sizing tool, with its settings in kr.toml
     lef/          committed LEF views, which signoff's rebuilt check holds equal to the rebuilt ones
     lib/          idle_swing.toml (functions, index values, run settings) and the committed Liberty files
-    flow/platform/  the ORFS platform config.mk with its tap, track and clock-tree scripts
-    flow/block/   hv_block.v, constraint.sdc, config.mk, pdn.tcl and vint.tcl for the routed block
+    flow/platform/  the ORFS platform config.mk with its tap, track, power-grid and clock-tree scripts
+    flow/block/   hv_block.v, constraint.sdc and config.mk for the routed block, and a start for your own
     benches/      ngspice decks, such as rails.sp for the cells with no logic
     signoff/      idle_swing.toml, the locked idle_swing.limits.toml, pending, and kit_levelup.toml,
                   which extracts the kit's sg13g2_LevelUp for comparison (`make kit-extract`)

@@ -24,6 +24,7 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 
 | run | what was run |
 |---|---|
+| R8 | `bash .ci/run` as in R7, with the block of eight rows and three tap columns a row, and the platform's grid scripts |
 | R7 | `bash .ci/run` as in R6, with NMOS stacked over the island and the weighted wire length in the order |
 | S5 | `signoff run signoff/idle_swing.toml --only drc,lvs,pex,abutment,lef,original,spec` on the layouts of commit `ba79282`, built by `make order cells lef` before the commit |
 | S6 | the `pex` and `spec` checks of S5 on a scratch copy of commit `ba79282` whose `place.stack_fault` also refuses an island contact under another net's contact |
@@ -41,7 +42,6 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | R2 | `bash .ci/run` as in R1, with the routed block built before the unit tests |
 | R1 | `bash .ci/run`, which builds the cells, their LEF, Liberty and Verilog views, runs the unit tests and then `signoff run signoff/idle_swing.toml` (signoff 1.6c) whole |
 | R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.4 |
-| U | `make unit` (pytest), with the template's clearance tests and the rule table's test against the kit |
 
 R7 ran on a clean clone of commit `ba79282` pinned to two cores, as R1 did. Its verdict was
 `SIGNOFF OPEN`.
@@ -70,8 +70,8 @@ failed is a part not built yet and stands in `signoff/pending`.
 All coordinates are in µm in the cell's own frame. x = 0 is the left edge, y = 0 is the VSS edge and the
 VDD edge lies at the top of the site. Rows flip (SITE symmetry Y), so each edge meets a mirrored row.
 
-`idle_swing/template.py` computes every value below from the rule table `tech/sg13g2_rules.toml`. Run U
-holds that table to the kit's own DRC tables.
+`idle_swing/template.py` computes every value below from the rule table `tech/sg13g2_rules.toml`.
+`tests/test_rules.py`, in the unit stage of R8, holds that table to the kit's own DRC tables.
 
 ### 1.1 Numbers
 
@@ -110,8 +110,8 @@ row has there. Every cell therefore follows one edge rule.
 - Any other well or implant shape stays at least half its space rule inside the edge. For NWell that is
   0.31 µm (NW.b) and for pSD 0.155 µm (pSD.b).
 
-`hv_tap` meets the rule with its pSD strip along the VDD edge. Run U holds every drawn cell to the rule.
-It also runs the check on the tap as first drawn, whose missing pSD at the VDD edge let the pSD of two
+`hv_tap` meets the rule with its pSD strip along the VDD edge. `tests/test_template.py`, in the unit
+stage of R8, holds every drawn cell to the rule. It also runs the check on the tap as first drawn, whose missing pSD at the VDD edge let the pSD of two
 stacked rows meet at one corner. Design-review case 1 of the third review gives that arrangement.
 
 Islands in two rows that share a VSS edge face each other 0.62 µm apart. The kit's deck takes an NWell's
@@ -123,9 +123,10 @@ tap at the same x in every row.
 
 - In R1, R4, R5 and R6 `drc`, the kit's KLayout decks find nothing in any drawn cell, each placed between taps.
   The decks ran with the main and the extra rules and with the DigiBnd values applied.
-- In R1, R4, R5 and R6 `abutment`, no side-by-side junction shows a violation. The rows place each cell beside itself
-  and beside the others in every flip, and the rows share rails across both edges.
-- U recomputes each clearance of the VINT island from the rule table, and R6 confirmed the island as
+- In R1, R4, R5 and R6 `abutment`, no junction shows a violation. Side by side, the rows place each cell beside
+  itself and beside the others in every flip. Above and below, across the shared rails, a cell meets itself and a
+  sample of the others, so not every pair of cells has met across a rail.
+- `tests/test_template.py` recomputes each clearance of the VINT island from the rule table in R8, and R6 confirmed the island as
   the converters draw it. In R6 `abutment` the rows put 22 pairs of islands face to face across a VSS
   edge, 0.62 µm apart, with a tap at the same x in every row, and the kit's deck found nothing.
 - `hv_buf_x4` has five gates on shared diffusion, and R5 confirmed the contacted gate pitch on it.
@@ -289,7 +290,7 @@ poly bar, and `ifsb_inner_cut` leaves out one sideways Metal1 step of net b.
 operating point, prints the magnitude of its VDD current plus the magnitude of its VINT current in nA.
 It catches hard shorts only, because a cell with no device draws nothing by construction.
 
-Run U tests its arithmetic with stand-in cells at the typical corner. Each stand-in holds 1 MΩ between
+`tests/test_rails.py`, in the unit stage of R8, tests its arithmetic with stand-in cells at the typical corner. Each stand-in holds 1 MΩ between
 two supplies, and its reading must lie within 1 % of the hand value below. The other cells must read
 below the spec limit.
 
@@ -339,8 +340,9 @@ Each pin's thresholds refer to its own rail, which is VDD for every cell built s
 ### 3.2 Figures
 
 These figures are read from the committed Liberty files. Run R6 rebuilt them and found them equal.
-The inverter's figures moved by up to 0.001 ns and its input capacitance by 0.17 fF when the order
-solver rewired it.
+The order solver rewired the inverter in commit `370fcff`. Against the Liberty files committed just
+before, in `b6ed302`, its delay and transition tables moved by at most 0.0032 ns at the typical corner
+and 0.0046 ns at the slow one, and the input capacitance of A fell by 0.17 fF at both.
 
 | `hv_inv_x1` | typ | slow |
 |---|---|---|
@@ -413,17 +415,47 @@ edges differ by about 25 %, so a swapped edge fails it too.
 `idle_swing/char/constraint.py` finds these constraints by bisection. Each table is 3 × 3, the
 bisection stops after a fixed count of steps, and all points of a table run in one ngspice process.
 A run passes when the output lies within 10 % of its rail of the stored level at a fixed time after
-the clock edge. The table takes the passing end of the last interval. Run U tests it on a small latch
+the clock edge. The table takes the passing end of the last interval. `tests/test_constraint.py`, in the unit stage of R8,
+tests it on a small latch
 in `tests/cases/char/`. No cell of the library uses it yet, because the flip-flop is not built.
 
 ## 4. Routed block
 
-### 4.1 Using the library in a block
+### 4.1 Your own block
 
-You place and route with OpenROAD-flow-scripts on the platform `idle_hv`. `make platform` builds its
-folder `build/platform/idle_hv` from the kit platform's technology LEF, RC and KLayout files and from
-`flow/platform/`. Point your design's `config.mk` at it with `PLATFORM = idle_hv` and `PLATFORM_DIR`.
-Every setting of the platform uses `?=`, so your design can override it.
+You place and route with OpenROAD-flow-scripts on the platform `idle_hv`. Run `make` once in the
+checkout. It builds the platform folder `build/platform/idle_hv` from the kit platform's technology
+LEF, RC and KLayout files and from `flow/platform/`, and it draws the cells whose GDS the flow merges.
+
+Then follow these steps.
+
+1. Make a folder for your block and copy `flow/block/config.mk` and `flow/block/constraint.sdc` into it.
+2. In your `config.mk`, set the variables of the first table below.
+3. Run the flow from your folder.
+
+       make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk WORK_HOME=$PWD/work -j1 finish
+
+`FLOW_HOME` is the `flow` folder of OpenROAD-flow-scripts, `/opt/orfs/flow` on the CI machine. Keep
+`-j1`, because the flow's Makefile has no rule for two of the `.sdc` files that its steps write, and a
+parallel make stops on them. The routed GDS is
+`work/results/idle_hv/DESIGN_NAME/base/6_final.gds`.
+
+These are the settings that your `config.mk` gives.
+
+| setting | what you give | `hv_block` |
+|---|---|---|
+| `PROJECT_ROOT` | the idle-swing checkout | found from the file's place |
+| `PLATFORM`, `PLATFORM_DIR` | `idle_hv` and `$(PROJECT_ROOT)/build/platform/idle_hv` | as copied |
+| `DESIGN_NAME`, `VERILOG_FILES`, `SDC_FILE` | your top module, its Verilog and its constraints | `hv_block` |
+| `DIE_AREA`, `CORE_AREA` | the core's corner on a row height of 5.88 µm and a site width of 0.48 µm | core of eight rows of 160 sites |
+| `STRIPE_PITCH`, `STRIPE_OFFSET` | where the supply stripes stand, as in 4.2 | 24.96 and 5.00 µm |
+| `OR_SEED` | a fixed seed | 1 |
+
+A copy of `config.mk` outside the checkout cannot find the checkout from its own place. Set
+`PROJECT_ROOT` in the file or in your shell. If it names a folder with no built platform, the flow
+stops at once and prints the path it tried.
+
+The platform sets everything else with `?=`, so your design can override any of it.
 
 | setting | value |
 |---|---|
@@ -431,83 +463,112 @@ Every setting of the platform uses `?=`, so your design can override it.
 | `TAPCELL_TCL` | `hv_tap` at each row's start and every 76 sites |
 | `FILL_CELLS` | `hv_fill_4`, `hv_fill_2`, `hv_fill_1` |
 | `TIEHI_CELL_AND_PORT`, `TIELO_CELL_AND_PORT` | `hv_tiehi L_HI`, `hv_tielo L_LO` |
+| `SYNTH_INSBUF` | 0, so that each constant output gets a tie cell of its own (4.3) |
 | `MIN_BUF_CELL_AND_PORTS`, `ABC_DRIVER_CELL` | `hv_buf_x4 A X`, `hv_buf_x4` |
+| `DONT_BUFFER_PORTS` | 1, no buffer on any port (4.3) |
+| `GPL_TIMING_DRIVEN` | 0, no timing-driven placement (4.3) |
+| `PDN_TCL`, `POST_PDN_TCL` | `pdn.tcl` for VDD and VSS, then `vint.tcl` for VINT (4.2) |
+| `STRIPE_WIDTH`, `STRIPE_SPACING` | 1.00 and 0.60 µm |
+| `STRIPE_PITCH`, `STRIPE_OFFSET` | 23.04 and 5.00 µm |
 | `PRE_CTS_TCL` | `no_clock_tree.tcl`, no clock tree while the library has no flip-flop |
 | `MAKE_TRACKS` | Metal1 to Metal5 at x pitch 0.48 µm from 0.24 µm and y pitch 0.42 µm |
 | routing layers | Metal2 to Metal5 |
 | `LIB_FILES` | the slow corner's Liberty file |
+| `GDS_LAYER_MAP` | the kit's `sg13g2.map` in the platform folder |
 
 The tap script keeps every cell's centre within 18.24 µm of a tap's centre, below the 20 µm of LU.b.
 
-The kit's own platform assigns the site, the tie cells and the buffers with `=` after your design's
-settings, so it cannot place these cells. `tests/test_block_flow.py` shows that and checks that the
-flow takes every value that our two `config.mk` files set.
+Use the platform `idle_hv`, not the kit's `ihp-sg13g2`. The kit's own platform assigns the site, the
+tie cells and the buffers with `=` after your design's settings, so it cannot place these cells.
+`tests/test_block_flow.py` shows that and checks that the flow takes every value that our two
+`config.mk` files set.
 
-Your block needs three supplies. Copy `flow/block/pdn.tcl` and `flow/block/vint.tcl`.
+### 4.2 Supplies
+
+Your block has three supplies, and the platform's two grid scripts lay all three.
 
 | net | how it reaches the cells |
 |---|---|
-| VDD, VSS | Metal1 followpins over the rails and Metal4 stripes, from pdngen |
-| VINT | a Metal2 rail over each row's VINT strap, and Metal4 stripes with Via2 and Via3 stacks down to every rail |
+| VDD, VSS | Metal1 followpins over the rails and Metal4 stripes, from pdngen in `pdn.tcl` |
+| VINT | a Metal2 rail over each row's VINT strap, and Metal4 stripes with Via2 and Via3 stacks down to every rail, from `vint.tcl` |
+
+The Metal4 stripes stand in groups of three, VSS, VDD and VINT from left to right, each
+`STRIPE_WIDTH` wide and `STRIPE_SPACING` apart. The first VSS stripe is centred `STRIPE_OFFSET` from
+the core's left edge, and the group repeats every `STRIPE_PITCH`. A VINT stripe that would run past the
+core's right edge is left out. The stripes are the block's supply pins. Change the stripes only
+through these four settings, since both scripts read them.
 
 `vint.tcl` draws VINT after pdngen, because pdngen removes a stripe that it cannot connect and does not
 see the cells' Metal2 straps. The Metal2 rail runs the full row, so the router never crosses the gaps
-that the fillers fill after routing. The Metal4 stripes are the block's VINT pin.
+that the fillers fill after routing.
 
-Keep your VSS stripes off the tap columns. pdngen drops a via stack from each VSS stripe to every VSS
-rail, and on a tap's column that stack would land on the tap's VINT bridge. In `hv_block`,
-`flow/block/pdn.tcl` puts the first VSS stripe 4.50 … 5.50 µm from the core's edge and repeats it every
-48 sites. The taps stand at the row's start and every 76 sites, so no stack comes near a bridge. With the
-same offset and pitch, a core wider than 73 µm would put its fourth VSS stripe on the third tap column,
-so for a wider block you change the stripes' pitch or offset. `vint.tcl` sources
-`flow/block/bridges.tcl`, which stops the flow when a VSS via comes within Metal2 spacing of a bridge.
-Copy it with the other two files.
+The flow stops in the grid step in two cases, and it prints each place.
 
-### 4.2 Buffers
+| message | cause | what you change |
+|---|---|---|
+| `PDN-9007` | Metal4 stripes of two supplies overlap or stand closer than the technology LEF's Metal4 spacing for their width and length, 0.24 µm for these stripes | `STRIPE_SPACING` or `STRIPE_WIDTH` |
+| `PDN-9005` | a VSS via stack comes within Metal2 spacing of a tap's VINT bridge | `STRIPE_PITCH` or `STRIPE_OFFSET` |
+
+The second case needs a choice on a wide core. pdngen drops a via stack from each VSS stripe to every
+VSS rail, and the taps stand at the row's start and every 76 sites (36.48 µm), each with its VINT
+bridge 0.62 to 0.82 µm from its left edge. Place the VSS stripes so that none lands on a tap column.
+At the platform's pitch of 48 sites, the fourth VSS stripe of a core wider than 73 µm stands on the
+third tap column. `hv_block` is 76.8 µm wide and sets a pitch of 52 sites (24.96 µm).
+
+### 4.3 Ports, buffers and constant outputs
+
+The platform keeps every port unbuffered (`DONT_BUFFER_PORTS`), because a V_ext buffer reads a 1.2 V
+high as low. It also turns timing-driven placement off. That step first removes every buffer from the
+netlist (`remove_buffers` in the flow's `global_place.tcl`), and with the ports unbuffered nothing puts
+a netlist's `hv_buf_x4` back on an output.
+
+Yosys maps every constant of your design to one `hv_tiehi` or one `hv_tielo`. With `SYNTH_INSBUF` at
+its flow default of 1, it would then put an `hv_buf_x4` between that tie cell and each constant output.
+The platform sets it to 0, and the floorplan's `repair_tie_fanout` gives each constant output a tie
+cell of its own. `hv_block` drives its 8-bit code this way, and `tests/test_block_flow.py` checks that
+each bit has its own tie cell and that the tie cells spell the code.
 
 The platform names `hv_buf_x4` as the flow's buffer (`MIN_BUF_CELL_AND_PORTS`) and as the cell that
 drives the inputs when Yosys maps the logic (`ABC_DRIVER_CELL`). With a buffer in the library, the
-resizer's steps run as on any ORFS platform. These are timing-driven placement, `repair_design` after
-placement, and `repair_timing` after the floorplan, after clock-tree synthesis and after global routing.
-Earlier editions left them out, because the resizer stops without a buffer.
+resizer's steps run as on any ORFS platform. These are `repair_design` after placement, and
+`repair_timing` after the floorplan, after clock-tree synthesis and after global routing.
 
 `flow/platform/no_clock_tree.tcl` still stands in for `clock_tree_synthesis`, because the library has no
 flip-flop yet. It builds nothing in a block without registers and stops the flow in a block with
 registers. The library has no antenna diode either, and no step repairs antennas.
 
-`hv_block` keeps every port unbuffered (`DONT_BUFFER_PORTS`), because a V_ext buffer reads a 1.2 V high
-as low. It also turns timing-driven placement off. That step first removes every buffer from the
-netlist (`remove_buffers` in the flow's `global_place.tcl`), and with the ports unbuffered nothing puts
-the strobe's `hv_buf_x4` back.
+### 4.4 The block `hv_block`
 
-### 4.3 The block `hv_block`
-
-`flow/block/hv_block.v` inverts a 4-bit bus, delays a strobe by four inverters and drives it out
-through `hv_buf_x4`, and it drives a fixed 4-bit code from tie cells. Its ports are not buffered.
-`make block` runs the flow, and `flow/block/report.py` reads the figures from the routed database. The
-figures come from R6.
+`flow/block/hv_block.v` inverts a 16-bit bus, delays a strobe by 32 inverters and drives it out
+through `hv_buf_x4`, and it drives a fixed 8-bit code. Its ports are not buffered. `make block` runs
+the flow, and `flow/block/report.py` reads the figures from the routed database. The figures come from
+R8.
 
 | figure | value |
 |---|---|
-| die | 55.68 × 35.28 µm |
-| core | 1083.8 µm², four rows of 96 sites |
-| `hv_inv_x1`, `hv_buf_x4`, `hv_tiehi`, `hv_tielo` | 8, 1, 2, 2 |
-| `hv_tap` | 8 |
-| `hv_fill_4`, `hv_fill_2`, `hv_fill_1` | 71, 4, 8 |
-| area of the cells with logic | 169.3 µm² |
-| utilisation, taps included | 21.9 % |
-| signal wire length | 163.3 µm |
+| die | 86.40 × 58.80 µm |
+| core | 3612.7 µm², eight rows of 160 sites |
+| `hv_inv_x1`, `hv_buf_x4`, `hv_tiehi`, `hv_tielo` | 48, 1, 4, 4 |
+| `hv_tap` | 24, three in each row |
+| `hv_fill_4`, `hv_fill_2`, `hv_fill_1` | 231, 10, 28 |
+| Metal4 stripes of VSS, VDD and VINT | 3 each |
+| area of the cells with logic | 666.1 µm² |
+| utilisation, taps included | 24.1 % |
+| signal wire length | 463.9 µm |
 
 `tests/test_block_flow.py` checks the utilisation against a sum of the LEF sizes, the wire length
-against the detailed router's own total, and the cell counts against the netlist.
+against the detailed router's own total, and the cell counts against the final netlist and a count by
+hand of `hv_block.v`. It runs the stripe check on the routed block with one more VINT stripe at the
+spacing and one grid step inside it, and it lays the grid again on the tapped floorplan with the
+stripes at the spacing and one step inside it, where the flow must stop.
 
-In R6, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all 28
-devices with one VINT net. `signoff`'s `lvs` check leaves a tap's ties to the wells to this check, which compares each
-transistor's body. It found every drawn row cell with logic used as now drawn, except the converters, which the block
-does not place until they have Liberty views. Their items and those of the four cells not drawn yet
-stand in `signoff/pending`. The check does not cover
-the block's timing, antennas or metal density. The flow's static IR analysis in R2 found every shape of
-VDD, VSS and VINT connected.
+In R8, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all
+116 devices with one VINT net. `signoff`'s `lvs` check leaves a tap's ties to the wells to this check,
+which compares each transistor's body. It found every drawn row cell with logic used as now drawn,
+except the converters and the rivals, which the block does not place until they have Liberty views.
+Their items and those of the two cells not drawn yet stand in `signoff/pending`. The check does not
+cover the block's timing, antennas or metal density. The flow's static IR analysis in R2 found every
+shape of VDD, VSS and VINT connected, on the block of four rows that R2 built.
 
 ## 5. Converters
 

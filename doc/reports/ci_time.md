@@ -77,35 +77,46 @@ at the largest step of 2 ps.
 ## The flip-flop and the rest of the library
 
 No run has characterised the flip-flop or the converters yet, so the figures below are estimates. They
-rest on one timing run, ten 10 ns transients in one ngspice process at the typical corner, of
-`tests/cases/char/latch.sp` (22 devices) and of the extracted `hv_inv_x1` (2 devices), each with D or
-A and the clock toggling, timed with `/usr/bin/time`.
+rest on run T1 on commit `796394d`, which ran
+`PDK=ihp-sg13g2 PYTHONPATH=. .venv/bin/python doc/reports/t1/timing.py` in a clean clone. The script
+writes each timing deck and times it as `taskset -c 2 /usr/bin/time ngspice -b`. Each deck holds ten
+10 ns transients in one ngspice process at the typical corner, on one thread, with the arc decks'
+solver options. One deck drives `tests/cases/char/latch.sp` (22 devices) with D and the clock
+toggling, and the other drives the extracted `hv_inv_x1` (2 devices) with A toggling. The inputs are
+ramps of 50 ps and each output carries 10 fF. The CPU time of a run is a tenth of the process's user
+plus system time, ngspice's start included.
 
 | transient of 10 ns | largest step | CPU a run (s) |
 |---|---|---|
 | test latch | 2 ps | 3.3 |
-| test latch | 5 ps | 1.1 |
-| `hv_inv_x1` | 2 ps | 0.3 |
+| test latch | 5 ps | 1.6 |
+| `hv_inv_x1` | 2 ps | 0.4 |
 
-The cost grows about in proportion to the device count. The estimates scale these runs by devices and
-run counts.
+The cost grows a little slower than the device count. The latch has 11 times the inverter's devices
+and takes about 8 times its CPU time. The estimates at 2 ps take the straight line through the two
+runs at the part's device count, times its run count. The flip-flop's run at 5 ps is the latch's
+5 ps run scaled in the same ratio as at 2 ps.
 
 | part | runs at two corners | basis | estimate (core-min) |
 |---|---|---|---|
-| `hv_dfrbp_x1` delay arcs | 196 | CLK to Q and Q_N in one deck, RESET_B to Q and Q_N in another, 49 points each; about 26 devices, 3.9 s a run at 2 ps | 12.7 |
+| `hv_dfrbp_x1` delay arcs | 196 | CLK to Q and Q_N in one deck, RESET_B to Q and Q_N in another, 49 points each; about 26 devices, 3.9 s a run at 2 ps | 12.8 |
 | `hv_dfrbp_x1` constraints | 1080 | 6 tables of 3 × 3 points and 10 runs a point; 0.17 s a run on the test latch at its 20 ps step, taken as 0.2 s | 3.6 |
-| five converters | 490 | one arc of 49 points each; about 10 devices, 1.5 s a run at 2 ps | 12.3 |
+| five converters | 490 | one arc of 49 points each; about 10 devices, 1.6 s a run at 2 ps | 12.9 |
 | `hv_inv_x1`, `hv_buf_x4`, ties | | as measured, with `hv_buf_x4` taken as the inverter | 1.2 |
 | extraction and Python | | as measured | 0.5 |
-| **library** | | | **30.3** |
+| **library** | | | **31.0** |
 
-At a largest step of 2 ps the whole library would take about the characterisation budget of 30
-core-minutes, and the flip-flop about half of it. The flip-flop's delay decks are therefore planned at
-5 ps, which cuts its delay arcs to about 4.3 core-minutes and the library to about 22. That holds only
-if signoff's arcs check still finds those tables within 5 % or 2 ps. One comparison run bears on it.
-It ran the typical `hv_inv_x1` arc deck twice, once at 2 ps and once at 10 ps, with nothing else
-changed. The 10 ps tables moved the delays by at most 0.9 ps and the transitions by up to 2.5 ps, at
-the fastest input and the smallest load.
+At a largest step of 2 ps the whole library would take more than the characterise stage's budget of
+27 core-minutes, and the flip-flop about half of it. The flip-flop's delay decks are therefore planned
+at 5 ps, which cuts its delay arcs to about 6.0 core-minutes and the library to about 24. That holds
+only if signoff's arcs check still finds those tables within 5 % or 2 ps. The comparison run of T1
+bears on it. `doc/reports/t1/compare_step.py` wrote the typical `hv_inv_x1` arc deck with
+`idle_swing.char.arcs`, ran it on one
+core once at 2 ps and once at 10 ps with nothing else changed, and read both tables with the
+characteriser. The 10 ps tables moved the delays by at most 0.5 ps and the transitions by up to
+2.4 ps, both at an input slew of 0.12 ns and the smallest load. The 2.4 ps falls on a rise transition
+of 36.7 ps, so it is 6.5 % and outside the check's tolerance. No other point of the four tables moved
+past it. No run has compared the tables at 5 ps.
 
 ## Stages not run yet
 
@@ -115,7 +126,7 @@ the fastest input and the smallest load.
 
 ## Drawing time
 
-Drawing the eight cells from their orders in one process took 1.52 s of wall time in run U, before
-the converters were drawn.
-`tests/test_cells.py` prints that time and fails above a budget of 10 s. The `cells` stage takes longer because make starts Python once for
-each GDS and each LEF.
+Drawing the twelve cells from their orders in one process took 1.71 s of wall time in run T1, which
+ran `.venv/bin/python -m pytest -q -s tests/test_cells.py -k budget` for it. `tests/test_cells.py`
+prints that time and fails above a budget of 10 s. The `cells` stage takes longer because make starts
+Python once for each GDS and each LEF.
