@@ -26,6 +26,9 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 |---|---|
 | R8 | `bash .ci/run` as in R7, with the block of eight rows and three tap columns a row, and the platform's grid scripts |
 | R7 | `bash .ci/run` as in R6, with NMOS stacked over the island and the weighted wire length in the order |
+| T1 | `doc/reports/t1/timing.py` and `compare_step.py` on a clean clone of commit `796394d`, the transient timings and the arc tables at two steps in `doc/reports/ci_time.md` |
+| T2 | `doc/reports/t2/constraint_time.py` on the tree of commit `b49d21d`, the constraint run time in `doc/reports/ci_time.md` |
+| D1 | `benches/island_drain_lift.sp` on commit `796394d`, the table in `doc/design_review.rst` |
 | S5 | `signoff run signoff/idle_swing.toml --only drc,lvs,pex,abutment,lef,original,spec` on the layouts of commit `ba79282`, built by `make order cells lef` before the commit |
 | S6 | the `pex` and `spec` checks of S5 on a scratch copy of commit `ba79282` whose `place.stack_fault` also refuses an island contact under another net's contact |
 | I1 | `python -m idle_swing.study` (`make study`) on four cores, which writes `doc/isi_study.md` and its two plots |
@@ -43,7 +46,10 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | R1 | `bash .ci/run`, which builds the cells, their LEF, Liberty and Verilog views, runs the unit tests and then `signoff run signoff/idle_swing.toml` (signoff 1.6c) whole |
 | R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.4 |
 
-R7 ran on a clean clone of commit `ba79282` pinned to two cores, as R1 did. Its verdict was
+R8 ran on a clean clone of commit `b49d21d` pinned to two cores, as R1 did. Its verdict was
+`SIGNOFF OPEN`.
+
+R7 ran on a clean clone of commit `ba79282` pinned to two cores, as R1 did. Its verdict was also
 `SIGNOFF OPEN`.
 
 R6 ran on a clean clone of commit `043766e` pinned to two cores, as R1 did. Its verdict was also
@@ -283,6 +289,13 @@ R7 gave the same converter figures as S5, to every digit that `signoff` reports.
 The two faults of the drawer each patch a copy of `idle_swing/draw/devices.py`, and `make cells` draws
 the library again from the committed orders. `m11_open` leaves the gate of M11 with no contact and no
 poly bar, and `ifsb_inner_cut` leaves out one sideways Metal1 step of net b.
+
+`vint_vext_swapped` swaps VINT and VDD on the `.subckt` line of `ifsb_x1`. The first stage then never
+turns off, and the output stays at 0 V through both holds. The bench's delay measures find no crossing
+of V_ext/2, so `signoff` voids the run and the output-error row fails for want of a value.
+`tests/test_faults.py` runs the bench on the faulty schematic at the typical corner and holds
+`vout_err_mv` to 1000 × V_ext within 3 mV, the full distance of the stuck output from V_ext. It runs
+the clean schematic the same way and holds the figure under the row's limit.
 
 ### 2.4 Rails bench
 
@@ -644,7 +657,8 @@ same bench, with its netlist extracted from the kit's GDS.
 | output error at the end of a hold, V_int = 0.9 V (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | | slow |
 
 At the typical corner the delay at 100 fF is 1.046 ns for `ifsi_x1` and 1.042 ns for `ifsb_x1` after
-extraction in S5, and 0.800 ns for the kit cell in K1.
+extraction in S5, and 0.800 ns for the kit cell in K1. The delay-power product there is 41.44 fJ and
+41.14 fJ in R8, so both cells miss that row only at the slow corner.
 
 Every binding row holds on the schematic at both corners. After extraction the delay at 100 fF and the
 delay-power product miss their limits at the slow corner in both cells, and they stand in

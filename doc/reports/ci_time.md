@@ -2,11 +2,11 @@
 
 ## Run
 
-The figures come from run R7 of the datasheet, one run of `taskset -c 2,3 bash .ci/run` with HOME
-unset, on a clean clone (`git clone . /tmp/ci24a`) of commit `ba79282`. That commit holds ten cells,
-the two converters among them with NMOS stacked over their VINT island, the order solver with its
-weighted wire length, the Liberty views of the four cells with logic, the K_r tool, the converters'
-benches, and the routed block, and `.ci/run` calls `make -j2 test`. Each line of the table is what
+The figures come from run R8 of the datasheet, one run of `taskset -c 2,3 bash .ci/run` with HOME
+unset, on a clean clone (`git clone . /tmp/ci25a`) of commit `b49d21d`. That commit holds twelve
+cells, the two converters and the two rivals among them, the order solver with its weighted wire
+length, the Liberty views of the four cells with logic, the K_r tool, the converters' benches, and the
+routed block of eight rows, and `.ci/run` calls `make -j2 test`. Each line of the table is what
 `.ci/stage` printed for one stage. CPU time is the user plus system time of the stage and all its
 children.
 
@@ -17,24 +17,24 @@ The budget column splits the project's CI budget of 100 core-minutes by stage.
 | stage | what it runs | wall (s) | CPU (s) | CPU (core-min) | budget (core-min) |
 |---|---|---|---|---|---|
 | tools | checks that signoff, ngspice, OpenROAD, OpenSTA, Magic, Netgen, KLayout, Yosys, the kit and the flow scripts are present | 0.0 | 0.0 | 0.00 | (install) |
-| install | `make venv`, a fresh venv with the pinned packages from PyPI | 41.3 | 40.2 | 0.67 | 3 |
-| order | `make -j order`, the order and wiring solves of the 6 cells with logic and the order report | 175.2 | 314.9 | 5.25 | (cells) |
-| cells | `make cells lef`, 10 GDS and 11 LEF with one Python process for each file | 12.9 | 24.0 | 0.40 | 4 |
-| characterise | `make -j2 lib verilog`, extraction, 8 cell and corner runs, 2 Liberty files and the Verilog models | 104.9 | 171.2 | 2.85 | 27 |
-| kr | `make kr figures`, the K_r table with 4 ngspice runs, its plot and the converters' schematic figures | 9.7 | 12.3 | 0.21 | 1 |
-| compare | `make compare`, 6 bench runs of the converters and the kit's level shifter | 105.3 | 207.0 | 3.45 | 4 |
-| block | `make block`, the flow from synthesis to the merged GDS of `hv_block` and its report | 55.2 | 54.4 | 0.91 | 10 |
-| unit | `pytest -q tests` (983 tests) | 466.2 | 517.9 | 8.63 | 4 |
-| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches on their extracted netlists and three planted faults | 706.7 | 1334.4 | 22.24 | 30 |
-| **total** | | **1676.7** | **2676.3** | **44.61** | 100 |
+| install | `make venv`, a fresh venv with the pinned packages from PyPI | 44.3 | 43.5 | 0.72 | 3 |
+| order | `make -j order`, the order and wiring solves of the 8 cells with logic and the order report | 138.2 | 262.9 | 4.38 | (cells) |
+| cells | `make cells lef`, 12 GDS and 13 LEF with one Python process for each file | 18.2 | 35.5 | 0.59 | 4 |
+| characterise | `make -j2 lib verilog`, extraction, 8 cell and corner runs, 2 Liberty files and the Verilog models | 107.8 | 172.6 | 2.88 | 27 |
+| kr | `make kr figures`, the K_r table with its ngspice runs, its plot and the converters' schematic figures | 10.1 | 12.8 | 0.21 | 1 |
+| compare | `make compare`, 6 bench runs of the converters and the kit's level shifter | 100.2 | 186.9 | 3.12 | 4 |
+| block | `make block`, the flow from synthesis to the merged GDS of `hv_block` and its report | 54.3 | 55.4 | 0.92 | 10 |
+| unit | `pytest -q tests` (1172 tests) | 519.4 | 565.9 | 9.43 | 4 |
+| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches on their extracted netlists and three planted faults | 713.2 | 1326.6 | 22.11 | 30 |
+| **total** | | **1705.7** | **2662.1** | **44.37** | 100 |
 
-The order stage shares the cells stage's budget, and the two take 5.65 core-minutes against it, which
+The order stage shares the cells stage's budget, and the two take 4.97 core-minutes against it, which
 stands in `signoff/pending`. Nearly all of the order stage goes to the two converters, whose width and
 break stages run to the conflict limit of 20,000 conflicts a stage, and the two solve side by side. In
 run S7 on the same machine, the order of `ifsb_x1` took 121.2 s of CPU, of which the width
 stage took 18.1 s, the wire-length stage 46.2 s, the break stage 49.0 s and the track stage 7.8 s.
 
-The unit stage takes 8.63 core-minutes, over its budget of 4, which also stands in `signoff/pending`.
+The unit stage takes 9.43 core-minutes, over its budget of 4, which also stands in `signoff/pending`.
 Its order tests solve `hv_buf_x4` afresh several times, in fresh processes, to hold the solver to the
 same bytes, and the tests of the net weights, the stacking and the kit's wrapper run ngspice and the
 router. They do not solve the converters afresh; `tests/test_island.py` reads the converters' results
@@ -100,16 +100,18 @@ runs at the part's device count, times its run count. The flip-flop's run at 5 p
 | part | runs at two corners | basis | estimate (core-min) |
 |---|---|---|---|
 | `hv_dfrbp_x1` delay arcs | 196 | CLK to Q and Q_N in one deck, RESET_B to Q and Q_N in another, 49 points each; about 26 devices, 3.9 s a run at 2 ps | 12.8 |
-| `hv_dfrbp_x1` constraints | 1080 | 6 tables of 3 × 3 points and 10 runs a point; 0.17 s a run on the test latch at its 20 ps step, taken as 0.2 s | 3.6 |
+| `hv_dfrbp_x1` constraints | 1080 | 6 tables of 3 × 3 points and 10 runs a point; 0.44 s a run on the test latch at its 20 ps step in run T2 | 7.9 |
 | five converters | 490 | one arc of 49 points each; about 10 devices, 1.6 s a run at 2 ps | 12.9 |
 | `hv_inv_x1`, `hv_buf_x4`, ties | | as measured, with `hv_buf_x4` taken as the inverter | 1.2 |
 | extraction and Python | | as measured | 0.5 |
-| **library** | | | **31.0** |
+| **library** | | | **35.3** |
 
 At a largest step of 2 ps the whole library would take more than the characterise stage's budget of
-27 core-minutes, and the flip-flop about half of it. The flip-flop's delay decks are therefore planned
-at 5 ps, which cuts its delay arcs to about 6.0 core-minutes and the library to about 24. That holds
-only if signoff's arcs check still finds those tables within 5 % or 2 ps. The comparison run of T1
+27 core-minutes, and the flip-flop more than half of it. The flip-flop's delay decks are therefore
+planned at 5 ps, which cuts its delay arcs to about 6.0 core-minutes and the library to about 28.5.
+That is still over the budget, by about the flip-flop's constraint tables, so those tables need fewer
+runs or a coarser step too. The 5 ps plan holds only if signoff's arcs check still finds those tables
+within 5 % or 2 ps. The comparison run of T1
 bears on it. `doc/reports/t1/compare_step.py` wrote the typical `hv_inv_x1` arc deck with
 `idle_swing.char.arcs`, ran it on one
 core once at 2 ps and once at 10 ps with nothing else changed, and read both tables with the
@@ -117,6 +119,13 @@ characteriser. The 10 ps tables moved the delays by at most 0.5 ps and the trans
 2.4 ps, both at an input slew of 0.12 ns and the smallest load. The 2.4 ps falls on a rise transition
 of 36.7 ps, so it is 6.5 % and outside the check's tolerance. No other point of the four tables moved
 past it. No run has compared the tables at 5 ps.
+
+Run T2 ran `PDK=ihp-sg13g2 PYTHONPATH=. taskset -c 0 .venv/bin/python constraint_time.py` twice on
+the tree of commit `b49d21d`, with the script in a scratch folder. `doc/reports/t2/constraint_time.py`
+is that script, writing its runs under `build/t2` instead. It finds the setup and the hold time of the
+test latch at one point with the constraint characteriser's own settings, a largest step of 20 ps and
+ten runs a table. The second run took 0.44 s a run for setup and 0.30 s for hold, and the table above
+takes the larger. The first run took 0.47 s a run for hold.
 
 ## Stages not run yet
 
