@@ -24,6 +24,7 @@ WEIGHTS := $(wildcard cells/weights/*.toml)
 CHAR_CELLS := $(shell sed -n 's/^\[cell\.\(.*\)\]$$/\1/p' lib/idle_swing.toml)
 CORNERS := $(shell python3 -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/idle_swing.limits.toml", "rb"))["corner"]))')
 TYPICAL := $(shell python3 -c 'import tomllib; print(next(c["name"] for c in tomllib.load(open("signoff/idle_swing.limits.toml", "rb"))["corner"] if c["process"] == "tt"))')
+SLOW := $(shell python3 -c 'import tomllib; print(next(c["name"] for c in tomllib.load(open("signoff/idle_swing.limits.toml", "rb"))["corner"] if c["process"] == "ss"))')
 CHARACTERISER := $(addprefix idle_swing/char/,__main__.py arcs.py cell.py corners.py logic.py ngspice.py waveform.py) \
 	lib/idle_swing.toml signoff/idle_swing.limits.toml
 LIBERTY_WRITER := idle_swing/char/liberty.py idle_swing/char/arcs.py idle_swing/char/logic.py idle_swing/char/corners.py
@@ -66,7 +67,9 @@ build/study/isi_study.md build/study/isi_study_vint.png build/study/isi_study_lo
 	$(PYTHON) -m idle_swing.study --out build/study
 
 # Extract the kit's sg13g2_LevelUp from the kit's GDS, to set beside the converters
-kit-extract:
+KIT_EXTRACTED := build/extracted/kit/sg13g2_LevelUp.spice
+kit-extract: $(KIT_EXTRACTED)
+$(KIT_EXTRACTED): signoff/kit_levelup.toml
 	signoff extract signoff/kit_levelup.toml sg13g2_LevelUp --out build/signoff/kit_levelup --to build/extracted/kit
 
 # Write the LEF views
@@ -113,10 +116,11 @@ figures: $(FIGURES)
 $(FIGURES) &: $(CONVERTERS:%=cells/%.spice) idle_swing/views/schematic.py idle_swing/spice.py | $(VENV_STAMP)
 	$(PYTHON) -m idle_swing.views.schematic $(CONVERTERS) --out build/figures
 
-# Set the converters beside the kit's level shifter, which runs from the kit's netlist
+# Set the converters beside the kit's level shifter, after extraction and before
+# Extract the converters with the cells that lib/idle_swing.toml lists, which must name them
 COMPARE := idle_swing/compare.py idle_swing/char/ngspice.py idle_swing/char/corners.py \
 	benches/conv_ifsi_x1.sp benches/conv_ifsb_x1.sp cells/ifsi_x1.spice cells/ifsb_x1.spice \
-	signoff/idle_swing.limits.toml
+	build/extracted/ifsi_x1.spice build/extracted/ifsb_x1.spice $(KIT_EXTRACTED) signoff/idle_swing.limits.toml
 compare: build/compare/compare.md
 build/compare/compare.md: $(COMPARE) | $(VENV_STAMP)
 	$(PYTHON) -m idle_swing.compare --out build/compare
@@ -144,10 +148,11 @@ BLOCK_FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFI
 # reaches them before those steps have run and stops with "No rule to make target"
 block: build/block/6_final.gds
 build/block/6_final.odb build/block/6_final.gds &: $(PLATFORM_FOLDER)/config.mk $(wildcard flow/block/*) \
-		$(GDS) $(wildcard lef/*.lef) $(wildcard lib/*.lib)
+		$(GDS) $(wildcard lef/*.lef) $(wildcard lib/*.lib) idle_swing/vint_ports.py | $(VENV_STAMP)
 	rm -rf build/block
 	$(BLOCK_FLOW) -j1 finish
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
+	$(PYTHON) -m idle_swing.vint_ports build/block/6_final.v lib/idle_swing_$(SLOW).lib
 	openroad -python -exit flow/block/report.py build/block/6_final.odb | grep ' = ' | tee build/block/report.txt
 
 # Print the flow variables named in VARIABLES as the block's flow sees them

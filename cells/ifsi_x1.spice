@@ -13,8 +13,8 @@ XM4 b g s4 VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 
 * Feed b back onto g: M6 pulls g up through M10, M7 pulls it low when A is at V_int
 XM10 s6 VSS VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XM6 g b s6 VDD sg13_hv_pmos w=0.4u l=0.45u ng=1 m=1
-XM7 g A VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1
+XM6 g b s6 VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
+XM7 g A VSS VSS sg13_hv_nmos w=4.5u l=0.45u ng=2 m=1
 
 * Couple n1 onto g through the MOS capacitor M11, gate on n1
 XM11 g n1 g VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
@@ -22,8 +22,8 @@ XM11 g n1 g VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 * Drive the output pair from g: Y follows g
 XM14 z g VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 XM15 z g VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XM16 Y z VDD VDD sg13_hv_pmos w=1.5u l=0.45u ng=1 m=1
-XM12 Y z VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
-XM17 Y z VSS VSS sg13_hv_nmos w=0.7u l=0.45u ng=1 m=1
-XM13 Y z VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XM16 Y z VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XM12 Y z VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XM17 Y z VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
+XM13 Y z VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 .ends ifsi_x1

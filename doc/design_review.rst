@@ -153,8 +153,10 @@ Second review
      - Input-port buffering is off, V_int nets are don't-touch, and a test of the final netlist
        checks that each converter's A meets a V_int port.
      - ``flow/platform/config.mk`` sets ``DONT_BUFFER_PORTS``, and the flow inserts no port buffer.
-       The block has no converter yet, so the don't-touch and the netlist test come with the first
-       converter in it. Listed as ``review:block:vint_ports_unbuffered``.
+       ``flow/platform/vint_nets.tcl`` marks each converter's V_int input net don't-touch after
+       synthesis. ``make block`` runs ``python -m idle_swing.vint_ports`` on the final netlist of
+       ``hv_block``, which places all four converters. ``tests/test_block_flow.py`` holds each
+       converter's A to its port and fails on the final netlist with an ``hv_buf_x4`` put in.
    * - 3
      - An island PMOS whose drain is lifted towards V_ext forward-biases the VINT well.
      - function

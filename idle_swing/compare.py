@@ -27,8 +27,9 @@ PAGE = "compare.md"
 KIT_CELL = "sg13g2_LevelUp"
 KIT_NETLIST = Path(KIT, "libs.ref", "sg13g2_io", "spice", "sg13g2_io.spi")
 
-# Name the kit cell's netlist that `make kit-extract` writes from the kit's GDS
-EXTRACTED = ROOT / "build" / "extracted" / "kit" / f"{KIT_CELL}.spice"
+# Name the folder that `signoff extract` writes; `make kit-extract` puts the kit cell in its kit folder
+EXTRACTED = ROOT / "build" / "extracted"
+KIT_FOLDER = "kit"
 
 # Connect each kit cell port, by its lower-case name, to a wrapper port
 KIT_PORTS = {"i": "A", "o": "X", "iovdd": "VDD", "vdd": "VINT", "vss": "VSS"}
@@ -38,6 +39,11 @@ KIT_ORDER = ("vdd", "iovdd", "vss", "i", "o")
 
 # Run at most two ngspice processes at once
 WORKERS = 2
+
+# Name the two views of each cell, one table a corner each, the extracted one first
+AFTER = "extracted"
+BEFORE = "schematic"
+VIEWS = ((AFTER, "After extraction"), (BEFORE, "Before extraction"))
 
 # Table columns: bench figure, heading, format (None: three significant digits)
 COLUMNS = (
@@ -86,13 +92,13 @@ def wrapper(ports: Sequence[str], source: str) -> str:
 WRAPPER = wrapper(KIT_ORDER, "the kit's port order")
 
 
-def subckt_ports(text: str, source: str) -> list[str]:
-    """The port names on the netlist's one .subckt line for the kit cell, with its + lines."""
+def subckt_ports(text: str, source: str, cell: str = KIT_CELL) -> list[str]:
+    """The port names on the netlist's one .subckt line for the cell, with its + lines."""
     lines = text.splitlines()
     found = []
     for number, line in enumerate(lines):
         words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != KIT_CELL.lower():
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():
             continue
 
         # Join continuation lines, then stop at the first parameter
@@ -107,18 +113,23 @@ def subckt_ports(text: str, source: str) -> list[str]:
             ports.append(word)
         found.append(ports)
     if not found:
-        raise CompareError(f"{source}: no .subckt {KIT_CELL}")
+        raise CompareError(f"{source}: no .subckt {cell}")
     if len(found) > 1:
-        raise CompareError(f"{source}: .subckt {KIT_CELL} appears {len(found)} times")
+        raise CompareError(f"{source}: .subckt {cell} appears {len(found)} times")
     return found[0]
 
 
-def given_netlist(path: Path) -> tuple[Path, str]:
-    """A kit cell netlist given in place of the kit's, and the wrapper built from its port names."""
-    path = path.resolve()
+def netlist_ports(path: Path, cell: str, stage: str) -> list[str]:
+    """The cell's ports in a netlist file, which must exist and hold the cell once."""
     if not path.is_file():
-        raise CompareError(f"cannot simulate {KIT_CELL}: no netlist {path}")
-    return path, wrapper(subckt_ports(path.read_text(errors="replace"), str(path)), str(path))
+        raise CompareError(f"cannot simulate {cell} {stage}: no netlist {path}")
+    return subckt_ports(path.read_text(errors="replace"), str(path), cell)
+
+
+def extracted_kit(path: Path) -> tuple[Path, str]:
+    """The kit cell's extracted netlist and the wrapper built from its port names."""
+    path = path.absolute()
+    return path, wrapper(netlist_ports(path, KIT_CELL, "after extraction"), str(path))
 
 
 def shown(path: Path) -> str:
@@ -195,73 +206,112 @@ def bench_body(bench: str) -> str:
     return body
 
 
-def deck(device: Device, corner: Corner, kit_path: Path, kit_wrapper: str = WRAPPER) -> str:
-    """Title, corner header, netlist includes, then the bench body."""
-    lines = [f"compare: {device.name} on {device.bench} at {corner.name}", corner.header().rstrip("\n")]
+def extracted_path(folder: Path, device: Device) -> Path:
+    """Where `signoff extract` writes the cell's netlist: the kit cell in the kit folder."""
+    return folder / KIT_FOLDER / f"{device.name}.spice" if device.kit else folder / f"{device.name}.spice"
+
+
+def sources(folder: Path = EXTRACTED) -> dict[tuple[str, str], tuple[Path, str]]:
+    """(view, cell) -> netlist and kit wrapper, for both views, each file checked."""
+    found: dict[tuple[str, str], tuple[Path, str]] = {}
+    for device in DEVICES:
+        extracted = extracted_path(folder, device)
+        if device.kit:
+            found[(AFTER, device.name)] = extracted_kit(extracted)
+            found[(BEFORE, device.name)] = (kit_netlist(), WRAPPER)
+            continue
+
+        # Hold the extracted ports to the schematic's order, as the bench connects them by position
+        schematic = CELLS / f"{device.name}.spice"
+        ports = netlist_ports(schematic, device.name, "before extraction")
+        extracted_ports = netlist_ports(extracted, device.name, "after extraction")
+        if [port.lower() for port in extracted_ports] != [port.lower() for port in ports]:
+            raise CompareError(f"{extracted}: .subckt {device.name} has ports {' '.join(extracted_ports)}, "
+                               f"its schematic {' '.join(ports)}")
+        found[(AFTER, device.name)] = (extracted.absolute(), "")
+        found[(BEFORE, device.name)] = (schematic, "")
+    return found
+
+
+def deck(device: Device, corner: Corner, netlist: Path, kit_wrapper: str = WRAPPER) -> str:
+    """Title, corner header, netlist include and the kit cell's wrapper, then the bench body."""
+    lines = [f"compare: {device.name} on {device.bench} at {corner.name}", corner.header().rstrip("\n"),
+             f".include {netlist}"]
     if device.kit:
-        lines += [f".include {kit_path}", kit_wrapper.rstrip("\n")]
-    else:
-        netlist = CELLS / f"{device.name}.spice"
-        if not netlist.is_file():
-            raise CompareError(f"{netlist}: no schematic")
-        lines.append(f".include {netlist}")
+        lines.append(kit_wrapper.rstrip("\n"))
     return "\n".join(lines) + "\n" + bench_body(device.bench)
 
 
-def kit_paragraph(given: Path | None) -> str:
-    """Where the kit cell comes from and how the wrapper connects it."""
-    if given is None:
-        return (f"`{KIT_CELL}` comes from `$PDK_ROOT/{KIT_NETLIST.as_posix()}` and runs through the `ifsb_x1` "
-                "bench, as it has the same polarity. A wrapper connects its vdd to VINT, iovdd to VDD, vss to "
-                "VSS, i to A and o to X.")
-    text = (f"`{KIT_CELL}` comes from `{shown(given)}`, given with `--kit-netlist` in place of "
-            f"`$PDK_ROOT/{KIT_NETLIST.as_posix()}`. ")
-    if given == EXTRACTED:
-        text += "`make kit-extract` writes that netlist from the kit's GDS with `signoff extract`. "
-    return text + ("`ifsi_x1` and `ifsb_x1` still come from their schematics in `cells/`. The kit cell runs "
-                   "through the `ifsb_x1` bench, as it has the same polarity. A wrapper reads the port names "
-                   "on its `.subckt` line and connects vdd to VINT, iovdd to VDD, vss to VSS, i to A and o to X.")
+def netlists_section(found: dict[tuple[str, str], tuple[Path, str]], folder: Path) -> list[str]:
+    """The table of netlists and where the extracted ones come from."""
+    lines = [
+        "## Netlists",
+        "",
+        "Each corner has two tables. The first gives each cell on its extracted netlist. The second gives the "
+        "converters on their schematics and the kit cell on the kit's netlist, which shows what extraction adds.",
+        "",
+        "| cell | after extraction | before extraction |",
+        "|---|---|---|",
+    ]
+    for device in DEVICES:
+        before = f"$PDK_ROOT/{KIT_NETLIST.as_posix()}" if device.kit else shown(found[(BEFORE, device.name)][0])
+        lines.append(f"| `{device.name}` | `{shown(found[(AFTER, device.name)][0])}` | `{before}` |")
+    lines.append("")
+    if folder == EXTRACTED:
+        lines.append("`make compare` writes the extracted netlists before it runs the benches. "
+                     "`signoff extract signoff/idle_swing.toml` extracts the converters from their layouts in "
+                     "`build/gds/`. `make kit-extract` extracts the kit cell from the kit's GDS with "
+                     "`signoff extract signoff/kit_levelup.toml`. Magic extracts all three the same way, into "
+                     "flat netlists with their wiring capacitance.")
+    else:
+        lines.append(f"The extracted netlists come from `{shown(folder)}`, given with `--extracted`.")
+    lines += [
+        "",
+        f"`{KIT_CELL}` runs through the `ifsb_x1` bench, as it has the same polarity. A wrapper reads the port "
+        "names on the `.subckt` line of each of its netlists and connects vdd to VINT, iovdd to VDD, vss to "
+        "VSS, i to A and o to X. The bench also probes the island node n1 of our converters, which the kit "
+        f"cell lacks. The wrapper ties an n1 to VINT, so the island lift is not reported for `{KIT_CELL}`. "
+        "The sign-off limits hold the lift of our converters, and the tables leave it out.",
+    ]
+    return lines
 
 
-def page(corners: list[Corner], figures: dict[tuple[str, str], dict[str, float]], runs: int,
-         given: Path | None = None) -> str:
-    """The comparison page: one table a corner."""
+def page(corners: list[Corner], figures: dict[tuple[str, str, str], dict[str, float]], runs: int,
+         found: dict[tuple[str, str], tuple[Path, str]], folder: Path = EXTRACTED) -> str:
+    """The comparison page: two tables a corner, the extracted one first."""
     heading = "| cell | " + " | ".join(title for _, title, _ in COLUMNS) + " |"
     rule = "|---|" + "---|" * len(COLUMNS)
-    generator = GENERATOR if given is None else f"`python -m idle_swing.compare --kit-netlist {shown(given)}`"
-    title = "# Converters beside the kit's level shifter"
-    if given is not None:
-        title += f" from `{shown(given)}`"
+    generator = GENERATOR if folder == EXTRACTED else f"`python -m idle_swing.compare --extracted {shown(folder)}`"
     lines = [
         f"Generated by {generator} from `benches/conv_ifsi_x1.sp` and `benches/conv_ifsb_x1.sp`.",
         "",
-        title,
+        "# Converters beside the kit's level shifter",
         "",
-        f"These tables set `ifsi_x1` and `ifsb_x1` beside the kit's level shifter `{KIT_CELL}`. Each cell runs "
-        "through the project's converter bench on its own VDD and VINT supplies.",
+        f"These tables set `ifsi_x1` and `ifsb_x1` beside the kit's level shifter `{KIT_CELL}`, after "
+        "extraction and before it. Each cell runs through the project's converter bench on its own VDD and "
+        "VINT supplies.",
         "",
         "A takes a 25 MHz square wave from 0 V to V_int with 100 ps edges. The delay runs from V_int/2 on A "
         "to V_ext/2 on the output and is the mean of the rising and falling edges of the third period. The "
         "power is the mean of VDD and VINT power over two whole periods. The static current is the magnitude "
         "of the VDD current plus the magnitude of the VINT current at the end of a 100 ns hold.",
         "",
-        kit_paragraph(given) + " The bench also probes the island node n1 of our converters, which the kit "
-        f"cell lacks. The wrapper ties an n1 to VINT, so the island lift is not reported for `{KIT_CELL}`. "
-        "The sign-off limits hold the lift of our converters, and the tables leave it out.",
+        f"The page comes from {runs} ngspice runs, one for each cell and netlist at each corner, at most "
+        f"{WORKERS} at a time and each on one thread.",
         "",
-        f"The page comes from {runs} ngspice runs, one for each cell at each corner, at most {WORKERS} at a "
-        "time and each on one thread.",
+        *netlists_section(found, folder),
     ]
     for corner in corners:
         lines += ["", f"## {corner.name}", "",
                   f"{corner.process} models, V_ext {corner.vdd:.2f} V, V_int {corner.vint:.2f} V, "
-                  f"{corner.temp:g} °C.",
-                  "", heading, rule]
-        for device in DEVICES:
-            values = figures[(corner.name, device.name)]
-            cells = [form.format(values[name]) if form else significant(values[name])
-                     for name, _, form in COLUMNS]
-            lines.append(f"| `{device.name}` | " + " | ".join(cells) + " |")
+                  f"{corner.temp:g} °C."]
+        for view, title in VIEWS:
+            lines += ["", f"### {title}", "", heading, rule]
+            for device in DEVICES:
+                values = figures[(view, corner.name, device.name)]
+                cells = [form.format(values[name]) if form else significant(values[name])
+                         for name, _, form in COLUMNS]
+                lines.append(f"| `{device.name}` | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -271,25 +321,26 @@ def simulate(deck_text: str, folder: Path) -> tuple[str, float]:
     return run.output, run.cpu_seconds
 
 
-def run_all(jobs: dict[tuple[str, str], str], out: Path) -> dict[tuple[str, str], dict[str, float]]:
+def run_all(jobs: dict[tuple[str, str, str], str], out: Path) -> dict[tuple[str, str, str], dict[str, float]]:
     """Run every deck, at most WORKERS at once, and read its figures; the first failure stops the rest."""
-    figures: dict[tuple[str, str], dict[str, float]] = {}
+    figures: dict[tuple[str, str, str], dict[str, float]] = {}
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        pending = {pool.submit(simulate, text, out / "runs" / corner / device): (corner, device)
-                   for (corner, device), text in jobs.items()}
+        pending = {pool.submit(simulate, text, out / "runs" / view / corner / device): (view, corner, device)
+                   for (view, corner, device), text in jobs.items()}
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in done:
-                corner, device = pending.pop(future)
+                view, corner, device = pending.pop(future)
+                folder = out / "runs" / view / corner / device
                 try:
                     output, cpu = future.result()
-                    figures[(corner, device)] = parse_figures(output, str(out / "runs" / corner / device))
+                    figures[(view, corner, device)] = parse_figures(output, str(folder))
                 except (SimulationError, CompareError):
                     for other in pending:
                         other.cancel()
                     raise
-                values = figures[(corner, device)]
-                print(f"compare: [{len(figures)}/{len(jobs)}] {device} at {corner}: "
+                values = figures[(view, corner, device)]
+                print(f"compare: [{len(figures)}/{len(jobs)}] {device} {view} at {corner}: "
                       f"tp_100f {values['tp_100f']:.3f} ns, tp_1p {values['tp_1p']:.3f} ns, "
                       f"{cpu:.1f} s of CPU", flush=True)
     return figures
@@ -298,27 +349,26 @@ def run_all(jobs: dict[tuple[str, str], str], out: Path) -> dict[tuple[str, str]
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m idle_swing.compare", description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "compare")
-    parser.add_argument("--kit-netlist", type=Path, metavar="PATH",
-                        help=f"simulate {KIT_CELL} from this netlist in place of the kit's, "
-                             f"such as {shown(EXTRACTED)}")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED, metavar="FOLDER",
+                        help=f"read the extracted netlists from FOLDER, {KIT_CELL} from FOLDER/{KIT_FOLDER} "
+                             f"(default {shown(EXTRACTED)})")
     args = parser.parse_args(argv)
+    folder = args.extracted.absolute()
     start = time.monotonic()
 
     # Check every input and build every deck before the first run
     try:
         corners = list(corner_table.load().values())
-        if args.kit_netlist is None:
-            kit_path, kit_wrapper = kit_netlist(), WRAPPER
-        else:
-            kit_path, kit_wrapper = given_netlist(args.kit_netlist)
-        jobs = {(corner.name, device.name): deck(device, corner, kit_path, kit_wrapper)
-                for corner in corners for device in DEVICES}
+        found = sources(folder)
+        jobs = {(view, corner.name, device.name): deck(device, corner, *found[(view, device.name)])
+                for view, _ in VIEWS for corner in corners for device in DEVICES}
     except (CompareError, CornerError, SimulationError) as error:
         print(f"compare: error: {error}", file=sys.stderr)
         return 1
-    print(f"compare: {len(jobs)} runs, {len(DEVICES)} cells at {len(corners)} corners, "
-          f"at most {WORKERS} at a time", flush=True)
-    print(f"compare: {KIT_CELL} from {kit_path}", flush=True)
+    print(f"compare: {len(jobs)} runs, {len(DEVICES)} cells on {len(VIEWS)} netlists at {len(corners)} "
+          f"corners, at most {WORKERS} at a time", flush=True)
+    for (view, cell), (path, _) in found.items():
+        print(f"compare: {cell} {view} from {path}", flush=True)
 
     # Run, then write the page only when every run has passed
     try:
@@ -328,7 +378,7 @@ def main(argv=None) -> int:
         return 1
     args.out.mkdir(parents=True, exist_ok=True)
     part = args.out / f"{PAGE}.part"
-    part.write_text(page(corners, figures, len(jobs), None if args.kit_netlist is None else kit_path))
+    part.write_text(page(corners, figures, len(jobs), found, folder))
     part.replace(args.out / PAGE)
     print(f"compare: wrote {args.out / PAGE} after {time.monotonic() - start:.0f} s")
     return 0

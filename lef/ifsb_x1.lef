@@ -24,13 +24,12 @@ MACRO ifsb_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.360 0.575 1.520 1.535 ;
+        RECT 1.360 0.485 1.520 1.535 ;
         RECT 1.120 1.535 1.520 2.020 ;
         RECT 0.880 2.020 1.520 2.245 ;
-        RECT 0.880 2.245 1.040 4.120 ;
-        RECT 1.360 4.090 1.520 4.120 ;
-        RECT 0.880 4.120 1.520 4.280 ;
-        RECT 1.360 4.280 1.520 5.370 ;
+        RECT 0.880 2.245 1.040 3.280 ;
+        RECT 0.880 3.280 1.520 3.440 ;
+        RECT 1.360 3.440 1.520 5.460 ;
     END
   END X
   PIN VDD
@@ -39,11 +38,11 @@ MACRO ifsb_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.320 4.090 2.480 5.640 ;
+        RECT 0.400 3.500 0.560 5.640 ;
+        RECT 2.320 3.500 2.480 5.640 ;
         RECT 6.160 4.510 6.320 5.640 ;
         RECT 18.640 5.050 18.800 5.640 ;
         RECT 10.000 5.090 10.160 5.640 ;
-        RECT 0.400 5.100 0.560 5.640 ;
         RECT 0.000 5.640 19.200 6.120 ;
     END
   END VDD
@@ -63,21 +62,19 @@ MACRO ifsb_x1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.240 19.200 0.240 ;
-        RECT 0.400 0.240 0.560 0.590 ;
-        RECT 2.320 0.240 2.480 0.960 ;
+        RECT 0.400 0.240 0.560 0.740 ;
+        RECT 2.320 0.240 2.480 1.380 ;
         RECT 4.240 0.240 4.400 1.600 ;
         RECT 6.160 0.240 6.320 1.700 ;
         RECT 18.160 0.240 18.320 2.860 ;
         RECT 13.335 1.535 13.545 1.600 ;
         RECT 3.280 1.600 4.400 1.760 ;
         RECT 13.335 1.600 14.000 1.760 ;
-        RECT 3.280 1.760 3.440 2.440 ;
+        RECT 3.280 1.760 3.440 2.860 ;
         RECT 13.335 1.760 13.545 1.825 ;
         RECT 13.840 1.760 14.000 2.860 ;
         RECT 15.760 1.830 15.920 2.860 ;
-        RECT 2.800 2.440 3.440 2.600 ;
-        RECT 2.800 2.600 2.960 2.860 ;
-        RECT 2.750 2.860 3.010 3.020 ;
+        RECT 2.750 2.860 3.440 3.020 ;
         RECT 13.840 2.860 15.920 3.020 ;
         RECT 16.720 2.860 18.370 3.020 ;
         RECT 15.760 3.020 15.920 3.280 ;
@@ -101,30 +98,32 @@ MACRO ifsb_x1
       RECT 12.880 0.630 13.040 1.180 ;
       RECT 14.800 0.630 14.960 1.180 ;
       RECT 16.720 0.630 16.880 1.180 ;
-      RECT 2.320 1.180 3.440 1.340 ;
+      RECT 2.800 1.180 3.440 1.340 ;
       RECT 7.600 1.180 16.880 1.340 ;
-      RECT 2.320 1.340 2.480 2.440 ;
+      RECT 2.800 1.340 2.960 1.600 ;
       RECT 7.600 1.340 7.760 2.440 ;
       RECT 8.560 1.340 8.720 2.860 ;
       RECT 14.800 1.340 14.960 2.395 ;
       RECT 10.455 1.535 10.665 1.600 ;
       RECT 11.415 1.535 11.625 1.600 ;
       RECT 12.375 1.535 12.585 1.600 ;
+      RECT 2.320 1.600 2.960 1.760 ;
       RECT 4.720 1.600 5.360 1.760 ;
       RECT 6.640 1.600 7.280 1.760 ;
       RECT 10.000 1.600 10.665 1.760 ;
       RECT 11.415 1.600 12.585 1.760 ;
+      RECT 2.320 1.760 2.480 2.440 ;
       RECT 4.720 1.760 4.880 2.020 ;
       RECT 6.640 1.760 6.800 2.020 ;
-      RECT 10.000 1.760 10.160 2.385 ;
+      RECT 10.000 1.760 10.160 2.460 ;
       RECT 10.455 1.760 10.665 1.825 ;
       RECT 11.415 1.760 11.625 1.825 ;
-      RECT 11.920 1.760 12.080 2.385 ;
+      RECT 11.920 1.760 12.080 2.460 ;
       RECT 12.375 1.760 12.585 1.825 ;
-      RECT 9.040 1.785 9.200 3.280 ;
-      RECT 10.960 1.785 11.120 2.440 ;
-      RECT 12.880 1.785 13.040 2.440 ;
       RECT 8.080 1.830 8.240 3.280 ;
+      RECT 9.040 1.860 9.200 3.280 ;
+      RECT 10.960 1.860 11.120 2.440 ;
+      RECT 12.880 1.860 13.040 2.440 ;
       RECT 3.760 2.020 6.800 2.180 ;
       RECT 3.760 2.180 3.920 2.860 ;
       RECT 5.680 2.180 5.840 2.860 ;
@@ -145,13 +144,16 @@ MACRO ifsb_x1
       RECT 6.135 2.860 7.280 3.020 ;
       RECT 7.550 2.860 7.810 3.020 ;
       RECT 8.510 2.860 8.770 3.020 ;
-      RECT 1.840 3.020 2.000 3.280 ;
+      RECT 1.840 3.020 2.000 3.215 ;
       RECT 5.175 3.020 5.385 3.085 ;
       RECT 5.680 3.020 5.840 4.120 ;
       RECT 6.135 3.020 6.345 3.085 ;
       RECT 7.600 3.020 7.760 3.280 ;
-      RECT 1.840 3.280 4.880 3.440 ;
+      RECT 1.815 3.215 2.025 3.505 ;
+      RECT 2.775 3.215 2.985 3.280 ;
+      RECT 2.775 3.280 4.880 3.440 ;
       RECT 6.160 3.280 12.560 3.440 ;
+      RECT 2.775 3.440 2.985 3.505 ;
       RECT 4.720 3.440 4.880 4.540 ;
       RECT 6.160 3.440 6.320 3.635 ;
       RECT 4.215 3.635 4.425 3.925 ;
@@ -173,6 +175,7 @@ MACRO ifsb_x1
       RECT 10.415 1.580 11.665 1.780 ;
       RECT 12.335 1.580 13.585 1.780 ;
       RECT 5.135 2.840 6.385 3.040 ;
+      RECT 1.775 3.260 3.025 3.460 ;
       RECT 4.175 3.680 6.385 3.880 ;
   END
 END ifsb_x1

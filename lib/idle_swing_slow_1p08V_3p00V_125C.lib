@@ -327,4 +327,476 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
     }
   }
+  cell (ifsb_x1) {
+    area : 112.896;
+    cell_leakage_power : 0.328377;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    leakage_power () {
+      when : "!A";
+      value : 0.385141;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.271614;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VINT) {
+      voltage_name : VINT;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VINT;
+      related_ground_pin : VSS;
+      capacitance : 0.018164;
+      rise_capacitance : 0.018163;
+      fall_capacitance : 0.018164;
+      level_shifter_data_pin : true;
+      input_voltage_range (0.9, 1.2);
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "1.14347, 1.16913, 1.21685, 1.29157, 1.40645, 1.59701, 1.97670", \
+            "1.15936, 1.18502, 1.23274, 1.30746, 1.42234, 1.61290, 1.99259", \
+            "1.19713, 1.22279, 1.27050, 1.34522, 1.46010, 1.65066, 2.03035", \
+            "1.29916, 1.32482, 1.37254, 1.44725, 1.56213, 1.75269, 2.13238", \
+            "1.47851, 1.50417, 1.55189, 1.62660, 1.74148, 1.93204, 2.31173", \
+            "1.84376, 1.86942, 1.91714, 1.99185, 2.10673, 2.29729, 2.67698", \
+            "2.54229, 2.56794, 2.61566, 2.69037, 2.80525, 2.99581, 3.37550" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.06048, 0.08081, 0.12398, 0.20390, 0.35039, 0.61540, 1.15742", \
+            "0.06049, 0.08081, 0.12399, 0.20390, 0.35039, 0.61540, 1.15742", \
+            "0.06048, 0.08081, 0.12399, 0.20389, 0.35039, 0.61540, 1.15741", \
+            "0.06047, 0.08081, 0.12398, 0.20389, 0.35039, 0.61540, 1.15741", \
+            "0.06048, 0.08080, 0.12397, 0.20389, 0.35039, 0.61540, 1.15741", \
+            "0.06047, 0.08079, 0.12397, 0.20388, 0.35038, 0.61540, 1.15741", \
+            "0.06047, 0.08078, 0.12395, 0.20388, 0.35038, 0.61540, 1.15741" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "1.30722, 1.33113, 1.37524, 1.44275, 1.54102, 1.69591, 1.99847", \
+            "1.31668, 1.34058, 1.38467, 1.45215, 1.55042, 1.70532, 2.00789", \
+            "1.34508, 1.36896, 1.41302, 1.48049, 1.57875, 1.73365, 2.03624", \
+            "1.42901, 1.45286, 1.49689, 1.56434, 1.66259, 1.81749, 2.12010", \
+            "1.57855, 1.60239, 1.64640, 1.71384, 1.81208, 1.96699, 2.26961", \
+            "1.88688, 1.91071, 1.95470, 2.02213, 2.12037, 2.27528, 2.57791", \
+            "2.48676, 2.51059, 2.55458, 2.62200, 2.72023, 2.87514, 3.17778" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.05488, 0.07357, 0.10957, 0.17141, 0.27844, 0.47146, 0.87391", \
+            "0.05480, 0.07349, 0.10949, 0.17134, 0.27839, 0.47145, 0.87392", \
+            "0.05470, 0.07339, 0.10939, 0.17125, 0.27834, 0.47143, 0.87394", \
+            "0.05461, 0.07329, 0.10929, 0.17117, 0.27829, 0.47142, 0.87396", \
+            "0.05456, 0.07323, 0.10923, 0.17112, 0.27826, 0.47142, 0.87397", \
+            "0.05452, 0.07319, 0.10919, 0.17109, 0.27824, 0.47141, 0.87397", \
+            "0.05453, 0.07319, 0.10919, 0.17109, 0.27824, 0.47142, 0.87398" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "0.24446, 0.23901, 0.23351, 0.22964, 0.22748, 0.22659, 0.22641", \
+            "0.24420, 0.23875, 0.23326, 0.22939, 0.22723, 0.22634, 0.22615", \
+            "0.24397, 0.23852, 0.23303, 0.22916, 0.22700, 0.22611, 0.22592", \
+            "0.24510, 0.23965, 0.23415, 0.23028, 0.22812, 0.22724, 0.22705", \
+            "0.25026, 0.24481, 0.23931, 0.23544, 0.23329, 0.23240, 0.23222", \
+            "0.26493, 0.25948, 0.25398, 0.25011, 0.24796, 0.24708, 0.24689", \
+            "0.29491, 0.28945, 0.28396, 0.28009, 0.27793, 0.27705, 0.27687" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.27438, 0.27008, 0.26484, 0.26131, 0.25956, 0.25882, 0.25853", \
+            "0.27222, 0.26793, 0.26271, 0.25920, 0.25746, 0.25674, 0.25645", \
+            "0.26977, 0.26549, 0.26029, 0.25680, 0.25508, 0.25437, 0.25409", \
+            "0.26724, 0.26296, 0.25778, 0.25431, 0.25261, 0.25191, 0.25164", \
+            "0.26568, 0.26141, 0.25623, 0.25278, 0.25109, 0.25040, 0.25013", \
+            "0.26448, 0.26021, 0.25504, 0.25160, 0.24992, 0.24923, 0.24897", \
+            "0.26648, 0.26220, 0.25702, 0.25357, 0.25188, 0.25118, 0.25092" \
+          );
+        }
+      }
+    }
+  }
+  cell (ifsi_x1) {
+    area : 112.896;
+    cell_leakage_power : 0.330741;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    leakage_power () {
+      when : "!A";
+      value : 0.264132;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.397350;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VINT) {
+      voltage_name : VINT;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VINT;
+      related_ground_pin : VSS;
+      capacitance : 0.018140;
+      rise_capacitance : 0.018140;
+      fall_capacitance : 0.018140;
+      level_shifter_data_pin : true;
+      input_voltage_range (0.9, 1.2);
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "1.83740, 1.86299, 1.91059, 1.98521, 2.10009, 2.29069, 2.67042", \
+            "1.84257, 1.86816, 1.91577, 1.99039, 2.10526, 2.29586, 2.67559", \
+            "1.86477, 1.89036, 1.93796, 2.01258, 2.12745, 2.31805, 2.69778", \
+            "1.94117, 1.96676, 2.01436, 2.08898, 2.20385, 2.39445, 2.77418", \
+            "2.08567, 2.11127, 2.15887, 2.23349, 2.34836, 2.53896, 2.91869", \
+            "2.39034, 2.41593, 2.46353, 2.53815, 2.65302, 2.84362, 3.22335", \
+            "2.99191, 3.01751, 3.06511, 3.13973, 3.25460, 3.44520, 3.82493" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.05994, 0.08026, 0.12342, 0.20343, 0.35011, 0.61528, 1.15736", \
+            "0.05993, 0.08026, 0.12342, 0.20343, 0.35011, 0.61528, 1.15736", \
+            "0.05994, 0.08026, 0.12342, 0.20343, 0.35011, 0.61528, 1.15736", \
+            "0.05992, 0.08026, 0.12342, 0.20343, 0.35011, 0.61528, 1.15736", \
+            "0.05995, 0.08024, 0.12342, 0.20343, 0.35011, 0.61528, 1.15736", \
+            "0.05995, 0.08025, 0.12342, 0.20343, 0.35012, 0.61528, 1.15736", \
+            "0.05995, 0.08024, 0.12342, 0.20343, 0.35012, 0.61528, 1.15736" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.60053, 0.62449, 0.66873, 0.73644, 0.83487, 0.98983, 1.29248", \
+            "0.61667, 0.64064, 0.68487, 0.75257, 0.85101, 1.00597, 1.30861", \
+            "0.65479, 0.67876, 0.72300, 0.79070, 0.88914, 1.04410, 1.34675", \
+            "0.75703, 0.78100, 0.82524, 0.89295, 0.99139, 1.14634, 1.44899", \
+            "0.93731, 0.96129, 1.00553, 1.07325, 1.17168, 1.32664, 1.62929", \
+            "1.31665, 1.34063, 1.38488, 1.45258, 1.55099, 1.70594, 2.00859", \
+            "2.08293, 2.10701, 2.15128, 2.21889, 2.31717, 2.47200, 2.77462" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.05475, 0.07353, 0.10961, 0.17150, 0.27849, 0.47149, 0.87404", \
+            "0.05476, 0.07354, 0.10962, 0.17150, 0.27849, 0.47149, 0.87404", \
+            "0.05477, 0.07354, 0.10962, 0.17150, 0.27849, 0.47149, 0.87404", \
+            "0.05478, 0.07356, 0.10964, 0.17151, 0.27850, 0.47150, 0.87405", \
+            "0.05481, 0.07360, 0.10967, 0.17155, 0.27852, 0.47151, 0.87405", \
+            "0.05490, 0.07367, 0.10974, 0.17160, 0.27856, 0.47154, 0.87408", \
+            "0.05609, 0.07487, 0.11083, 0.17246, 0.27911, 0.47183, 0.87421" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "0.29188, 0.28662, 0.28135, 0.27764, 0.27558, 0.27476, 0.27462", \
+            "0.29035, 0.28508, 0.27980, 0.27608, 0.27402, 0.27321, 0.27307", \
+            "0.28839, 0.28310, 0.27781, 0.27409, 0.27203, 0.27121, 0.27107", \
+            "0.28617, 0.28086, 0.27555, 0.27181, 0.26975, 0.26893, 0.26879", \
+            "0.28473, 0.27940, 0.27406, 0.27031, 0.26825, 0.26743, 0.26729", \
+            "0.28363, 0.27828, 0.27291, 0.26915, 0.26709, 0.26627, 0.26613", \
+            "0.28559, 0.28022, 0.27484, 0.27106, 0.26900, 0.26818, 0.26804" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.23707, 0.23278, 0.22760, 0.22419, 0.22256, 0.22188, 0.22158", \
+            "0.23686, 0.23257, 0.22739, 0.22398, 0.22234, 0.22167, 0.22137", \
+            "0.23667, 0.23238, 0.22719, 0.22379, 0.22215, 0.22147, 0.22118", \
+            "0.23768, 0.23338, 0.22819, 0.22478, 0.22314, 0.22246, 0.22216", \
+            "0.24273, 0.23843, 0.23323, 0.22981, 0.22816, 0.22747, 0.22717", \
+            "0.25984, 0.25553, 0.25030, 0.24683, 0.24512, 0.24440, 0.24410", \
+            "0.30364, 0.29917, 0.29357, 0.28956, 0.28738, 0.28637, 0.28595" \
+          );
+        }
+      }
+    }
+  }
+  cell (isi_acc_x1) {
+    area : 124.186;
+    cell_leakage_power : 0.198401;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    leakage_power () {
+      when : "!A";
+      value : 0.077628;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.319174;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VINT) {
+      voltage_name : VINT;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VINT;
+      related_ground_pin : VSS;
+      capacitance : 0.014231;
+      rise_capacitance : 0.014230;
+      fall_capacitance : 0.014233;
+      level_shifter_data_pin : true;
+      input_voltage_range (0.9, 1.2);
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "2.06512, 2.12099, 2.21772, 2.35831, 2.57791, 2.95564, 3.71393", \
+            "2.07694, 2.13267, 2.22930, 2.36986, 2.58944, 2.96716, 3.72544", \
+            "2.10697, 2.16246, 2.25888, 2.39937, 2.61892, 2.99660, 3.75486", \
+            "2.18916, 2.24425, 2.34035, 2.48072, 2.70018, 3.07778, 3.83597", \
+            "2.33340, 2.38827, 2.48416, 2.62441, 2.84373, 3.22123, 3.97932", \
+            "2.63490, 2.68970, 2.78550, 2.92562, 3.14474, 3.52203, 4.27996", \
+            "3.25568, 3.31056, 3.40639, 3.54641, 3.76520, 4.14216, 4.89980" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.11570, 0.15650, 0.23534, 0.38009, 0.67022, 1.20731, 2.29480", \
+            "0.11572, 0.15651, 0.23534, 0.38009, 0.67022, 1.20731, 2.29480", \
+            "0.11574, 0.15653, 0.23537, 0.38011, 0.67022, 1.20731, 2.29480", \
+            "0.11580, 0.15660, 0.23543, 0.38014, 0.67023, 1.20731, 2.29480", \
+            "0.11590, 0.15671, 0.23553, 0.38021, 0.67025, 1.20731, 2.29480", \
+            "0.11611, 0.15694, 0.23576, 0.38035, 0.67029, 1.20732, 2.29480", \
+            "0.11660, 0.15748, 0.23631, 0.38071, 0.67041, 1.20734, 2.29480" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "2.14194, 2.18749, 2.26848, 2.39049, 2.56734, 2.84612, 3.39147", \
+            "2.15861, 2.20415, 2.28512, 2.40713, 2.58398, 2.86276, 3.40811", \
+            "2.19641, 2.24196, 2.32291, 2.44490, 2.62175, 2.90053, 3.44587", \
+            "2.29140, 2.33697, 2.41790, 2.53985, 2.71667, 2.99543, 3.54076", \
+            "2.44577, 2.49131, 2.57220, 2.69408, 2.87084, 3.14957, 3.69487", \
+            "2.76721, 2.81273, 2.89357, 3.01540, 3.19212, 3.47080, 4.01609", \
+            "3.44450, 3.49000, 3.57081, 3.69261, 3.86930, 4.14796, 4.69323" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.09310, 0.12780, 0.19231, 0.30311, 0.49529, 0.84272, 1.56787", \
+            "0.09310, 0.12779, 0.19231, 0.30311, 0.49529, 0.84272, 1.56787", \
+            "0.09310, 0.12780, 0.19231, 0.30311, 0.49529, 0.84272, 1.56787", \
+            "0.09312, 0.12781, 0.19232, 0.30312, 0.49530, 0.84273, 1.56787", \
+            "0.09314, 0.12785, 0.19235, 0.30314, 0.49531, 0.84274, 1.56787", \
+            "0.09319, 0.12788, 0.19238, 0.30317, 0.49533, 0.84274, 1.56787", \
+            "0.09323, 0.12792, 0.19242, 0.30320, 0.49535, 0.84275, 1.56787" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "0.22971, 0.22553, 0.22186, 0.21815, 0.21444, 0.21145, 0.20827", \
+            "0.22993, 0.22567, 0.22187, 0.21808, 0.21435, 0.21137, 0.20821", \
+            "0.23042, 0.22601, 0.22196, 0.21800, 0.21422, 0.21126, 0.20812", \
+            "0.23156, 0.22680, 0.22222, 0.21789, 0.21403, 0.21109, 0.20801", \
+            "0.23313, 0.22791, 0.22266, 0.21788, 0.21389, 0.21097, 0.20797", \
+            "0.23544, 0.22963, 0.22349, 0.21811, 0.21393, 0.21102, 0.20816", \
+            "0.23851, 0.23210, 0.22510, 0.21910, 0.21466, 0.21170, 0.20901" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.27484, 0.27002, 0.26394, 0.25919, 0.25619, 0.25444, 0.25330", \
+            "0.27481, 0.26998, 0.26389, 0.25915, 0.25615, 0.25439, 0.25325", \
+            "0.27462, 0.26979, 0.26368, 0.25893, 0.25593, 0.25418, 0.25304", \
+            "0.27377, 0.26892, 0.26280, 0.25804, 0.25503, 0.25327, 0.25212", \
+            "0.27164, 0.26677, 0.26062, 0.25584, 0.25281, 0.25103, 0.24987", \
+            "0.26966, 0.26477, 0.25860, 0.25379, 0.25074, 0.24894, 0.24777", \
+            "0.27471, 0.26981, 0.26362, 0.25879, 0.25572, 0.25391, 0.25273" \
+          );
+        }
+      }
+    }
+  }
+  cell (isi_basic_x1) {
+    area : 101.606;
+    cell_leakage_power : 0.175772;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    leakage_power () {
+      when : "!A";
+      value : 0.082112;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.269432;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VINT) {
+      voltage_name : VINT;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VINT;
+      related_ground_pin : VSS;
+      capacitance : 0.014088;
+      rise_capacitance : 0.014087;
+      fall_capacitance : 0.014088;
+      level_shifter_data_pin : true;
+      input_voltage_range (0.9, 1.2);
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "1.79342, 1.85296, 1.95469, 2.10075, 2.31791, 2.69153, 3.44589", \
+            "1.80259, 1.86213, 1.96385, 2.10991, 2.32707, 2.70069, 3.45505", \
+            "1.82816, 1.88769, 1.98941, 2.13546, 2.35262, 2.72624, 3.48060", \
+            "1.90458, 1.96408, 2.06579, 2.21183, 2.42899, 2.80261, 3.55698", \
+            "2.04655, 2.10605, 2.20774, 2.35378, 2.57094, 2.94456, 3.69893", \
+            "2.34880, 2.40829, 2.50997, 2.65601, 2.87318, 3.24679, 4.00116", \
+            "2.97043, 3.02990, 3.13157, 3.27760, 3.49478, 3.86841, 4.62279" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.12762, 0.17070, 0.25152, 0.39212, 0.67269, 1.20465, 2.29273", \
+            "0.12762, 0.17070, 0.25152, 0.39212, 0.67269, 1.20465, 2.29273", \
+            "0.12761, 0.17070, 0.25152, 0.39212, 0.67269, 1.20465, 2.29272", \
+            "0.12762, 0.17070, 0.25152, 0.39212, 0.67269, 1.20465, 2.29273", \
+            "0.12762, 0.17070, 0.25152, 0.39212, 0.67269, 1.20465, 2.29273", \
+            "0.12762, 0.17070, 0.25152, 0.39212, 0.67269, 1.20465, 2.29273", \
+            "0.12754, 0.17062, 0.25144, 0.39206, 0.67267, 1.20465, 2.29272" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "1.51625, 1.56632, 1.65463, 1.78617, 1.97288, 2.25880, 2.80826", \
+            "1.53316, 1.58321, 1.67150, 1.80304, 1.98976, 2.27568, 2.82515", \
+            "1.57067, 1.62071, 1.70897, 1.84049, 2.02720, 2.31312, 2.86258", \
+            "1.66331, 1.71335, 1.80156, 1.93302, 2.11969, 2.40559, 2.95504", \
+            "1.81591, 1.86592, 1.95407, 2.08547, 2.27210, 2.55797, 3.10741", \
+            "2.14128, 2.19127, 2.27938, 2.41073, 2.59733, 2.88317, 3.43261", \
+            "2.86953, 2.91951, 3.00758, 3.13888, 3.32544, 3.61128, 4.16073" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.09937, 0.13802, 0.20745, 0.32305, 0.51639, 0.86015, 1.58129", \
+            "0.09937, 0.13802, 0.20745, 0.32305, 0.51639, 0.86015, 1.58129", \
+            "0.09938, 0.13802, 0.20744, 0.32305, 0.51639, 0.86015, 1.58129", \
+            "0.09937, 0.13803, 0.20745, 0.32305, 0.51639, 0.86015, 1.58129", \
+            "0.09938, 0.13802, 0.20746, 0.32306, 0.51640, 0.86015, 1.58129", \
+            "0.09938, 0.13804, 0.20746, 0.32307, 0.51641, 0.86016, 1.58129", \
+            "0.09941, 0.13807, 0.20749, 0.32310, 0.51643, 0.86017, 1.58129" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "0.22141, 0.21392, 0.20526, 0.19774, 0.19191, 0.18753, 0.18314", \
+            "0.22125, 0.21376, 0.20510, 0.19759, 0.19176, 0.18738, 0.18301", \
+            "0.22100, 0.21351, 0.20485, 0.19733, 0.19151, 0.18715, 0.18282", \
+            "0.22059, 0.21310, 0.20444, 0.19692, 0.19110, 0.18679, 0.18254", \
+            "0.22023, 0.21274, 0.20408, 0.19657, 0.19076, 0.18649, 0.18235", \
+            "0.21991, 0.21242, 0.20377, 0.19625, 0.19045, 0.18626, 0.18231", \
+            "0.21933, 0.21185, 0.20320, 0.19570, 0.18992, 0.18582, 0.18219" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.23386, 0.22878, 0.22218, 0.21702, 0.21373, 0.21162, 0.21005", \
+            "0.23387, 0.22878, 0.22218, 0.21702, 0.21373, 0.21162, 0.21005", \
+            "0.23362, 0.22854, 0.22193, 0.21676, 0.21347, 0.21137, 0.20980", \
+            "0.23234, 0.22725, 0.22063, 0.21545, 0.21215, 0.21004, 0.20847", \
+            "0.22974, 0.22464, 0.21801, 0.21282, 0.20951, 0.20738, 0.20580", \
+            "0.22875, 0.22364, 0.21701, 0.21180, 0.20847, 0.20634, 0.20476", \
+            "0.24327, 0.23817, 0.23151, 0.22629, 0.22293, 0.22080, 0.21923" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -327,4 +327,476 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
     }
   }
+  cell (ifsb_x1) {
+    area : 112.896;
+    cell_leakage_power : 0.003422;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    leakage_power () {
+      when : "!A";
+      value : 0.003870;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.002974;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VINT) {
+      voltage_name : VINT;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VINT;
+      related_ground_pin : VSS;
+      capacitance : 0.018974;
+      rise_capacitance : 0.018973;
+      fall_capacitance : 0.018975;
+      level_shifter_data_pin : true;
+      input_voltage_range (0.9, 1.2);
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.65252, 0.66878, 0.69874, 0.74596, 0.81909, 0.94109, 1.18466", \
+            "0.66772, 0.68399, 0.71395, 0.76116, 0.83429, 0.95630, 1.19987", \
+            "0.70451, 0.72077, 0.75073, 0.79795, 0.87108, 0.99308, 1.23665", \
+            "0.80377, 0.82003, 0.84999, 0.89721, 0.97034, 1.09235, 1.33592", \
+            "0.96349, 0.97975, 1.00971, 1.05693, 1.13006, 1.25206, 1.49563", \
+            "1.24869, 1.26496, 1.29492, 1.34214, 1.41526, 1.53726, 1.78084", \
+            "1.76082, 1.77709, 1.80706, 1.85429, 1.92741, 2.04941, 2.29298" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.03926, 0.05188, 0.07905, 0.12982, 0.22312, 0.39205, 0.73733", \
+            "0.03926, 0.05187, 0.07905, 0.12982, 0.22312, 0.39205, 0.73733", \
+            "0.03926, 0.05187, 0.07905, 0.12982, 0.22312, 0.39205, 0.73733", \
+            "0.03926, 0.05188, 0.07904, 0.12982, 0.22312, 0.39205, 0.73733", \
+            "0.03927, 0.05189, 0.07905, 0.12981, 0.22312, 0.39205, 0.73733", \
+            "0.03927, 0.05189, 0.07906, 0.12982, 0.22312, 0.39205, 0.73733", \
+            "0.03931, 0.05192, 0.07908, 0.12985, 0.22314, 0.39206, 0.73733" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.68022, 0.69577, 0.72486, 0.77034, 0.83758, 0.94520, 1.15722", \
+            "0.69099, 0.70653, 0.73562, 0.78109, 0.84834, 0.95595, 1.16799", \
+            "0.72246, 0.73799, 0.76709, 0.81255, 0.87980, 0.98742, 1.19946", \
+            "0.81231, 0.82784, 0.85694, 0.90239, 0.96964, 1.07726, 1.28932", \
+            "0.96863, 0.98416, 1.01325, 1.05871, 1.12595, 1.23358, 1.44563", \
+            "1.27753, 1.29306, 1.32214, 1.36759, 1.43483, 1.54246, 1.75452", \
+            "1.78790, 1.80344, 1.83249, 1.87790, 1.94510, 2.05269, 2.26474" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.03423, 0.04659, 0.07080, 0.11295, 0.18662, 0.32012, 0.59759", \
+            "0.03420, 0.04656, 0.07076, 0.11292, 0.18660, 0.32012, 0.59760", \
+            "0.03413, 0.04654, 0.07073, 0.11289, 0.18659, 0.32012, 0.59761", \
+            "0.03412, 0.04652, 0.07071, 0.11287, 0.18658, 0.32013, 0.59762", \
+            "0.03410, 0.04651, 0.07070, 0.11286, 0.18658, 0.32013, 0.59763", \
+            "0.03415, 0.04649, 0.07070, 0.11286, 0.18658, 0.32013, 0.59763", \
+            "0.03438, 0.04674, 0.07092, 0.11305, 0.18670, 0.32019, 0.59765" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "0.29689, 0.28921, 0.28121, 0.27542, 0.27189, 0.27020, 0.26960", \
+            "0.29665, 0.28897, 0.28097, 0.27519, 0.27165, 0.26996, 0.26936", \
+            "0.29747, 0.28980, 0.28180, 0.27601, 0.27248, 0.27079, 0.27019", \
+            "0.30456, 0.29688, 0.28889, 0.28310, 0.27957, 0.27788, 0.27728", \
+            "0.32003, 0.31235, 0.30435, 0.29857, 0.29503, 0.29334, 0.29275", \
+            "0.34836, 0.34068, 0.33268, 0.32689, 0.32335, 0.32165, 0.32105", \
+            "0.39737, 0.38968, 0.38166, 0.37586, 0.37230, 0.37059, 0.36998" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.32222, 0.31669, 0.31009, 0.30590, 0.30383, 0.30289, 0.30240", \
+            "0.31873, 0.31320, 0.30663, 0.30245, 0.30040, 0.29947, 0.29898", \
+            "0.31573, 0.31021, 0.30365, 0.29949, 0.29745, 0.29653, 0.29605", \
+            "0.31329, 0.30778, 0.30123, 0.29708, 0.29506, 0.29414, 0.29366", \
+            "0.31190, 0.30639, 0.29985, 0.29571, 0.29369, 0.29277, 0.29230", \
+            "0.31340, 0.30789, 0.30134, 0.29719, 0.29515, 0.29423, 0.29376", \
+            "0.32372, 0.31813, 0.31139, 0.30697, 0.30472, 0.30368, 0.30317" \
+          );
+        }
+      }
+    }
+  }
+  cell (ifsi_x1) {
+    area : 112.896;
+    cell_leakage_power : 0.003445;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    leakage_power () {
+      when : "!A";
+      value : 0.003379;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.003511;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VINT) {
+      voltage_name : VINT;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VINT;
+      related_ground_pin : VSS;
+      capacitance : 0.018951;
+      rise_capacitance : 0.018951;
+      fall_capacitance : 0.018952;
+      level_shifter_data_pin : true;
+      input_voltage_range (0.9, 1.2);
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "1.01786, 1.03411, 1.06406, 1.11129, 1.18446, 1.30649, 1.55009", \
+            "1.02322, 1.03947, 1.06942, 1.11665, 1.18982, 1.31185, 1.55545", \
+            "1.04925, 1.06551, 1.09545, 1.14268, 1.21585, 1.33788, 1.58148", \
+            "1.13453, 1.15078, 1.18073, 1.22796, 1.30113, 1.42316, 1.66676", \
+            "1.28841, 1.30467, 1.33461, 1.38184, 1.45501, 1.57704, 1.82064", \
+            "1.59704, 1.61329, 1.64324, 1.69047, 1.76363, 1.88567, 2.12926", \
+            "2.10763, 2.12389, 2.15384, 2.20107, 2.27423, 2.39626, 2.63986" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.03908, 0.05170, 0.07889, 0.12970, 0.22307, 0.39203, 0.73731", \
+            "0.03907, 0.05170, 0.07888, 0.12971, 0.22307, 0.39203, 0.73731", \
+            "0.03908, 0.05171, 0.07889, 0.12970, 0.22307, 0.39203, 0.73731", \
+            "0.03906, 0.05168, 0.07888, 0.12971, 0.22306, 0.39202, 0.73731", \
+            "0.03907, 0.05168, 0.07888, 0.12971, 0.22306, 0.39202, 0.73731", \
+            "0.03908, 0.05170, 0.07888, 0.12970, 0.22307, 0.39203, 0.73731", \
+            "0.03908, 0.05172, 0.07890, 0.12972, 0.22307, 0.39203, 0.73731" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.29672, 0.31233, 0.34155, 0.38717, 0.45453, 0.56218, 0.77427", \
+            "0.31211, 0.32771, 0.35693, 0.40256, 0.46991, 0.57756, 0.78965", \
+            "0.34909, 0.36469, 0.39391, 0.43954, 0.50689, 0.61454, 0.82663", \
+            "0.44975, 0.46536, 0.49458, 0.54020, 0.60755, 0.71520, 0.92729", \
+            "0.62309, 0.63869, 0.66789, 0.71347, 0.78078, 0.88842, 1.10051", \
+            "0.94855, 0.96418, 0.99332, 1.03876, 1.10592, 1.21344, 1.42547", \
+            "1.52876, 1.54477, 1.57425, 1.61984, 1.68693, 1.79423, 2.00603" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.03419, 0.04660, 0.07079, 0.11293, 0.18661, 0.32014, 0.59767", \
+            "0.03417, 0.04660, 0.07079, 0.11293, 0.18661, 0.32014, 0.59767", \
+            "0.03420, 0.04659, 0.07079, 0.11294, 0.18661, 0.32014, 0.59767", \
+            "0.03422, 0.04660, 0.07080, 0.11295, 0.18662, 0.32014, 0.59767", \
+            "0.03426, 0.04665, 0.07087, 0.11301, 0.18666, 0.32017, 0.59768", \
+            "0.03528, 0.04767, 0.07182, 0.11378, 0.18714, 0.32039, 0.59775", \
+            "0.03829, 0.05075, 0.07458, 0.11590, 0.18844, 0.32096, 0.59791" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "0.35568, 0.34806, 0.34015, 0.33443, 0.33098, 0.32935, 0.32879", \
+            "0.35259, 0.34497, 0.33705, 0.33134, 0.32788, 0.32625, 0.32569", \
+            "0.34961, 0.34200, 0.33408, 0.32837, 0.32491, 0.32328, 0.32272", \
+            "0.34709, 0.33947, 0.33155, 0.32584, 0.32238, 0.32075, 0.32019", \
+            "0.34564, 0.33803, 0.33011, 0.32440, 0.32094, 0.31931, 0.31875", \
+            "0.34706, 0.33944, 0.33152, 0.32581, 0.32235, 0.32072, 0.32016", \
+            "0.35513, 0.34751, 0.33959, 0.33386, 0.33039, 0.32875, 0.32819" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.27263, 0.26713, 0.26068, 0.25671, 0.25483, 0.25394, 0.25343", \
+            "0.27241, 0.26692, 0.26046, 0.25650, 0.25461, 0.25373, 0.25321", \
+            "0.27306, 0.26756, 0.26110, 0.25714, 0.25525, 0.25437, 0.25385", \
+            "0.27997, 0.27447, 0.26800, 0.26402, 0.26212, 0.26123, 0.26072", \
+            "0.29981, 0.29429, 0.28773, 0.28359, 0.28157, 0.28064, 0.28015", \
+            "0.34391, 0.33808, 0.33082, 0.32572, 0.32290, 0.32151, 0.32080", \
+            "0.42171, 0.41530, 0.40683, 0.40018, 0.39595, 0.39354, 0.39218" \
+          );
+        }
+      }
+    }
+  }
+  cell (isi_acc_x1) {
+    area : 124.186;
+    cell_leakage_power : 0.001719;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    leakage_power () {
+      when : "!A";
+      value : 0.000866;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.002572;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VINT) {
+      voltage_name : VINT;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VINT;
+      related_ground_pin : VSS;
+      capacitance : 0.014869;
+      rise_capacitance : 0.014868;
+      fall_capacitance : 0.014870;
+      level_shifter_data_pin : true;
+      input_voltage_range (0.9, 1.2);
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "1.09553, 1.12490, 1.17724, 1.25996, 1.40105, 1.64404, 2.13093", \
+            "1.10666, 1.13604, 1.18837, 1.27109, 1.41217, 1.65515, 2.14203", \
+            "1.13589, 1.16527, 1.21759, 1.30030, 1.44136, 1.68433, 2.17120", \
+            "1.21967, 1.24904, 1.30135, 1.38404, 1.52508, 1.76803, 2.25488", \
+            "1.37045, 1.39983, 1.45214, 1.53481, 1.67583, 1.91876, 2.40561", \
+            "1.68373, 1.71312, 1.76544, 1.84810, 1.98909, 2.23200, 2.71885", \
+            "2.31920, 2.34859, 2.40092, 2.48357, 2.62452, 2.86739, 3.35424" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.05640, 0.07950, 0.12704, 0.22706, 0.42230, 0.76751, 1.46039", \
+            "0.05640, 0.07951, 0.12704, 0.22706, 0.42230, 0.76751, 1.46039", \
+            "0.05639, 0.07952, 0.12705, 0.22706, 0.42230, 0.76751, 1.46039", \
+            "0.05640, 0.07953, 0.12706, 0.22707, 0.42230, 0.76751, 1.46039", \
+            "0.05645, 0.07955, 0.12709, 0.22709, 0.42230, 0.76751, 1.46039", \
+            "0.05650, 0.07964, 0.12717, 0.22713, 0.42232, 0.76752, 1.46039", \
+            "0.05657, 0.07972, 0.12728, 0.22721, 0.42235, 0.76753, 1.46039" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.81948, 0.84867, 0.90150, 0.98273, 1.10287, 1.29615, 1.67822", \
+            "0.83504, 0.86424, 0.91705, 0.99828, 1.11842, 1.31170, 1.69377", \
+            "0.87070, 0.89990, 0.95271, 1.03392, 1.15406, 1.34733, 1.72940", \
+            "0.96101, 0.99019, 1.04297, 1.12414, 1.24424, 1.43750, 1.81956", \
+            "1.11544, 1.14462, 1.19737, 1.27852, 1.39861, 1.59185, 1.97391", \
+            "1.43553, 1.46470, 1.51744, 1.59857, 1.71864, 1.91188, 2.29394", \
+            "2.08302, 2.11219, 2.16487, 2.24590, 2.36590, 2.55910, 2.94117" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.05617, 0.07869, 0.12135, 0.19650, 0.32947, 0.57098, 1.07192", \
+            "0.05617, 0.07870, 0.12134, 0.19650, 0.32947, 0.57098, 1.07192", \
+            "0.05617, 0.07870, 0.12135, 0.19650, 0.32948, 0.57098, 1.07192", \
+            "0.05619, 0.07871, 0.12137, 0.19652, 0.32949, 0.57099, 1.07193", \
+            "0.05620, 0.07873, 0.12138, 0.19654, 0.32950, 0.57099, 1.07193", \
+            "0.05621, 0.07875, 0.12140, 0.19656, 0.32951, 0.57100, 1.07193", \
+            "0.05658, 0.07914, 0.12181, 0.19690, 0.32971, 0.57107, 1.07194" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "0.26060, 0.25444, 0.24826, 0.24345, 0.24061, 0.23926, 0.23879", \
+            "0.26036, 0.25419, 0.24801, 0.24320, 0.24035, 0.23900, 0.23853", \
+            "0.25999, 0.25382, 0.24763, 0.24282, 0.23996, 0.23860, 0.23812", \
+            "0.25948, 0.25330, 0.24710, 0.24227, 0.23939, 0.23801, 0.23752", \
+            "0.25924, 0.25305, 0.24682, 0.24195, 0.23903, 0.23762, 0.23709", \
+            "0.25957, 0.25334, 0.24706, 0.24211, 0.23911, 0.23761, 0.23700", \
+            "0.26091, 0.25464, 0.24830, 0.24327, 0.24016, 0.23854, 0.23777" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.27259, 0.26662, 0.25969, 0.25502, 0.25232, 0.25066, 0.24940", \
+            "0.27241, 0.26643, 0.25950, 0.25484, 0.25213, 0.25047, 0.24920", \
+            "0.27176, 0.26579, 0.25885, 0.25418, 0.25147, 0.24980, 0.24853", \
+            "0.26933, 0.26335, 0.25638, 0.25168, 0.24893, 0.24724, 0.24597", \
+            "0.26863, 0.26264, 0.25566, 0.25093, 0.24816, 0.24645, 0.24518", \
+            "0.27849, 0.27250, 0.26550, 0.26074, 0.25795, 0.25624, 0.25498", \
+            "0.31624, 0.31017, 0.30295, 0.29788, 0.29485, 0.29305, 0.29179" \
+          );
+        }
+      }
+    }
+  }
+  cell (isi_basic_x1) {
+    area : 101.606;
+    cell_leakage_power : 0.001727;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    leakage_power () {
+      when : "!A";
+      value : 0.000868;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.002586;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VINT) {
+      voltage_name : VINT;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VINT;
+      related_ground_pin : VSS;
+      capacitance : 0.014729;
+      rise_capacitance : 0.014728;
+      fall_capacitance : 0.014729;
+      level_shifter_data_pin : true;
+      input_voltage_range (0.9, 1.2);
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.25;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.91377, 0.94562, 1.00122, 1.08571, 1.22539, 1.46710, 1.95296", \
+            "0.92237, 0.95422, 1.00982, 1.09430, 1.23399, 1.47570, 1.96155", \
+            "0.94872, 0.98057, 1.03617, 1.12066, 1.26034, 1.50205, 1.98791", \
+            "1.03163, 1.06348, 1.11908, 1.20356, 1.34325, 1.58495, 2.07081", \
+            "1.18385, 1.21571, 1.27131, 1.35579, 1.49548, 1.73718, 2.22304", \
+            "1.49890, 1.53075, 1.58634, 1.67083, 1.81052, 2.05222, 2.53808", \
+            "2.12028, 2.15213, 2.20765, 2.29197, 2.43145, 2.67301, 3.15877" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.06122, 0.08545, 0.13393, 0.23012, 0.42122, 0.76595, 1.45927", \
+            "0.06122, 0.08544, 0.13393, 0.23013, 0.42122, 0.76594, 1.45927", \
+            "0.06122, 0.08544, 0.13393, 0.23013, 0.42122, 0.76594, 1.45927", \
+            "0.06122, 0.08544, 0.13394, 0.23013, 0.42122, 0.76595, 1.45927", \
+            "0.06123, 0.08544, 0.13394, 0.23013, 0.42122, 0.76595, 1.45927", \
+            "0.06121, 0.08544, 0.13392, 0.23012, 0.42122, 0.76594, 1.45927", \
+            "0.06146, 0.08562, 0.13406, 0.23020, 0.42123, 0.76595, 1.45927" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.61892, 0.65083, 0.70781, 0.79429, 0.91933, 1.11489, 1.49649", \
+            "0.63442, 0.66633, 0.72329, 0.80977, 0.93480, 1.13036, 1.51197", \
+            "0.66959, 0.70150, 0.75844, 0.84490, 0.96992, 1.16548, 1.54708", \
+            "0.75955, 0.79144, 0.84834, 0.93477, 1.05977, 1.25532, 1.63692", \
+            "0.91581, 0.94768, 1.00458, 1.09099, 1.21598, 1.41152, 1.79313", \
+            "1.23970, 1.27157, 1.32844, 1.41480, 1.53978, 1.73534, 2.11696", \
+            "1.87783, 1.90978, 1.96666, 2.05296, 2.17791, 2.37345, 2.75506" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.06208, 0.08689, 0.13200, 0.20918, 0.34121, 0.57858, 1.07550", \
+            "0.06208, 0.08689, 0.13200, 0.20918, 0.34121, 0.57858, 1.07550", \
+            "0.06207, 0.08689, 0.13200, 0.20918, 0.34122, 0.57858, 1.07550", \
+            "0.06207, 0.08689, 0.13201, 0.20919, 0.34122, 0.57859, 1.07550", \
+            "0.06207, 0.08690, 0.13202, 0.20919, 0.34123, 0.57859, 1.07550", \
+            "0.06212, 0.08695, 0.13208, 0.20926, 0.34128, 0.57861, 1.07551", \
+            "0.06296, 0.08780, 0.13291, 0.20996, 0.34173, 0.57880, 1.07555" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "0.23187, 0.22474, 0.21737, 0.21139, 0.20743, 0.20513, 0.20375", \
+            "0.23149, 0.22435, 0.21698, 0.21100, 0.20705, 0.20474, 0.20336", \
+            "0.23093, 0.22380, 0.21643, 0.21045, 0.20649, 0.20419, 0.20281", \
+            "0.23026, 0.22313, 0.21576, 0.20978, 0.20582, 0.20352, 0.20214", \
+            "0.22984, 0.22271, 0.21534, 0.20936, 0.20540, 0.20310, 0.20172", \
+            "0.22940, 0.22227, 0.21490, 0.20892, 0.20497, 0.20266, 0.20129", \
+            "0.23450, 0.22734, 0.21987, 0.21367, 0.20945, 0.20693, 0.20542" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.24429, 0.23776, 0.22951, 0.22350, 0.21970, 0.21712, 0.21508", \
+            "0.24410, 0.23755, 0.22931, 0.22329, 0.21949, 0.21691, 0.21487", \
+            "0.24320, 0.23665, 0.22840, 0.22237, 0.21856, 0.21597, 0.21393", \
+            "0.24039, 0.23384, 0.22556, 0.21951, 0.21568, 0.21308, 0.21104", \
+            "0.24188, 0.23532, 0.22703, 0.22096, 0.21712, 0.21451, 0.21249", \
+            "0.25896, 0.25239, 0.24405, 0.23789, 0.23400, 0.23141, 0.22940", \
+            "0.30549, 0.29880, 0.29017, 0.28358, 0.27935, 0.27660, 0.27456" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -232,6 +232,7 @@ function = { Y = "!A" }
 [cell.andn]
 function = { Y = "A & !B" }
 related_power = { B = "VINT" }
+settle_margin_ns = 2.5
 """
 
 
@@ -245,6 +246,7 @@ def test_load_contents(tmp_path):
     assert cells["andn"].inputs == ["A", "B"]
     assert (cells["andn"].rail("A"), cells["andn"].rail("B")) == ("VDD", "VINT")
     assert cells["inv"].functions["Y"].text == "!A"
+    assert (cells["inv"].settle_margin_ns, cells["andn"].settle_margin_ns) == (None, 2.5)
 
 
 @pytest.mark.parametrize("case, old, new, message", [
@@ -259,6 +261,9 @@ def test_load_contents(tmp_path):
     ("related pin not in the cell", 'related_power = { B = "VINT" }', 'related_power = { C = "VINT" }', "names C"),
     ("related supply unknown", 'related_power = { B = "VINT" }', 'related_power = { B = "VIO" }', "is VIO"),
     ("related supply ground", 'related_power = { B = "VINT" }', 'related_power = { B = "VSS" }', "is VSS"),
+    ("settling margin of zero", "settle_margin_ns = 2.5", "settle_margin_ns = 0.0", "andn: settle_margin_ns must be positive"),
+    ("settling margin below zero", "settle_margin_ns = 2.5", "settle_margin_ns = -0.001", "andn: settle_margin_ns must be positive"),
+    ("settling margin not a number", "settle_margin_ns = 2.5", 'settle_margin_ns = "long"', "ValueError"),
 ])
 def test_load_contents_bad(tmp_path, case, old, new, message):
     path = tmp_path / "contents.toml"
@@ -273,6 +278,18 @@ def test_load_contents_missing(tmp_path):
     print("contents: a missing file must raise")
     with pytest.raises(CharacterisationError, match="no Liberty contents file"):
         arcs.load_contents(tmp_path / "none.toml")
+
+
+def test_cell_settings(tmp_path):
+    path = tmp_path / "contents.toml"
+    path.write_text(CONTENTS.replace("settle_margin_ns = 2.5", "settle_margin_ns = 0.001"))
+    settings, cells = arcs.load_contents(path)
+    print("contents: andn settles with its own margin, inv with the [sim] one")
+    assert arcs.cell_settings(settings, cells["inv"]) is settings
+    own = arcs.cell_settings(settings, cells["andn"])
+    assert own.settle_margin_ns == 0.001
+    assert (own.grid, own.max_step, own.settle, own.settle_ns_per_pf) == (
+        settings.grid, settings.max_step, settings.settle, settings.settle_ns_per_pf)
 
 
 def test_half_period():
@@ -470,6 +487,18 @@ def test_arc_deck_converter():
     print(f"deck: converter A on VINT swings {params['swing']} V")
     assert params["swing"] == "1.2"
     assert lines[0] == "* ifsi_x1 A to Y at typ_1p20V_3p30V_25C"
+
+
+def test_arc_deck_cell_margin():
+    own = arcs.cell_settings(SETTINGS, CellContents("ifsi_x1", CONVERTER.functions, {"A": "VINT"}, 3.0))
+    halves = {}
+    for label, settings in (("sim", SETTINGS), ("cell", own)):
+        deck = arcs.arc_deck(CONVERTER, CORNER, Path("ifsi_x1.spice"), PORTS, "A", "Y", {}, settings)
+        [line] = [line for line in deck.splitlines() if line.startswith("compose halves values ")]
+        halves[label] = [float(word) for word in line.split()[3:]]
+    print(f"deck: halves with the [sim] margin {halves['sim']}, with the cell's {halves['cell']}")
+    extra = (3.0 - SETTINGS.settle_margin_ns) * 1e-9
+    assert [cell - sim for sim, cell in zip(halves["sim"], halves["cell"])] == pytest.approx([extra] * len(halves["sim"]))
 
 
 def test_arc_deck_bad():

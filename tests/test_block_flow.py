@@ -146,15 +146,16 @@ def test_utilisation_is_the_hand_sum_of_the_cell_areas(block_figures):
     assert abs(float(block_figures["utilisation_percent"]) - hand) < 0.1
 
 
-# Count hv_block.v by hand: 16 bus inverters and 32 in the strobe's chain, one buffer, and one tie cell
-# for each bit of the code 8'b0101_1010
-HAND_COUNTS = {"hv_inv_x1": 16 + 32, "hv_buf_x4": 1, "hv_tiehi": 4, "hv_tielo": 4}
+# Count hv_block.v by hand: one of each converter, 16 bus inverters and 32 in the strobe's chain, one
+# buffer, and one tie cell for each bit of the code 8'b0101_1010
+CONVERTERS = ["ifsi_x1", "ifsb_x1", "isi_basic_x1", "isi_acc_x1"]
+HAND_COUNTS = {"hv_inv_x1": 16 + 32, "hv_buf_x4": 1, "hv_tiehi": 4, "hv_tielo": 4, **{cell: 1 for cell in CONVERTERS}}
 
 
 def test_logic_cell_counts_are_the_netlists(block_figures):
     netlist = (ROOT / "build" / "block" / "6_final.v").read_text()
     written = {}
-    for cell in re.findall(r"^\s*(hv_\w+)\s+\S+\s*\(", netlist, re.MULTILINE):
+    for cell in re.findall(r"^\s*((?:hv|ifs|isi)\w+)\s+\S+\s*\(", netlist, re.MULTILINE):
         written[cell] = written.get(cell, 0) + 1
     reported = {name.removeprefix("cells_"): int(count) for name, count in block_figures.items()
                 if name.startswith("cells_") and not name.startswith(("cells_hv_fill_", "cells_hv_tap"))}
@@ -324,3 +325,49 @@ def test_the_grid_with_its_stripes_one_step_inside_the_spacing_stops_the_flow():
     assert "grid laid" not in result.stdout
     assert re.search(r"^VDD and VSS Metal4 stripes 0\.235 um apart at \(", result.stdout, re.MULTILINE)
     assert re.search(r"^VDD and VINT Metal4 stripes 0\.235 um apart at \(", result.stdout, re.MULTILINE)
+
+
+# The converters' V_int inputs ----------------------------------------------------------------------------
+
+FINAL = ROOT / "build" / "block" / "6_final.v"
+SLOW_LIBERTY = ROOT / "lib" / "idle_swing_slow_1p08V_3p00V_125C.lib"
+
+
+def vint_check(netlist: Path) -> subprocess.CompletedProcess:
+    result = subprocess.run([sys.executable, "-m", "idle_swing.vint_ports", str(netlist), str(SLOW_LIBERTY)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def test_each_converter_takes_its_v_int_port_straight():
+    if not FINAL.exists():
+        pytest.fail(f"{FINAL.relative_to(ROOT)} is missing: run make first")
+    result = vint_check(FINAL)
+    assert result.returncode == 0
+    for bit, cell in enumerate(CONVERTERS):
+        assert f"lift_{bit} ({cell}): A from input port low[{bit}]" in result.stdout
+    assert "4 V_int inputs of level shifters in hv_block, 0 faults" in result.stdout
+
+
+def test_a_buffer_put_in_on_a_v_int_port_fails(tmp_path):
+    text = FINAL.read_text()
+    connection = re.search(r"(ifsi_x1 lift_0 \(\.A\()low\[0\](\))", text)
+    assert connection, "no ifsi_x1 lift_0 with A on low[0] in the final netlist"
+    buffered = text.replace(connection.group(0), connection.group(1) + "buffered_low" + connection.group(2), 1)
+    buffered = buffered.replace(" wire ", " wire buffered_low;\n wire ", 1)
+    buffered = buffered.replace("endmodule", " hv_buf_x4 planted_buffer (.A(low[0]),\n    .X(buffered_low));\nendmodule", 1)
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text(buffered)
+    result = vint_check(netlist)
+    assert result.returncode == 1
+    assert "FAULT lift_0 (ifsi_x1): A is on buffered_low, which is no input port of hv_block" in result.stdout
+
+
+def test_the_v_int_nets_are_dont_touch():
+    result = subprocess.run(["openroad", "-python", "-exit", str(CASES / "vint_nets.py"), str(ODB)],
+                            capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    marked = dict(re.findall(r"^(low\[\d\]) dont_touch = (\w+)$", result.stdout, re.MULTILINE))
+    assert marked == {f"low[{bit}]": "True" for bit in range(4)}

@@ -119,3 +119,29 @@ def test_pin_capacitance_port_missing(tmp_path, monkeypatch):
     print("capacitance: a netlist without port Y must raise")
     with pytest.raises(arcs.CharacterisationError, match=r"missing \['Y'\]"):
         cell.characterise("fanout_x1", CORNER, netlist, tmp_path / "runs", CASES / "fanout_x1.toml")
+
+
+@pytest.mark.parametrize("own, margin", [(None, 1.5), ("settle_margin_ns = 3.0", 3.0)])
+def test_cell_margin_reaches_each_arc(tmp_path, monkeypatch, own, margin):
+    fake_runs(monkeypatch, {("A", "X"): {"rise": 0.001, "fall": 0.001}, ("A", "Y"): {"rise": 0.001, "fall": 0.001},
+                            ("B", "X"): {"rise": 0.001, "fall": 0.001}})
+    decks, analyses = [], []
+    real_deck, fake_analysis = arcs.arc_deck, arcs.analyse_arc
+
+    # Record the settling margin that each deck and each analysis is given
+    def arc_deck(contents, corner, netlist, ports, pin, output, state, settings):
+        decks.append(settings.settle_margin_ns)
+        return real_deck(contents, corner, netlist, ports, pin, output, state, settings)
+
+    def analyse_arc(folder, contents, corner, pin, output, state, sense, settings, leakage):
+        analyses.append(settings.settle_margin_ns)
+        return fake_analysis(folder, contents, corner, pin, output, state, sense, settings, leakage)
+
+    monkeypatch.setattr(arcs, "arc_deck", arc_deck)
+    monkeypatch.setattr(arcs, "analyse_arc", analyse_arc)
+    contents = tmp_path / "fanout_x1.toml"
+    text = (CASES / "fanout_x1.toml").read_text()
+    contents.write_text(text + own + "\n" if own else text)
+    cell.characterise("fanout_x1", CORNER, CASES / "fanout_x1.spice", tmp_path / "runs", contents)
+    print(f"margin: {own or 'the [sim] margin'}: decks {decks}, analyses {analyses}")
+    assert decks == analyses == [margin] * 3

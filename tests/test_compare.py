@@ -4,6 +4,7 @@ from __future__ import annotations
 import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,7 @@ from idle_swing.compare import CompareError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "compare"
+EXTRACTED_CASES = CASES / "extracted"
 KIT_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_DEVICE = compare.DEVICES[2]
 OWN_DEVICE = compare.DEVICES[1]
@@ -54,7 +56,7 @@ def test_bad_output_fails(case, message):
 def test_own_deck_order():
     print("compare: title, header, schematic include, then the bench without its title")
     corner = slow()
-    text = compare.deck(OWN_DEVICE, corner, compare.kit_netlist())
+    text = compare.deck(OWN_DEVICE, corner, ROOT / "cells" / "ifsb_x1.spice")
     bench = (ROOT / "benches" / "conv_ifsb_x1.sp").read_text()
     title, body = bench.split("\n", 1)
     header = corner.header()
@@ -151,13 +153,13 @@ def test_cdl_order_differs_from_the_kit_order():
 def test_bad_kit_ports_fail(case, message):
     print(f"compare: {case} fails")
     with pytest.raises(CompareError, match=re.escape(f"{CASES / case}: {message}")):
-        compare.given_netlist(CASES / case)
+        compare.extracted_kit(CASES / case)
 
 
-def test_given_deck_includes_the_given_netlist():
-    print("compare: the kit deck includes the given netlist with the wrapper built from it")
+def test_extracted_kit_deck_includes_its_netlist():
+    print("compare: the extracted kit deck includes its netlist with the wrapper built from it")
     corner = slow()
-    path, wrapper = compare.given_netlist(CASES / "levelup_cdl_order.spice")
+    path, wrapper = compare.extracted_kit(CASES / "levelup_cdl_order.spice")
     assert path == CASES / "levelup_cdl_order.spice"
     text = compare.deck(KIT_DEVICE, corner, path, wrapper)
     lines = text.splitlines()
@@ -169,42 +171,66 @@ def test_given_deck_includes_the_given_netlist():
 
 # Table writer
 
-def table_cells(text: str) -> dict[tuple[str, str, str], str]:
-    """(corner, cell, column) -> printed value, from every table of the page."""
-    cells, corner, columns = {}, None, []
+def table_cells(text: str) -> dict[tuple[str, str, str, str], str]:
+    """(corner, view heading, cell, column) -> printed value, from every figure table of the page."""
+    cells, corner, view, columns = {}, None, None, []
     for line in text.splitlines():
         if line.startswith("## "):
-            corner = line[3:]
+            corner, view, columns = line[3:], None, []
+        elif line.startswith("### "):
+            view = line[4:]
         elif line.startswith("| cell |"):
             columns = [part.strip() for part in line.strip("|").split("|")][1:]
-        elif line.startswith("| `"):
+        elif line.startswith("| `") and view is not None:
             parts = [part.strip() for part in line.strip("|").split("|")]
             for column, value in zip(columns, parts[1:], strict=True):
-                cells[(corner, parts[0].strip("`"), column)] = value
+                cells[(corner, view, parts[0].strip("`"), column)] = value
     return cells
 
 
-def made_up(marks: dict[tuple[str, str, str], float]) -> dict[tuple[str, str], dict[str, float]]:
-    figures = {(corner.name, device.name): {name: 1.0 for name in compare.FIGURES}
-               for corner in corners.load().values() for device in compare.DEVICES}
-    for (corner, device, name), value in marks.items():
-        figures[(corner, device)][name] = value
+def made_up(marks: dict[tuple[str, str, str, str], float]) -> dict[tuple[str, str, str], dict[str, float]]:
+    figures = {(view, corner.name, device.name): {name: 1.0 for name in compare.FIGURES}
+               for view, _ in compare.VIEWS for corner in corners.load().values() for device in compare.DEVICES}
+    for (view, corner, device, name), value in marks.items():
+        figures[(view, corner, device)][name] = value
     return figures
 
 
-@pytest.mark.parametrize("corner, device, figure, column, value, printed", [
-    ("slow_1p08V_3p00V_125C", "ifsb_x1", "p_1p", "power at 1 pF (µW)", 777.74, "777.7"),
-    ("typ_1p20V_3p30V_25C", "sg13g2_LevelUp", "iq_lo", "static current, A low (nA)", 0.001234, "0.00123"),
-    ("typ_1p20V_3p30V_25C", "ifsi_x1", "tp_100f", "delay at 100 fF (ns)", 0.84915, "0.849"),
-    ("slow_1p08V_3p00V_125C", "sg13g2_LevelUp", "iq_hi", "static current, A high (nA)", 1.80248, "1.80"),
+def default_sources() -> dict[tuple[str, str], tuple[Path, str]]:
+    """The netlists of the default build, named without reading them."""
+    found = {}
+    for device in compare.DEVICES:
+        found[(compare.AFTER, device.name)] = (compare.extracted_path(compare.EXTRACTED, device), "")
+        before = compare.kit_netlist() if device.kit else ROOT / "cells" / f"{device.name}.spice"
+        found[(compare.BEFORE, device.name)] = (before, "")
+    return found
+
+
+@pytest.mark.parametrize("view, corner, device, figure, column, value, printed", [
+    ("extracted", "slow_1p08V_3p00V_125C", "ifsb_x1", "p_1p", "power at 1 pF (µW)", 777.74, "777.7"),
+    ("schematic", "slow_1p08V_3p00V_125C", "ifsb_x1", "p_1p", "power at 1 pF (µW)", 777.74, "777.7"),
+    ("extracted", "typ_1p20V_3p30V_25C", "sg13g2_LevelUp", "iq_lo", "static current, A low (nA)", 0.001234,
+     "0.00123"),
+    ("schematic", "typ_1p20V_3p30V_25C", "ifsi_x1", "tp_100f", "delay at 100 fF (ns)", 0.84915, "0.849"),
+    ("extracted", "slow_1p08V_3p00V_125C", "sg13g2_LevelUp", "iq_hi", "static current, A high (nA)", 1.80248,
+     "1.80"),
 ])
-def test_value_lands_in_its_row_and_column(corner, device, figure, column, value, printed):
-    print(f"compare: {device} {figure} at {corner} lands under '{column}'")
+def test_value_lands_in_its_row_and_column(view, corner, device, figure, column, value, printed):
+    print(f"compare: {device} {view} {figure} at {corner} lands under '{column}'")
     listed = list(corners.load().values())
-    cells = table_cells(compare.page(listed, made_up({(corner, device, figure): value}), 6))
-    assert len(cells) == len(listed) * len(compare.DEVICES) * len(compare.COLUMNS)
-    assert cells[(corner, device, column)] == printed
-    assert [key for key, text in cells.items() if text == printed] == [(corner, device, column)]
+    heading = dict(compare.VIEWS)[view]
+    text = compare.page(listed, made_up({(view, corner, device, figure): value}), 12, default_sources())
+    cells = table_cells(text)
+    assert len(cells) == len(compare.VIEWS) * len(listed) * len(compare.DEVICES) * len(compare.COLUMNS)
+    assert cells[(corner, heading, device, column)] == printed
+    assert [key for key, text in cells.items() if text == printed] == [(corner, heading, device, column)]
+
+
+def test_extracted_table_comes_first_in_each_corner():
+    text = compare.page(list(corners.load().values()), made_up({}), 12, default_sources())
+    for corner in corners.load():
+        section = text.split(f"## {corner}\n", 1)[1].split("\n## ", 1)[0]
+        assert section.index("### After extraction") < section.index("### Before extraction")
 
 
 @pytest.mark.parametrize("value, printed", [
@@ -216,12 +242,42 @@ def test_static_current_three_significant_digits(value, printed):
 
 
 def test_page_names_generator_runs_and_lift():
-    text = compare.page(list(corners.load().values()), made_up({}), 6)
-    assert text.splitlines()[0].startswith("Generated by `python -m idle_swing.compare`")
-    assert "6 ngspice runs" in text
+    text = compare.page(list(corners.load().values()), made_up({}), 12, default_sources())
+    assert text.splitlines()[0].startswith("Generated by `python -m idle_swing.compare` from")
+    assert "12 ngspice runs" in text
     assert "island lift is not reported for `sg13g2_LevelUp`" in text
     assert "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi" in text
     assert KIT_ROOT not in text
+
+
+def test_default_page_names_the_extracted_netlists():
+    print("compare: the page names each extracted netlist of the build and how make writes it")
+    text = compare.page(list(corners.load().values()), made_up({}), 12, default_sources())
+    lines = text.splitlines()
+    assert "| `ifsi_x1` | `build/extracted/ifsi_x1.spice` | `cells/ifsi_x1.spice` |" in lines
+    assert "| `ifsb_x1` | `build/extracted/ifsb_x1.spice` | `cells/ifsb_x1.spice` |" in lines
+    assert ("| `sg13g2_LevelUp` | `build/extracted/kit/sg13g2_LevelUp.spice` | "
+            "`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi` |") in lines
+    assert "`signoff extract signoff/idle_swing.toml` extracts the converters" in text
+    assert "`make kit-extract` extracts the kit cell from the kit's GDS" in text
+    assert "--extracted" not in text
+    assert str(ROOT) not in text
+
+
+def test_make_compare_builds_each_extracted_netlist():
+    print("compare: make compare lists each extracted netlist that the tool reads, and make has a rule for it")
+    database = subprocess.run(["make", "-pnq", "build/compare/compare.md"], cwd=ROOT, capture_output=True,
+                              text=True, timeout=120).stdout
+    paragraphs = database.split("\n\n")
+    rules = [part for part in paragraphs if part.startswith("build/compare/compare.md:")]
+    assert len(rules) == 1
+    prerequisites = rules[0].splitlines()[0].split(":", 1)[1].split("|")[0].split()
+    for device in compare.DEVICES:
+        target = compare.extracted_path(Path("build/extracted"), device).as_posix()
+        assert target in prerequisites
+        own = [part for part in paragraphs if part.startswith(f"{target}:") or f"\n{target}:" in part]
+        print(f"compare: {target} has {len(own)} rule")
+        assert len(own) == 1 and "#  recipe to execute" in own[0]
 
 
 # Missing kit netlist
@@ -249,7 +305,7 @@ def test_missing_kit_netlist_fails_and_writes_nothing(layout, message, tmp_path,
         root = kit_tree(tmp_path, CASES / "no_levelup.spi" if layout == "netlist without cell" else None)
     monkeypatch.setenv("PDK_ROOT", str(root))
     out = tmp_path / "out"
-    assert compare.main(["--out", str(out)]) == 1
+    assert compare.main(["--extracted", str(EXTRACTED_CASES), "--out", str(out)]) == 1
     assert message.format(root=root) in capsys.readouterr().err
     assert not out.exists()
 
@@ -262,16 +318,17 @@ def stand_in(deck_text: str, folder: Path) -> tuple[str, float]:
 
 def stand_in_one_short(deck_text: str, folder: Path) -> tuple[str, float]:
     title = deck_text.split("\n", 1)[0]
-    short = title == "compare: sg13g2_LevelUp on conv_ifsb_x1 at typ_1p20V_3p30V_25C"
+    short = title == "compare: sg13g2_LevelUp on conv_ifsb_x1 at typ_1p20V_3p30V_25C" and \
+        f".include {EXTRACTED_CASES / 'kit' / 'sg13g2_LevelUp.spice'}" in deck_text.splitlines()
     return (CASES / ("missing_figure.txt" if short else "good.txt")).read_text(), 0.0
 
 
 def test_page_written_once_every_run_passes_and_same_on_rerun(tmp_path, monkeypatch):
     monkeypatch.setattr(compare, "simulate", stand_in)
     out = tmp_path / "out"
-    assert compare.main(["--out", str(out)]) == 0
+    assert compare.main(["--extracted", str(EXTRACTED_CASES), "--out", str(out)]) == 0
     first = (out / "compare.md").read_bytes()
-    assert compare.main(["--out", str(out)]) == 0
+    assert compare.main(["--extracted", str(EXTRACTED_CASES), "--out", str(out)]) == 0
     assert (out / "compare.md").read_bytes() == first
     assert not (out / "compare.md.part").exists()
 
@@ -282,55 +339,101 @@ def stand_in_keeping_deck(deck_text: str, folder: Path) -> tuple[str, float]:
     return (CASES / "good.txt").read_text(), 0.0
 
 
-def test_given_netlist_page_names_its_source(tmp_path, monkeypatch):
-    print("compare: --kit-netlist runs the kit cell from the given netlist and says so on the page")
+def copy_extracted(tmp_path: Path) -> Path:
+    folder = tmp_path / "extracted"
+    shutil.copytree(EXTRACTED_CASES, folder)
+    return folder
+
+
+def test_page_names_the_extracted_netlists_and_runs_them(tmp_path, monkeypatch, capsys):
+    print("compare: --extracted runs every cell from the given folder and from its schematic, "
+          "and the page names both")
     monkeypatch.setattr(compare, "simulate", stand_in_keeping_deck)
-    given = tmp_path / "levelup.spice"
-    shutil.copyfile(CASES / "levelup_cdl_order.spice", given)
+    folder = copy_extracted(tmp_path)
     out = tmp_path / "out"
-    assert compare.main(["--kit-netlist", str(given), "--out", str(out)]) == 0
+    assert compare.main(["--extracted", str(folder), "--out", str(out)]) == 0
+    assert "compare: 12 runs, 3 cells on 2 netlists at 2 corners" in capsys.readouterr().out
     text = (out / "compare.md").read_text()
-    assert text.splitlines()[0].startswith(f"Generated by `python -m idle_swing.compare --kit-netlist {given}`")
-    assert f"# Converters beside the kit's level shifter from `{given}`" in text.splitlines()
-    assert f"`sg13g2_LevelUp` comes from `{given}`, given with `--kit-netlist`" in text
+    lines = text.splitlines()
+    assert lines[0].startswith(f"Generated by `python -m idle_swing.compare --extracted {folder}` from")
+    assert f"| `ifsi_x1` | `{folder}/ifsi_x1.spice` | `cells/ifsi_x1.spice` |" in lines
+    assert f"| `ifsb_x1` | `{folder}/ifsb_x1.spice` | `cells/ifsb_x1.spice` |" in lines
+    assert f"| `sg13g2_LevelUp` | `{folder}/kit/sg13g2_LevelUp.spice` | " \
+        "`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi` |" in lines
+    assert f"The extracted netlists come from `{folder}`, given with `--extracted`." in text
     assert "make kit-extract" not in text
+    assert "12 ngspice runs" in text
+
+    # Check each deck includes the netlist of its view, and the kit decks the wrapper built for it
     for corner in corners.load():
-        kit_deck = (out / "runs" / corner / "sg13g2_LevelUp" / "deck.sp").read_text()
-        assert f".include {given}" in kit_deck.splitlines()
-        assert "Xlevelup A VDD X VINT VSS sg13g2_LevelUp" in kit_deck.splitlines()
-        assert "sg13g2_io.spi" not in kit_deck
-        own_deck = (out / "runs" / corner / "ifsb_x1" / "deck.sp").read_text()
-        assert f".include {ROOT / 'cells' / 'ifsb_x1.spice'}" in own_deck.splitlines()
+        for device in ("ifsi_x1", "ifsb_x1"):
+            after = (out / "runs" / "extracted" / corner / device / "deck.sp").read_text().splitlines()
+            before = (out / "runs" / "schematic" / corner / device / "deck.sp").read_text().splitlines()
+            assert f".include {folder / f'{device}.spice'}" in after
+            assert f".include {ROOT / 'cells' / f'{device}.spice'}" in before
+            assert not [line for line in after if "cells/" in line]
+        after = (out / "runs" / "extracted" / corner / "sg13g2_LevelUp" / "deck.sp").read_text()
+        before = (out / "runs" / "schematic" / corner / "sg13g2_LevelUp" / "deck.sp").read_text()
+        assert f".include {folder / 'kit' / 'sg13g2_LevelUp.spice'}" in after.splitlines()
+        assert "Xlevelup A VDD X VINT VSS sg13g2_LevelUp" in after.splitlines()
+        assert "sg13g2_io.spi" not in after
+        assert f".include {compare.kit_netlist()}" in before.splitlines()
+        assert compare.WRAPPER in before
 
 
-def test_extracted_page_names_the_extraction():
-    print("compare: the page for the extracted netlist names make kit-extract and signoff extract")
-    text = compare.page(list(corners.load().values()), made_up({}), 6, compare.EXTRACTED)
-    assert text.splitlines()[0].startswith(
-        "Generated by `python -m idle_swing.compare --kit-netlist build/extracted/kit/sg13g2_LevelUp.spice`")
-    assert "`make kit-extract` writes that netlist from the kit's GDS with `signoff extract`." in text
-    assert "`sg13g2_LevelUp` comes from `$PDK_ROOT" not in text
-    assert str(ROOT) not in text
-    default = compare.page(list(corners.load().values()), made_up({}), 6)
-    assert "--kit-netlist" not in default and "signoff extract" not in default
-
-
-@pytest.mark.parametrize("case, message", [
-    ("levelup_unknown_port.spice", "has unknown port sub"),
-    ("absent.spice", "cannot simulate sg13g2_LevelUp: no netlist"),
+@pytest.mark.parametrize("missing, message", [
+    ("ifsi_x1.spice", "cannot simulate ifsi_x1 after extraction: no netlist {folder}/ifsi_x1.spice"),
+    ("ifsb_x1.spice", "cannot simulate ifsb_x1 after extraction: no netlist {folder}/ifsb_x1.spice"),
+    ("kit/sg13g2_LevelUp.spice",
+     "cannot simulate sg13g2_LevelUp after extraction: no netlist {folder}/kit/sg13g2_LevelUp.spice"),
 ])
-def test_bad_given_netlist_fails_and_writes_nothing(case, message, tmp_path, monkeypatch, capsys):
-    print(f"compare: --kit-netlist {case} fails before any run")
+def test_missing_extracted_netlist_fails_and_writes_nothing(missing, message, tmp_path, monkeypatch, capsys):
+    print(f"compare: no {missing} fails before any run")
     monkeypatch.setattr(compare, "simulate", stand_in)
+    folder = copy_extracted(tmp_path)
+    (folder / missing).unlink()
     out = tmp_path / "out"
-    assert compare.main(["--kit-netlist", str(CASES / case), "--out", str(out)]) == 1
-    assert message in capsys.readouterr().err
+    assert compare.main(["--extracted", str(folder), "--out", str(out)]) == 1
+    assert message.format(folder=folder) in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_schematic_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):
+    print("compare: no schematic of ifsb_x1 fails before any run")
+    monkeypatch.setattr(compare, "simulate", stand_in)
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copyfile(ROOT / "cells" / "ifsi_x1.spice", cells / "ifsi_x1.spice")
+    monkeypatch.setattr(compare, "CELLS", cells)
+    out = tmp_path / "out"
+    assert compare.main(["--extracted", str(EXTRACTED_CASES), "--out", str(out)]) == 1
+    assert f"cannot simulate ifsb_x1 before extraction: no netlist {cells}/ifsb_x1.spice" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case, target, message", [
+    ("ifsb_x1_swapped_supplies.spice", "ifsb_x1.spice",
+     "{folder}/ifsb_x1.spice: .subckt ifsb_x1 has ports A X VINT VDD VSS, its schematic A X VDD VINT VSS"),
+    ("ifsb_x1_cut_short.spice", "ifsb_x1.spice", "{folder}/ifsb_x1.spice: no .subckt ifsb_x1"),
+    ("levelup_twice.spice", "kit/sg13g2_LevelUp.spice",
+     "{folder}/kit/sg13g2_LevelUp.spice: .subckt sg13g2_LevelUp appears 2 times"),
+    ("levelup_unknown_port.spice", "kit/sg13g2_LevelUp.spice",
+     "{folder}/kit/sg13g2_LevelUp.spice: sg13g2_LevelUp has unknown port sub"),
+])
+def test_garbled_extracted_netlist_fails_and_writes_nothing(case, target, message, tmp_path, monkeypatch, capsys):
+    print(f"compare: {case} as {target} fails before any run")
+    monkeypatch.setattr(compare, "simulate", stand_in)
+    folder = copy_extracted(tmp_path)
+    shutil.copyfile(CASES / case, folder / target)
+    out = tmp_path / "out"
+    assert compare.main(["--extracted", str(folder), "--out", str(out)]) == 1
+    assert message.format(folder=folder) in capsys.readouterr().err
     assert not out.exists()
 
 
 def test_one_bad_run_writes_no_page(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(compare, "simulate", stand_in_one_short)
     out = tmp_path / "out"
-    assert compare.main(["--out", str(out)]) == 1
+    assert compare.main(["--extracted", str(EXTRACTED_CASES), "--out", str(out)]) == 1
     assert "no figure iq_hi" in capsys.readouterr().err
     assert not (out / "compare.md").exists()

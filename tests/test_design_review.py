@@ -92,8 +92,10 @@ def test_the_review_table_is_complete():
     ("     - The order of work. The tie and fill cells pass ``drc``, ``lvs`` and ``lef`` in\n"
      "       ``make test`` today.\n", "First review: row \\['10'\\] has an empty cell"),
     ("     - ``flow/platform/config.mk`` sets ``DONT_BUFFER_PORTS``, and the flow inserts no port buffer.\n"
-     "       The block has no converter yet, so the don't-touch and the netlist test come with the first\n"
-     "       converter in it. Listed as ``review:block:vint_ports_unbuffered``.\n",
+     "       ``flow/platform/vint_nets.tcl`` marks each converter's V_int input net don't-touch after\n"
+     "       synthesis. ``make block`` runs ``python -m idle_swing.vint_ports`` on the final netlist of\n"
+     "       ``hv_block``, which places all four converters. ``tests/test_block_flow.py`` holds each\n"
+     "       converter's A to its port and fails on the final netlist with an ``hv_buf_x4`` put in.\n",
      "Second review: row \\['2'\\] has an empty cell"),
 ])
 def test_an_empty_cell_fails(old, message):

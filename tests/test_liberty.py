@@ -3,11 +3,10 @@ from __future__ import annotations
 
 import copy
 import re
-import shutil
-import subprocess
 
 import pytest
 
+import opensta
 from idle_swing import ROOT
 from idle_swing.char import corners, libread, liberty
 
@@ -185,14 +184,98 @@ def test_area(tmp_path):
 
 def test_opensta_reads_it(tmp_path):
     path, _ = write(tmp_path)
-    executable = shutil.which("sta")
-    assert executable, "sta is not on PATH"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nforeach cell [get_lib_cells */*] {{ puts \"CELL [get_name $cell]\" }}\nexit\n")
-    result = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=60)
-    lines = (result.stdout + result.stderr).splitlines()
+    returncode, lines = opensta.liberty_lines(path, tmp_path)
     print(f"liberty: OpenSTA says {lines}")
-    assert result.returncode == 0
+    assert returncode == 0
+    assert [line for line in lines if "Warning" in line or "Error" in line] == []
+    assert sorted(line for line in lines if line.startswith("CELL ")) == ["CELL inv", "CELL tiehi"]
+
+
+# Level shifters
+
+SHIFTER = changed(INVERTER, related_power={"A": "VINT", "Y": "VDD"})
+NAND = changed(INVERTER, cell="nand", functions={"Y": "!(A & B)"}, related_power={"A": "VINT", "B": "VDD", "Y": "VDD"})
+
+
+def corner_at(vdd: float, vint: float) -> corners.Corner:
+    return corners.Corner("case", "tt", vdd, 25, params={"vint": vint})
+
+
+def test_level_shifter_written(tmp_path):
+    path, library = write(tmp_path, [SHIFTER, TIE])
+    cell = library.group("cell", "inv")
+    print(f"liberty: inv with A on VINT: {cell.attributes}")
+    assert (cell.attribute("is_level_shifter"), cell.attribute("level_shifter_type")) == ("true", "LH")
+    data, output = cell.group("pin", "A"), cell.group("pin", "Y")
+    assert (data.attribute("related_power_pin"), data.attribute("level_shifter_data_pin")) == ("VINT", "true")
+    assert data.floats("input_voltage_range") == [0.9, 1.2]
+    assert output.attribute("related_power_pin") == "VDD"
+    assert output.floats("output_voltage_range") == [3.0, 3.6]
+    assert liberty.level_shifter_faults(library, "inv") == []
+
+    # Keep the one-rail tie cell plain
+    tie = library.group("cell", "tiehi")
+    assert "is_level_shifter" not in tie.attributes
+    assert "output_voltage_range" not in tie.group("pin", "L_HI").complex
+
+
+def test_one_rail_cell_is_no_level_shifter(tmp_path):
+    path, library = write(tmp_path)
+    cell = library.group("cell", "inv")
+    print("liberty: inv with A and Y on VDD carries no level-shifter attribute")
+    assert not {"is_level_shifter", "level_shifter_type"} & set(cell.attributes)
+    assert "level_shifter_data_pin" not in cell.group("pin", "A").attributes
+    assert "input_voltage_range" not in cell.group("pin", "A").complex
+    assert "output_voltage_range" not in cell.group("pin", "Y").complex
+    assert "level_shifter" not in path.read_text() and "voltage_range" not in path.read_text()
+
+
+@pytest.mark.parametrize("related, kind", [({"A": "VINT", "Y": "VDD"}, "LH"), ({"A": "VDD", "Y": "VINT"}, "HL")])
+def test_level_shifter_type_both_ways(tmp_path, related, kind):
+    _, library = write(tmp_path, [changed(INVERTER, related_power=related), TIE])
+    cell = library.group("cell", "inv")
+    print(f"liberty: A on {related['A']}, Y on {related['Y']}: {cell.attribute('level_shifter_type')}")
+    assert cell.attribute("level_shifter_type") == kind
+    assert liberty.level_shifter_faults(library, "inv") == []
+
+
+@pytest.mark.parametrize("vdd, vint, message", [
+    (3.0, 0.9, None), (3.6, 1.2, None),
+    (3.3, 0.89, "VINT is 0.89 V at case, outside its range 0.9 V to 1.2 V"),
+    (3.3, 1.21, "VINT is 1.21 V at case, outside its range"),
+    (2.99, 1.2, "VDD is 2.99 V at case, outside its range 3 V to 3.6 V"),
+    (3.61, 1.2, "VDD is 3.61 V at case, outside its range"),
+])
+def test_level_shift_voltage_range(vdd, vint, message):
+    print(f"liberty: V_ext {vdd} V, V_int {vint} V: {message or 'inside'}")
+    if message is None:
+        assert liberty.level_shift(SHIFTER, corner_at(vdd, vint)) == ("VINT", "VDD")
+    else:
+        with pytest.raises(liberty.LibertyError, match=message):
+            liberty.level_shift(SHIFTER, corner_at(vdd, vint))
+
+
+@pytest.mark.parametrize("case, result, message", [
+    ("inputs on two rails", NAND, "nand: inputs on VDD, VINT and outputs on VDD"),
+    ("no related power", changed(SHIFTER, related_power={"A": "VINT"}), "inv: no related power for Y"),
+])
+def test_level_shift_refused(case, result, message):
+    print(f"liberty: {case} must raise")
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.level_shift(result, corner_at(3.3, 1.2))
+
+
+def test_level_shift_at_one_voltage(monkeypatch):
+    print("liberty: two rails at one voltage must raise")
+    monkeypatch.setitem(liberty.VOLTAGE_RANGES, "VINT", (0.9, 3.6))
+    with pytest.raises(liberty.LibertyError, match="VINT and VDD are both 3.3 V at case"):
+        liberty.level_shift(SHIFTER, corner_at(3.3, 3.3))
+
+
+def test_opensta_reads_a_level_shifter(tmp_path):
+    path, _ = write(tmp_path, [SHIFTER, TIE])
+    returncode, lines = opensta.liberty_lines(path, tmp_path)
+    print(f"liberty: OpenSTA says {lines}")
+    assert returncode == 0
     assert [line for line in lines if "Warning" in line or "Error" in line] == []
     assert sorted(line for line in lines if line.startswith("CELL ")) == ["CELL inv", "CELL tiehi"]

@@ -1,6 +1,8 @@
 """Verilog specify writer tests."""
 from __future__ import annotations
 
+import tomllib
+
 import pytest
 
 from idle_swing import ROOT
@@ -121,3 +123,16 @@ def test_write_all(tmp_path):
     assert (out / "tiehi.v").read_text() == TIE
     with pytest.raises(verilog.VerilogError, match="no model for nand2"):
         verilog.write_all(CASES / "specify_cells.lib", ["inv", "nand2"], source, out)
+
+
+def test_committed_models_take_the_typical_file():
+    typical = ROOT / "lib" / "idle_swing_typ_1p20V_3p30V_25C.lib"
+    library = libread.read(typical)
+    grid = library.group("lu_table_template", "delay_template")
+    slews, loads = grid.floats("index_1"), grid.floats("index_2")
+    point = f"input transition {slews[len(slews) // 2]:g} ns, load {loads[len(loads) // 2]:g} pF"
+    cells = tomllib.loads((ROOT / "lib" / "idle_swing.toml").read_text())["cell"]
+    for name in sorted(cells):
+        text = (ROOT / "cells" / f"{name}.v").read_text()
+        print(f"verilog: cells/{name}.v against {typical.name}")
+        assert text == verilog.rewrite(text, f"lib/{typical.name}", library.group("cell", name), point)

@@ -19,8 +19,8 @@ export GDS_FILES ?= $(LIBRARY_CELLS:%=$(PROJECT_ROOT)/build/gds/%.gds)
 # Time at the slow corner
 export LIB_FILES ?= $(PROJECT_ROOT)/lib/idle_swing_slow_1p08V_3p00V_125C.lib
 
-# Use every cell; the flow needs the variable set
-export DONT_USE_CELLS ?=
+# Keep synthesis and the resizer from taking a converter as a V_ext inverter or buffer
+export DONT_USE_CELLS ?= ifsi_x1 ifsb_x1 isi_basic_x1 isi_acc_x1
 
 # Keep every port unbuffered: a V_ext buffer reads a V_int high as low
 export DONT_BUFFER_PORTS ?= 1
@@ -28,6 +28,10 @@ export DONT_BUFFER_PORTS ?= 1
 # Keep the netlist's buffers: timing-driven placement first removes every buffer, and with the
 # ports unbuffered the resizer puts none back on an output
 export GPL_TIMING_DRIVEN ?= 0
+
+# Keep the converters and their V_int input nets as synthesis left them
+export VINT_INPUTS ?= ifsi_x1/A ifsb_x1/A isi_basic_x1/A isi_acc_x1/A
+export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/vint_nets.tcl
 
 # Give each constant output its own tie cell: Yosys maps every constant to one tie cell and would
 # put a buffer between it and each output, so leave out the buffers and let the floorplan split the ties

@@ -1,6 +1,7 @@
 """Delay, slew, energy and leakage runs."""
 from __future__ import annotations
 
+import dataclasses
 import itertools
 import math
 import re
@@ -48,6 +49,7 @@ class CellContents:
     name: str
     functions: dict[str, logic.Function]
     related_power: dict[str, str] = field(default_factory=dict)
+    settle_margin_ns: float | None = None     # the cell's own margin in place of the [sim] one
 
     @property
     def inputs(self) -> list[str]:
@@ -70,7 +72,8 @@ def load_contents(path: Path = CONTENTS) -> tuple[Settings, dict[str, CellConten
         cells = {}
         for name, entry in data["cell"].items():
             functions = {pin: logic.parse(text) for pin, text in entry["function"].items()}
-            cells[name] = CellContents(name, functions, dict(entry.get("related_power", {})))
+            margin = float(entry["settle_margin_ns"]) if "settle_margin_ns" in entry else None
+            cells[name] = CellContents(name, functions, dict(entry.get("related_power", {})), margin)
     except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
         raise CharacterisationError(f"{path}: {type(error).__name__}: {error}") from None
 
@@ -83,11 +86,23 @@ def load_contents(path: Path = CONTENTS) -> tuple[Settings, dict[str, CellConten
             if supply not in ("VDD", "VINT"):
                 raise CharacterisationError(f"{path}: {cell.name}: related_power of {pin} is {supply}, not VDD or VINT")
 
+    # Require positive settling margins
+    for cell in cells.values():
+        if cell.settle_margin_ns is not None and not cell.settle_margin_ns > 0:
+            raise CharacterisationError(f"{path}: {cell.name}: settle_margin_ns must be positive")
+
     # Require increasing positive indices
     for label, values in (("slews", grid.slews), ("loads", grid.loads)):
         if len(values) < 2 or any(v <= 0 for v in values) or list(values) != sorted(set(values)):
             raise CharacterisationError(f"{path}: grid {label} must be positive and increasing")
     return settings, cells
+
+
+def cell_settings(settings: Settings, contents: CellContents) -> Settings:
+    """The simulation settings of one cell, with its own settling margin where it has one."""
+    if contents.settle_margin_ns is None:
+        return settings
+    return dataclasses.replace(settings, settle_margin_ns=contents.settle_margin_ns)
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:

@@ -14,6 +14,7 @@ def characterise(name: str, corner_name: str, netlist: Path, folder: Path, conte
     if name not in cells:
         raise arcs.CharacterisationError(f"{name}: not in {contents_file}")
     contents = cells[name]
+    settings = arcs.cell_settings(settings, contents)
     corner = corners.get(corner_name)
     ports = arcs.subckt_ports(netlist, name)
     arcs.check_ports(contents, ports)

@@ -64,11 +64,10 @@ You install these on the machine. The project does not install them.
 | `ifsb_x1` | 40 | X = A, from A at V_int to X at V_ext |
 | `isi_basic_x1`, `isi_acc_x1` | 36, 44 | Y = !A, the paper's basic and acc ISI, drawn to compare |
 
-The cells with logic other than the converters and the rivals have Liberty views at both locked
-corners, made by the characteriser `python -m idle_swing.char` from their extracted netlists, and they
-are placed and routed in the block `hv_block`, where `signoff` runs DRC and LVS. The converters and the
-rivals are drawn with their VINT island and have LEF views. Their Liberty views come from their
-extracted netlists in a later part, and until then the block does not place them. `doc/kr.md` sizes the
+Every cell with logic has Liberty views at both locked corners, made by the characteriser
+`python -m idle_swing.char` from its extracted netlist. The converters and the rivals are drawn with
+their VINT island, and their Liberty views mark them as level shifters from V_int to V_ext. All of them
+are placed and routed in the block `hv_block`, where `signoff` runs DRC and LVS. `doc/kr.md` sizes the
 first two stages with the paper's equations and sets each prediction beside ngspice. The flip-flop,
 `ifsb_x4` and the bank are not built yet. Each missing part stands in `signoff/pending` with the part
 that will build it.

@@ -595,8 +595,8 @@ shape of VDD, VSS and VINT connected, on the block of four rows that R2 built.
 You feed VINT from the same supply as the logic that drives A. Both cells draw no static current from
 either supply once an edge has settled, and no current runs from VDD to VINT. `doc/topology.md`
 describes the circuit, every device and its size, and where it departs from the paper. Both cells are
-drawn, with their LEF views. Their Liberty views and Verilog delays come with the next part of the
-library, from their extracted netlists.
+drawn, with their LEF views, and their Liberty views and Verilog delays come from their extracted
+netlists (5.6).
 
 Each converter ties its own wells. The VINT island holds M2 and its N+ tie, and a second N+ tie in a
 hole of the pSD band ties the VDD well to VDD. The cell needs a tap for its substrate only, as every
@@ -637,43 +637,46 @@ The rows at V_int = 0.9 V run the same bench with V_int at 0.9 V, where the kit'
 not switch at the slow corner.
 
 The table gives each locked row's worst value over those runs and the corner where it fell. The
-schematic figures come from S3, with M2 in nine fingers of 0.28 µm. The extracted figures come from S5,
-on the netlist that `signoff extract` writes from the layout. The kit cell's come from K1, through the
-same bench, with its netlist extracted from the kit's GDS.
+schematic figures come from S9, on the resized schematics. The extracted figures come from R9, on the
+netlist that `signoff extract` writes from the layout. The kit cell's come from `doc/compare.md` as R9
+wrote it, through the same bench, from the kit's netlist and from its netlist extracted from the kit's
+GDS.
 
-| row | limit | `ifsi_x1` schematic | `ifsi_x1` extracted | `ifsb_x1` schematic | `ifsb_x1` extracted | `sg13g2_LevelUp` extracted | corner |
-|---|---|---|---|---|---|---|---|
-| delay at 100 fF (ns) | 1.65 | 1.418 | 1.846 | 1.472 | 1.828 | 1.672 | slow |
-| delay-power product at 100 fF (fJ) | 60 | 42.3 | 61.66 | 44.2 | 60.64 | | slow |
-| static current, A low (nA) | 20 | 0.069 | 0.074 | 0.084 | 0.088 | 0.800 | slow |
-| static current, A low, V_ext = 3.6 V (nA) | 20 | 0.084 | 0.089 | 0.098 | 0.103 | | slow |
-| static current, A high (nA) | 20 | 0.134 | 0.134 | 0.120 | 0.120 | 1.80 | slow |
-| static current, A high, V_ext = 3.6 V (nA) | 20 | 0.149 | 0.148 | 0.134 | 0.134 | | slow |
-| island lift (mV) | 300 | 184 | 121 | 184 | 120 | | slow |
-| output error at the end of a hold (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | | slow |
-| current with VDD at 0 V (nA) | 1000 | 0.23 | 0.19 | 0.40 | 0.16 | | slow |
-| current with VINT at 0 V (nA) | 1000 | 0.15 | 0.15 | 1.83 | 0.15 | | slow, and typ for `ifsb_x1` on its schematic |
-| delay at 100 fF, V_int = 0.9 V (ns) | 4.2 | 2.568 | 3.716 | 2.668 | 3.705 | | slow |
-| output error at the end of a hold, V_int = 0.9 V (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | | slow |
+| row | limit | `ifsi_x1` schematic | `ifsi_x1` extracted | `ifsb_x1` schematic | `ifsb_x1` extracted | `sg13g2_LevelUp` kit netlist | `sg13g2_LevelUp` extracted | corner |
+|---|---|---|---|---|---|---|---|---|
+| delay at 100 fF (ns) | 1.65 | 1.222 | 1.569 | 1.308 | 1.578 | 1.652 | 1.672 | slow |
+| delay-power product at 100 fF (fJ) | 60 | 39.31 | 54.71 | 42.32 | 54.55 | | | slow |
+| static current, A low (nA) | 20 | 0.087 | 0.091 | 0.128 | 0.132 | 0.805 | 0.800 | slow |
+| static current, A low, V_ext = 3.6 V (nA) | 20 | 0.105 | 0.111 | 0.150 | 0.153 | | | slow |
+| static current, A high (nA) | 20 | 0.168 | 0.167 | 0.125 | 0.125 | 1.80 | 1.80 | slow |
+| static current, A high, V_ext = 3.6 V (nA) | 20 | 0.186 | 0.184 | 0.140 | 0.140 | | | slow |
+| island lift (mV) | 300 | 184 | 119 | 185 | 120 | | | slow |
+| output error at the end of a hold (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | | | slow |
+| current with VDD at 0 V (nA) | 1000 | 0.31 | 0.24 | 0.41 | 0.17 | | | slow |
+| current with VINT at 0 V (nA) | 1000 | 0.16 | 0.16 | 1.83 | 0.20 | | | slow, and typ for `ifsb_x1` on its schematic |
+| delay at 100 fF, V_int = 0.9 V (ns) | 4.2 | 2.052 | 2.873 | 2.083 | 2.761 | | | slow |
+| output error at the end of a hold, V_int = 0.9 V (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | | | slow |
 
-At the typical corner the delay at 100 fF is 1.046 ns for `ifsi_x1` and 1.042 ns for `ifsb_x1` after
-extraction in S5, and 0.800 ns for the kit cell in K1. The delay-power product there is 41.44 fJ and
-41.14 fJ in R8, so both cells miss that row only at the slow corner.
+At the typical corner the delay at 100 fF after extraction is 0.891 ns for `ifsi_x1` and 0.904 ns for
+`ifsb_x1`, and 0.800 ns for the kit cell. The delay-power product there is 37.20 fJ and 37.47 fJ.
 
-Every binding row holds on the schematic at both corners. After extraction the delay at 100 fF and the
-delay-power product miss their limits at the slow corner in both cells, and they stand in
-`signoff/pending` with these figures. Every other row holds after extraction, the delay at
-V_int = 0.9 V included, which missed in R6. The cells keep their schematic sizes in this edition, so
-that the figures measure the layout. They are resized for their extracted netlists next, and the
-benches stay as they are. The stretch goals of 0.8 ns and 30 fJ are missed on both netlists.
+Every binding row holds at both corners, on the schematic and after extraction. The slow delay at
+100 fF keeps 81 ps of margin in `ifsi_x1` and 72 ps in `ifsb_x1` after extraction. Before the resize,
+with the output stage of `hv_inv_x1` and M7 at 3.0 µm, the extracted delay was 1.846 and 1.828 ns in
+R8, past the limit. Setting M11's junction to its drawn size in that netlist took 55 to 142 ps off it,
+and removing all wiring capacitance about 480 ps. The resize widens the output stage to 4.0 µm PMOS and
+1.8 µm NMOS, M7 to 4.5 µm, and M6 of `ifsi_x1` to 0.5 µm, and both cells keep their 40 sites
+(`doc/topology.md`). The benches are as they were. The stretch goals of 0.8 ns and 30 fJ are missed on
+the extracted netlists.
 
 Part of the extracted delay is the extraction's own. `signoff extract` gives M11, whose source and
-drain are both on g, a source junction of 2.60 µm² and 32.99 µm in `ifsb_x1` and 3.11 µm² and 39.25 µm
+drain are both on g, a source junction of 2.57 µm² and 32.54 µm in `ifsb_x1` and 3.03 µm² and 38.33 µm
 in `ifsi_x1`, where its drawn diffusion is 0.20 µm² and 1.81 µm a side. Magic with the kit's extract
 style makes the two sides of such a device one terminal and gives it the area and perimeter of the
 net's Metal1, since the kit's `*hvndiff` type has no resistance class of its own. A scratch layout of
 one NMOS with its source and drain joined showed the same, and the kit's KLayout deck gave the drawn
-diffusion on the same layouts. The delay rows that this moves carry a reason that starts with 'tool:'.
+diffusion on the same layouts. No row fails on it now. It still adds to the extracted delay, and to
+the converters' Liberty tables, which come from the same netlists.
 
 S6 checked the stacking rule against a stricter one. With no island contact allowed under another
 net's contact, so that M7 cannot stand over the island, both converters take 44 sites, with 23.57 fF

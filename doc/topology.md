@@ -45,18 +45,18 @@ what the device does here.
 | M3 | NMOS | 3.0/0.45, two fingers | | II, "the K_r in the second stage ... must be large enough" | pulls b low with V_int on its gate | K_r as built, below |
 | M4 | PMOS | 0.3/0.45 | VDD well | II, as M3 | pulls b to V_ext, gate on g | the narrowest width in use, for a large K_r |
 | M5 | | | | III.A, "deleting one transistor (transistor M5)" | not present | the IFSI has none |
-| M6 | PMOS | 0.4/0.45 | VDD well | II, "feedback stage (M5, M6)" | pulls g to V_ext, gate on b | weak enough for M7 to win at V_int = 1.08 V |
-| M7 | NMOS | 3.0/0.45, two fingers | | Table II, 3.2/0.8 in the IFSI in place of 8/0.8 | pulls g low with A on its gate, M6's partner in the feedback pair | as M3, for the mirrored edge |
+| M6 | PMOS | 0.5/0.45 in `ifsi_x1`, 0.4/0.45 in `ifsb_x1` | VDD well | II, "feedback stage (M5, M6)" | pulls g to V_ext, gate on b | weak enough for M7 to win at V_int = 1.08 V; in `ifsi_x1`, where g drives the output, a little wider for g's rising edge |
+| M7 | NMOS | 4.5/0.45, two fingers | | Table II, 3.2/0.8 in the IFSI in place of 8/0.8 | pulls g low with A on its gate, M6's partner in the feedback pair | wider than M3, so that g falls in time on the extracted netlist |
 | M8 | | | | IV, M8 "needs to provide larger fanout" | not present | the output pair drives the load |
 | M9 | PMOS | 0.6/0.45 | VDD well | III.A, "R9, R10 and CC" | series resistance above M4, gate on VSS | eases M3's fight |
 | M10 | PMOS | 1.0/0.45 | VDD well | III.A, as M9 | series resistance above M6, gate on VSS | eases M7's fight |
 | M11 | NMOS capacitor | 0.5/0.45 | | III.A, "The transistor M11 acts as a capacitor" | couples n1 onto g, gate on n1, source and drain on g | below |
-| M12 | PMOS | 0.5/0.45 | VDD well | III.B, "M12 to charge the output voltage to V_ext" | part of the output pull-up | below |
-| M13 | NMOS | 0.3/0.45 | | III.B, "M13 to discharge the output to ground" | part of the output pull-down | below |
+| M12 | PMOS | 2.0/0.45 | VDD well | III.B, "M12 to charge the output voltage to V_ext" | part of the output pull-up | below |
+| M13 | NMOS | 0.6/0.45 | | III.B, "M13 to discharge the output to ground" | part of the output pull-down | below |
 | M14 | NMOS | 0.5/0.45 | | III.B, "the output stage (M14 - M15, Q1, and Q2)" | predriver pull-down into z | drives the output pair's gates |
 | M15 | PMOS | 1.0/0.45 | VDD well | III.B, as M14 | predriver pull-up into z | as M14 |
-| M16 | PMOS | 1.5/0.45 | VDD well | Q1 in III.B | output pull-up | with M12, the PMOS of `hv_inv_x1` |
-| M17 | NMOS | 0.7/0.45 | | Q2 in III.B | output pull-down | with M13, the NMOS of `hv_inv_x1` |
+| M16 | PMOS | 2.0/0.45 | VDD well | Q1 in III.B | output pull-up | with M12, twice the PMOS of `hv_inv_x1` |
+| M17 | NMOS | 1.2/0.45 | | Q2 in III.B | output pull-down | with M13, 1.8 times the NMOS of `hv_inv_x1` |
 
 The domain column names the VINT island for M2 alone. Every other PMOS has its body on VDD, and every
 NMOS has its body on VSS. `tests/test_converters.py` holds both schematics to these rules and to the
@@ -100,8 +100,10 @@ with the pull-ups, which is one reading of those words.
 The paper turns Q1 and Q2 on at different times, to avoid short-circuit current, and adds M12 and M13
 because an NPN totem pole stops a V_BE short of each rail. A CMOS pair reaches both rails by itself. M12
 and M13 therefore share the gate node z with M16 and M17 and add to their widths. Together the four
-devices make the output stage of `hv_inv_x1`, a 2.0 µm PMOS and a 1.0 µm NMOS. The datasheet gives the
-headroom that rules out the NPN pair at V_ext.
+devices make a 4.0 µm PMOS and a 1.8 µm NMOS. The converters first took the output stage of
+`hv_inv_x1`, a 2.0 µm PMOS and a 1.0 µm NMOS, and missed the delay at 100 fF at the slow corner on
+their extracted netlists. The wider output stage and M7 of 4.5 µm bring it within the limit with the
+same 40 sites. The datasheet gives the headroom that rules out the NPN pair at V_ext.
 
 ## A second reading, where M11 alone moves g
 
@@ -189,7 +191,7 @@ Table II gives M1 to M4 the same sizes in all four circuits, so M2 and M3 keep t
 `ifsi_x1`. M1 is four times as wide as in `ifsi_x1`. In the rivals M1 pulls g low through M5, and the
 pair must beat M6 with V_int on its gates while M6 sees the full V_ext. M4 and M6 are as narrow as M3
 and the pair M1 and M5 need, so that each fight ends at both corners. M7 and M8 make the output stage of
-`hv_inv_x1`, so all three circuits drive their loads alike, and M8 is twice M7 as in Table II.
+`hv_inv_x1`, and M8 is twice M7 as in Table II. The converters' output stage is about twice as wide.
 
 M11 follows the charge rule of the architecture. The paper has 64 µm² of M11 gate against 8.96 µm² on
 the gates of M3 and M4, which its node A drives. Here g drives the gate of M4 alone, 0.18 µm², so M11
