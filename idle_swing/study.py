@@ -20,7 +20,8 @@ from idle_swing.char.ngspice import SimulationError
 from idle_swing.compare import KIT_CELL, CompareError
 
 GENERATOR = "`python -m idle_swing.study`"
-RUN = "I1"
+# Name the run that the page records; give each new run its own name
+RUN = "I2"
 PAGE = "isi_study.md"
 CELLS = ROOT / "cells"
 STUDY = CELLS / "study" / "ifsi_cc.spice"

@@ -14,9 +14,9 @@ place them in rows on the site `idle_hv`. Each cell has three supplies.
 Every cell carries the VINT strap. Only the converters connect devices to it, and each ties its own VINT
 island to it. Signal pins are Metal1 with USE SIGNAL.
 
-This edition covers the row template, ten cells, the order solver that places and wires their
-transistors, the timing views of the four cells with logic, the routed block that uses them, and the
-two central converters drawn with their VINT island. Every figure names the run that made it,
+This edition covers the row template, twelve cells, the order solver that places and wires their
+transistors, the timing views of the eight cells with logic, the converters and the rivals among them
+as level shifters, and the routed block that uses them all. Every figure names the run that made it,
 and the section "Not run yet" lists what no run has covered. The design-review findings, with their
 severity, fix and covering test, are in `doc/design_review.rst`.
 
@@ -24,6 +24,8 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 
 | run | what was run |
 |---|---|
+| R9 | `bash .ci/run` as in R8, with the converters resized, the level-shifter Liberty of the converters and the rivals, and all four in the block |
+| S9 | `signoff sim signoff/idle_swing.toml conv_ifsi_x1 conv_ifsb_x1 --schematic -j 2` on the resized schematics that commit `9200058` holds, before the commit |
 | R8 | `bash .ci/run` as in R7, with the block of eight rows and three tap columns a row, and the platform's grid scripts |
 | R7 | `bash .ci/run` as in R6, with NMOS stacked over the island and the weighted wire length in the order |
 | T1 | `doc/reports/t1/timing.py` and `compare_step.py` on a clean clone of commit `796394d`, the transient timings and the arc tables at two steps in `doc/reports/ci_time.md` |
@@ -31,11 +33,12 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | D1 | `benches/island_drain_lift.sp` on commit `796394d`, the table in `doc/design_review.rst` |
 | S5 | `signoff run signoff/idle_swing.toml --only drc,lvs,pex,abutment,lef,original,spec` on the layouts of commit `ba79282`, built by `make order cells lef` before the commit |
 | S6 | the `pex` and `spec` checks of S5 on a scratch copy of commit `ba79282` whose `place.stack_fault` also refuses an island contact under another net's contact |
-| I1 | `python -m idle_swing.study` (`make study`) on four cores, which writes `doc/isi_study.md` and its two plots |
+| I2 | `python -m idle_swing.study` (`make study`) on four cores, which writes `doc/isi_study.md` and its two plots, on the tree of commit `9200058` with the study's run name set to I2 |
+| I1 | `make study` as in I2, on commit `778349e`, before the converters' resize |
 | S8 | `signoff run signoff/idle_swing.toml --only drc,lvs,pex,abutment,lef,original,logic,spec` on the layouts of the rivals `isi_basic_x1` and `isi_acc_x1`, as commit `85b7c30` holds them, before the commit |
 | S7 | `idle_swing.order.place.solve` of `ifsb_x1` alone in one process, with the solver and weights of commit `ba79282`, each stage timed |
 | W1 | `python -m idle_swing.net_weights CELL` for both converters, on their layouts of commit `4757170` extracted by `signoff extract` |
-| K1 | `make kit-extract`, then `signoff run signoff/kit_levelup.toml --only pex` and `python -m idle_swing.compare --kit-netlist build/extracted/kit/sg13g2_LevelUp.spice`, on commit `ba79282` |
+| K1 | `make kit-extract`, then `signoff run signoff/kit_levelup.toml --only pex` and `python -m idle_swing.compare --kit-netlist build/extracted/kit/sg13g2_LevelUp.spice`, on commit `ba79282`, whose `compare` still had that option; `make compare` now reads the extracted kit cell itself |
 | R6 | `bash .ci/run` as in R5, with the converters drawn, their VINT island and their well ties |
 | S4 | `idle_swing.order.wiring.solve` on `build/order/ifsi_x1.json` of commit `043766e`, without and then with Metal2 jumpers, with the settings of the order stage |
 | S3 | `signoff run signoff/idle_swing.toml --only spec` on the converters' schematics with M2 in nine fingers of 0.28 µm, before they had a layout (`layout = ""` for both, as in R5) |
@@ -46,7 +49,10 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | R1 | `bash .ci/run`, which builds the cells, their LEF, Liberty and Verilog views, runs the unit tests and then `signoff run signoff/idle_swing.toml` (signoff 1.6c) whole |
 | R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.4 |
 
-R8 ran on a clean clone of commit `b49d21d` pinned to two cores, as R1 did. Its verdict was
+R9 ran on a clean clone of commit `9200058` pinned to two cores, as R1 did. Its verdict was
+`SIGNOFF OPEN`.
+
+R8 ran on a clean clone of commit `b49d21d` pinned to two cores, as R1 did. Its verdict was also
 `SIGNOFF OPEN`.
 
 R7 ran on a clean clone of commit `ba79282` pinned to two cores, as R1 did. Its verdict was also
@@ -269,22 +275,21 @@ gate with an NMOS and need columns of their own. The four cells without an islan
 `hv_tiehi` and `hv_tielo` now take the mirror of their R6 order, at the same cost, and their Liberty
 figures in 3.2 did not change. `hv_inv_x1` and `hv_buf_x4` are drawn as in R6.
 
-### 2.3 Checks of R7 on the ten cells
+### 2.3 Checks of R9 on the twelve cells
 
 | check | result |
 |---|---|
-| drc | clean, 10 of 10 |
-| abutment | clean, 210 junctions in 19 rows |
-| lvs | 10 of 10 match in ports, devices and sizes, with the port order as configured; each converter matches 15 devices, its split fingers merged |
-| pex | 10 of 10 extracted, C only, wiring 0.24 … 1.87 fF in the one-gate cells and the fillers, 0.60 fF in `hv_tap`, 6.41 fF in `hv_buf_x4`, 20.78 fF in `ifsi_x1` and 20.46 fF in `ifsb_x1` |
-| lef | size, site, pins and cover pass for 10 of 10 |
-| original | 6 of 6 cells with devices differ from all 168 kit cells (cells with no device are not compared) |
-| logic | `hv_inv_x1`, `hv_buf_x4`, `hv_tiehi` and `hv_tielo` agree with their Verilog and Liberty at both corners, the converters' extracted netlists agree with their Verilog models, and the rails bench stands in for the tap and the fillers |
-| rebuilt | the committed LEF, Liberty and Verilog views and the order report equal the rebuilt ones |
+| drc | clean, 12 of 12 |
+| abutment | clean, 300 side-by-side junctions in 22 rows |
+| lvs | 12 of 12 match in ports, devices and sizes, with the port order as configured; each converter matches 15 devices, its split fingers merged |
+| pex | 12 of 12 extracted, C only, wiring 0.24 … 1.87 fF in the one-gate cells and the fillers, 0.60 fF in `hv_tap`, 6.41 fF in `hv_buf_x4`, 20.88 fF in `ifsi_x1`, 20.52 fF in `ifsb_x1`, 18.23 fF in `isi_basic_x1` and 22.14 fF in `isi_acc_x1` |
+| lef | size, site, pins and cover pass for 12 of 12 |
+| original | 8 of 8 cells with devices differ from all 168 kit cells (cells with no device are not compared) |
+| logic | the eight cells with logic agree with their Verilog and Liberty at both corners, and the rails bench stands in for the tap and the fillers |
+| liberty, arcs | every item of the eight cells at both corners passes, the four level shifters included (5.8) |
+| rebuilt | the committed LEF, Liberty and Verilog views, the order report, the K_r table and the comparison page equal the rebuilt ones |
 | faults | all three planted faults are caught: `m11_open` and `ifsb_inner_cut` by `lvs` of `ifsb_x1`, and `vint_vext_swapped` by the output-error row of `ifsb_x1` after extraction |
-| spec | `hv_tap_ileak`, `hv_fill_1_ileak`, `hv_fill_2_ileak` and `hv_fill_4_ileak` read 0 nA at both corners, against a limit of 0.001 nA; the converters' rows are in 5.2 |
-
-R7 gave the same converter figures as S5, to every digit that `signoff` reports.
+| spec | `hv_tap_ileak`, `hv_fill_1_ileak`, `hv_fill_2_ileak` and `hv_fill_4_ileak` read 0 nA at both corners, against a limit of 0.001 nA; every row of the converters holds (5.2) |
 
 The two faults of the drawer each patch a copy of `idle_swing/draw/devices.py`, and `make cells` draws
 the library again from the committed orders. `m11_open` leaves the gate of M11 with no contact and no
@@ -479,6 +484,8 @@ The platform sets everything else with `?=`, so your design can override any of 
 | `SYNTH_INSBUF` | 0, so that each constant output gets a tie cell of its own (4.3) |
 | `MIN_BUF_CELL_AND_PORTS`, `ABC_DRIVER_CELL` | `hv_buf_x4 A X`, `hv_buf_x4` |
 | `DONT_BUFFER_PORTS` | 1, no buffer on any port (4.3) |
+| `DONT_USE_CELLS` | the four converters, which the flow may place only where your netlist does (4.3) |
+| `VINT_INPUTS`, `PRE_FLOORPLAN_TCL` | each converter's V_int input, and `vint_nets.tcl`, which marks those nets don't-touch (4.3) |
 | `GPL_TIMING_DRIVEN` | 0, no timing-driven placement (4.3) |
 | `PDN_TCL`, `POST_PDN_TCL` | `pdn.tcl` for VDD and VSS, then `vint.tcl` for VINT (4.2) |
 | `STRIPE_WIDTH`, `STRIPE_SPACING` | 1.00 and 0.60 µm |
@@ -528,7 +535,7 @@ bridge 0.62 to 0.82 µm from its left edge. Place the VSS stripes so that none l
 At the platform's pitch of 48 sites, the fourth VSS stripe of a core wider than 73 µm stands on the
 third tap column. `hv_block` is 76.8 µm wide and sets a pitch of 52 sites (24.96 µm).
 
-### 4.3 Ports, buffers and constant outputs
+### 4.3 Ports, converters, buffers and constant outputs
 
 The platform keeps every port unbuffered (`DONT_BUFFER_PORTS`), because a V_ext buffer reads a 1.2 V
 high as low. It also turns timing-driven placement off. That step first removes every buffer from the
@@ -541,6 +548,19 @@ The platform sets it to 0, and the floorplan's `repair_tie_fanout` gives each co
 cell of its own. `hv_block` drives its 8-bit code this way, and `tests/test_block_flow.py` checks that
 each bit has its own tie cell and that the tie cells spell the code.
 
+You place a converter by instantiating it in your Verilog, with its A on an input port that carries
+V_int and nothing else on that net but other converters' A. Right after synthesis, `vint_nets.tcl`
+marks each such net don't-touch, so that no resizer step buffers it. `DONT_USE_CELLS` keeps synthesis and
+the resizer from taking a converter as an inverter or a buffer. When the flow has finished, check the
+final netlist against the Liberty file, from the checkout.
+
+    cd $PROJECT_ROOT
+    .venv/bin/python -m idle_swing.vint_ports YOUR_FOLDER/work/results/idle_hv/DESIGN_NAME/base/6_final.v lib/idle_swing_slow_1p08V_3p00V_125C.lib
+
+It prints each converter's input and the port that drives it. It exits 1 when a cell stands between a
+port and a converter, when another cell shares the net, or when a converter's A is open, and it exits
+2 when it cannot read a file or the netlist places no level shifter. `make block` runs it on `hv_block`.
+
 The platform names `hv_buf_x4` as the flow's buffer (`MIN_BUF_CELL_AND_PORTS`) and as the cell that
 drives the inputs when Yosys maps the logic (`ABC_DRIVER_CELL`). With a buffer in the library, the
 resizer's steps run as on any ORFS platform. These are `repair_design` after placement, and
@@ -552,22 +572,24 @@ registers. The library has no antenna diode either, and no step repairs antennas
 
 ### 4.4 The block `hv_block`
 
-`flow/block/hv_block.v` inverts a 16-bit bus, delays a strobe by 32 inverters and drives it out
-through `hv_buf_x4`, and it drives a fixed 8-bit code. Its ports are not buffered. `make block` runs
-the flow, and `flow/block/report.py` reads the figures from the routed database. The figures come from
-R8.
+`flow/block/hv_block.v` lifts four signals from V_int to V_ext, one through each converter and rival,
+inverts a 16-bit bus, delays a strobe by 32 inverters and drives it out through `hv_buf_x4`, and it
+drives a fixed 8-bit code. Its ports are not buffered. `make block` runs the flow, checks the final
+netlist with `python -m idle_swing.vint_ports` (4.3), and `flow/block/report.py` reads the figures from
+the routed database. The figures come from R9.
 
 | figure | value |
 |---|---|
 | die | 86.40 × 58.80 µm |
 | core | 3612.7 µm², eight rows of 160 sites |
+| `ifsi_x1`, `ifsb_x1`, `isi_basic_x1`, `isi_acc_x1` | 1 each |
 | `hv_inv_x1`, `hv_buf_x4`, `hv_tiehi`, `hv_tielo` | 48, 1, 4, 4 |
 | `hv_tap` | 24, three in each row |
-| `hv_fill_4`, `hv_fill_2`, `hv_fill_1` | 231, 10, 28 |
+| `hv_fill_4`, `hv_fill_2`, `hv_fill_1` | 191, 9, 30 |
 | Metal4 stripes of VSS, VDD and VINT | 3 each |
-| area of the cells with logic | 666.1 µm² |
-| utilisation, taps included | 24.1 % |
-| signal wire length | 463.9 µm |
+| area of the cells with logic | 1117.7 µm² |
+| utilisation, taps included | 36.6 % |
+| signal wire length | 632.9 µm |
 
 `tests/test_block_flow.py` checks the utilisation against a sum of the LEF sizes, the wire length
 against the detailed router's own total, and the cell counts against the final netlist and a count by
@@ -575,12 +597,11 @@ hand of `hv_block.v`. It runs the stripe check on the routed block with one more
 spacing and one grid step inside it, and it lays the grid again on the tapped floorplan with the
 stripes at the spacing and one step inside it, where the flow must stop.
 
-In R8, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all
-116 devices with one VINT net. `signoff`'s `lvs` check leaves a tap's ties to the wells to this check,
-which compares each transistor's body. It found every drawn row cell with logic used as now drawn,
-except the converters and the rivals, which the block does not place until they have Liberty views.
-Their items and those of the two cells not drawn yet stand in `signoff/pending`. The check does not
-cover the block's timing, antennas or metal density. The flow's static IR analysis in R2 found every
+In R9, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all
+165 devices with one VINT net. `signoff`'s `lvs` check leaves a tap's ties to the wells to this check,
+which compares each transistor's body. It found every drawn row cell used as now drawn, the converters
+and the rivals included. The items of the two cells not drawn yet stand in `signoff/pending`. The check
+does not cover the block's timing, antennas or metal density. The flow's static IR analysis in R2 found every
 shape of VDD, VSS and VINT connected, on the block of four rows that R2 built.
 
 ## 5. Converters
@@ -607,20 +628,21 @@ other cell does.
 | width × height (µm) | 19.20 × 5.88 | 19.20 × 5.88 | 4.75 × 20.04 |
 | area (µm²) | 112.90 | 112.90 | 95.2 |
 | transistors in the schematic | 15 | 15 | 8 |
-| transistors drawn, one a finger | 28 | 28 | 8 |
-| wiring capacitance in the extracted netlist (fF) | 20.78 | 20.46 | 9.84 |
+| transistors drawn, one a finger | 29 | 29 | 8 |
+| wiring capacitance in the extracted netlist (fF) | 20.88 | 20.52 | 9.84 |
 
-Our figures come from S5: the width from the LEF, the area from `signoff`'s `CELL.area_um2`, and the
-wiring from its `pex` check. In R6 both converters were 22.08 µm wide, with 30.69 and 26.53 fF of
-wiring. The kit cell's size is the bounding box of `sg13g2_LevelUp` in the kit's `sg13g2_io.gds`, and
+Our figures come from R9: the width from the LEF, the area from `signoff`'s `CELL.area_um2`, and the
+wiring from its `pex` check. M7 of 4.5 µm stands over the island as five fingers of 0.9 µm. In S5,
+before the resize, the wiring was 20.78 and 20.46 fF, and in R6 both converters were 22.08 µm wide,
+with 30.69 and 26.53 fF of wiring. The kit cell's size is the bounding box of `sg13g2_LevelUp` in the kit's `sg13g2_io.gds`, and
 its transistors are those of `sg13g2_io.cdl`, two of them thin-oxide. Its wiring comes from K1, where
 `make kit-extract` extracts it from the kit's GDS with `signoff extract` and `signoff`'s `pex` check
 reads it. The kit cell is a pad-ring cell with its own tie and is not drawn to a row, so its area is
 not a row cell's footprint. Ours sits in one row of the `idle_hv` site and is 19 % larger.
 
 The layout's targets for this edition were at most 40 sites and at most 15 fF of wiring, on the way to
-33 sites and the kit cell's 9.8 fF. Both converters meet the width and miss the wiring. About 4.1 fF of
-each lies between the supplies' rails and straps, where the kit cell has 0.19 fF.
+33 sites and the kit cell's 9.8 fF. Both converters meet the width and miss the wiring. In S5 about
+4.1 fF of each lay between the supplies' rails and straps, where the kit cell has 0.19 fF.
 
 `doc/reports/wiring.md` gives the wiring of each signal net of both converters and of the kit cell, from
 the netlists of S5 and K1. The largest in our cells is n1, 4.64 fF in `ifsb_x1` and 4.78 fF in
@@ -729,16 +751,12 @@ as a rating of the cells.
 ### 5.5 Beside the kit's level shifter
 
 `doc/compare.md` sets both converters beside the kit's `sg13g2_LevelUp` at both corners, with the delay
-at 100 fF and 1 pF, the power and the static current. `python -m idle_swing.compare` runs the kit cell
-from the kit's netlist and the converters from their schematics through the same bench in one run, and
-`signoff`'s rebuilt check holds the committed page equal to the one that `make` writes. At 100 fF the
-converters are faster than the kit cell at the slow corner and a little slower at the typical one. At
-1 pF they are slower, since their output stage is that of `hv_inv_x1`, and the x4 cells are meant for
-such loads. Their static current is at least 9.6 times below the kit cell's at the slow corner and over
-100 times below it at the typical one. The page compares schematics with the kit's netlist. After extraction at
-100 fF, 5.2 sets our converters beside the kit cell extracted the same way. They are then 0.16 to
-0.17 ns slower at the slow corner and about 0.24 ns slower at the typical one. No extracted figure at
-1 pF has been run for either.
+at 100 fF and 1 pF, the power and the static current. `python -m idle_swing.compare` runs all three
+cells on their extracted netlists, and again on the converters' schematics and the kit's netlist,
+through the same bench. `signoff`'s rebuilt check holds the committed page equal to the one that `make`
+writes. After extraction the converters are faster than the kit cell at the slow corner and slower at
+the typical one, at 100 fF and at 1 pF alike. Their static current after extraction is at least 6
+times below the kit cell's at the slow corner and over 100 times below it at the typical one.
 
 ### 5.6 The rivals
 
@@ -761,21 +779,66 @@ gates. A cell without an island refuses a gate on VINT, since no VINT strap is t
 
 The figures come from S8. Both rivals are clean in drc, abutment, lvs, pex, lef and original, and their
 extracted netlists agree with their Verilog models at both corners. Their stretch rows of 1.65 ns at
-100 fF miss at the slow corner, and their static-current rows hold. The benches stay as they are. Their
-Liberty views and their place in the routed block wait for the level-shifter Liberty that the
-converters' extracted netlists give, and those items stand in `signoff/pending`.
+100 fF miss at the slow corner, and their static-current rows hold. The benches stay as they are. They
+have level-shifter Liberty views as the converters do (5.8), and the routed block places both.
 
 ### 5.7 Both readings and the rivals on one bench
 
 `doc/isi_study.md` sets the basic ISI, the acc ISI, both readings of the IFSI and `sg13g2_LevelUp` side
 by side at both corners, each on its schematic or the kit's netlist, with M11's effect in each reading,
 the lowest V_int at which each converts, and plots of delay against V_int and against load. Its figures
-come from run I1. `doc/topology.md` explains why the library keeps its first reading. At V_ext = 3.3 V,
-25 MHz and 100 fF, `ifsi_x1` converts down to V_int = 0.82 V and the kit cell down to 0.93 V.
+come from run I2, on the resized converters. `doc/topology.md` explains why the library keeps its first
+reading. At V_ext = 3.3 V, 25 MHz and 100 fF, `ifsi_x1` converts down to V_int = 0.80 V and the kit cell
+down to 0.93 V.
+
+### 5.8 Timing views
+
+The characteriser makes the Liberty views of both converters and both rivals from their extracted
+netlists at both corners, as it does for every cell with logic (3.1). A swings on its own rail, so its
+delay starts at V_int/2, its transitions run from 20 to 80 % of V_int and its capacitance is its charge
+over V_int. The output's delay ends at V_ext/2. The internal energy comes from both supplies, and the
+leakage from both input states. Each cell gives the settling margin of 3.0 ns in `lib/idle_swing.toml`
+in place of the library's 1.5 ns, because its output still moves about 2 ns after A at the slow corner,
+even at 1 fF.
+
+Each of the four cells carries these attributes.
+
+| where | attribute | value |
+|---|---|---|
+| cell | `is_level_shifter` | true |
+| cell | `level_shifter_type` | LH |
+| A | `related_power_pin` | VINT |
+| A | `level_shifter_data_pin` | true |
+| A | `input_voltage_range` | 0.9 to 1.2 V |
+| output | `related_power_pin` | VDD |
+| output | `output_voltage_range` | 3.0 to 3.6 V |
+| cell | `pg_pin` | VDD and VINT as primary power, VSS as primary ground |
+
+The ranges are those that the locked rows cover, V_int from the rows at 0.9 V up to the typical 1.2 V,
+and V_ext from the slow corner's 3.0 V to the wide rows' 3.6 V. OpenSTA reads both files with no warning.
+`tests/test_level_shifter.py` checks the attributes of both converters in the committed files and fails
+on a file without them.
+
+The table gives the Liberty figures at an input transition of 0.12 ns and 35 fF. The rising and falling
+delay are those of the output.
+
+| cell | corner | rising delay (ns) | falling delay (ns) | capacitance of A (fF) | leakage (nW) |
+|---|---|---|---|---|---|
+| `ifsi_x1` | typ | 1.143 | 0.440 | 18.95 | 0.0034 |
+| `ifsb_x1` | typ | 0.798 | 0.813 | 18.97 | 0.0034 |
+| `isi_basic_x1` | typ | 1.121 | 0.845 | 14.73 | 0.0017 |
+| `isi_acc_x1` | typ | 1.300 | 1.034 | 14.87 | 0.0017 |
+| `ifsi_x1` | slow | 2.013 | 0.791 | 18.14 | 0.331 |
+| `ifsb_x1` | slow | 1.345 | 1.480 | 18.16 | 0.328 |
+| `isi_basic_x1` | slow | 2.135 | 1.840 | 14.09 | 0.176 |
+| `isi_acc_x1` | slow | 2.399 | 2.445 | 14.23 | 0.198 |
+
+In R9, `signoff`'s liberty, arcs and logic checks passed every item of the four cells at both corners.
+The arcs check drives A from 0 to V_int as the cells' `levels` in `signoff/idle_swing.toml` say. The
+Verilog models `cells/CELL.v` take their specify delays from the typical file.
 
 ## 6. Not run yet
 
 The flip-flop and `ifsb_x4` are not drawn, so they have no Liberty views and their specification rows
-have not run. The rivals are drawn but have no Liberty views either. The two converters are drawn, but two of their rows miss after
-extraction, and they have no Liberty view, so the routed block does not place them yet. The bank is
-not built. Each of these stands in `signoff/pending`.
+have not run. The bank is not built. Each of these stands in `signoff/pending`. `doc/reports/wiring.md`
+still gives the nets of the layouts of S5, before the resize.

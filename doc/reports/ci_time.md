@@ -2,13 +2,13 @@
 
 ## Run
 
-The figures come from run R8 of the datasheet, one run of `taskset -c 2,3 bash .ci/run` with HOME
-unset, on a clean clone (`git clone . /tmp/ci25a`) of commit `b49d21d`. That commit holds twelve
-cells, the two converters and the two rivals among them, the order solver with its weighted wire
-length, the Liberty views of the four cells with logic, the K_r tool, the converters' benches, and the
-routed block of eight rows, and `.ci/run` calls `make -j2 test`. Each line of the table is what
-`.ci/stage` printed for one stage. CPU time is the user plus system time of the stage and all its
-children.
+The figures come from run R9 of the datasheet, one run of `taskset -c 2,3 bash .ci/run` with HOME
+unset, on a clean clone (`git clone . /tmp/ci19a`) of commit `9200058`. That commit holds twelve
+cells, the order solver with its weighted wire length, the Liberty views of the eight cells with logic,
+the converters and the rivals among them, the K_r tool, the converters' benches, the comparison page on
+extracted netlists, and the routed block of eight rows with the four level shifters, and `.ci/run`
+calls `make -j2 test`. Each line of the table is what `.ci/stage` printed for one stage. CPU time is
+the user plus system time of the stage and all its children.
 
 The budget column splits the project's CI budget of 100 core-minutes by stage.
 
@@ -17,28 +17,34 @@ The budget column splits the project's CI budget of 100 core-minutes by stage.
 | stage | what it runs | wall (s) | CPU (s) | CPU (core-min) | budget (core-min) |
 |---|---|---|---|---|---|
 | tools | checks that signoff, ngspice, OpenROAD, OpenSTA, Magic, Netgen, KLayout, Yosys, the kit and the flow scripts are present | 0.0 | 0.0 | 0.00 | (install) |
-| install | `make venv`, a fresh venv with the pinned packages from PyPI | 44.3 | 43.5 | 0.72 | 3 |
-| order | `make -j order`, the order and wiring solves of the 8 cells with logic and the order report | 138.2 | 262.9 | 4.38 | (cells) |
-| cells | `make cells lef`, 12 GDS and 13 LEF with one Python process for each file | 18.2 | 35.5 | 0.59 | 4 |
-| characterise | `make -j2 lib verilog`, extraction, 8 cell and corner runs, 2 Liberty files and the Verilog models | 107.8 | 172.6 | 2.88 | 27 |
-| kr | `make kr figures`, the K_r table with its ngspice runs, its plot and the converters' schematic figures | 10.1 | 12.8 | 0.21 | 1 |
-| compare | `make compare`, 6 bench runs of the converters and the kit's level shifter | 100.2 | 186.9 | 3.12 | 4 |
-| block | `make block`, the flow from synthesis to the merged GDS of `hv_block` and its report | 54.3 | 55.4 | 0.92 | 10 |
-| unit | `pytest -q tests` (1172 tests) | 519.4 | 565.9 | 9.43 | 4 |
-| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches on their extracted netlists and three planted faults | 713.2 | 1326.6 | 22.11 | 30 |
-| **total** | | **1705.7** | **2662.1** | **44.37** | 100 |
+| install | `make venv`, a fresh venv with the pinned packages from PyPI | 30.7 | 30.0 | 0.50 | 3 |
+| order | `make -j order`, the order and wiring solves of the 8 cells with logic and the order report | 142.8 | 275.3 | 4.59 | (cells) |
+| cells | `make cells lef`, 12 GDS and 13 LEF with one Python process for each file | 12.4 | 24.3 | 0.41 | 4 |
+| characterise | `make -j2 lib verilog`, extraction, 16 cell and corner runs, 2 Liberty files and the Verilog models | 704.2 | 1365.2 | 22.75 | 27 |
+| kr | `make kr figures`, the K_r table with its ngspice runs, its plot and the converters' schematic figures | 7.4 | 9.4 | 0.16 | 1 |
+| compare | `make compare`, the kit cell's extraction and 12 bench runs of the converters and the kit's level shifter | 195.0 | 385.4 | 6.42 | 4 |
+| block | `make block`, the flow from synthesis to the merged GDS of `hv_block`, its V_int check and its report | 35.4 | 36.6 | 0.61 | 10 |
+| unit | `pytest -q tests` (1233 tests) | 442.9 | 475.5 | 7.93 | 4 |
+| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches on their extracted netlists and three planted faults | 616.7 | 1168.0 | 19.47 | 30 |
+| **total** | | **2187.5** | **3769.7** | **62.83** | 100 |
 
-The order stage shares the cells stage's budget, and the two take 4.97 core-minutes against it, which
+The order stage shares the cells stage's budget, and the two take 4.99 core-minutes against it, which
 stands in `signoff/pending`. Nearly all of the order stage goes to the two converters, whose width and
 break stages run to the conflict limit of 20,000 conflicts a stage, and the two solve side by side. In
 run S7 on the same machine, the order of `ifsb_x1` took 121.2 s of CPU, of which the width
 stage took 18.1 s, the wire-length stage 46.2 s, the break stage 49.0 s and the track stage 7.8 s.
 
-The unit stage takes 9.43 core-minutes, over its budget of 4, which also stands in `signoff/pending`.
+The unit stage takes 7.93 core-minutes, over its budget of 4, which also stands in `signoff/pending`.
 Its order tests solve `hv_buf_x4` afresh several times, in fresh processes, to hold the solver to the
 same bytes, and the tests of the net weights, the stacking and the kit's wrapper run ngspice and the
 router. They do not solve the converters afresh; `tests/test_island.py` reads the converters' results
 from the build and routes both again from their orders.
+
+The characterise stage now runs the four level shifters as well, each from its extracted netlist at
+both corners, and stays within its budget at 22.75 core-minutes. The compare stage takes 6.42
+core-minutes against its 4, since it runs each cell on its extracted netlist as well as on its schematic
+or the kit's netlist, and an extracted converter takes about twice the CPU time of its schematic. That
+also stands in `signoff/pending`.
 
 The flow runs one step at a time, because its own make runs with `-j1`.
 
@@ -76,8 +82,10 @@ at the largest step of 2 ps.
 
 ## The flip-flop and the rest of the library
 
-No run has characterised the flip-flop or the converters yet, so the figures below are estimates. They
-rest on run T1 on commit `796394d`, which ran
+The estimates below were made before any converter was characterised. In R9 the characterise stage,
+with the two converters and the two rivals added, took 22.75 core-minutes, 19.9 more than in R8. Four
+level shifters thus cost more than the table's 12.9 core-minutes for five converters. No run has
+characterised the flip-flop yet, so the other figures below are still estimates. They rest on run T1 on commit `796394d`, which ran
 `PDK=ihp-sg13g2 PYTHONPATH=. .venv/bin/python doc/reports/t1/timing.py` in a clean clone. The script
 writes each timing deck and times it as `taskset -c 2 /usr/bin/time ngspice -b`. Each deck holds ten
 10 ns transients in one ngspice process at the typical corner, on one thread, with the arc decks'
