@@ -139,6 +139,7 @@ $(PLATFORM_FOLDER)/config.mk: $(wildcard flow/platform/*)
 
 # Place and route the block from the drawn cells and the committed views
 # Start from an empty work folder, so that no stage of an older run is reused
+# Check the converters' V_int inputs before the copy, so that a failed check leaves no target behind
 BLOCK_WORK := build/block/work
 BLOCK_RESULTS := $(BLOCK_WORK)/results/idle_hv/hv_block/base
 BLOCK_FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
@@ -151,8 +152,8 @@ build/block/6_final.odb build/block/6_final.gds &: $(PLATFORM_FOLDER)/config.mk 
 		$(GDS) $(wildcard lef/*.lef) $(wildcard lib/*.lib) idle_swing/vint_ports.py | $(VENV_STAMP)
 	rm -rf build/block
 	$(BLOCK_FLOW) -j1 finish
+	$(PYTHON) -m idle_swing.vint_ports $(BLOCK_RESULTS)/6_final.v lib/idle_swing_$(SLOW).lib
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
-	$(PYTHON) -m idle_swing.vint_ports build/block/6_final.v lib/idle_swing_$(SLOW).lib
 	openroad -python -exit flow/block/report.py build/block/6_final.odb | grep ' = ' | tee build/block/report.txt
 
 # Print the flow variables named in VARIABLES as the block's flow sees them
