@@ -1,4 +1,4 @@
-conv_isi_acc_x1: delay, power, static current, island lift and power sequencing of isi_acc_x1
+conv_isi_acc_x1: delay, power, static current, island lift and power-up currents of isi_acc_x1
 * signoff supplies models, temperature, vdd, vint and the cells (.subckt isi_acc_x1 A Y VDD VINT VSS)
 * Y = !A: Y sits at VDD after a hold with A low and at 0 V after a hold with A at V_int
 
@@ -6,6 +6,11 @@ conv_isi_acc_x1: delay, power, static current, island lift and power sequencing 
 * Edges at 10, 30, 50, 70, 90 and 110 ns; the low hold ends at 210 ns, the high hold at 310 ns
 Va a 0 PWL(0 0 10n 0 10.1n {vint} 30n {vint} 30.1n 0 50n 0 50.1n {vint} 70n {vint} 70.1n 0
 + 90n 0 90.1n {vint} 110n {vint} 110.1n 0 210n 0 210.1n {vint} 310n {vint})
+
+* Build the delay cells while power_up is 0 and the power-up cells while it is 1
+* alterparam and reset switch between them, so that neither run carries the other's cells
+.param power_up = 0
+.if (power_up == 0)
 
 * Load one cell with 100 fF and one with 1 pF, each on its own supplies
 Vdd_100   vdd_100   0 {vdd}
@@ -18,17 +23,29 @@ Vint_1p   vint_1p   0 {vint}
 Xdut_1p   a y_1p vdd_1p vint_1p 0 isi_acc_x1
 Cload_1p  y_1p 0 1p
 
-* Hold VDD at 0 V with VINT up, and VINT at 0 V with VDD up and A low
-Vdd_off   vdd_off   0 0
-Vint_on   vint_on   0 {vint}
-Xdut_vdd_off a y_vdd_off vdd_off vint_on 0 isi_acc_x1
-Cload_vdd_off y_vdd_off 0 100f
+.else
 
-Va_low    a_low     0 0
-Vdd_on    vdd_on    0 {vdd}
-Vint_off  vint_off  0 0
-Xdut_vint_off a_low y_vint_off vdd_on vint_off 0 isi_acc_x1
-Cload_vint_off y_vint_off 0 100f
+* Power up each supply alone from 0 V over 10 us, the other held at 0 V
+* Start from 0 V, never from a DC solution, which can rest a latch where no power-up leaves it
+* Hold each ramp's end to 11 us too, so that a time point falls where the reading starts
+Vdd_ramp   vdd_ramp   0 PWL(0 0 10u {vdd} 11u {vdd})
+Vint_held  vint_held  0 0
+Xdut_vdd_first 0 y_vdd_first vdd_ramp vint_held 0 isi_acc_x1
+Cload_vdd_first y_vdd_first 0 100f
+
+Vdd_held_lo  vdd_held_lo  0 0
+Vint_ramp_lo vint_ramp_lo 0 PWL(0 0 10u {vint} 11u {vint})
+Xdut_vint_first_lo 0 y_vint_first_lo vdd_held_lo vint_ramp_lo 0 isi_acc_x1
+Cload_vint_first_lo y_vint_first_lo 0 100f
+
+* Raise A with VINT, as the logic that drives it does
+Va_ramp      a_ramp       0 PWL(0 0 10u {vint} 11u {vint})
+Vdd_held_hi  vdd_held_hi  0 0
+Vint_ramp_hi vint_ramp_hi 0 PWL(0 0 10u {vint} 11u {vint})
+Xdut_vint_first_hi a_ramp y_vint_first_hi vdd_held_hi vint_ramp_hi 0 isi_acc_x1
+Cload_vint_first_hi y_vint_first_hi 0 100f
+
+.endif
 
 .control
 * Run on one thread; the kit's OSDI models would take more
@@ -100,19 +117,7 @@ let l12 = (l1 + l2 + abs(l1 - l2)) / 2
 let l30 = (l3 + abs(l3)) / 2
 let island_lift_mv = 1000 * (l12 + l30 + abs(l12 - l30)) / 2
 
-* Sum the supply currents of each power-sequencing cell, the larger of A low and A high
-meas tran off_vdd_lo find i(vdd_off) at=209.9n
-meas tran off_vint_lo find i(vint_on) at=209.9n
-meas tran off_vdd_hi find i(vdd_off) at=309.9n
-meas tran off_vint_hi find i(vint_on) at=309.9n
-let s_lo = abs(off_vdd_lo) + abs(off_vint_lo)
-let s_hi = abs(off_vdd_hi) + abs(off_vint_hi)
-let i_vdd_off = 1e9 * (s_lo + s_hi + abs(s_lo - s_hi)) / 2
-meas tran on_vdd find i(vdd_on) at=309.9n
-meas tran on_vint find i(vint_off) at=309.9n
-let i_vint_off = 1e9 * (abs(on_vdd) + abs(on_vint))
-
-* Print the figures: ns, uW, fJ, nA and mV
+* Print the first run's figures: ns, uW, fJ, nA and mV
 echo "tp_100f = $&tp_100f"
 echo "tp_1p = $&tp_1p"
 echo "p_100f = $&p_100f"
@@ -127,6 +132,27 @@ echo "ivdd_hi = $&ivdd_hi"
 echo "ivint_hi = $&ivint_hi"
 echo "vout_err_mv = $&vout_err_mv"
 echo "island_lift_mv = $&island_lift_mv"
+
+* Switch to the power-up cells
+alterparam power_up = 1
+reset
+
+* Run 1 ms past the ramps at steps of at most 100 ns
+* Keep the step fine through the ramps, where the latch settles by a race of its pull-ups
+tran 100n 1.01m
+
+* Take the largest sum of magnitudes from 1 us to 1 ms after the ramps, in nA
+* Take the larger of A low and A high for the cells with VDD at 0 V
+let up_vint_off = abs(i(vdd_ramp)) + abs(i(vint_held))
+let up_vdd_off_lo = abs(i(vdd_held_lo)) + abs(i(vint_ramp_lo))
+let up_vdd_off_hi = abs(i(vdd_held_hi)) + abs(i(vint_ramp_hi))
+meas tran ramp_vint_off max up_vint_off from=11u to=1.01m
+meas tran ramp_vdd_off_lo max up_vdd_off_lo from=11u to=1.01m
+meas tran ramp_vdd_off_hi max up_vdd_off_hi from=11u to=1.01m
+let i_vint_off = 1e9 * ramp_vint_off
+let i_vdd_off = 1e9 * (ramp_vdd_off_lo + ramp_vdd_off_hi + abs(ramp_vdd_off_lo - ramp_vdd_off_hi)) / 2
+
+* Print the power-sequencing figures in nA
 echo "i_vdd_off = $&i_vdd_off"
 echo "i_vint_off = $&i_vint_off"
 echo "idle_swing: deck done"

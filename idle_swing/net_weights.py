@@ -263,12 +263,13 @@ def bench_deck(bench: Path, title: str, corner: Corner, netlist: str, cell: str,
         netlist = netlist + weighted_copy(netlist, cell, net, farads)
         lines = _retarget(lines, bench, cell)
 
-    # Read the levels before the end marker
+    # Read the levels before the end marker, from the first transient's plot
+    # The conv benches run a power-up transient after it, which has no 100 fF instance
     if levels:
         marks = [i for i, line in enumerate(lines) if DONE in line]
         if len(marks) != 1:
             raise WeightsError(f"{bench}: {len(marks)} lines print '{DONE}', not one")
-        reads = []
+        reads = ["setplot tran1"]
         for name, node in levels.items():
             for side, at in (("lo", LOW_HOLD_END), ("hi", HIGH_HOLD_END)):
                 reads.append(f"meas tran hold_{side}_{name} find v({node}) at={at}")

@@ -48,6 +48,10 @@ TP_TOL = 0.003  # ns: a few ps
 MEGA = 1e6  # the leak stand-ins' 1 Mohm
 BENCH_NAMES = list(BENCHES)
 
+# The power-up run: each supply ramps from 0 V over 10 us; the bench reads 11 us to 1.01 ms
+RAMP_S = 10e-6
+WINDOW_START_S, WINDOW_END_S = 11e-6, 1.01e-3
+
 
 # Each bench run, by (bench, stand-in file, corner), once per session
 _RUNS: dict[tuple[str, str, str], Future] = {}
@@ -314,6 +318,7 @@ def test_output_error_of_the_slow_load(bench, stand_ins, elapsed_ns):
 
 # 6. Power sequencing, nA
 
+# Read after each ramp: each leak follows its rails and A at once
 SEQUENCING = {
     # VDD at 0 V: 1.2 uA from VINT into VDD, in both terms; VINT at 0 V: 3.3 uA, in both
     "leak_vdd_vint.spice": (2 * VINT / MEGA, 2 * VDD / MEGA),
@@ -335,6 +340,90 @@ def test_power_sequencing(bench, stand_ins):
     figures = conv(bench, stand_ins)
     check(figures, "i_vdd_off", 1e9 * i_vdd_off, rel=0.01, tol=1.0)
     check(figures, "i_vint_off", 1e9 * i_vint_off, rel=0.01, tol=1.0)
+
+
+# The cells powered up with VDD at 0 V, A held at 0 V (lo) or raised with VINT (hi), in A
+POWER_UP_A = {
+    # 1 Mohm VINT to VSS while A is high
+    "leak_a_high.spice": dict(lo=0.0, hi=VINT / MEGA),
+    # While A is low: VINT gives 1.2 uA into VDD and 1.2 uA to VSS, VDD takes 1.2 uA
+    "leak_a_low.spice": dict(lo=3 * VINT / MEGA, hi=0.0),
+}
+
+
+@pytest.mark.parametrize("stand_ins", list(POWER_UP_A))
+@pytest.mark.parametrize("bench", BENCH_NAMES)
+def test_power_up_takes_larger_of_a_low_and_a_high(bench, stand_ins):
+    """The deck's own readings with A low and A high, and i_vdd_off as the larger."""
+    figures = conv(bench, stand_ins)
+    for a, amps in POWER_UP_A[stand_ins].items():
+        check(figures, f"ramp_vdd_off_{a}", amps, rel=0.01, tol=1e-9)
+    check(figures, "i_vdd_off", 1e9 * max(POWER_UP_A[stand_ins].values()), rel=0.01, tol=1.0)
+
+
+def rc_power_up_a(v: float, t: float, r: float = MEGA, c: float = 10e-12) -> float:
+    """Current (A) at t >= RAMP_S through R and C in series behind a ramp from 0 to v over RAMP_S.
+
+    Through the ramp R C di/dt + i = C v / T from i = 0, so i = (C v / T) (1 - exp(-t / tau));
+    after it i decays from there: (C v / T) (1 - exp(-T / tau)) exp(-(t - T) / tau).
+    """
+    assert t >= RAMP_S
+    tau = r * c
+    return c * v / RAMP_S * -math.expm1(-RAMP_S / tau) * math.exp(-(t - RAMP_S) / tau)
+
+
+def slow_node_v(v: float, t: float, tau: float = 1e-3) -> float:
+    """Voltage at t >= RAMP_S of an R C low-pass behind a ramp from 0 to v over RAMP_S.
+
+    v (1 - (tau / T) (exp(T / tau) - 1) exp(-t / tau)), the response rc_delay_ns uses.
+    """
+    assert t >= RAMP_S
+    return v * (1 - tau / RAMP_S * math.expm1(RAMP_S / tau) * math.exp(-t / tau))
+
+
+# Allow 0.2 %: the ramps' sources put a time point at 11 us, where the window starts
+DECAY_REL = 0.002
+
+
+@pytest.mark.parametrize("stand_ins", ["decay_rc.spice"])
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("bench", BENCH_NAMES)
+def test_power_up_current_that_decays(bench, corner, stand_ins):
+    """1 Mohm and 10 pF from each supply: the current at 11 us, where it is largest."""
+    vdd, vint = CORNERS[corner]["vdd"], CORNERS[corner]["params"]["vint"]
+    figures = conv(bench, stand_ins, corner)
+
+    # Ramp VDD in the cell with VINT off and VINT in the two with VDD off
+    for name, v in (("i_vint_off", vdd), ("i_vdd_off", vint)):
+        hand_a = rc_power_up_a(v, WINDOW_START_S)
+
+        # Check the hand value parts from windows that start at 10 us or at 12 us
+        for start in (RAMP_S, WINDOW_START_S + 1e-6):
+            shifted_a = rc_power_up_a(v, start)
+            print(f"{name} from {start * 1e6:.0f} us: {1e9 * shifted_a:.6g}")
+            assert abs(shifted_a / hand_a - 1) > 5 * DECAY_REL
+
+        check(figures, name, 1e9 * hand_a, rel=DECAY_REL)
+
+
+@pytest.mark.parametrize("stand_ins", ["slow_leak.spice"])
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("bench", BENCH_NAMES)
+def test_power_up_current_that_grows(bench, corner, stand_ins):
+    """1 uS times a node 1 ms behind each supply: the current at 1.01 ms, where it is largest."""
+    vdd, vint = CORNERS[corner]["vdd"], CORNERS[corner]["params"]["vint"]
+    figures = conv(bench, stand_ins, corner)
+
+    # Ramp VDD in the cell with VINT off and VINT in the two with VDD off
+    for name, v in (("i_vint_off", vdd), ("i_vdd_off", vint)):
+        hand_a = slow_node_v(v, WINDOW_END_S) / MEGA
+
+        # Check the hand value parts from a window that ends at 0.11 ms
+        shifted_a = slow_node_v(v, 0.11e-3) / MEGA
+        print(f"{name} to 0.11 ms: {1e9 * shifted_a:.6g}")
+        assert shifted_a < 0.5 * hand_a
+
+        check(figures, name, 1e9 * hand_a, rel=0.01)
 
 
 # 7. Garbled stand-ins raise

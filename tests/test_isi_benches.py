@@ -153,7 +153,7 @@ def test_output_error(folder, cell, stand_ins, hand_mv):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_power_sequencing(folder, cell):
-    """VDD at 0 V: 3.6 uA in the sum at the end of the low hold; VINT at 0 V: 6.6 uA."""
+    """After each ramp with A low: VDD at 0 V, 3.6 uA in the sum; VINT at 0 V, 6.6 uA."""
     i_vdd_off, i_vint_off = SEQUENCING["leak_a_low.spice"]
     figures = conv(folder, cell, "leak_a_low.spice")
     check(figures, "i_vdd_off", 1e9 * i_vdd_off, rel=0.01, tol=1.0)
