@@ -8,13 +8,16 @@ XM2 n1 A VINT VINT sg13_hv_pmos w=2.52u l=0.45u ng=9 m=1
 
 * Pull b low when n1 is at V_int, against the cross-coupled M4
 XM3 b n1 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1
-XM9 s4 VSS VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+XM9 s4 VSS VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 XM4 b g s4 VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 
 * Feed b back onto g: M6 pulls g up through M10, M7 pulls it low when A is at V_int
 XM10 s6 VSS VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XM6 g b s6 VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
 XM7 g A VSS VSS sg13_hv_nmos w=4.5u l=0.45u ng=2 m=1
+
+* Hold g low while b is high, so that g cannot float when VDD comes up before VINT
+XM18 g b VSS VSS sg13_hv_nmos w=0.4u l=0.45u ng=1 m=1
 
 * Couple n1 onto g through the MOS capacitor M11, gate on n1
 XM11 g n1 g VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1

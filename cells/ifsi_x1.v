@@ -7,7 +7,7 @@ module ifsi_x1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (1.228, 0.540);
+    (A => Y) = (1.258, 0.554);
   endspecify
 endmodule
 `endcelldefine

@@ -447,16 +447,16 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
   }
   cell (ifsi_x1) {
     area : 112.896;
-    cell_leakage_power : 0.330741;
+    cell_leakage_power : 0.338225;
     is_level_shifter : true;
     level_shifter_type : LH;
     leakage_power () {
       when : "!A";
-      value : 0.264132;
+      value : 0.279649;
     }
     leakage_power () {
       when : "A";
-      value : 0.397350;
+      value : 0.396801;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -474,9 +474,9 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
       direction : input;
       related_power_pin : VINT;
       related_ground_pin : VSS;
-      capacitance : 0.018140;
-      rise_capacitance : 0.018140;
-      fall_capacitance : 0.018140;
+      capacitance : 0.018158;
+      rise_capacitance : 0.018158;
+      fall_capacitance : 0.018158;
       level_shifter_data_pin : true;
       input_voltage_range (0.9, 1.2);
     }
@@ -493,46 +493,46 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "1.83740, 1.86299, 1.91059, 1.98521, 2.10009, 2.29069, 2.67042", \
-            "1.84257, 1.86816, 1.91577, 1.99039, 2.10526, 2.29586, 2.67559", \
-            "1.86477, 1.89036, 1.93796, 2.01258, 2.12745, 2.31805, 2.69778", \
-            "1.94117, 1.96676, 2.01436, 2.08898, 2.20385, 2.39445, 2.77418", \
-            "2.08567, 2.11127, 2.15887, 2.23349, 2.34836, 2.53896, 2.91869", \
-            "2.39034, 2.41593, 2.46353, 2.53815, 2.65302, 2.84362, 3.22335", \
-            "2.99191, 3.01751, 3.06511, 3.13973, 3.25460, 3.44520, 3.82493" \
+            "1.83678, 1.86239, 1.91008, 1.98463, 2.09931, 2.28976, 2.66939", \
+            "1.85102, 1.87663, 1.92431, 1.99886, 2.11354, 2.30399, 2.68363", \
+            "1.88484, 1.91044, 1.95812, 2.03267, 2.14734, 2.33780, 2.71743", \
+            "1.97421, 1.99980, 2.04747, 2.12202, 2.23669, 2.42715, 2.80678", \
+            "2.12688, 2.15247, 2.20013, 2.27467, 2.38934, 2.57980, 2.95943", \
+            "2.43736, 2.46295, 2.51060, 2.58514, 2.69981, 2.89027, 3.26990", \
+            "3.03764, 3.06323, 3.11087, 3.18542, 3.30009, 3.49054, 3.87018" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.05994, 0.08026, 0.12342, 0.20343, 0.35011, 0.61528, 1.15736", \
-            "0.05993, 0.08026, 0.12342, 0.20343, 0.35011, 0.61528, 1.15736", \
-            "0.05994, 0.08026, 0.12342, 0.20343, 0.35011, 0.61528, 1.15736", \
-            "0.05992, 0.08026, 0.12342, 0.20343, 0.35011, 0.61528, 1.15736", \
-            "0.05995, 0.08024, 0.12342, 0.20343, 0.35011, 0.61528, 1.15736", \
-            "0.05995, 0.08025, 0.12342, 0.20343, 0.35012, 0.61528, 1.15736", \
-            "0.05995, 0.08024, 0.12342, 0.20343, 0.35012, 0.61528, 1.15736" \
+            "0.06130, 0.08152, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
+            "0.06131, 0.08151, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
+            "0.06130, 0.08151, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
+            "0.06130, 0.08152, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
+            "0.06130, 0.08151, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
+            "0.06131, 0.08151, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
+            "0.06130, 0.08152, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.60053, 0.62449, 0.66873, 0.73644, 0.83487, 0.98983, 1.29248", \
-            "0.61667, 0.64064, 0.68487, 0.75257, 0.85101, 1.00597, 1.30861", \
-            "0.65479, 0.67876, 0.72300, 0.79070, 0.88914, 1.04410, 1.34675", \
-            "0.75703, 0.78100, 0.82524, 0.89295, 0.99139, 1.14634, 1.44899", \
-            "0.93731, 0.96129, 1.00553, 1.07325, 1.17168, 1.32664, 1.62929", \
-            "1.31665, 1.34063, 1.38488, 1.45258, 1.55099, 1.70594, 2.00859", \
-            "2.08293, 2.10701, 2.15128, 2.21889, 2.31717, 2.47200, 2.77462" \
+            "0.64519, 0.66905, 0.71310, 0.78043, 0.87843, 1.03328, 1.33614", \
+            "0.66140, 0.68526, 0.72931, 0.79664, 0.89464, 1.04950, 1.35235", \
+            "0.69957, 0.72343, 0.76748, 0.83481, 0.93281, 1.08767, 1.39052", \
+            "0.80133, 0.82519, 0.86924, 0.93658, 1.03458, 1.18944, 1.49229", \
+            "0.98005, 1.00392, 1.04798, 1.11533, 1.21333, 1.36819, 1.67104", \
+            "1.35699, 1.38087, 1.42494, 1.49228, 1.59028, 1.74512, 2.04797", \
+            "2.12903, 2.15300, 2.19712, 2.26440, 2.36227, 2.51700, 2.81978" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.05475, 0.07353, 0.10961, 0.17150, 0.27849, 0.47149, 0.87404", \
-            "0.05476, 0.07354, 0.10962, 0.17150, 0.27849, 0.47149, 0.87404", \
-            "0.05477, 0.07354, 0.10962, 0.17150, 0.27849, 0.47149, 0.87404", \
-            "0.05478, 0.07356, 0.10964, 0.17151, 0.27850, 0.47150, 0.87405", \
-            "0.05481, 0.07360, 0.10967, 0.17155, 0.27852, 0.47151, 0.87405", \
-            "0.05490, 0.07367, 0.10974, 0.17160, 0.27856, 0.47154, 0.87408", \
-            "0.05609, 0.07487, 0.11083, 0.17246, 0.27911, 0.47183, 0.87421" \
+            "0.05616, 0.07473, 0.11044, 0.17183, 0.27871, 0.47211, 0.87485", \
+            "0.05618, 0.07474, 0.11045, 0.17182, 0.27871, 0.47211, 0.87485", \
+            "0.05618, 0.07475, 0.11046, 0.17183, 0.27871, 0.47211, 0.87485", \
+            "0.05619, 0.07477, 0.11048, 0.17185, 0.27872, 0.47212, 0.87485", \
+            "0.05625, 0.07481, 0.11052, 0.17189, 0.27874, 0.47212, 0.87485", \
+            "0.05630, 0.07489, 0.11059, 0.17193, 0.27877, 0.47213, 0.87485", \
+            "0.05724, 0.07583, 0.11144, 0.17259, 0.27913, 0.47225, 0.87485" \
           );
         }
       }
@@ -540,24 +540,24 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.29188, 0.28662, 0.28135, 0.27764, 0.27558, 0.27476, 0.27462", \
-            "0.29035, 0.28508, 0.27980, 0.27608, 0.27402, 0.27321, 0.27307", \
-            "0.28839, 0.28310, 0.27781, 0.27409, 0.27203, 0.27121, 0.27107", \
-            "0.28617, 0.28086, 0.27555, 0.27181, 0.26975, 0.26893, 0.26879", \
-            "0.28473, 0.27940, 0.27406, 0.27031, 0.26825, 0.26743, 0.26729", \
-            "0.28363, 0.27828, 0.27291, 0.26915, 0.26709, 0.26627, 0.26613", \
-            "0.28559, 0.28022, 0.27484, 0.27106, 0.26900, 0.26818, 0.26804" \
+            "0.29126, 0.28604, 0.28075, 0.27688, 0.27454, 0.27344, 0.27301", \
+            "0.29124, 0.28601, 0.28071, 0.27683, 0.27450, 0.27339, 0.27296", \
+            "0.29121, 0.28597, 0.28065, 0.27676, 0.27442, 0.27332, 0.27289", \
+            "0.29118, 0.28590, 0.28055, 0.27663, 0.27429, 0.27319, 0.27276", \
+            "0.29116, 0.28585, 0.28044, 0.27649, 0.27415, 0.27305, 0.27262", \
+            "0.29114, 0.28578, 0.28030, 0.27632, 0.27397, 0.27287, 0.27244", \
+            "0.29339, 0.28798, 0.28245, 0.27844, 0.27609, 0.27498, 0.27455" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.23707, 0.23278, 0.22760, 0.22419, 0.22256, 0.22188, 0.22158", \
-            "0.23686, 0.23257, 0.22739, 0.22398, 0.22234, 0.22167, 0.22137", \
-            "0.23667, 0.23238, 0.22719, 0.22379, 0.22215, 0.22147, 0.22118", \
-            "0.23768, 0.23338, 0.22819, 0.22478, 0.22314, 0.22246, 0.22216", \
-            "0.24273, 0.23843, 0.23323, 0.22981, 0.22816, 0.22747, 0.22717", \
-            "0.25984, 0.25553, 0.25030, 0.24683, 0.24512, 0.24440, 0.24410", \
-            "0.30364, 0.29917, 0.29357, 0.28956, 0.28738, 0.28637, 0.28595" \
+            "0.25817, 0.25381, 0.24844, 0.24473, 0.24273, 0.24169, 0.24104", \
+            "0.25799, 0.25363, 0.24826, 0.24455, 0.24255, 0.24151, 0.24085", \
+            "0.25783, 0.25347, 0.24810, 0.24438, 0.24238, 0.24134, 0.24069", \
+            "0.25871, 0.25436, 0.24898, 0.24525, 0.24325, 0.24221, 0.24155", \
+            "0.26329, 0.25892, 0.25353, 0.24980, 0.24779, 0.24675, 0.24609", \
+            "0.27930, 0.27492, 0.26952, 0.26575, 0.26370, 0.26265, 0.26201", \
+            "0.32236, 0.31787, 0.31219, 0.30801, 0.30559, 0.30434, 0.30363" \
           );
         }
       }

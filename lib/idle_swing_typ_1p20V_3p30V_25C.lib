@@ -447,16 +447,16 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
   }
   cell (ifsi_x1) {
     area : 112.896;
-    cell_leakage_power : 0.003445;
+    cell_leakage_power : 0.003546;
     is_level_shifter : true;
     level_shifter_type : LH;
     leakage_power () {
       when : "!A";
-      value : 0.003379;
+      value : 0.003602;
     }
     leakage_power () {
       when : "A";
-      value : 0.003511;
+      value : 0.003491;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -474,9 +474,9 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VINT;
       related_ground_pin : VSS;
-      capacitance : 0.018951;
-      rise_capacitance : 0.018951;
-      fall_capacitance : 0.018952;
+      capacitance : 0.018969;
+      rise_capacitance : 0.018968;
+      fall_capacitance : 0.018969;
       level_shifter_data_pin : true;
       input_voltage_range (0.9, 1.2);
     }
@@ -493,46 +493,46 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "1.01786, 1.03411, 1.06406, 1.11129, 1.18446, 1.30649, 1.55009", \
-            "1.02322, 1.03947, 1.06942, 1.11665, 1.18982, 1.31185, 1.55545", \
-            "1.04925, 1.06551, 1.09545, 1.14268, 1.21585, 1.33788, 1.58148", \
-            "1.13453, 1.15078, 1.18073, 1.22796, 1.30113, 1.42316, 1.66676", \
-            "1.28841, 1.30467, 1.33461, 1.38184, 1.45501, 1.57704, 1.82064", \
-            "1.59704, 1.61329, 1.64324, 1.69047, 1.76363, 1.88567, 2.12926", \
-            "2.10763, 2.12389, 2.15384, 2.20107, 2.27423, 2.39626, 2.63986" \
+            "1.02409, 1.04030, 1.07021, 1.11730, 1.19027, 1.31218, 1.55570", \
+            "1.03816, 1.05438, 1.08429, 1.13137, 1.20434, 1.32625, 1.56977", \
+            "1.07239, 1.08860, 1.11851, 1.16560, 1.23856, 1.36048, 1.60400", \
+            "1.16431, 1.18053, 1.21043, 1.25752, 1.33049, 1.45240, 1.69592", \
+            "1.32168, 1.33789, 1.36780, 1.41489, 1.48786, 1.60977, 1.85329", \
+            "1.63062, 1.64683, 1.67674, 1.72383, 1.79679, 1.91871, 2.16223", \
+            "2.13757, 2.15379, 2.18370, 2.23079, 2.30375, 2.42566, 2.66918" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.03908, 0.05170, 0.07889, 0.12970, 0.22307, 0.39203, 0.73731", \
-            "0.03907, 0.05170, 0.07888, 0.12971, 0.22307, 0.39203, 0.73731", \
-            "0.03908, 0.05171, 0.07889, 0.12970, 0.22307, 0.39203, 0.73731", \
-            "0.03906, 0.05168, 0.07888, 0.12971, 0.22306, 0.39202, 0.73731", \
-            "0.03907, 0.05168, 0.07888, 0.12971, 0.22306, 0.39202, 0.73731", \
-            "0.03908, 0.05170, 0.07888, 0.12970, 0.22307, 0.39203, 0.73731", \
-            "0.03908, 0.05172, 0.07890, 0.12972, 0.22307, 0.39203, 0.73731" \
+            "0.03983, 0.05237, 0.07939, 0.12997, 0.22324, 0.39225, 0.73758", \
+            "0.03980, 0.05234, 0.07940, 0.12998, 0.22324, 0.39225, 0.73758", \
+            "0.03979, 0.05234, 0.07939, 0.12998, 0.22324, 0.39225, 0.73758", \
+            "0.03979, 0.05234, 0.07939, 0.12998, 0.22324, 0.39225, 0.73758", \
+            "0.03982, 0.05236, 0.07939, 0.12998, 0.22324, 0.39225, 0.73758", \
+            "0.03981, 0.05234, 0.07939, 0.12998, 0.22324, 0.39225, 0.73758", \
+            "0.03984, 0.05238, 0.07940, 0.12998, 0.22324, 0.39226, 0.73758" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.29672, 0.31233, 0.34155, 0.38717, 0.45453, 0.56218, 0.77427", \
-            "0.31211, 0.32771, 0.35693, 0.40256, 0.46991, 0.57756, 0.78965", \
-            "0.34909, 0.36469, 0.39391, 0.43954, 0.50689, 0.61454, 0.82663", \
-            "0.44975, 0.46536, 0.49458, 0.54020, 0.60755, 0.71520, 0.92729", \
-            "0.62309, 0.63869, 0.66789, 0.71347, 0.78078, 0.88842, 1.10051", \
-            "0.94855, 0.96418, 0.99332, 1.03876, 1.10592, 1.21344, 1.42547", \
-            "1.52876, 1.54477, 1.57425, 1.61984, 1.68693, 1.79423, 2.00603" \
+            "0.31280, 0.32815, 0.35699, 0.40213, 0.46909, 0.57667, 0.78882", \
+            "0.32820, 0.34355, 0.37239, 0.41753, 0.48449, 0.59207, 0.80422", \
+            "0.36506, 0.38040, 0.40924, 0.45438, 0.52134, 0.62892, 0.84107", \
+            "0.46507, 0.48042, 0.50926, 0.55440, 0.62136, 0.72894, 0.94109", \
+            "0.63892, 0.65426, 0.68310, 0.72820, 0.79513, 0.90269, 1.11485", \
+            "0.97157, 0.98700, 1.01580, 1.06081, 1.12759, 1.23500, 1.44705", \
+            "1.56440, 1.58033, 1.60967, 1.65497, 1.72170, 1.82884, 2.04060" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.03419, 0.04660, 0.07079, 0.11293, 0.18661, 0.32014, 0.59767", \
-            "0.03417, 0.04660, 0.07079, 0.11293, 0.18661, 0.32014, 0.59767", \
-            "0.03420, 0.04659, 0.07079, 0.11294, 0.18661, 0.32014, 0.59767", \
-            "0.03422, 0.04660, 0.07080, 0.11295, 0.18662, 0.32014, 0.59767", \
-            "0.03426, 0.04665, 0.07087, 0.11301, 0.18666, 0.32017, 0.59768", \
-            "0.03528, 0.04767, 0.07182, 0.11378, 0.18714, 0.32039, 0.59775", \
-            "0.03829, 0.05075, 0.07458, 0.11590, 0.18844, 0.32096, 0.59791" \
+            "0.03413, 0.04635, 0.07035, 0.11237, 0.18628, 0.32028, 0.59800", \
+            "0.03411, 0.04636, 0.07035, 0.11237, 0.18628, 0.32028, 0.59800", \
+            "0.03415, 0.04635, 0.07036, 0.11236, 0.18629, 0.32028, 0.59800", \
+            "0.03416, 0.04636, 0.07037, 0.11237, 0.18629, 0.32028, 0.59800", \
+            "0.03421, 0.04643, 0.07042, 0.11242, 0.18632, 0.32029, 0.59800", \
+            "0.03550, 0.04772, 0.07158, 0.11332, 0.18682, 0.32046, 0.59802", \
+            "0.03904, 0.05135, 0.07492, 0.11586, 0.18828, 0.32101, 0.59812" \
           );
         }
       }
@@ -540,24 +540,24 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.35568, 0.34806, 0.34015, 0.33443, 0.33098, 0.32935, 0.32879", \
-            "0.35259, 0.34497, 0.33705, 0.33134, 0.32788, 0.32625, 0.32569", \
-            "0.34961, 0.34200, 0.33408, 0.32837, 0.32491, 0.32328, 0.32272", \
-            "0.34709, 0.33947, 0.33155, 0.32584, 0.32238, 0.32075, 0.32019", \
-            "0.34564, 0.33803, 0.33011, 0.32440, 0.32094, 0.31931, 0.31875", \
-            "0.34706, 0.33944, 0.33152, 0.32581, 0.32235, 0.32072, 0.32016", \
-            "0.35513, 0.34751, 0.33959, 0.33386, 0.33039, 0.32875, 0.32819" \
+            "0.35675, 0.34910, 0.34103, 0.33505, 0.33124, 0.32925, 0.32832", \
+            "0.35663, 0.34898, 0.34091, 0.33492, 0.33112, 0.32912, 0.32819", \
+            "0.35645, 0.34880, 0.34073, 0.33474, 0.33094, 0.32894, 0.32802", \
+            "0.35619, 0.34854, 0.34047, 0.33449, 0.33068, 0.32869, 0.32776", \
+            "0.35595, 0.34830, 0.34023, 0.33425, 0.33044, 0.32845, 0.32752", \
+            "0.35773, 0.35009, 0.34201, 0.33603, 0.33222, 0.33023, 0.32930", \
+            "0.36572, 0.35807, 0.34999, 0.34400, 0.34019, 0.33819, 0.33726" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.27263, 0.26713, 0.26068, 0.25671, 0.25483, 0.25394, 0.25343", \
-            "0.27241, 0.26692, 0.26046, 0.25650, 0.25461, 0.25373, 0.25321", \
-            "0.27306, 0.26756, 0.26110, 0.25714, 0.25525, 0.25437, 0.25385", \
-            "0.27997, 0.27447, 0.26800, 0.26402, 0.26212, 0.26123, 0.26072", \
-            "0.29981, 0.29429, 0.28773, 0.28359, 0.28157, 0.28064, 0.28015", \
-            "0.34391, 0.33808, 0.33082, 0.32572, 0.32290, 0.32151, 0.32080", \
-            "0.42171, 0.41530, 0.40683, 0.40018, 0.39595, 0.39354, 0.39218" \
+            "0.29369, 0.28828, 0.28188, 0.27783, 0.27571, 0.27452, 0.27369", \
+            "0.29350, 0.28808, 0.28168, 0.27763, 0.27551, 0.27433, 0.27349", \
+            "0.29405, 0.28863, 0.28223, 0.27817, 0.27606, 0.27487, 0.27404", \
+            "0.30026, 0.29483, 0.28843, 0.28436, 0.28224, 0.28106, 0.28023", \
+            "0.31934, 0.31390, 0.30742, 0.30322, 0.30101, 0.29982, 0.29903", \
+            "0.36462, 0.35883, 0.35159, 0.34638, 0.34336, 0.34171, 0.34070", \
+            "0.44548, 0.43907, 0.43051, 0.42363, 0.41909, 0.41635, 0.41465" \
           );
         }
       }

@@ -52,8 +52,8 @@ def test_command_prints_what_it_wrote(tmp_path, capsys):
 # Stale or broken netlists
 
 def test_extra_device_fails(tmp_path):
-    print("schematic: a netlist with M18 fails and names it")
-    with pytest.raises(FigureError, match="the placement table does not place XM18"):
+    print("schematic: a netlist with M19 fails and names it")
+    with pytest.raises(FigureError, match="the placement table does not place XM19"):
         schematic.draw(CASES / "extra_device.spice", "ifsi_x1", tmp_path)
     assert list(tmp_path.iterdir()) == []
 
@@ -67,7 +67,7 @@ def test_device_missing_from_netlist_fails(tmp_path):
 
 def test_table_entry_without_device_fails(tmp_path):
     print("schematic: a table entry for M5 fails on the real netlist")
-    placement = {**schematic.PLACEMENT, "M5": (3, 0, "left")}
+    placement = {**schematic.PLACEMENTS["ifsi_x1"], "M5": (3, 0, "left")}
     with pytest.raises(FigureError, match="places M5, which the netlist lacks"):
         schematic.draw(CELLS / "ifsi_x1.spice", "ifsi_x1", tmp_path, placement)
     assert list(tmp_path.iterdir()) == []
@@ -127,7 +127,7 @@ def test_command_writes_nothing_when_one_cell_fails(tmp_path, capsys):
 ])
 def test_bad_placement_fails(entry, message, tmp_path):
     print(f"schematic: M13 at {entry} fails")
-    placement = {**schematic.PLACEMENT, "M13": entry}
+    placement = {**schematic.PLACEMENTS["ifsi_x1"], "M13": entry}
     with pytest.raises(FigureError, match=re.escape(message)):
         schematic.draw(CELLS / "ifsi_x1.spice", "ifsi_x1", tmp_path, placement)
     assert list(tmp_path.iterdir()) == []
@@ -135,6 +135,6 @@ def test_bad_placement_fails(entry, message, tmp_path):
 
 def test_last_spot_on_drawing_draws(tmp_path):
     print("schematic: M11 at the last free column and top row still draws")
-    placement = {**schematic.PLACEMENT, "M11": (3, 2, "left")}
+    placement = {**schematic.PLACEMENTS["ifsi_x1"], "M11": (3, 2, "left")}
     target = schematic.draw(CELLS / "ifsi_x1.spice", "ifsi_x1", tmp_path, placement)
     assert png_size(target) == (900, 600)

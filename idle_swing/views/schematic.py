@@ -33,6 +33,12 @@ PLACEMENT = {
     "M17": (5, 0, "left"), "M16": (5, 2, "left"),
     "M13": (6, 0, "left"), "M12": (6, 2, "left"),
 }
+
+# Place the devices of each cell; ifsi_x1 adds M18 under M11, both on g
+PLACEMENTS = {
+    "ifsi_x1": {**PLACEMENT, "M18": (3, 0, "left")},
+    "ifsb_x1": PLACEMENT,
+}
 COLUMN_X = (1.25, 4.0, 6.55, 9.05, 11.35, 13.85, 16.35)
 ROW_Y = (3.0, 5.45, 7.9)
 STAGES = (
@@ -317,8 +323,11 @@ def wires(sheet: Sheet, found: list[Place]) -> None:
             sheet.net(place.lead_x, place.y - TERMINAL - 0.06, place.bottom, va="top")
 
 
-def figure(path: Path | str, cell: str, placement: dict = PLACEMENT):
-    """The schematic figure of `cell` from its netlist, as a matplotlib figure."""
+def figure(path: Path | str, cell: str, placement: dict | None = None):
+    """The schematic figure of `cell` from its netlist, as a matplotlib figure.
+
+    Without `placement`, the cell's own table in PLACEMENTS places its devices.
+    """
     path = Path(path)
     sub = spice.read(path, cell)
     source = source_name(path)
@@ -326,6 +335,10 @@ def figure(path: Path | str, cell: str, placement: dict = PLACEMENT):
     # Check the cell before drawing anything
     if sub.name.lower() not in FUNCTIONS:
         raise FigureError(f"{source}: {sub.name} has no function line in FUNCTIONS")
+    if placement is None:
+        if sub.name.lower() not in PLACEMENTS:
+            raise FigureError(f"{source}: {sub.name} has no placement table in PLACEMENTS")
+        placement = PLACEMENTS[sub.name.lower()]
     lacking = [supply for supply in SUPPLIES if supply not in sub.ports]
     if lacking:
         raise FigureError(f"{source}: {sub.name} lacks the supply ports {', '.join(lacking)}")
@@ -375,7 +388,7 @@ def write(drawn, target: Path) -> None:
         close(drawn)
 
 
-def draw(path: Path | str, cell: str, out: Path | str, placement: dict = PLACEMENT) -> Path:
+def draw(path: Path | str, cell: str, out: Path | str, placement: dict | None = None) -> Path:
     """Draw `cell` from the netlist at `path` into out/CELL.png."""
     drawn = figure(path, cell, placement)
     target = Path(out) / f"{cell}.png"

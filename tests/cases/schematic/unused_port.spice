@@ -16,6 +16,9 @@ XM10 s6 VSS VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XM6 g b s6 VDD sg13_hv_pmos w=0.4u l=0.45u ng=1 m=1
 XM7 g A VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1
 
+* Hold g low while b is high
+XM18 g b VSS VSS sg13_hv_nmos w=0.4u l=0.45u ng=1 m=1
+
 * Couple n1 onto g through the MOS capacitor M11, gate on n1
 XM11 g n1 g VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 

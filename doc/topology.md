@@ -5,12 +5,14 @@
 `ifsi_x1` and `ifsb_x1` lift a signal from V_int = 1.2 V to V_ext = 3.3 V. `ifsi_x1` gives Y = !A and
 `ifsb_x1` gives X = A. Both are built from the BiCMOS converter paper's IFSI and IFSB (section III).
 The paper's figures are not in the text that the project holds, so this page rebuilds both circuits
-from its words and from its Table II. Each device keeps the paper's name. The two NPN transistors of
-the paper's output stage become a thick-oxide CMOS pair, M16 and M17.
+from its words and from its Table II. Each device keeps the paper's name, and M18, which the paper
+lacks, takes the next free number. The two NPN transistors of the paper's output stage become a
+thick-oxide CMOS pair, M16 and M17.
 
 Every device is `sg13_hv_nmos` or `sg13_hv_pmos` at L = 0.45 µm. The schematics are
-`cells/ifsi_x1.spice` and `cells/ifsb_x1.spice`. The two cells differ in one place only. In `ifsi_x1`
-the output stage follows node g, and in `ifsb_x1` it follows node b.
+`cells/ifsi_x1.spice` and `cells/ifsb_x1.spice`. The two cells differ in two places. In `ifsi_x1`
+the output stage follows node g, and in `ifsb_x1` it follows node b. `ifsi_x1` also has M18, which holds
+g low while b is high.
 
 | `ifsi_x1` | `ifsb_x1` |
 |---|---|
@@ -32,6 +34,18 @@ the output stage follows node g, and in `ifsb_x1` it follows node b.
 5. M11 couples n1 onto g.
 6. The predriver M14 and M15 inverts g (or b) into node z, and the output pair inverts z. The output
    thus follows g in `ifsi_x1` and b in `ifsb_x1`.
+7. In `ifsi_x1`, M18 pulls g low while b is high. When A falls, M6 has to overcome M18 while b
+   falls, so M9 is narrower in `ifsi_x1` than in `ifsb_x1`. M4 then gives way sooner, and b falls
+   further at a low V_int.
+
+### While VINT is off
+
+When VDD comes up with VINT and A at 0 V, neither M3 nor M7 conducts, and the latch has no pull-down.
+M4 and M6 race to lift b and g, and in the benches b wins and turns M6 off. Without M18, g would float
+at whatever level the race left, about 1 V, and both devices of the predriver and of the output pair
+would conduct. M18 takes its gate from b and holds g at 0 V, so z rests at VDD and Y at 0 V. Had g won
+instead, M6 would hold it at VDD while b stayed low, which is also a state where no current flows.
+`ifsb_x1` needs no such device, because its predriver reads b, which the race leaves at VDD.
 
 ## Devices
 
@@ -48,7 +62,7 @@ what the device does here.
 | M6 | PMOS | 0.5/0.45 in `ifsi_x1`, 0.4/0.45 in `ifsb_x1` | VDD well | II, "feedback stage (M5, M6)" | pulls g to V_ext, gate on b | weak enough for M7 to win at V_int = 1.08 V; in `ifsi_x1`, where g drives the output, a little wider for g's rising edge |
 | M7 | NMOS | 4.5/0.45, two fingers | | Table II, 3.2/0.8 in the IFSI in place of 8/0.8 | pulls g low with A on its gate, M6's partner in the feedback pair | wider than M3, so that g falls in time on the extracted netlist |
 | M8 | | | | IV, M8 "needs to provide larger fanout" | not present | the output pair drives the load |
-| M9 | PMOS | 0.6/0.45 | VDD well | III.A, "R9, R10 and CC" | series resistance above M4, gate on VSS | eases M3's fight |
+| M9 | PMOS | 0.3/0.45 in `ifsi_x1`, 0.6/0.45 in `ifsb_x1` | VDD well | III.A, "R9, R10 and CC" | series resistance above M4, gate on VSS | eases M3's fight; in `ifsi_x1` narrower, so that b falls far enough at a low V_int for M6 to overcome M18 |
 | M10 | PMOS | 1.0/0.45 | VDD well | III.A, as M9 | series resistance above M6, gate on VSS | eases M7's fight |
 | M11 | NMOS capacitor | 0.5/0.45 | | III.A, "The transistor M11 acts as a capacitor" | couples n1 onto g, gate on n1, source and drain on g | below |
 | M12 | PMOS | 2.0/0.45 | VDD well | III.B, "M12 to charge the output voltage to V_ext" | part of the output pull-up | below |
@@ -57,6 +71,7 @@ what the device does here.
 | M15 | PMOS | 1.0/0.45 | VDD well | III.B, as M14 | predriver pull-up into z | as M14 |
 | M16 | PMOS | 2.0/0.45 | VDD well | Q1 in III.B | output pull-up | with M12, twice the PMOS of `hv_inv_x1` |
 | M17 | NMOS | 1.2/0.45 | | Q2 in III.B | output pull-down | with M13, 1.8 times the NMOS of `hv_inv_x1` |
+| M18 | NMOS | 0.4/0.45 | | none | in `ifsi_x1` only, holds g low while b is high, gate on b | narrow, so that it loads b and g little; an NMOS under 0.39 µm has no room for a contact of its own on a signal net between the VSS rail's Metal1 space and the top of its Activ |
 
 The domain column names the VINT island for M2 alone. Every other PMOS has its body on VDD, and every
 NMOS has its body on VSS. `tests/test_converters.py` holds both schematics to these rules and to the
