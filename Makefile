@@ -58,7 +58,7 @@ $(LOGIC_CELLS:%=build/gds/%.gds): build/gds/%.gds: build/order/%.json
 build/gds/%.gds: cells/%.spice cells/%.toml $(DRAWER) | $(VENV_STAMP)
 	$(PYTHON) -m idle_swing.cli cells $* --order build/order
 
-# Set the ISI family and both IFSI readings on one bench, about 10 min on four cores; not part of make
+# Set the ISI family and both IFSI readings on one bench, about 5 min on four cores; not part of make
 STUDY := idle_swing/study.py idle_swing/compare.py idle_swing/char/ngspice.py idle_swing/char/corners.py \
 	benches/conv_ifsi_x1.sp benches/conv_ifsb_x1.sp cells/ifsi_x1.spice cells/isi_basic_x1.spice \
 	cells/isi_acc_x1.spice cells/study/ifsi_cc.spice signoff/idle_swing.limits.toml

@@ -320,6 +320,26 @@ in ordinary use of the generator. The figures of the fixes come from run S5 of t
      - ``tests/test_order.py::test_an_order_cut_short_holds_each_stage_at_its_placements_figures``.
        The order stage's CPU time on two cores is in ``doc/reports/ci_time.md``.
 
+Later findings
+--------------
+
+These cases were found after the four reviews, by simulating the built cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With VINT off, powering VDD up leaves g of ``ifsi_x1`` floating, and its output stage conducts.
+     - specification
+     - M18 holds g low while b is high. The benches ramp each supply from 0 V.
+     - ``ifsi_x1_i_vint_off`` after extraction.
+
 Island drain-lift run
 ---------------------
 

@@ -131,12 +131,13 @@ pull-up and pull-down turned on at different times. No cell uses them.
 
 `python -m idle_swing.study` (`make study`) runs both readings, the rivals and the kit's
 `sg13g2_LevelUp` through one bench at both corners, and writes `doc/isi_study.md` with its plots. The
-figures here come from its run I2, on the resized `ifsi_x1`.
+figures here come from its run I3, on `ifsi_x1` with M18.
 
 The library keeps the first reading. At the slow corner `ifsi_x1` meets every locked row on its
-schematic, with its least margin of 26 % on the delay at 100 fF, 1.222 ns against 1.65 ns. `ifsi_cc` misses three rows. Its delay
-at 100 fF is 2.656 ns, 61 % over the limit, its delay-power product is 182.7 fJ against 60 fJ, and at
-V_int = 0.9 V it does not switch at all. It is better only in its island lift, 87 mV against 184 mV.
+schematic, with its least margin of 26 % on the delay at 100 fF, 1.219 ns against 1.65 ns. `ifsi_cc`
+misses three rows. Its delay at 100 fF is 2.656 ns, 61 % over the limit, its delay-power product is
+182.7 fJ against 60 fJ, and at V_int = 0.9 V it does not switch at all. It is better only in its island
+lift, 87 mV against 184 mV.
 
 The second reading is slow because g moves only by the charge that M11 couples, at most V_int times
 M11's share of g's capacitance. That step leaves M4 little overdrive past its threshold, so M4 has to be
@@ -145,7 +146,7 @@ be weak enough to lose the race against the coupled step yet strong enough to se
 The output stage of section IV serves worse than the plain pair. `ifsi_cc_split` takes 6.725 ns at the
 slow corner, since its pull-up waits for g, which rises slowly.
 
-M11's effect is measured in each reading. In `ifsi_x1` it adds 0.044 ns at the slow corner and lowers
+M11's effect is measured in each reading. In `ifsi_x1` it adds 0.048 ns at the slow corner and lowers
 the island lift by 9 mV. In `isi_acc_x1` it adds 0.117 ns. In `ifsi_cc` it is what makes the circuit
 switch, since without it g never crosses M4's threshold. The paper's claim about M11 holds in this
 process only in the reading that the library does not keep.

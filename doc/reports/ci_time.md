@@ -2,13 +2,13 @@
 
 ## Run
 
-The figures come from run R9 of the datasheet, one run of `taskset -c 2,3 bash .ci/run` with HOME
-unset, on a clean clone (`git clone . /tmp/ci19a`) of commit `9200058`. That commit holds twelve
+The figures come from run R10 of the datasheet, one run of `taskset -c 0,1 bash .ci/run` with HOME
+unset, on a clean clone (`git clone . /tmp/ci37a`) of commit `ae60ce3`. That commit holds twelve
 cells, the order solver with its weighted wire length, the Liberty views of the eight cells with logic,
-the converters and the rivals among them, the K_r tool, the converters' benches, the comparison page on
-extracted netlists, and the routed block of eight rows with the four level shifters, and `.ci/run`
-calls `make -j2 test`. Each line of the table is what `.ci/stage` printed for one stage. CPU time is
-the user plus system time of the stage and all its children.
+the converters and the rivals among them, the K_r tool, the converters' benches with their power-up
+run, the comparison page on extracted netlists, and the routed block of eight rows with the four level
+shifters, and `.ci/run` calls `make -j2 test`. Each line of the table is what `.ci/stage` printed for
+one stage. CPU time is the user plus system time of the stage and all its children.
 
 The budget column splits the project's CI budget of 100 core-minutes by stage.
 
@@ -17,41 +17,47 @@ The budget column splits the project's CI budget of 100 core-minutes by stage.
 | stage | what it runs | wall (s) | CPU (s) | CPU (core-min) | budget (core-min) |
 |---|---|---|---|---|---|
 | tools | checks that signoff, ngspice, OpenROAD, OpenSTA, Magic, Netgen, KLayout, Yosys, the kit and the flow scripts are present | 0.0 | 0.0 | 0.00 | (install) |
-| install | `make venv`, a fresh venv with the pinned packages from PyPI | 30.7 | 30.0 | 0.50 | 3 |
-| order | `make -j order`, the order and wiring solves of the 8 cells with logic and the order report | 142.8 | 275.3 | 4.59 | (cells) |
-| cells | `make cells lef`, 12 GDS and 13 LEF with one Python process for each file | 12.4 | 24.3 | 0.41 | 4 |
-| characterise | `make -j2 lib verilog`, extraction, 16 cell and corner runs, 2 Liberty files and the Verilog models | 704.2 | 1365.2 | 22.75 | 27 |
-| kr | `make kr figures`, the K_r table with its ngspice runs, its plot and the converters' schematic figures | 7.4 | 9.4 | 0.16 | 1 |
-| compare | `make compare`, the kit cell's extraction and 12 bench runs of the converters and the kit's level shifter | 195.0 | 385.4 | 6.42 | 4 |
-| block | `make block`, the flow from synthesis to the merged GDS of `hv_block`, its V_int check and its report | 35.4 | 36.6 | 0.61 | 10 |
-| unit | `pytest -q tests` (1233 tests) | 442.9 | 475.5 | 7.93 | 4 |
-| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches on their extracted netlists and three planted faults | 616.7 | 1168.0 | 19.47 | 30 |
-| **total** | | **2187.5** | **3769.7** | **62.83** | 100 |
+| install | `make venv`, a fresh venv with the pinned packages from PyPI | 20.6 | 19.7 | 0.33 | 3 |
+| order | `make -j order`, the order and wiring solves of the 8 cells with logic and the order report | 106.0 | 202.7 | 3.38 | (cells) |
+| cells | `make cells lef`, 12 GDS and 13 LEF with one Python process for each file | 10.4 | 19.7 | 0.33 | 4 |
+| characterise | `make -j2 lib verilog`, extraction, 16 cell and corner runs, 2 Liberty files and the Verilog models | 449.6 | 877.7 | 14.63 | 27 |
+| kr | `make kr figures`, the K_r table with its ngspice runs, its plot and the converters' schematic figures | 5.6 | 6.9 | 0.12 | 1 |
+| compare | `make compare`, the kit cell's extraction and 12 bench runs of the converters and the kit's level shifter | 91.5 | 178.2 | 2.97 | 4 |
+| block | `make block`, the flow from synthesis to the merged GDS of `hv_block`, its V_int check and its report | 25.7 | 26.7 | 0.45 | 10 |
+| unit | `pytest -q tests` (1245 tests) | 285.5 | 309.1 | 5.15 | 4 |
+| signoff | `signoff run signoff/idle_swing.toml`, whole, with the converters' benches on their extracted netlists and three planted faults | 295.3 | 569.2 | 9.49 | 30 |
+| **total** | | **1290.2** | **2209.9** | **36.83** | 100 |
 
-The order stage shares the cells stage's budget, and the two take 4.99 core-minutes against it, which
-stands in `signoff/pending`. Nearly all of the order stage goes to the two converters, whose width and
-break stages run to the conflict limit of 20,000 conflicts a stage, and the two solve side by side. In
-run S7 on the same machine, the order of `ifsb_x1` took 121.2 s of CPU, of which the width
-stage took 18.1 s, the wire-length stage 46.2 s, the break stage 49.0 s and the track stage 7.8 s.
+R9, the same command on commit `9200058` in an earlier session, took 62.83 core-minutes in all. The
+characterise stage did nearly the same work in both runs, with one device more in `ifsi_x1`, and took
+14.63 core-minutes in R10 against 22.75 in R9, so R10's machine ran faster than R9's. These figures
+hold for the machine they ran on, not for every CI host.
 
-The unit stage takes 7.93 core-minutes, over its budget of 4, which also stands in `signoff/pending`.
-Its order tests solve `hv_buf_x4` afresh several times, in fresh processes, to hold the solver to the
-same bytes, and the tests of the net weights, the stacking and the kit's wrapper run ngspice and the
-router. They do not solve the converters afresh; `tests/test_island.py` reads the converters' results
-from the build and routes both again from their orders.
+The order stage shares the cells stage's budget, and the two take 3.71 core-minutes against it, where
+R9 took 4.99. Nearly all of the order stage goes to the two converters, whose width and break stages
+run to their limits, and the two solve side by side. In run S7 the order of `ifsb_x1` took 121.2 s of
+CPU, of which the width stage took 18.1 s, the wire-length stage 46.2 s, the break stage 49.0 s and the
+track stage 7.8 s.
 
-The characterise stage now runs the four level shifters as well, each from its extracted netlist at
-both corners, and stays within its budget at 22.75 core-minutes. The compare stage takes 6.42
-core-minutes against its 4, since it runs each cell on its extracted netlist as well as on its schematic
-or the kit's netlist, and an extracted converter takes about twice the CPU time of its schematic. That
-also stands in `signoff/pending`.
+The unit stage takes 5.15 core-minutes, over its budget of 4, which stands in `signoff/pending`. Its
+order tests solve `hv_buf_x4` afresh several times, in fresh processes, to hold the solver to the same
+bytes, and the tests of the net weights, the stacking and the kit's wrapper run ngspice and the router.
+They do not solve the converters afresh; `tests/test_island.py` reads the converters' results from the
+build and routes both again from their orders.
+
+The characterise stage runs the four level shifters as well, each from its extracted netlist at both
+corners. The compare stage takes 2.97 core-minutes against its 4, where R9 took 6.42. It runs each
+cell on its extracted netlist as well as on its schematic or the kit's netlist, and an extracted
+converter takes about twice the CPU time of its schematic.
 
 The flow runs one step at a time, because its own make runs with `-j1`.
 
 ## Converter benches
 
 Each converter bench runs at each corner three times, at the corner's V_ext, at 3.6 V and at
-V_int = 0.9 V. A separate run timed the two benches at each corner on two cores, as
+V_int = 0.9 V. Each run then switches to its power-up cells and runs a second transient of 1.01 ms at
+steps of at most 100 ns, which no run has timed apart. A separate run timed the two benches at each
+corner on two cores, as
 `taskset -c 2,3 signoff sim signoff/idle_swing.toml BENCH --schematic --corner CORNER` at commit `bc70067`,
 before the runs at V_int = 0.9 V existed, so its figures cover the first two runs only.
 
