@@ -170,7 +170,8 @@ Cnt.c outside DigiBnd everywhere.
 
 ### 2.1 Table
 
-Areas are signoff's `CELL.area_um2` figures of R6, from LVS of the drawn layout. Widths come from the LEF.
+Areas are signoff's `CELL.area_um2` figures, from LVS of the drawn layout, of R6 for the cells without
+an island and of R10 for the converters. Widths come from the LEF.
 
 | cell | function | sites | width (µm) | area (µm²) | devices (W/L, µm) | LEF class |
 |---|---|---|---|---|---|---|
@@ -182,8 +183,8 @@ Areas are signoff's `CELL.area_um2` figures of R6, from LVS of the drawn layout.
 | `hv_fill_1` | filler | 1 | 0.48 | 2.82 | none | CORE SPACER |
 | `hv_fill_2` | filler | 2 | 0.96 | 5.64 | none | CORE SPACER |
 | `hv_fill_4` | filler | 4 | 1.92 | 11.29 | none | CORE SPACER |
-| `ifsi_x1` | Y = !A, A at V_int | 46 | 22.08 | 129.83 | 16 devices, M2 in the VINT island as 9 × 0.28/0.45, all listed in `doc/topology.md` | CORE |
-| `ifsb_x1` | X = A, A at V_int | 46 | 22.08 | 129.83 | as `ifsi_x1`, with M14 and M15 on b and no M18 | CORE |
+| `ifsi_x1` | Y = !A, A at V_int | 40 | 19.20 | 112.90 | 16 devices, M2 in the VINT island as 9 × 0.28/0.45, all listed in `doc/topology.md` | CORE |
+| `ifsb_x1` | X = A, A at V_int | 40 | 19.20 | 112.90 | as `ifsi_x1`, with M14 and M15 on b, M9 of 0.6/0.45 and no M18 | CORE |
 
 ### 2.2 Transistor order and wiring
 
