@@ -397,7 +397,7 @@ def test_power_up_current_that_decays(bench, corner, stand_ins):
     for name, v in (("i_vint_off", vdd), ("i_vdd_off", vint)):
         hand_a = rc_power_up_a(v, WINDOW_START_S)
 
-        # Check the hand value parts from windows that start at 10 us or at 12 us
+        # Check that a window from 10 us or from 12 us would read otherwise
         for start in (RAMP_S, WINDOW_START_S + 1e-6):
             shifted_a = rc_power_up_a(v, start)
             print(f"{name} from {start * 1e6:.0f} us: {1e9 * shifted_a:.6g}")
@@ -418,7 +418,7 @@ def test_power_up_current_that_grows(bench, corner, stand_ins):
     for name, v in (("i_vint_off", vdd), ("i_vdd_off", vint)):
         hand_a = slow_node_v(v, WINDOW_END_S) / MEGA
 
-        # Check the hand value parts from a window that ends at 0.11 ms
+        # Check that a window that ends at 0.11 ms would read far less
         shifted_a = slow_node_v(v, 0.11e-3) / MEGA
         print(f"{name} to 0.11 ms: {1e9 * shifted_a:.6g}")
         assert shifted_a < 0.5 * hand_a
