@@ -101,6 +101,14 @@ def test_cell_without_function_fails(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
+def test_cell_without_placement_table_fails(tmp_path, monkeypatch):
+    print("schematic: a cell with a function line but no placement table fails")
+    monkeypatch.setitem(schematic.FUNCTIONS, "hv_inv_x1", "inverter, Y = !A")
+    with pytest.raises(FigureError, match="hv_inv_x1 has no placement table in PLACEMENTS"):
+        schematic.draw(CELLS / "hv_inv_x1.spice", "hv_inv_x1", tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_missing_netlist_fails(tmp_path):
     print("schematic: a netlist that is not there fails")
     with pytest.raises(SchematicError, match="no such schematic"):
