@@ -294,10 +294,18 @@ def test_output_error(bench, stand_ins, hand_mv):
     check(conv(bench, stand_ins), "vout_err_mv", hand_mv, tol=1.0)
 
 
+def ramp_lag(t: float, tau: float, ramp: float) -> float:
+    """Share of a step that an R C output still lacks at t >= ramp, behind a linear ramp of `ramp`.
+
+    (tau / ramp) (exp(ramp / tau) - 1) exp(-t / tau), in any one unit of time.
+    """
+    assert t >= ramp
+    return tau / ramp * math.expm1(ramp / tau) * math.exp(-t / tau)
+
+
 def slow_hold_error_mv(elapsed_ns: float, tau_ns: float) -> float:
     """Distance (mV) from its rail of an R C output `elapsed_ns` after its 100 ps edge began."""
-    k = tau_ns / EDGE_NS * math.expm1(EDGE_NS / tau_ns)
-    return 1000 * VDD * k * math.exp(-elapsed_ns / tau_ns)
+    return 1000 * VDD * ramp_lag(elapsed_ns, tau_ns, EDGE_NS)
 
 
 @pytest.mark.parametrize(
@@ -373,12 +381,8 @@ def rc_power_up_a(v: float, t: float, r: float = MEGA, c: float = 10e-12) -> flo
 
 
 def slow_node_v(v: float, t: float, tau: float = 1e-3) -> float:
-    """Voltage at t >= RAMP_S of an R C low-pass behind a ramp from 0 to v over RAMP_S.
-
-    v (1 - (tau / T) (exp(T / tau) - 1) exp(-t / tau)), the response rc_delay_ns uses.
-    """
-    assert t >= RAMP_S
-    return v * (1 - tau / RAMP_S * math.expm1(RAMP_S / tau) * math.exp(-t / tau))
+    """Voltage at t >= RAMP_S of an R C low-pass behind a ramp from 0 to v over RAMP_S."""
+    return v * (1 - ramp_lag(t, tau, RAMP_S))
 
 
 # Allow 0.2 %: the ramps' sources put a time point at 11 us, where the window starts
