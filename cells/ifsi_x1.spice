@@ -8,7 +8,9 @@ XM2 n1 A VINT VINT sg13_hv_pmos w=2.52u l=0.45u ng=9 m=1
 
 * Pull b low when n1 is at V_int, against the cross-coupled M4
 XM3 b n1 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2 m=1
-XM9 s4 VSS VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+
+* Gate M9 from n1: M4's supply gives way while M3 pulls b low, so that b falls below M18's pull
+XM9 s4 n1 VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 XM4 b g s4 VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 
 * Feed b back onto g: M6 pulls g up through M10, M7 pulls it low when A is at V_int

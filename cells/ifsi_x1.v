@@ -7,7 +7,7 @@ module ifsi_x1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (1.258, 0.554);
+    (A => Y) = (1.291, 0.557);
   endspecify
 endmodule
 `endcelldefine

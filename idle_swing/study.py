@@ -21,7 +21,7 @@ from idle_swing.compare import KIT_CELL, CompareError
 
 GENERATOR = "`python -m idle_swing.study`"
 # Name the run that the page records; give each new run its own name
-RUN = "I3"
+RUN = "I4"
 PAGE = "isi_study.md"
 CELLS = ROOT / "cells"
 STUDY = CELLS / "study" / "ifsi_cc.spice"

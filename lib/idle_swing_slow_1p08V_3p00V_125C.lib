@@ -447,12 +447,12 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
   }
   cell (ifsi_x1) {
     area : 112.896;
-    cell_leakage_power : 0.338225;
+    cell_leakage_power : 0.338177;
     is_level_shifter : true;
     level_shifter_type : LH;
     leakage_power () {
       when : "!A";
-      value : 0.279649;
+      value : 0.279553;
     }
     leakage_power () {
       when : "A";
@@ -474,9 +474,9 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
       direction : input;
       related_power_pin : VINT;
       related_ground_pin : VSS;
-      capacitance : 0.018158;
-      rise_capacitance : 0.018158;
-      fall_capacitance : 0.018158;
+      capacitance : 0.018386;
+      rise_capacitance : 0.018386;
+      fall_capacitance : 0.018386;
       level_shifter_data_pin : true;
       input_voltage_range (0.9, 1.2);
     }
@@ -493,46 +493,46 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "1.83678, 1.86239, 1.91008, 1.98463, 2.09931, 2.28976, 2.66939", \
-            "1.85102, 1.87663, 1.92431, 1.99886, 2.11354, 2.30399, 2.68363", \
-            "1.88484, 1.91044, 1.95812, 2.03267, 2.14734, 2.33780, 2.71743", \
-            "1.97421, 1.99980, 2.04747, 2.12202, 2.23669, 2.42715, 2.80678", \
-            "2.12688, 2.15247, 2.20013, 2.27467, 2.38934, 2.57980, 2.95943", \
-            "2.43736, 2.46295, 2.51060, 2.58514, 2.69981, 2.89027, 3.26990", \
-            "3.03764, 3.06323, 3.11087, 3.18542, 3.30009, 3.49054, 3.87018" \
+            "1.88808, 1.91373, 1.96147, 2.03610, 2.15079, 2.34124, 2.72085", \
+            "1.90245, 1.92809, 1.97584, 2.05046, 2.16516, 2.35560, 2.73522", \
+            "1.93650, 1.96214, 2.00988, 2.08450, 2.19920, 2.38964, 2.76926", \
+            "2.02620, 2.05183, 2.09955, 2.17417, 2.28887, 2.47931, 2.85893", \
+            "2.17902, 2.20465, 2.25236, 2.32698, 2.44167, 2.63211, 3.01173", \
+            "2.48957, 2.51519, 2.56290, 2.63751, 2.75220, 2.94264, 3.32226", \
+            "3.09603, 3.12165, 3.16936, 3.24396, 3.35866, 3.54910, 3.92872" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.06130, 0.08152, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
-            "0.06131, 0.08151, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
-            "0.06130, 0.08151, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
-            "0.06130, 0.08152, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
-            "0.06130, 0.08151, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
-            "0.06131, 0.08151, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780", \
-            "0.06130, 0.08152, 0.12450, 0.20415, 0.35058, 0.61571, 1.15780" \
+            "0.06155, 0.08177, 0.12477, 0.20440, 0.35073, 0.61578, 1.15783", \
+            "0.06153, 0.08177, 0.12477, 0.20440, 0.35073, 0.61578, 1.15783", \
+            "0.06153, 0.08178, 0.12477, 0.20440, 0.35073, 0.61578, 1.15783", \
+            "0.06153, 0.08178, 0.12477, 0.20440, 0.35073, 0.61578, 1.15783", \
+            "0.06154, 0.08176, 0.12477, 0.20440, 0.35073, 0.61578, 1.15783", \
+            "0.06154, 0.08177, 0.12477, 0.20440, 0.35073, 0.61578, 1.15783", \
+            "0.06153, 0.08178, 0.12477, 0.20440, 0.35073, 0.61578, 1.15783" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.64519, 0.66905, 0.71310, 0.78043, 0.87843, 1.03328, 1.33614", \
-            "0.66140, 0.68526, 0.72931, 0.79664, 0.89464, 1.04950, 1.35235", \
-            "0.69957, 0.72343, 0.76748, 0.83481, 0.93281, 1.08767, 1.39052", \
-            "0.80133, 0.82519, 0.86924, 0.93658, 1.03458, 1.18944, 1.49229", \
-            "0.98005, 1.00392, 1.04798, 1.11533, 1.21333, 1.36819, 1.67104", \
-            "1.35699, 1.38087, 1.42494, 1.49228, 1.59028, 1.74512, 2.04797", \
-            "2.12903, 2.15300, 2.19712, 2.26440, 2.36227, 2.51700, 2.81978" \
+            "0.65175, 0.67578, 0.72010, 0.78776, 0.88599, 1.04096, 1.34384", \
+            "0.66793, 0.69196, 0.73629, 0.80394, 0.90218, 1.05715, 1.36003", \
+            "0.70606, 0.73009, 0.77441, 0.84207, 0.94031, 1.09528, 1.39816", \
+            "0.80774, 0.83178, 0.87611, 0.94378, 1.04202, 1.19699, 1.49987", \
+            "0.98644, 1.01049, 1.05484, 1.12251, 1.22076, 1.37573, 1.67861", \
+            "1.36362, 1.38768, 1.43205, 1.49975, 1.59799, 1.75295, 2.05582", \
+            "2.13825, 2.16243, 2.20688, 2.27456, 2.37271, 2.52755, 2.83034" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.05616, 0.07473, 0.11044, 0.17183, 0.27871, 0.47211, 0.87485", \
-            "0.05618, 0.07474, 0.11045, 0.17182, 0.27871, 0.47211, 0.87485", \
-            "0.05618, 0.07475, 0.11046, 0.17183, 0.27871, 0.47211, 0.87485", \
-            "0.05619, 0.07477, 0.11048, 0.17185, 0.27872, 0.47212, 0.87485", \
-            "0.05625, 0.07481, 0.11052, 0.17189, 0.27874, 0.47212, 0.87485", \
-            "0.05630, 0.07489, 0.11059, 0.17193, 0.27877, 0.47213, 0.87485", \
-            "0.05724, 0.07583, 0.11144, 0.17259, 0.27913, 0.47225, 0.87485" \
+            "0.05704, 0.07572, 0.11151, 0.17285, 0.27949, 0.47258, 0.87504", \
+            "0.05704, 0.07572, 0.11152, 0.17286, 0.27950, 0.47258, 0.87504", \
+            "0.05705, 0.07573, 0.11153, 0.17287, 0.27950, 0.47259, 0.87504", \
+            "0.05708, 0.07575, 0.11156, 0.17289, 0.27952, 0.47259, 0.87504", \
+            "0.05713, 0.07582, 0.11162, 0.17294, 0.27955, 0.47260, 0.87504", \
+            "0.05725, 0.07593, 0.11174, 0.17303, 0.27960, 0.47262, 0.87504", \
+            "0.05825, 0.07697, 0.11272, 0.17381, 0.28006, 0.47278, 0.87505" \
           );
         }
       }
@@ -540,24 +540,24 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.29126, 0.28604, 0.28075, 0.27688, 0.27454, 0.27344, 0.27301", \
-            "0.29124, 0.28601, 0.28071, 0.27683, 0.27450, 0.27339, 0.27296", \
-            "0.29121, 0.28597, 0.28065, 0.27676, 0.27442, 0.27332, 0.27289", \
-            "0.29118, 0.28590, 0.28055, 0.27663, 0.27429, 0.27319, 0.27276", \
-            "0.29116, 0.28585, 0.28044, 0.27649, 0.27415, 0.27305, 0.27262", \
-            "0.29114, 0.28578, 0.28030, 0.27632, 0.27397, 0.27287, 0.27244", \
-            "0.29339, 0.28798, 0.28245, 0.27844, 0.27609, 0.27498, 0.27455" \
+            "0.28857, 0.28339, 0.27813, 0.27423, 0.27186, 0.27072, 0.27027", \
+            "0.28855, 0.28336, 0.27809, 0.27419, 0.27181, 0.27067, 0.27022", \
+            "0.28854, 0.28333, 0.27803, 0.27412, 0.27174, 0.27060, 0.27015", \
+            "0.28853, 0.28329, 0.27794, 0.27400, 0.27162, 0.27048, 0.27003", \
+            "0.28854, 0.28325, 0.27784, 0.27387, 0.27148, 0.27034, 0.26989", \
+            "0.28854, 0.28319, 0.27770, 0.27368, 0.27129, 0.27015, 0.26969", \
+            "0.29012, 0.28471, 0.27916, 0.27510, 0.27270, 0.27156, 0.27111" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.25817, 0.25381, 0.24844, 0.24473, 0.24273, 0.24169, 0.24104", \
-            "0.25799, 0.25363, 0.24826, 0.24455, 0.24255, 0.24151, 0.24085", \
-            "0.25783, 0.25347, 0.24810, 0.24438, 0.24238, 0.24134, 0.24069", \
-            "0.25871, 0.25436, 0.24898, 0.24525, 0.24325, 0.24221, 0.24155", \
-            "0.26329, 0.25892, 0.25353, 0.24980, 0.24779, 0.24675, 0.24609", \
-            "0.27930, 0.27492, 0.26952, 0.26575, 0.26370, 0.26265, 0.26201", \
-            "0.32236, 0.31787, 0.31219, 0.30801, 0.30559, 0.30434, 0.30363" \
+            "0.27330, 0.26887, 0.26334, 0.25944, 0.25728, 0.25610, 0.25535", \
+            "0.27312, 0.26869, 0.26316, 0.25926, 0.25710, 0.25592, 0.25516", \
+            "0.27296, 0.26853, 0.26300, 0.25909, 0.25693, 0.25575, 0.25499", \
+            "0.27386, 0.26943, 0.26389, 0.25998, 0.25781, 0.25663, 0.25587", \
+            "0.27852, 0.27407, 0.26852, 0.26460, 0.26242, 0.26124, 0.26048", \
+            "0.29484, 0.29038, 0.28480, 0.28084, 0.27862, 0.27742, 0.27667", \
+            "0.33848, 0.33390, 0.32803, 0.32364, 0.32104, 0.31962, 0.31881" \
           );
         }
       }

@@ -447,12 +447,12 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
   }
   cell (ifsi_x1) {
     area : 112.896;
-    cell_leakage_power : 0.003546;
+    cell_leakage_power : 0.003544;
     is_level_shifter : true;
     level_shifter_type : LH;
     leakage_power () {
       when : "!A";
-      value : 0.003602;
+      value : 0.003598;
     }
     leakage_power () {
       when : "A";
@@ -474,9 +474,9 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VINT;
       related_ground_pin : VSS;
-      capacitance : 0.018969;
-      rise_capacitance : 0.018968;
-      fall_capacitance : 0.018969;
+      capacitance : 0.019196;
+      rise_capacitance : 0.019195;
+      fall_capacitance : 0.019196;
       level_shifter_data_pin : true;
       input_voltage_range (0.9, 1.2);
     }
@@ -493,46 +493,46 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "1.02409, 1.04030, 1.07021, 1.11730, 1.19027, 1.31218, 1.55570", \
-            "1.03816, 1.05438, 1.08429, 1.13137, 1.20434, 1.32625, 1.56977", \
-            "1.07239, 1.08860, 1.11851, 1.16560, 1.23856, 1.36048, 1.60400", \
-            "1.16431, 1.18053, 1.21043, 1.25752, 1.33049, 1.45240, 1.69592", \
-            "1.32168, 1.33789, 1.36780, 1.41489, 1.48786, 1.60977, 1.85329", \
-            "1.63062, 1.64683, 1.67674, 1.72383, 1.79679, 1.91871, 2.16223", \
-            "2.13757, 2.15379, 2.18370, 2.23079, 2.30375, 2.42566, 2.66918" \
+            "1.05739, 1.07363, 1.10357, 1.15069, 1.22367, 1.34557, 1.58908", \
+            "1.07163, 1.08786, 1.11780, 1.16493, 1.23790, 1.35980, 1.60331", \
+            "1.10605, 1.12228, 1.15223, 1.19935, 1.27233, 1.39423, 1.63773", \
+            "1.19808, 1.21431, 1.24426, 1.29138, 1.36435, 1.48626, 1.72976", \
+            "1.35541, 1.37164, 1.40159, 1.44871, 1.52169, 1.64359, 1.88709", \
+            "1.66678, 1.68302, 1.71296, 1.76008, 1.83306, 1.95496, 2.19846", \
+            "2.18708, 2.20331, 2.23325, 2.28038, 2.35335, 2.47525, 2.71876" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.03983, 0.05237, 0.07939, 0.12997, 0.22324, 0.39225, 0.73758", \
-            "0.03980, 0.05234, 0.07940, 0.12998, 0.22324, 0.39225, 0.73758", \
-            "0.03979, 0.05234, 0.07939, 0.12998, 0.22324, 0.39225, 0.73758", \
-            "0.03979, 0.05234, 0.07939, 0.12998, 0.22324, 0.39225, 0.73758", \
-            "0.03982, 0.05236, 0.07939, 0.12998, 0.22324, 0.39225, 0.73758", \
-            "0.03981, 0.05234, 0.07939, 0.12998, 0.22324, 0.39225, 0.73758", \
-            "0.03984, 0.05238, 0.07940, 0.12998, 0.22324, 0.39226, 0.73758" \
+            "0.03996, 0.05250, 0.07956, 0.13013, 0.22332, 0.39229, 0.73760", \
+            "0.03995, 0.05251, 0.07956, 0.13013, 0.22333, 0.39229, 0.73760", \
+            "0.03994, 0.05251, 0.07956, 0.13013, 0.22333, 0.39229, 0.73760", \
+            "0.03994, 0.05251, 0.07956, 0.13013, 0.22333, 0.39229, 0.73760", \
+            "0.03997, 0.05252, 0.07955, 0.13012, 0.22333, 0.39229, 0.73760", \
+            "0.03996, 0.05251, 0.07956, 0.13013, 0.22333, 0.39229, 0.73760", \
+            "0.03998, 0.05252, 0.07956, 0.13012, 0.22333, 0.39229, 0.73760" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.31280, 0.32815, 0.35699, 0.40213, 0.46909, 0.57667, 0.78882", \
-            "0.32820, 0.34355, 0.37239, 0.41753, 0.48449, 0.59207, 0.80422", \
-            "0.36506, 0.38040, 0.40924, 0.45438, 0.52134, 0.62892, 0.84107", \
-            "0.46507, 0.48042, 0.50926, 0.55440, 0.62136, 0.72894, 0.94109", \
-            "0.63892, 0.65426, 0.68310, 0.72820, 0.79513, 0.90269, 1.11485", \
-            "0.97157, 0.98700, 1.01580, 1.06081, 1.12759, 1.23500, 1.44705", \
-            "1.56440, 1.58033, 1.60967, 1.65497, 1.72170, 1.82884, 2.04060" \
+            "0.31531, 0.33069, 0.35960, 0.40483, 0.47186, 0.57947, 0.79163", \
+            "0.33070, 0.34608, 0.37498, 0.42021, 0.48725, 0.59485, 0.80701", \
+            "0.36751, 0.38290, 0.41180, 0.45703, 0.52406, 0.63167, 0.84383", \
+            "0.46748, 0.48287, 0.51178, 0.55701, 0.62404, 0.73164, 0.94380", \
+            "0.64149, 0.65688, 0.68578, 0.73098, 0.79798, 0.90557, 1.11772", \
+            "0.97611, 0.99161, 1.02052, 1.06564, 1.13250, 1.23994, 1.45197", \
+            "1.57507, 1.59120, 1.62089, 1.66658, 1.73351, 1.84067, 2.05237" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.03413, 0.04635, 0.07035, 0.11237, 0.18628, 0.32028, 0.59800", \
-            "0.03411, 0.04636, 0.07035, 0.11237, 0.18628, 0.32028, 0.59800", \
-            "0.03415, 0.04635, 0.07036, 0.11236, 0.18629, 0.32028, 0.59800", \
-            "0.03416, 0.04636, 0.07037, 0.11237, 0.18629, 0.32028, 0.59800", \
-            "0.03421, 0.04643, 0.07042, 0.11242, 0.18632, 0.32029, 0.59800", \
-            "0.03550, 0.04772, 0.07158, 0.11332, 0.18682, 0.32046, 0.59802", \
-            "0.03904, 0.05135, 0.07492, 0.11586, 0.18828, 0.32101, 0.59812" \
+            "0.03438, 0.04664, 0.07065, 0.11267, 0.18653, 0.32043, 0.59806", \
+            "0.03440, 0.04663, 0.07066, 0.11267, 0.18653, 0.32043, 0.59806", \
+            "0.03442, 0.04663, 0.07067, 0.11268, 0.18653, 0.32042, 0.59806", \
+            "0.03443, 0.04665, 0.07068, 0.11269, 0.18654, 0.32043, 0.59806", \
+            "0.03451, 0.04673, 0.07076, 0.11276, 0.18658, 0.32044, 0.59806", \
+            "0.03596, 0.04821, 0.07208, 0.11377, 0.18714, 0.32064, 0.59809", \
+            "0.04006, 0.05253, 0.07625, 0.11710, 0.18912, 0.32140, 0.59822" \
           );
         }
       }
@@ -540,24 +540,24 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.35675, 0.34910, 0.34103, 0.33505, 0.33124, 0.32925, 0.32832", \
-            "0.35663, 0.34898, 0.34091, 0.33492, 0.33112, 0.32912, 0.32819", \
-            "0.35645, 0.34880, 0.34073, 0.33474, 0.33094, 0.32894, 0.32802", \
-            "0.35619, 0.34854, 0.34047, 0.33449, 0.33068, 0.32869, 0.32776", \
-            "0.35595, 0.34830, 0.34023, 0.33425, 0.33044, 0.32845, 0.32752", \
-            "0.35773, 0.35009, 0.34201, 0.33603, 0.33222, 0.33023, 0.32930", \
-            "0.36572, 0.35807, 0.34999, 0.34400, 0.34019, 0.33819, 0.33726" \
+            "0.35491, 0.34727, 0.33916, 0.33312, 0.32925, 0.32721, 0.32624", \
+            "0.35480, 0.34715, 0.33904, 0.33300, 0.32913, 0.32709, 0.32613", \
+            "0.35463, 0.34698, 0.33887, 0.33283, 0.32896, 0.32692, 0.32596", \
+            "0.35438, 0.34673, 0.33862, 0.33258, 0.32871, 0.32667, 0.32571", \
+            "0.35412, 0.34648, 0.33837, 0.33233, 0.32846, 0.32641, 0.32545", \
+            "0.35523, 0.34758, 0.33948, 0.33344, 0.32957, 0.32752, 0.32656", \
+            "0.36222, 0.35457, 0.34646, 0.34042, 0.33654, 0.33450, 0.33353" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.29369, 0.28828, 0.28188, 0.27783, 0.27571, 0.27452, 0.27369", \
-            "0.29350, 0.28808, 0.28168, 0.27763, 0.27551, 0.27433, 0.27349", \
-            "0.29405, 0.28863, 0.28223, 0.27817, 0.27606, 0.27487, 0.27404", \
-            "0.30026, 0.29483, 0.28843, 0.28436, 0.28224, 0.28106, 0.28023", \
-            "0.31934, 0.31390, 0.30742, 0.30322, 0.30101, 0.29982, 0.29903", \
-            "0.36462, 0.35883, 0.35159, 0.34638, 0.34336, 0.34171, 0.34070", \
-            "0.44548, 0.43907, 0.43051, 0.42363, 0.41909, 0.41635, 0.41465" \
+            "0.30976, 0.30430, 0.29780, 0.29360, 0.29136, 0.29007, 0.28916", \
+            "0.30958, 0.30411, 0.29761, 0.29341, 0.29117, 0.28988, 0.28897", \
+            "0.31016, 0.30469, 0.29819, 0.29399, 0.29174, 0.29045, 0.28955", \
+            "0.31654, 0.31107, 0.30455, 0.30034, 0.29808, 0.29680, 0.29590", \
+            "0.33601, 0.33052, 0.32393, 0.31958, 0.31723, 0.31594, 0.31506", \
+            "0.38246, 0.37660, 0.36919, 0.36378, 0.36056, 0.35876, 0.35765", \
+            "0.46650, 0.45994, 0.45103, 0.44374, 0.43882, 0.43578, 0.43384" \
           );
         }
       }

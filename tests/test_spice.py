@@ -37,7 +37,7 @@ EXPECTED = {
         "XM1": ("n", "sg13_hv_nmos", "n1", "A", "VSS", "VSS", 1.0, 0.45, 1, 1),
         "XM2": ("p", "sg13_hv_pmos", "n1", "A", "VINT", "VINT", 2.52, 0.45, 9, 1),
         "XM3": ("n", "sg13_hv_nmos", "b", "n1", "VSS", "VSS", 3.0, 0.45, 2, 1),
-        "XM9": ("p", "sg13_hv_pmos", "s4", "VSS", "VDD", "VDD", 0.3, 0.45, 1, 1),
+        "XM9": ("p", "sg13_hv_pmos", "s4", "n1", "VDD", "VDD", 0.3, 0.45, 1, 1),
         "XM4": ("p", "sg13_hv_pmos", "b", "g", "s4", "VDD", 0.3, 0.45, 1, 1),
         "XM10": ("p", "sg13_hv_pmos", "s6", "VSS", "VDD", "VDD", 1.0, 0.45, 1, 1),
         "XM6": ("p", "sg13_hv_pmos", "g", "b", "s6", "VDD", 0.5, 0.45, 1, 1),

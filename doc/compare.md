@@ -30,7 +30,7 @@ tt models, V_ext 3.30 V, V_int 1.20 V, 25 °C.
 
 | cell | delay at 100 fF (ns) | delay at 1 pF (ns) | power at 100 fF (µW) | power at 1 pF (µW) | static current, A low (nA) | static current, A high (nA) |
 |---|---|---|---|---|---|---|
-| `ifsi_x1` | 0.907 | 2.615 | 42.3 | 287.3 | 0.00111 | 0.00131 |
+| `ifsi_x1` | 0.925 | 2.634 | 42.7 | 287.6 | 0.00109 | 0.00131 |
 | `ifsb_x1` | 0.904 | 2.612 | 41.5 | 286.4 | 0.00119 | 0.00117 |
 | `sg13g2_LevelUp` | 0.800 | 2.507 | 41.1 | 284.3 | 0.159 | 0.154 |
 
@@ -38,7 +38,7 @@ tt models, V_ext 3.30 V, V_int 1.20 V, 25 °C.
 
 | cell | delay at 100 fF (ns) | delay at 1 pF (ns) | power at 100 fF (µW) | power at 1 pF (µW) | static current, A low (nA) | static current, A high (nA) |
 |---|---|---|---|---|---|---|
-| `ifsi_x1` | 0.727 | 2.437 | 39.3 | 284.4 | 0.00118 | 0.00179 |
+| `ifsi_x1` | 0.736 | 2.445 | 39.3 | 284.4 | 0.00120 | 0.00179 |
 | `ifsb_x1` | 0.780 | 2.490 | 39.2 | 284.3 | 0.00165 | 0.00127 |
 | `sg13g2_LevelUp` | 0.816 | 2.525 | 41.2 | 284.4 | 0.171 | 0.155 |
 
@@ -50,7 +50,7 @@ ss models, V_ext 3.00 V, V_int 1.08 V, 125 °C.
 
 | cell | delay at 100 fF (ns) | delay at 1 pF (ns) | power at 100 fF (µW) | power at 1 pF (µW) | static current, A low (nA) | static current, A high (nA) |
 |---|---|---|---|---|---|---|
-| `ifsi_x1` | 1.596 | 4.151 | 35.4 | 237.7 | 0.0964 | 0.167 |
+| `ifsi_x1` | 1.625 | 4.181 | 35.7 | 238.0 | 0.0964 | 0.167 |
 | `ifsb_x1` | 1.578 | 4.134 | 34.6 | 237.0 | 0.132 | 0.125 |
 | `sg13g2_LevelUp` | 1.672 | 4.215 | 36.1 | 236.2 | 0.800 | 1.80 |
 
@@ -58,6 +58,6 @@ ss models, V_ext 3.00 V, V_int 1.08 V, 125 °C.
 
 | cell | delay at 100 fF (ns) | delay at 1 pF (ns) | power at 100 fF (µW) | power at 1 pF (µW) | static current, A low (nA) | static current, A high (nA) |
 |---|---|---|---|---|---|---|
-| `ifsi_x1` | 1.219 | 3.776 | 32.5 | 235.0 | 0.0914 | 0.168 |
+| `ifsi_x1` | 1.231 | 3.788 | 32.4 | 234.9 | 0.0914 | 0.168 |
 | `ifsb_x1` | 1.308 | 3.866 | 32.3 | 234.9 | 0.128 | 0.125 |
 | `sg13g2_LevelUp` | 1.652 | 4.200 | 35.7 | 236.0 | 0.805 | 1.80 |

@@ -29,6 +29,6 @@ deterministic time a stage. A cell is OPTIMAL when every stage and its wiring ar
 | hv_tiehi | OPTIMAL | 4 | OPTIMAL, OPTIMAL, OPTIMAL, OPTIMAL | 1 | 1 | 0 | 1 | 0 | CP-SAT | 21 | 21 | 3 | 0 |
 | hv_tielo | OPTIMAL | 4 | OPTIMAL, OPTIMAL, OPTIMAL, OPTIMAL | 1 | 1 | 0 | 1 | 0 | CP-SAT | 13 | 13 | 0 | 0 |
 | ifsb_x1 | FEASIBLE | 40 | FEASIBLE, OPTIMAL, FEASIBLE, OPTIMAL | 2276 | 2276 | 5 | 4 | 71185 | net by net | 2518 | none | none | 4 |
-| ifsi_x1 | FEASIBLE | 40 | FEASIBLE, FEASIBLE, FEASIBLE, FEASIBLE | 2486 | 878 | 3 | 5 | 85718 | net by net | 3344 | none | none | 4 |
+| ifsi_x1 | FEASIBLE | 38 | OPTIMAL, OPTIMAL, OPTIMAL, OPTIMAL | 2679 | 2679 | 4 | 4 | 27570 | net by net | 3302 | none | none | 4 |
 | isi_acc_x1 | FEASIBLE | 44 | OPTIMAL, OPTIMAL, OPTIMAL, OPTIMAL | 101 | 101 | 3 | 3 | 7359 | net by net | 2053 | none | none | 2 |
 | isi_basic_x1 | FEASIBLE | 36 | OPTIMAL, OPTIMAL, OPTIMAL, OPTIMAL | 79 | 79 | 3 | 3 | 2400 | net by net | 2296 | none | none | 3 |
