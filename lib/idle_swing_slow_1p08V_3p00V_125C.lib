@@ -446,7 +446,7 @@ library (idle_swing_slow_1p08V_3p00V_125C) {
     }
   }
   cell (ifsi_x1) {
-    area : 112.896;
+    area : 107.251;
     cell_leakage_power : 0.338177;
     is_level_shifter : true;
     level_shifter_type : LH;

@@ -446,7 +446,7 @@ library (idle_swing_typ_1p20V_3p30V_25C) {
     }
   }
   cell (ifsi_x1) {
-    area : 112.896;
+    area : 107.251;
     cell_leakage_power : 0.003544;
     is_level_shifter : true;
     level_shifter_type : LH;
