@@ -13,7 +13,7 @@ REVIEW = ROOT / "doc" / "design_review.rst"
 COLUMNS = ["No.", "Failing case", "Severity", "Fix", "Covered by"]
 SEVERITIES = {"function", "specification", "check", "budget"}
 FINDINGS = {"First review": set(range(1, 13)), "Second review": set(range(1, 5)), "Third review": set(range(1, 7)),
-            "Fourth review": set(range(1, 5)), "Later findings": {1}}
+            "Fourth review": set(range(1, 5)), "Later findings": {1, 2}}
 
 
 class ReviewError(Exception):
@@ -85,7 +85,7 @@ def test_the_review_table_is_complete():
     tables = check_review(REVIEW.read_text(encoding="utf-8"))
     for title, rows in tables.items():
         print(f"design review: {title}: {len(rows)} rows")
-    assert [len(tables[t]) for t in FINDINGS] == [12, 4, 6, 4, 1]
+    assert [len(tables[t]) for t in FINDINGS] == [12, 4, 6, 4, 2]
 
 
 @pytest.mark.parametrize("old, message", [

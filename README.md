@@ -112,7 +112,7 @@ To place and route your own block with these cells, run `make` once and then fol
   the models with their specify block into `cells/`. Commit both. You write the functional body of
   `cells/CELL.v` and the specify writer keeps it as it is.
 - `make study` runs the converters' readings, the rivals and the kit's level shifter through one bench,
-  about 5 minutes on four cores in run I3, and writes `build/study/isi_study.md` with its plots. It is not part of
+  about 5 minutes on four cores in run I4, and writes `build/study/isi_study.md` with its plots. It is not part of
   `make`. Copy the page and its two plots into `doc/` and commit them when a schematic of the study changes.
 - `make update-views` also copies into `doc/` the K_r table and its plot, the converters' schematic
   figures and the comparison with the kit's level shifter. `signoff`'s

@@ -24,6 +24,10 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 
 | run | what was run |
 |---|---|
+| R11 | `bash .ci/run` as in R10, with M9 of `ifsi_x1` gated from n1, its 38-site layout, and the rows at V_int = 0.9 V and V_ext = 3.6 V together at 25 °C |
+| G1 | `signoff sim` of `conv_ifsi_x1` and `conv_ifsb_x1` on the extracted netlists of commit `b2a6ecd`, at the two corners and at a third of ff models, each at V_ext = 3.0, 3.3 and 3.6 V, V_int = 0.9, 1.0, 1.08 and 1.2 V and 25 and 125 °C; the ff corner came from a scratch configuration that includes `signoff/idle_swing.toml` and adds it |
+| S15 | `signoff sim signoff/idle_swing.toml conv_ifsi_x1 conv_ifsb_x1 --schematic -j 3` on the schematics of commit `350018d`, before the commit |
+| I4 | `make study` on four cores, on the tree of commit `350018d`, whose study names its run I4 |
 | R10 | `bash .ci/run` as in R9, with M18 in `ifsi_x1`, its M9 at 0.3 µm, and the benches' power-up run |
 | S12 | `signoff sim signoff/idle_swing.toml conv_ifsi_x1 conv_ifsb_x1 --schematic -j 2` on the schematics that commit `ae60ce3` holds, before the commit |
 | S11 | `signoff run signoff/idle_swing.toml --only drc,abutment,lvs,pex,lef,original,spec,rebuilt` on the tree of commit `ae60ce3`, before the commit |
@@ -54,7 +58,10 @@ severity, fix and covering test, are in `doc/design_review.rst`.
 | R1 | `bash .ci/run`, which builds the cells, their LEF, Liberty and Verilog views, runs the unit tests and then `signoff run signoff/idle_swing.toml` (signoff 1.6c) whole |
 | R0 | `signoff run signoff/idle_swing.toml --only drc,abutment,lef,lvs,original` on the first drawing, before the contact change of 1.4 |
 
-R10 ran on a clean clone of commit `ae60ce3` pinned to two cores, as R1 did. Its verdict was
+R11 ran on a clean clone of commit `b2a6ecd` as `env -u HOME bash .ci/run`, on all eight cores of its
+machine. Its verdict was `SIGNOFF OPEN`.
+
+R10 ran on a clean clone of commit `ae60ce3` pinned to two cores, as R1 did. Its verdict was also
 `SIGNOFF OPEN`.
 
 R9 ran on a clean clone of commit `9200058` pinned to two cores, as R1 did. Its verdict was also
@@ -171,7 +178,7 @@ Cnt.c outside DigiBnd everywhere.
 ### 2.1 Table
 
 Areas are signoff's `CELL.area_um2` figures, from LVS of the drawn layout, of R6 for the cells without
-an island and of R10 for the converters. Widths come from the LEF.
+an island and of R11 for the converters. Widths come from the LEF.
 
 | cell | function | sites | width (µm) | area (µm²) | devices (W/L, µm) | LEF class |
 |---|---|---|---|---|---|---|
@@ -183,8 +190,8 @@ an island and of R10 for the converters. Widths come from the LEF.
 | `hv_fill_1` | filler | 1 | 0.48 | 2.82 | none | CORE SPACER |
 | `hv_fill_2` | filler | 2 | 0.96 | 5.64 | none | CORE SPACER |
 | `hv_fill_4` | filler | 4 | 1.92 | 11.29 | none | CORE SPACER |
-| `ifsi_x1` | Y = !A, A at V_int | 40 | 19.20 | 112.90 | 16 devices, M2 in the VINT island as 9 × 0.28/0.45, all listed in `doc/topology.md` | CORE |
-| `ifsb_x1` | X = A, A at V_int | 40 | 19.20 | 112.90 | as `ifsi_x1`, with M14 and M15 on b, M9 of 0.6/0.45 and no M18 | CORE |
+| `ifsi_x1` | Y = !A, A at V_int | 38 | 18.24 | 107.25 | 16 devices, M2 in the VINT island as 9 × 0.28/0.45, all listed in `doc/topology.md` | CORE |
+| `ifsb_x1` | X = A, A at V_int | 40 | 19.20 | 112.90 | as `ifsi_x1`, with M14 and M15 on b, M9 of 0.6/0.45 with its gate on VSS, and no M18 | CORE |
 
 ### 2.2 Transistor order and wiring
 
@@ -284,14 +291,14 @@ gate with an NMOS and need columns of their own. The four cells without an islan
 `hv_tiehi` and `hv_tielo` now take the mirror of their R6 order, at the same cost, and their Liberty
 figures in 3.2 did not change. `hv_inv_x1` and `hv_buf_x4` are drawn as in R6.
 
-### 2.3 Checks of R10 on the twelve cells
+### 2.3 Checks of R11 on the twelve cells
 
 | check | result |
 |---|---|
 | drc | clean, 12 of 12 |
 | abutment | clean, 300 side-by-side junctions in 22 rows |
 | lvs | 12 of 12 match in ports, devices and sizes, with the port order as configured; `ifsi_x1` matches 16 devices and `ifsb_x1` 15, their split fingers merged |
-| pex | 12 of 12 extracted, C only, wiring 0.24 … 1.87 fF in the one-gate cells and the fillers, 0.60 fF in `hv_tap`, 6.41 fF in `hv_buf_x4`, 22.59 fF in `ifsi_x1`, 20.52 fF in `ifsb_x1`, 18.23 fF in `isi_basic_x1` and 22.14 fF in `isi_acc_x1` |
+| pex | 12 of 12 extracted, C only, wiring 0.24 … 1.87 fF in the one-gate cells and the fillers, 0.60 fF in `hv_tap`, 6.41 fF in `hv_buf_x4`, 20.87 fF in `ifsi_x1`, 20.52 fF in `ifsb_x1`, 18.23 fF in `isi_basic_x1` and 22.14 fF in `isi_acc_x1` |
 | lef | size, site, pins and cover pass for 12 of 12 |
 | original | 8 of 8 cells with devices differ from all 168 kit cells (cells with no device are not compared) |
 | logic | the eight cells with logic agree with their Verilog and Liberty at both corners, and the rails bench stands in for the tap and the fillers |
@@ -585,7 +592,7 @@ registers. The library has no antenna diode either, and no step repairs antennas
 inverts a 16-bit bus, delays a strobe by 32 inverters and drives it out through `hv_buf_x4`, and it
 drives a fixed 8-bit code. Its ports are not buffered. `make block` runs the flow, checks the final
 netlist with `python -m idle_swing.vint_ports` (4.3), and `flow/block/report.py` reads the figures from
-the routed database. The figures come from R10.
+the routed database. The figures come from R11.
 
 | figure | value |
 |---|---|
@@ -594,11 +601,11 @@ the routed database. The figures come from R10.
 | `ifsi_x1`, `ifsb_x1`, `isi_basic_x1`, `isi_acc_x1` | 1 each |
 | `hv_inv_x1`, `hv_buf_x4`, `hv_tiehi`, `hv_tielo` | 48, 1, 4, 4 |
 | `hv_tap` | 24, three in each row |
-| `hv_fill_4`, `hv_fill_2`, `hv_fill_1` | 191, 10, 28 |
+| `hv_fill_4`, `hv_fill_2`, `hv_fill_1` | 189, 14, 30 |
 | Metal4 stripes of VSS, VDD and VINT | 3 each |
-| area of the cells with logic | 1117.7 µm² |
-| utilisation, taps included | 36.6 % |
-| signal wire length | 640.8 µm |
+| area of the cells with logic | 1112.0 µm² |
+| utilisation, taps included | 36.4 % |
+| signal wire length | 643.3 µm |
 
 `tests/test_block_flow.py` checks the utilisation against a sum of the LEF sizes, the wire length
 against the detailed router's own total, and the cell counts against the final netlist and a count by
@@ -606,7 +613,7 @@ hand of `hv_block.v`. It runs the stripe check on the routed block with one more
 spacing and one grid step inside it, and it lays the grid again on the tapped floorplan with the
 stripes at the spacing and one step inside it, where the flow must stop.
 
-In R10, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all
+In R11, `signoff`'s `routed` check found no DRC violation in the block's GDS, and its LVS matched all
 166 devices with one VINT net. `signoff`'s `lvs` check leaves a tap's ties to the wells to this check,
 which compares each transistor's body. It found every drawn row cell used as now drawn, the converters
 and the rivals included. The items of the two cells not drawn yet stand in `signoff/pending`. The check
@@ -634,20 +641,21 @@ other cell does.
 
 | | `ifsi_x1` | `ifsb_x1` | `sg13g2_LevelUp` |
 |---|---|---|---|
-| width × height (µm) | 19.20 × 5.88 | 19.20 × 5.88 | 4.75 × 20.04 |
-| area (µm²) | 112.90 | 112.90 | 95.2 |
+| width × height (µm) | 18.24 × 5.88 | 19.20 × 5.88 | 4.75 × 20.04 |
+| area (µm²) | 107.25 | 112.90 | 95.2 |
 | transistors in the schematic | 16 | 15 | 8 |
 | transistors drawn, one a finger | 30 | 29 | 8 |
-| wiring capacitance in the extracted netlist (fF) | 22.59 | 20.52 | 9.84 |
+| wiring capacitance in the extracted netlist (fF) | 20.87 | 20.52 | 9.84 |
 
-Our figures come from R10: the width from the LEF, the area from `signoff`'s `CELL.area_um2`, and the
+Our figures come from R11: the width from the LEF, the area from `signoff`'s `CELL.area_um2`, and the
 wiring from its `pex` check. M7 of 4.5 µm stands over the island as five fingers of 0.9 µm. In S5,
 before the resize, the wiring was 20.78 and 20.46 fF, and in R6 both converters were 22.08 µm wide,
 with 30.69 and 26.53 fF of wiring. The kit cell's size is the bounding box of `sg13g2_LevelUp` in the kit's `sg13g2_io.gds`, and
 its transistors are those of `sg13g2_io.cdl`, two of them thin-oxide. Its wiring comes from K1, where
 `make kit-extract` extracts it from the kit's GDS with `signoff extract` and `signoff`'s `pex` check
 reads it. The kit cell is a pad-ring cell with its own tie and is not drawn to a row, so its area is
-not a row cell's footprint. Ours sits in one row of the `idle_hv` site and is 19 % larger.
+not a row cell's footprint. Ours sit in one row of the `idle_hv` site. `ifsi_x1` is 13 % larger and
+`ifsb_x1` 19 %.
 
 The layout's targets for this edition were at most 40 sites and at most 15 fF of wiring, on the way to
 33 sites and the kit cell's 9.8 fF. Both converters meet the width and miss the wiring. In S5 about
@@ -665,7 +673,8 @@ largest step of 10 ps over its 310 ns window. The delay runs from A at V_int/2 t
 as the mean of both edges. The static currents are the sum of the magnitudes of the VDD and VINT
 currents at the end of each hold. `signoff` runs each bench at both corners and again at V_ext = 3.6 V.
 The rows at V_int = 0.9 V run the same bench with V_int at 0.9 V, where the kit's level shifter does
-not switch at the slow corner.
+not switch at the slow corner. The rows of `signoff/idle_swing.toml` run it with V_int at 0.9 V and
+V_ext at 3.6 V together, at 25 °C, at both corners, so the slow models meet the widest ratio cold.
 
 The power-sequencing rows come from a second run of each bench, on cells of their own. In one cell VDD
 comes up from 0 V over 10 µs while VINT and A stay at 0 V. In two more VINT comes up the same way while
@@ -675,37 +684,49 @@ the larger of the two cells. No cell starts from ngspice's DC solution, which ca
 state that no power-up reaches.
 
 The table gives each locked row's worst value over those runs and the corner where it fell. The
-schematic figures come from S12. The extracted figures come from R10, on the netlist that
-`signoff extract` writes from the layout. The kit cell's come from `doc/compare.md` as R10 wrote it,
+schematic figures come from S15. The extracted figures come from R11, on the netlist that
+`signoff extract` writes from the layout. The kit cell's come from `doc/compare.md` as R11 wrote it,
 through the same bench, from the kit's netlist and from its netlist extracted from the kit's GDS.
 
 | row | limit | `ifsi_x1` schematic | `ifsi_x1` extracted | `ifsb_x1` schematic | `ifsb_x1` extracted | `sg13g2_LevelUp` kit netlist | `sg13g2_LevelUp` extracted | corner |
 |---|---|---|---|---|---|---|---|---|
-| delay at 100 fF (ns) | 1.65 | 1.219 | 1.596 | 1.308 | 1.578 | 1.652 | 1.672 | slow |
-| delay-power product at 100 fF (fJ) | 60 | 39.54 | 56.48 | 42.32 | 54.55 | | | slow |
+| delay at 100 fF (ns) | 1.65 | 1.231 | 1.625 | 1.308 | 1.578 | 1.652 | 1.672 | slow |
+| delay-power product at 100 fF (fJ) | 60 | 39.89 | 58.00 | 42.32 | 54.55 | | | slow |
 | static current, A low (nA) | 20 | 0.091 | 0.096 | 0.128 | 0.132 | 0.805 | 0.800 | slow |
 | static current, A low, V_ext = 3.6 V (nA) | 20 | 0.112 | 0.118 | 0.150 | 0.153 | | | slow |
 | static current, A high (nA) | 20 | 0.168 | 0.167 | 0.125 | 0.125 | 1.80 | 1.80 | slow |
 | static current, A high, V_ext = 3.6 V (nA) | 20 | 0.186 | 0.183 | 0.140 | 0.140 | | | slow |
-| island lift (mV) | 300 | 184 | 119 | 185 | 120 | | | slow |
+| island lift (mV) | 300 | 173 | 111 | 185 | 120 | | | slow |
 | output error at the end of a hold (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | | | slow |
-| current with VDD at 0 V (nA) | 1000 | 0.054 | 0.055 | 0.056 | 0.091 | | | slow |
-| current with VINT at 0 V (nA) | 1000 | 0.23 | 0.32 | 0.54 | 0.96 | | | slow, and typ for `ifsb_x1` after extraction |
-| delay at 100 fF, V_int = 0.9 V (ns) | 4.2 | 2.068 | 2.913 | 2.083 | 2.761 | | | slow |
+| current with VDD at 0 V (nA) | 1000 | 0.054 | 0.056 | 0.056 | 0.091 | | | slow |
+| current with VINT at 0 V (nA) | 1000 | 0.30 | 0.40 | 0.54 | 0.96 | | | slow, and typ for `ifsb_x1` after extraction |
+| delay at 100 fF, V_int = 0.9 V (ns) | 4.2 | 2.049 | 2.939 | 2.083 | 2.761 | | | slow |
 | output error at the end of a hold, V_int = 0.9 V (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | | | slow |
+| output error at the end of a hold, V_int = 0.9 V, V_ext = 3.6 V, 25 °C (mV) | 10 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | | | typ |
+| static current, A low, V_int = 0.9 V, V_ext = 3.6 V, 25 °C (nA) | 20 | 0.0016 | 0.0014 | 0.0026 | 0.0016 | | | typ |
+| static current, A high, V_int = 0.9 V, V_ext = 3.6 V, 25 °C (nA) | 20 | 0.0027 | 0.0016 | 0.0016 | 0.0013 | | | typ |
 
-At the typical corner the delay at 100 fF after extraction is 0.907 ns for `ifsi_x1` and 0.904 ns for
-`ifsb_x1`, and 0.800 ns for the kit cell. The delay-power product there is 38.39 fJ and 37.47 fJ.
+At the typical corner the delay at 100 fF after extraction is 0.925 ns for `ifsi_x1` and 0.904 ns for
+`ifsb_x1`, and 0.800 ns for the kit cell. The delay-power product there is 39.48 fJ and 37.47 fJ. With
+the slow models at 25 °C, V_int = 0.9 V and V_ext = 3.6 V, the delay at 100 fF after extraction is
+4.841 ns for `ifsi_x1` and 4.006 ns for `ifsb_x1`, and no row limits it.
+
+G1 runs both benches on the extracted netlists at every crossing of V_int = 0.9, 1.0, 1.08 and 1.2 V
+with V_ext = 3.0, 3.3 and 3.6 V, with tt, ss and ff models at 25 and 125 °C. Both converters switch at
+all 72 crossings. The output error stays below 0.001 mV, and the static current is at most 2.3 nA, with
+ff models at 125 °C. The largest current after a power-up is 1.5 nA in `ifsi_x1` and 5.2 nA in
+`ifsb_x1`. The longest delay at 100 fF is the one with slow models at 25 °C above.
 
 Every binding row holds at both corners, on the schematic and after extraction. The slow delay at
-100 fF keeps 54 ps of margin in `ifsi_x1` and 72 ps in `ifsb_x1` after extraction. The stretch goals of
-0.8 ns and 30 fJ are missed on the extracted netlists.
+100 fF keeps 25 ps of margin in `ifsi_x1` and 72 ps in `ifsb_x1` after extraction, and the delay-power
+product of `ifsi_x1` keeps 2.0 fJ. The stretch goals of 0.8 ns and 30 fJ are missed on the extracted
+netlists.
 
 You can bring VDD and VINT up in either order. While VINT is at 0 V, M18 holds node g of `ifsi_x1` low,
 so that its predriver and output pair cannot both conduct, and `doc/topology.md` shows how.
 
 Part of the extracted delay is the extraction's own. `signoff extract` gives M11, whose source and
-drain are both on g, a source junction of 2.57 µm² and 32.54 µm in `ifsb_x1` and 3.67 µm² and 46.48 µm
+drain are both on g, a source junction of 2.57 µm² and 32.54 µm in `ifsb_x1` and 3.61 µm² and 45.80 µm
 in `ifsi_x1`, where its drawn diffusion is 0.20 µm² and 1.81 µm a side. Magic with the kit's extract
 style makes the two sides of such a device one terminal and gives it the area and perimeter of the
 net's Metal1, since the kit's `*hvndiff` type has no resistance class of its own. A scratch layout of
@@ -800,8 +821,8 @@ have level-shifter Liberty views as the converters do (5.8), and the routed bloc
 `doc/isi_study.md` sets the basic ISI, the acc ISI, both readings of the IFSI and `sg13g2_LevelUp` side
 by side at both corners, each on its schematic or the kit's netlist, with M11's effect in each reading,
 the lowest V_int at which each converts, and plots of delay against V_int and against load. Its figures
-come from run I3. `doc/topology.md` explains why the library keeps its first reading. At V_ext = 3.3 V,
-25 MHz and 100 fF, `ifsi_x1` converts down to V_int = 0.84 V and the kit cell down to 0.93 V.
+come from run I4. `doc/topology.md` explains why the library keeps its first reading. At V_ext = 3.3 V,
+25 MHz and 100 fF, `ifsi_x1` converts down to V_int = 0.82 V and the kit cell down to 0.93 V.
 
 ### 5.8 Timing views
 
@@ -827,25 +848,26 @@ Each of the four cells carries these attributes.
 | cell | `pg_pin` | VDD and VINT as primary power, VSS as primary ground |
 
 The ranges are those that the locked rows cover, V_int from the rows at 0.9 V up to the typical 1.2 V,
-and V_ext from the slow corner's 3.0 V to the wide rows' 3.6 V. OpenSTA reads both files with no warning.
+and V_ext from the slow corner's 3.0 V to the wide rows' 3.6 V. Both converters switch at every
+crossing of the two ranges that G1 runs (5.2). OpenSTA reads both files with no warning.
 `tests/test_level_shifter.py` checks the attributes of both converters in the committed files and fails
 on a file without them.
 
 The table gives the figures of the committed Liberty files at an input transition of 0.12 ns and 35 fF,
-as R10 rebuilt them. The rising and falling delay are those of the output.
+as R11 rebuilt them. The rising and falling delay are those of the output.
 
 | cell | corner | rising delay (ns) | falling delay (ns) | capacitance of A (fF) | leakage (nW) |
 |---|---|---|---|---|---|
-| `ifsi_x1` | typ | 1.166 | 0.454 | 18.97 | 0.0035 |
+| `ifsi_x1` | typ | 1.199 | 0.457 | 19.20 | 0.0035 |
 | `ifsb_x1` | typ | 0.798 | 0.813 | 18.97 | 0.0034 |
 | `isi_basic_x1` | typ | 1.121 | 0.845 | 14.73 | 0.0017 |
 | `isi_acc_x1` | typ | 1.300 | 1.034 | 14.87 | 0.0017 |
-| `ifsi_x1` | slow | 2.033 | 0.835 | 18.16 | 0.338 |
+| `ifsi_x1` | slow | 2.084 | 0.842 | 18.39 | 0.338 |
 | `ifsb_x1` | slow | 1.345 | 1.480 | 18.16 | 0.328 |
 | `isi_basic_x1` | slow | 2.135 | 1.840 | 14.09 | 0.176 |
 | `isi_acc_x1` | slow | 2.399 | 2.445 | 14.23 | 0.198 |
 
-In R10, `signoff`'s liberty, arcs and logic checks passed every item of the four cells at both corners.
+In R11, `signoff`'s liberty, arcs and logic checks passed every item of the four cells at both corners.
 The arcs check drives A from 0 to V_int as the cells' `levels` in `signoff/idle_swing.toml` say. The
 Verilog models `cells/CELL.v` take their specify delays from the typical file.
 

@@ -35,8 +35,9 @@ g low while b is high.
 6. The predriver M14 and M15 inverts g (or b) into node z, and the output pair inverts z. The output
    thus follows g in `ifsi_x1` and b in `ifsb_x1`.
 7. In `ifsi_x1`, M18 pulls g low while b is high. When A falls, M6 has to overcome M18 while b
-   falls, so M9 is narrower in `ifsi_x1` than in `ifsb_x1`. M4 then gives way sooner, and b falls
-   further at a low V_int.
+   falls. M9 of `ifsi_x1` is therefore narrower than that of `ifsb_x1` and takes its gate from n1, so
+   M4's supply gives way while n1 is at V_int. b then falls far enough for M6 to win at V_int = 0.9 V
+   and V_ext = 3.6 V.
 
 ### While VINT is off
 
@@ -62,7 +63,7 @@ what the device does here.
 | M6 | PMOS | 0.5/0.45 in `ifsi_x1`, 0.4/0.45 in `ifsb_x1` | VDD well | II, "feedback stage (M5, M6)" | pulls g to V_ext, gate on b | weak enough for M7 to win at V_int = 1.08 V; in `ifsi_x1`, where g drives the output, a little wider for g's rising edge |
 | M7 | NMOS | 4.5/0.45, two fingers | | Table II, 3.2/0.8 in the IFSI in place of 8/0.8 | pulls g low with A on its gate, M6's partner in the feedback pair | wider than M3, so that g falls in time on the extracted netlist |
 | M8 | | | | IV, M8 "needs to provide larger fanout" | not present | the output pair drives the load |
-| M9 | PMOS | 0.3/0.45 in `ifsi_x1`, 0.6/0.45 in `ifsb_x1` | VDD well | III.A, "R9, R10 and CC" | series resistance above M4, gate on VSS | eases M3's fight; in `ifsi_x1` narrower, so that b falls far enough at a low V_int for M6 to overcome M18 |
+| M9 | PMOS | 0.3/0.45 in `ifsi_x1`, 0.6/0.45 in `ifsb_x1` | VDD well | III.A, "R9, R10 and CC" | series resistance above M4, gate on VSS in `ifsb_x1` and on n1 in `ifsi_x1` | eases M3's fight; in `ifsi_x1` narrower and weaker while n1 is at V_int, so that b falls far enough at a low V_int for M6 to overcome M18 |
 | M10 | PMOS | 1.0/0.45 | VDD well | III.A, as M9 | series resistance above M6, gate on VSS | eases M7's fight |
 | M11 | NMOS capacitor | 0.5/0.45 | | III.A, "The transistor M11 acts as a capacitor" | couples n1 onto g, gate on n1, source and drain on g | below |
 | M12 | PMOS | 2.0/0.45 | VDD well | III.B, "M12 to charge the output voltage to V_ext" | part of the output pull-up | below |
@@ -117,8 +118,8 @@ because an NPN totem pole stops a V_BE short of each rail. A CMOS pair reaches b
 and M13 therefore share the gate node z with M16 and M17 and add to their widths. Together the four
 devices make a 4.0 µm PMOS and a 1.8 µm NMOS. The converters first took the output stage of
 `hv_inv_x1`, a 2.0 µm PMOS and a 1.0 µm NMOS, and missed the delay at 100 fF at the slow corner on
-their extracted netlists. The wider output stage and M7 of 4.5 µm bring it within the limit with the
-same 40 sites. The datasheet gives the headroom that rules out the NPN pair at V_ext.
+their extracted netlists. The wider output stage and M7 of 4.5 µm bring it within the limit, and
+neither cell grows past 40 sites. The datasheet gives the headroom that rules out the NPN pair at V_ext.
 
 ## A second reading, where M11 alone moves g
 
@@ -131,13 +132,13 @@ pull-up and pull-down turned on at different times. No cell uses them.
 
 `python -m idle_swing.study` (`make study`) runs both readings, the rivals and the kit's
 `sg13g2_LevelUp` through one bench at both corners, and writes `doc/isi_study.md` with its plots. The
-figures here come from its run I3, on `ifsi_x1` with M18.
+figures here come from its run I4.
 
 The library keeps the first reading. At the slow corner `ifsi_x1` meets every locked row on its
-schematic, with its least margin of 26 % on the delay at 100 fF, 1.219 ns against 1.65 ns. `ifsi_cc`
+schematic, with its least margin of 25 % on the delay at 100 fF, 1.231 ns against 1.65 ns. `ifsi_cc`
 misses three rows. Its delay at 100 fF is 2.656 ns, 61 % over the limit, its delay-power product is
 182.7 fJ against 60 fJ, and at V_int = 0.9 V it does not switch at all. It is better only in its island
-lift, 87 mV against 184 mV.
+lift, 87 mV against 173 mV.
 
 The second reading is slow because g moves only by the charge that M11 couples, at most V_int times
 M11's share of g's capacitance. That step leaves M4 little overdrive past its threshold, so M4 has to be
@@ -147,7 +148,7 @@ The output stage of section IV serves worse than the plain pair. `ifsi_cc_split`
 slow corner, since its pull-up waits for g, which rises slowly.
 
 M11's effect is measured in each reading. In `ifsi_x1` it adds 0.048 ns at the slow corner and lowers
-the island lift by 9 mV. In `isi_acc_x1` it adds 0.117 ns. In `ifsi_cc` it is what makes the circuit
+the island lift by 8 mV. In `isi_acc_x1` it adds 0.117 ns. In `ifsi_cc` it is what makes the circuit
 switch, since without it g never crosses M4's threshold. The paper's claim about M11 holds in this
 process only in the reading that the library does not keep.
 
