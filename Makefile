@@ -161,9 +161,11 @@ print-block: $(PLATFORM_FOLDER)/config.mk
 	@$(BLOCK_FLOW) $(addprefix print-,$(VARIABLES))
 
 # Refresh the committed views; signoff's rebuilt checks hold them equal to the build
-update-views: order lef lib verilog kr figures compare
+# Copy the LEF views before the Liberty files are made, since the Liberty writer reads each area from lef/
+update-views: order lef
 	cp build/order/order.md doc/reports/
 	cp $(LEFS) lef/
+	$(MAKE) --no-print-directory lib verilog kr figures compare
 	cp $(LIBS) lib/
 	cp $(MODELS) cells/
 	cp build/kr/kr.md build/kr/kr.png doc/
