@@ -340,8 +340,8 @@ These cases were found after the four reviews, by simulating the built cells.
      - M18 holds g low while b is high. The benches ramp each supply from 0 V.
      - ``ifsi_x1_i_vint_off`` after extraction.
    * - 2
-     - At ss, 25 °C, V_int 0.9 V and V_ext 3.6 V, M18 holds g of ``ifsi_x1`` low while b rests at
-       1.85 V, so the cell never switches.
+     - At ss, 25 °C, V_int 0.9 V and V_ext 3.6 V, M18 holds g of ``ifsi_x1`` low while b rests
+       half-way, so the cell never switches.
      - specification
      - M9 takes its gate from n1.
      - ``ifsi_x1_vout_err_low_wide`` and its static-current rows.

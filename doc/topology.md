@@ -10,9 +10,9 @@ lacks, takes the next free number. The two NPN transistors of the paper's output
 thick-oxide CMOS pair, M16 and M17.
 
 Every device is `sg13_hv_nmos` or `sg13_hv_pmos` at L = 0.45 µm. The schematics are
-`cells/ifsi_x1.spice` and `cells/ifsb_x1.spice`. The two cells differ in two places. In `ifsi_x1`
-the output stage follows node g, and in `ifsb_x1` it follows node b. `ifsi_x1` also has M18, which holds
-g low while b is high.
+`cells/ifsi_x1.spice` and `cells/ifsb_x1.spice`. In `ifsi_x1` the output stage follows node g, and in
+`ifsb_x1` it follows node b. `ifsi_x1` also has M18, which holds g low while b is high, and its M6 and
+M9 differ from those of `ifsb_x1`, as the device table gives.
 
 | `ifsi_x1` | `ifsb_x1` |
 |---|---|
